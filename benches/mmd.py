@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rhifrac import measure, sim  # noqa: E402
+
+FREQUENCIES = (3.0e9, 3.6e9, 4.8e9, 7.0e9)
+RANGE_FREQUENCIES = (7.0e9,)
+PROBE_FREQUENCY = 4.8e9
+LOOP_RATIOS = range(10, 25)
+START_WORD = 16
+EDGE = 20e-12
+STEPS_PER_CYCLE = 50
+# Above about 3.5 ps ngspice stops with 'timestep too small' in these decks
+# (seen at the fast corner), so the step is capped below the usual 50 a cycle.
+LONGEST_STEP = 3e-12
+
+# Each entry is the word for one divider cycle and the time its new value
+# reaches the ports, in input cycles from that cycle's div rising edge.
+# Negative arrivals land during the previous cycle, which must not use them.
+LOOP_SEQUENCE = (
+    (15, -4.0), (16, 5.0), (15, 0.5), (24, -4.0), (10, 5.0), (24, -4.0),
+    (11, -3.0), (12, 4.0), (13, -2.0), (14, 3.0), (17, -1.0), (18, 2.0),
+    (19, 0.0), (20, 1.0), (21, 4.5), (22, -3.5), (23, 2.5), (10, -4.0), (16, 5.0),
+)
+# Ratios outside the loop's use, with arrivals kept 6.5 cycles clear of the
+# read of an 8 or a 9
+RANGE_SEQUENCE = ((8, 3.0), (9, -1.0), (31, -1.0), (25, 4.0), (31, -4.0), (16, 1.5))
+
+# read instant search
+PROBE_OLD, PROBE_NEW = 16, 12
+PROBE_SPAN = (4.5, 6.5)
+PROBE_STEPS = 4
+
+# Until latch.sp exists, the latch input is estimated as 1 fF. The clock gate
+# shares the ring output and is not in this bench, so its input is estimated.
+LATCH_INPUT = 1e-15
+CLOCK_GATE_INPUT = 2e-15
+
+
+# STIMULUS
+
+def word_sources(events):
+    """Ratio port drivers: PWL steps of EDGE through 100 ohms, centred on each arrival time."""
+    lines = []
+    for bit in range(5):
+        points, level = [], None
+        for time, word in events:
+            value = "{vdd}" if word >> bit & 1 else "0"
+            if level is None:
+                points.append(("0", value))
+            elif value != level:
+                start = time - EDGE / 2
+                points += [(f"{start:.6e}", level), (f"{start + EDGE:.6e}", value)]
+            level = value
+        pwl = " ".join(f"{time} {value}" for time, value in points)
+        lines += [f"Vratio{bit} ratio{bit}_source 0 pwl({pwl})", f"Rratio{bit} ratio{bit}_source ratio{bit} 100"]
+    return lines
+
+
+def clock_driver(name, node, period, delay):
+    """A pulse through a resistor into an inverter pair, giving the edge shape of a gate output."""
+    return [
+        f"V{name} {name}_source 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})",
+        f"R{name} {name}_source {name}_in 100",
+        f"N{name}_n1 {name}_mid {name}_in vss vss nmos_lvt nfin=4 l=21n",
+        f"N{name}_p1 {name}_mid {name}_in vdd vdd pmos_lvt nfin=4 l=21n",
+        f"N{name}_n2 {node} {name}_mid vss vss nmos_lvt nfin=6 l=21n",
+        f"N{name}_p2 {node} {name}_mid vdd vdd pmos_lvt nfin=3 l=21n",
+        f"C{name}_mid {name}_mid vss {{0.15f*wire}}",
+    ]
+
+
+def load(has_latch):
+    if not has_latch:
+        return [f"Clatch div vss {LATCH_INPUT}"]
+    return [
+        *clock_driver("reference", "ref_clk", 4e-9, 1.1e-9),
+        "xlatch ref_clk div vref q qb vdd vss latch",
+        "Rref_top vdd vref {20k*rscale}",
+        "Rref_bottom vref vss {20k*rscale}",
+        "Cw_ref_clk ref_clk vss {0.15f*wire}",
+        "Cw_vref vref vss {0.15f*wire}",
+        "Cw_q q vss {0.15f*wire}",
+        "Cw_qb qb vss {0.15f*wire}",
+    ]
+
+
+def deck(corner, frequency, events, stop, has_latch, title):
+    period = 1 / frequency
+    step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
+    # The divider's dynamic nodes have no DC solution, so it starts from zero.
+    return "\n".join([
+        f"* mmd bench, {title}",
+        corner.includes(),
+        "Vsupply vdd 0 {vdd}",
+        "Vground vss 0 0",
+        *clock_driver("clock", "clk", period, 0.1e-9),
+        *word_sources(events),
+        "xmmd clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss mmd",
+        "Cw_clk clk vss {0.15f*wire}",
+        f"Cgate_input clk vss {CLOCK_GATE_INPUT}",
+        "Cw_div div vss {0.15f*wire}",
+        *(f"Cw_ratio{bit} ratio{bit} vss {{0.15f*wire}}" for bit in range(5)),
+        *load(has_latch),
+        ".option method=trap",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+        ".end",
+    ])
+
+
+# RUNS
+
+def divider_edges(corner, frequency, events, stop, has_latch, name):
+    path = corner.folder / f"mmd_{name}.sp"
+    values = sim.run(deck(corner, frequency, events, stop, has_latch, name), path, stop, ["v(clk)", "v(div)"])
+    time, level = values["time"], corner.vdd / 2
+    clock = measure.crossing_times(time, values["v(clk)"], level, "rising")
+    rising = measure.crossing_times(time, values["v(div)"], level, "rising")
+    falling = measure.crossing_times(time, values["v(div)"], level, "falling")
+    if clock.size < 10:
+        raise sim.SimulationError(f"{path.name}: the clock driver gave {clock.size} edges")
+    return clock, rising, falling
+
+
+def reference_edge(corner, frequency, has_latch):
+    """A div rising edge after start-up that begins a whole cycle of START_WORD."""
+    period = 1 / frequency
+    stop = 0.1e-9 + (36 + 2 * START_WORD) * period
+    _, rising, _ = divider_edges(corner, frequency, [(0.0, START_WORD)], stop, has_latch,
+                                 f"start_{frequency / 1e9:.1f}ghz")
+    cycles = np.round(np.diff(rising) / period)
+    whole = np.flatnonzero(cycles == START_WORD)
+    if whole.size == 0:
+        raise sim.SimulationError(f"no steady ratio {START_WORD} at {frequency / 1e9:.1f} GHz: {cycles}")
+    return rising[whole[0]]
+
+
+def schedule(start, frequency, sequence):
+    """Arrival times of each word and the div edges that the words should give."""
+    period = 1 / frequency
+    edges = start + period * np.cumsum([0, START_WORD, *(word for word, _ in sequence)])
+    events = [(0.0, START_WORD)]
+    events += [(edges[index + 1] + arrival * period, word) for index, (word, arrival) in enumerate(sequence)]
+    return events, edges
+
+
+def sweep(corner, frequency, start, has_latch):
+    """Count errors and the high and low times of div at the loop's ratios."""
+    period = 1 / frequency
+    sequence = LOOP_SEQUENCE + (RANGE_SEQUENCE if frequency in RANGE_FREQUENCIES else ())
+    events, expected = schedule(start, frequency, sequence)
+    stop = expected[-1] + period
+    _, rising, falling = divider_edges(corner, frequency, events, stop, has_latch, f"sweep_{frequency / 1e9:.1f}ghz")
+
+    words = [START_WORD, *(word for word, _ in sequence)]
+    rising = rising[rising > start - period / 2]
+    errors, highs, lows = 0, [], []
+    for index, word in enumerate(words):
+        if index + 1 >= rising.size:
+            errors += len(words) - index
+            break
+        length = (rising[index + 1] - rising[index]) / period
+        if abs(length - word) > 0.25:
+            errors += 1
+        after = falling[falling > rising[index]]
+        if word in LOOP_RATIOS and after.size and after[0] < rising[index + 1]:
+            highs.append((after[0] - rising[index]) / period)
+            lows.append((rising[index + 1] - after[0]) / period)
+    if rising.size > len(words) + 1:
+        errors += rising.size - len(words) - 1
+    if not highs:
+        raise sim.SimulationError(f"no whole div cycle at {frequency / 1e9:.1f} GHz")
+    return errors, min(highs), min(lows)
+
+
+def read_instant(corner, start, has_latch):
+    """Where, in input cycles after div rises, the divider takes its word.
+
+    Each probe changes the word for the second cycle at one arrival; the
+    cycle's length tells whether the change came before the read.
+    """
+    frequency = PROBE_FREQUENCY
+    period = 1 / frequency
+    early, late = PROBE_SPAN
+    for step in range(PROBE_STEPS):
+        arrival = (early + late) / 2
+        edge = start + START_WORD * period
+        events = [(0.0, PROBE_OLD), (edge + arrival * period, PROBE_NEW)]
+        stop = edge + (max(PROBE_OLD, PROBE_NEW) + 1) * period
+        _, rising, _ = divider_edges(corner, frequency, events, stop, has_latch, f"probe_{step}")
+        rising = rising[rising > edge - period / 2]
+        if rising.size < 2:
+            raise sim.SimulationError(f"probe at {arrival:.3f} cycles: no whole cycle")
+        length = round((rising[1] - rising[0]) / period)
+        if length == PROBE_NEW:
+            early = arrival
+        elif length == PROBE_OLD:
+            late = arrival
+        else:
+            # a change inside the latch's aperture leaves a mixed word
+            return arrival
+    return (early + late) / 2
+
+
+def main():
+    corner = sim.corner()
+    corner.header.read_text()
+    netlist = corner.netlist.read_text()
+    if not re.search(r"(?im)^\s*\.subckt\s+mmd\s", netlist):
+        raise sim.SimulationError("the netlist has no mmd")
+    has_latch = re.search(r"(?im)^\s*\.subckt\s+latch\s", netlist) is not None
+    if not has_latch:
+        print(f"note: the latch input is estimated as {LATCH_INPUT * 1e15:g} fF", file=sys.stderr)
+
+    errors, high, low = 0, [], []
+    starts = {}
+    for frequency in FREQUENCIES:
+        starts[frequency] = reference_edge(corner, frequency, has_latch)
+        count, least_high, least_low = sweep(corner, frequency, starts[frequency], has_latch)
+        print(f"note: {frequency / 1e9:.1f} GHz: {count} errors, high {least_high:.3f}, low {least_low:.3f} cycles",
+              file=sys.stderr)
+        errors += count
+        high.append(least_high)
+        low.append(least_low)
+    read = read_instant(corner, starts[PROBE_FREQUENCY], has_latch)
+
+    print(f"count_errors = {errors}")
+    print(f"min_high_cycles = {min(high):.3f}")
+    print(f"min_low_cycles = {min(low):.3f}")
+    print(f"read_count = {read:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ValueError, OSError) as error:
+        print(f"mmd: {error}", file=sys.stderr)
+        sys.exit(1)

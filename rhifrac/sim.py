@@ -1,0 +1,123 @@
+"""ngspice runs for the project's benches."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from rhifrac.measure import read_wrdata
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    wire: float
+    seed: int
+    header: Path
+    netlist: Path
+    folder: Path
+
+    def includes(self):
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+
+def corner():
+    """The corner that signoff runs this bench at, from its environment."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+
+    def number(name, default=None):
+        text = os.environ.get(f"SIGNOFF_{name}", "")
+        if text == "":
+            if default is None:
+                raise SimulationError(f"SIGNOFF_{name} unset")
+            return default
+        return float(text)
+
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"], process=os.environ.get("SIGNOFF_PROCESS", ""),
+        vdd=number("VDD"), temp=number("TEMP"), rscale=number("RSCALE"), cscale=number("CSCALE"),
+        wire=number("WIRE"), seed=int(number("SEED", 0)),
+        header=header, netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
+
+
+# A run that stops early can still exit 0 on ASAP7, so the log is read for these too.
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|unable to open|not a valid .* line|^\s*\w+\s*=?\s*failed")
+
+
+def run(deck, path, stop, vectors, minutes=60):
+    """Run one transient deck to its stop time and return its saved vectors, with 'time' first."""
+    path = Path(path)
+    data = path.with_suffix(".dat")
+    data.unlink(missing_ok=True)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+               f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
+    text = deck.rstrip()
+    if text.lower().endswith(".end"):
+        text = text[:-4].rstrip()
+    path.write_text(text + "\n" + "\n".join(control) + "\n")
+
+    _ngspice(path, minutes)
+    values = read_wrdata(data, vectors)
+    time = values["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path.name}: stopped at {time[-1]:.4g} s, before {stop:.4g} s")
+    return values
+
+
+def operating_point(deck, path, names, minutes=10):
+    """Run an operating point and return the named values that ngspice prints."""
+    path = Path(path)
+    text = deck.rstrip()
+    if text.lower().endswith(".end"):
+        text = text[:-4].rstrip()
+    control = [".control", "option numdgt=12", "run", f"print {' '.join(names)}", ".endc", ".end"]
+    path.write_text(text + "\n" + "\n".join(control) + "\n")
+    output = _ngspice(path, minutes)
+    values = {}
+    for name in names:
+        found = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", output)
+        if not found:
+            raise SimulationError(f"{path.name}: {name} not printed")
+        values[name] = float(found.group(1))
+    return values
+
+
+def _ngspice(path, minutes):
+    log = path.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path.name}: ngspice ran past {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SimulationError(f"{path.name}: ngspice exited {done.returncode}; see {log}")
+    if bad := FAILURE.search(done.stdout + done.stderr):
+        raise SimulationError(f"{path.name}: {bad.group(0).strip()}; see {log}")
+    return done.stdout
+
+
+def spiceinit(folder):
+    """Start-up file for runs outside signoff, which writes its own."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT unset")
+    Path(folder, ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")

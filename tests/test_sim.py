@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from rhifrac import sim
+
+RC = """* rc step
+V1 in 0 PULSE(0 1 1n 10p 10p 1 2)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p {stop}
+"""
+
+
+def test_rc_step_has_its_time_constant(tmp_path):
+    values = sim.run(RC.format(stop="6n"), tmp_path / "rc.sp", 6e-9, ["v(out)"])
+    time, out = values["time"], values["v(out)"]
+    crossing = np.interp(1 - np.exp(-1), out[time > 1e-9], time[time > 1e-9])
+    assert crossing - 1.005e-9 == pytest.approx(1e-9, rel=0.03)
+
+
+def test_run_short_of_its_stop_time_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="stopped at"):
+        sim.run(RC.format(stop="3n"), tmp_path / "rc.sp", 6e-9, ["v(out)"])
+
+
+def test_deck_error_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.run(RC.format(stop="6n") + "Xmissing out 0 nosuchcell\n", tmp_path / "bad.sp", 6e-9, ["v(out)"])
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises((sim.SimulationError, ValueError)):
+        sim.run(RC.format(stop="6n"), tmp_path / "rc.sp", 6e-9, ["v(nowhere)"])
+
+
+def test_corner_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sim.SimulationError, match="not run by signoff"):
+        sim.corner()
+
+
+def test_corner_reads_environment(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environment = {"HEADER": header, "NETLIST": netlist, "DIR": tmp_path, "CORNER": "ss_0v665_105c",
+                   "PROCESS": "ss", "VDD": "0.665", "TEMP": "105", "RSCALE": "1.2", "CSCALE": "1.2", "WIRE": "2"}
+    for name, value in environment.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    corner = sim.corner()
+    assert (corner.vdd, corner.temp, corner.rscale, corner.wire) == (0.665, 105, 1.2, 2)
+    assert f'.include "{netlist}"' in corner.includes()

@@ -1,0 +1,19 @@
+# "Timestep too small" in the analog top
+
+Transient runs of the whole analog top stopped with "Timestep too small" and a time step of about
+6e-24 s, a few hundred picoseconds after the first reference edge. The node named in the message moved
+from run to run (ref_in, clk_outp, a DAC select line), and the time of the failure moved with any
+change of options. The same blocks ran cleanly on their own.
+
+We cut the circuit down until it failed in the smallest form. The reference buffer with its DTC bank,
+clocking the StrongARM latch with a full-swing high input, failed on its own at a 4 ps maximum step.
+Without the DTC's switched capacitors it ran. The whole top without the DTC bank still failed, later, so
+the bank is not the only cause.
+
+Options tried at a 4 to 5 ps maximum step, none of which helped: rshunt, gmin, itl4 up to 500,
+abstol, vntol, pivrel, a looser reltol, gear integration, xmu of 0.1 to 0.4, KLU and Sparse, and a
+100 fF pad capacitance on ref_in. A reltol of 1e-4 ran but took five times as long. A maximum step of
+3 ps or less ran every case we tried.
+
+Fix: every transient of the whole top uses a 2 ps maximum step, which is the rate measured in the note
+on the loop's run time. Block benches keep their own steps at 1 or 2 ps.
