@@ -25,8 +25,13 @@ test: build
 	$(SIGNOFF) run $(CONFIG)
 
 # CLOSED LOOP AT ONE CORNER
+# The plot is committed as doc/plots/lock_transient.png from a run at the typical corner.
+LOOP_RUN := build/signoff/rhifrac.sim.loop/spec/loop/$(CORNER)
+
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m rhifrac.plots $(LOOP_RUN) build/lock_transient_$(CORNER).png
+	@echo "lock transient: build/lock_transient_$(CORNER).png"
 
 clean:
 	rm -rf build spec

@@ -15,15 +15,13 @@ SEED = 7
 LATCH_OFFSET = 0.032          # 3 sigma of 15 mV per device, split across the pair
 LATCH_PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1]
 
-# The floating capacitors of the DTC and the single-phase dividers have nodes
-# with no DC path but leakage, and the operating point fails on them at the
-# fast, cold corner. 10 Gohm to ground gives them one and moves no node by more
-# than 70 pA.
+# Nodes held only by leakage (an off capacitor of the DTC, a dynamic node of a
+# single-phase divider) stopped the operating point of the prescaler at the
+# fast, cold corner. 10 Gohm from every node to ground draws at most 74 pA.
 OPTIONS = ".option method=trap rshunt=1e10"
 
-# The reference pad: 50 ohm, 100 ps edges, and an estimated 0.5 pF of pad and
-# ESD capacitance. Without a pad capacitance the 50 ohm node has a time
-# constant of a few femtoseconds and the trapezoidal rule rings on it.
+# Reference pad: 50 ohm, 100 ps edges, and an estimated 0.5 pF of pad and ESD
+# capacitance
 PAD = """Vpad pad 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 Rpad pad ref_in 50
 Cpad ref_in 0 500f"""
@@ -84,8 +82,9 @@ def refbuf_deck(corner, codes):
         "Cbridge ref_clk vss 0.5f",
         "",
         OPTIONS,
-        # A 2 ps step bounds the error of an edge time near 0.1 ps (0.3 ps at 3 ps).
-        f".tran 1p {stop_time(len(codes)):.6g} 0 2p",
+        # A 1 ps step keeps edge times within 0.01 ps (0.1 ps at 2 ps). At 2 ps
+        # ngspice also stopped once at the fast corner with its step too small.
+        f".tran 1p {stop_time(len(codes)):.6g} 0 1p",
         ".end",
     ])
 

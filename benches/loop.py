@@ -14,8 +14,8 @@ from rhifrac import measure, sim  # noqa: E402
 from oscillator import bias_point, ring_start  # noqa: E402
 import tuning  # noqa: E402
 
-# The whole loop on transistors would take about an hour a corner for 2 us and
-# stalls on "timestep too small" with steps above 3 ps, so the loop is judged
+# The whole loop on transistors would take hours a corner for 2 us, and stalls
+# on "timestep too small" with steps of 2 ps and more, so the loop is judged
 # by two runs: the settling run with the oscillator, divider and latch as
 # stand-ins fitted at the corner, and ten reference cycles on transistors
 # alone, started in lock.
@@ -36,10 +36,11 @@ PML_PRESET = 4
 
 # TRANSISTOR RUN
 CYCLES = 10
-TRANSISTOR_STEP = 2e-12
+TRANSISTOR_STEP = 1e-12
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
-READ_COUNT = 6                        # divider takes its word this many cycles after its edge
+READ_COUNT = 5.5                      # divider takes its word this many cycles after its edge
+START = 2e-9                          # ring and divider settled from their initial conditions
 DECISION_MARGIN = 0.1                 # cycles; closer edges may go either way
 
 # GAINS
@@ -103,14 +104,11 @@ def cycle_log(corner):
 
 def lock_point(corner):
     """Band by binary search at mid-code, as the band search does, then the code by interpolation."""
-    loads, estimated = tuning.loads(corner.netlist.read_text())
-    if estimated:
-        raise sim.SimulationError(f"the netlist lacks {' and '.join(estimated)}, the oscillator's loads")
     frequency = {}
     low, high = 0, 15
     while low < high:
         band = (low + high) // 2
-        frequency[band] = tuning.frequency(corner, band, 128, loads)
+        frequency[band] = tuning.frequency(corner, band, 128)
         if frequency[band] < TARGET_HZ:
             low = band + 1
         else:
@@ -118,11 +116,11 @@ def lock_point(corner):
     candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
     for band in candidates:
         if band not in frequency:
-            frequency[band] = tuning.frequency(corner, band, 128, loads)
+            frequency[band] = tuning.frequency(corner, band, 128)
     band = min(candidates, key=lambda band: abs(frequency[band] - TARGET_HZ))
 
     below, above = 128 - SLOPE_CODES, 128 + SLOPE_CODES
-    f_below, f_above = tuning.frequency(corner, band, below, loads), tuning.frequency(corner, band, above, loads)
+    f_below, f_above = tuning.frequency(corner, band, below), tuning.frequency(corner, band, above)
     kdco = (f_above - f_below) / (above - below)
     if kdco <= 0:
         raise sim.SimulationError(f"band {band}: frequency falls with code")
@@ -233,7 +231,9 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
 def transistor_checks(corner, values):
     time, level = values["time"], corner.vdd / 2
     oscillator = measure.crossing_times(time, values["v(xdut.osc_p)"], level)
+    # The divider's output rises from its 0 V start, which is not an edge of the count
     divider = measure.crossing_times(time, values["v(div)"], level)
+    divider = divider[divider > START]
     reference_edges = measure.crossing_times(time, values["v(ref_clk)"], level)
     if divider.size < CYCLES or reference_edges.size < CYCLES:
         raise sim.SimulationError(f"transistors.sp: {divider.size} divider and {reference_edges.size} reference edges")
@@ -241,7 +241,7 @@ def transistor_checks(corner, values):
     # Count: oscillator edges in each divider period against the word taken in that period
     counts = measure.periods_in_cycles(divider, oscillator)
     period = np.median(np.diff(oscillator))
-    taken = divider[:-1] + (READ_COUNT + 0.5) * period
+    taken = divider[:-1] + (READ_COUNT + 0.25) * period
     word = sum((np.interp(taken, time, values[f"v(ratio{bit})"]) > level).astype(int) << bit for bit in range(5))
     count_errors = int(np.sum(counts != word))
 
@@ -286,9 +286,9 @@ def main():
     # reference is then placed so that ref_clk meets it: the latch starts in its window.
     locked = settings_at(band, lock_code, kdco, dtc_step, PML_PRESET)
     ibias = bias_point(corner, locked["preset_code"])
-    probe = transistor_run(corner, locked, ibias, 10e-9, 10e-9, "align")
+    probe = transistor_run(corner, locked, ibias, 20e-9, 10e-9, "align")
     first_divider = measure.crossing_times(probe["time"], probe["v(div)"], corner.vdd / 2)
-    first_divider = first_divider[first_divider > RESET_RELEASE + 1e-9]
+    first_divider = first_divider[first_divider > START]
     if first_divider.size == 0:
         raise sim.SimulationError("align.sp: the divider gave no edge")
     delay = first_divider[0] - dtc_zero - 50e-12

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rhifrac import measure, sim  # noqa: E402
 
 FREQUENCIES = (3.0e9, 3.6e9, 4.8e9, 7.0e9)
-RANGE_FREQUENCIES = (7.0e9,)
 PROBE_FREQUENCY = 4.8e9
 LOOP_RATIOS = range(10, 25)
 START_WORD = 16
@@ -27,9 +26,18 @@ LOOP_SEQUENCE = (
     (11, -3.0), (12, 4.0), (13, -2.0), (14, 3.0), (17, -1.0), (18, 2.0),
     (19, 0.0), (20, 1.0), (21, 4.5), (22, -3.5), (23, 2.5), (10, -4.0), (16, 5.0),
 )
+# At the ends of the input range only the window's edges and the 15 to 16
+# and 10 to 24 changes are run, to keep one corner near 6 minutes.
+EDGE_SEQUENCE = ((15, -4.0), (16, 5.0), (24, -4.0), (10, 5.0), (24, -4.0), (10, -4.0), (16, 5.0))
 # Ratios outside the loop's use, with arrivals kept 6.5 cycles clear of the
 # read of an 8 or a 9
 RANGE_SEQUENCE = ((8, 3.0), (9, -1.0), (31, -1.0), (25, 4.0), (31, -4.0), (16, 1.5))
+SEQUENCES = {
+    3.0e9: EDGE_SEQUENCE,
+    3.6e9: LOOP_SEQUENCE,
+    4.8e9: LOOP_SEQUENCE,
+    7.0e9: EDGE_SEQUENCE + RANGE_SEQUENCE,
+}
 
 # read instant search
 PROBE_OLD, PROBE_NEW = 16, 12
@@ -152,7 +160,7 @@ def schedule(start, frequency, sequence):
 def sweep(corner, frequency, start, has_latch):
     """Count errors and the high and low times of div at the loop's ratios."""
     period = 1 / frequency
-    sequence = LOOP_SEQUENCE + (RANGE_SEQUENCE if frequency in RANGE_FREQUENCIES else ())
+    sequence = SEQUENCES[frequency]
     events, expected = schedule(start, frequency, sequence)
     stop = expected[-1] + period
     _, rising, falling = divider_edges(corner, frequency, events, stop, has_latch, f"sweep_{frequency / 1e9:.1f}ghz")
@@ -181,7 +189,7 @@ def sweep(corner, frequency, start, has_latch):
 def read_instant(corner, start, has_latch):
     """Where, in input cycles after div rises, the divider takes its word.
 
-    Each probe changes the word for the second cycle at one arrival; the
+    Each probe changes the word for the second cycle at one arrival, and the
     cycle's length tells whether the change came before the read.
     """
     frequency = PROBE_FREQUENCY

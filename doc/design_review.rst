@@ -50,7 +50,8 @@ First review
      - High (range, overlap)
      - DAC span at least 1.2 times the largest band step at every corner.
      - The tuning bench prints the least overlap of all 15 pairs at every corner
-       (``band_overlap``).
+       (``band_overlap``): 83.9% at tt, 94.9% at ss and 62.6% at ff, and 42.7% at the fast,
+       0.665 V, 105 °C crossing.
    * - R5
      - 64-cycle band counts resolve 1.56% against 0.65% of DAC margin, so about 40% of channels end
        in a band that can't reach them.
@@ -85,10 +86,11 @@ First review
    * - R10
      - A 20 µA reference copied into the ring current alone gives −75 dBc/Hz at 1 MHz.
      - High (jitter)
-     - The ring is fed from the supply through a header with its gate on vss, the DAC adds at most
-       15% of the ring current, and the DAC's bias is RC-filtered below 20 kHz.
+     - The ring is fed from the supply through a header with its gate on vss, and the DAC's bias is
+       RC-filtered below 20 kHz. The DAC is about 35% of the header current, not 15%, because 15%
+       could not give the band overlap (``doc/notes/dac-share.md``).
      - Built in ``spice/ring.sp``, ``spice/dac.sp`` and ``spice/bias.sp``. The noise by source from
-       .noise is not built yet (the model bench).
+       .noise is not built yet (the model bench), and must take the DAC at its real share.
    * - R11
      - In the 5 MHz gear, 1 µs frequency errors by edge count reach 115 ppm rms.
      - High (lock)
@@ -139,3 +141,60 @@ Review of the amended plan
      - Medium (model agreement)
      - Compare with the mean of 32 model runs, less the ensemble's spread.
      - Not built yet (the model).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The bias filter below 20 kHz needs tens of microseconds to settle, while cold start allows
+       0.2 µs, so the DAC has too little span at the end of the band search.
+     - High (cold start)
+     - A transmission gate across the filter resistor, closed by ``fast`` at start-up. It settles in
+       180 ns at tt and 87 ns at ff but 287 ns at ss, so the sequencer must hold ``fast`` for at least
+       0.35 µs.
+     - The settling times come from transistor runs of the bias (``doc/notes/bias-start-up.md``).
+       The sequencer and the model's cold start are not built yet.
+   * - S2
+     - The lock flag, clocked by the reference, stays high through an outage, and a relock bench
+       timed to the flag reads 0 µs.
+     - High (invariants, relock)
+     - Lock forced low by the reference-lost flag and its average restarted on return. The relock
+       bench must see lock fall first.
+     - Not built yet (lock detector and logic bench).
+   * - S3
+     - Supply or temperature drift after lock rails the DAC and stops the clock for a new search.
+     - High (lock)
+     - None yet. Transistor runs confirm the case: from −40 to 105 °C the ring moves −1062 MHz
+       (1.6 times the DAC span) and from 0.735 to 0.665 V −512 MHz.
+     - Still open and listed. The drift case of the logic bench is not built yet.
+   * - S4
+     - The loss-of-reference detector on div sees no fresh sample when a late decision is followed by
+       an early one, and freezes the loop with a good reference.
+     - High (lock)
+     - Only a stopped reference clock freezes the code, the reference edges are counted in Gray code,
+       and the flag rises after several div cycles with no change.
+     - Not built yet (loss-of-reference detector).
+   * - S5
+     - The divider can take a new ratio in the wrong cycle when its bits are read at different times
+       and the divided edge lies ±4.5 cycles from the reference edge.
+     - High (lock)
+     - The divider takes its whole word at one instant, 5.5 cycles after its own edge, and the logic
+       forms the word combinationally from the latch decision, within about 0.1 ns of it.
+     - The mmd bench steps the word across the whole arrival window at 3.0, 3.6, 4.8 and 7.0 GHz at
+       every corner (``mmd_count``), and the loop bench's ten transistor cycles compare every count
+       with the word (``loop_transistor_count``).
+   * - S6
+     - Reset can change the band while the clock gate is still open, which gives a 94 ps pulse at the
+       fast corner.
+     - High (invariants)
+     - Drop ``gate_en`` first, and hold band, code and bias until the gate has closed.
+     - Not built yet (sequencer and gate bench).

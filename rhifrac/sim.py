@@ -73,7 +73,7 @@ def run(deck, path, stop, vectors, minutes=60):
         text = text[:-4].rstrip()
     path.write_text(text + "\n" + "\n".join(control) + "\n")
 
-    _ngspice(path, minutes)
+    _ngspice(path, minutes, stop)
     values = read_wrdata(data, vectors)
     time = values["time"]
     if time[-1] < stop * (1 - 1e-6):
@@ -99,7 +99,14 @@ def operating_point(deck, path, names, minutes=10):
     return values
 
 
-def _ngspice(path, minutes):
+# With XSPICE bridges in the deck, ngspice can report "timestep too small" on the
+# stop time itself, after the last point is stored. Only that case is passed over.
+END_OF_RUN = re.compile(r"(?i)timestep too small; time = (\S+), timestep")
+FOLLOW_ON = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|incomplete or empty netlist|"
+                       r"no \.plot|no simulations run).*$")
+
+
+def _ngspice(path, minutes, stop=None):
     log = path.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
@@ -109,7 +116,11 @@ def _ngspice(path, minutes):
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise SimulationError(f"{path.name}: ngspice exited {done.returncode}; see {log}")
-    if bad := FAILURE.search(done.stdout + done.stderr):
+    text = done.stdout + done.stderr
+    ended = END_OF_RUN.search(text)
+    if stop is not None and ended and float(ended.group(1).rstrip(",")) >= stop * (1 - 1e-9):
+        text = FOLLOW_ON.sub("", text)
+    if bad := FAILURE.search(text):
         raise SimulationError(f"{path.name}: {bad.group(0).strip()}; see {log}")
     return done.stdout
 

@@ -14,18 +14,18 @@ Nfast_on_n fast_on fast_b vss vss nmos_lvt nfin=2 l=21n
 * its share of the ring current at every corner.
 Nref core_n core_n vss vss nmos_lvt nfin=4 l=42n
 Nratio core_p core_n core_s vss nmos_lvt nfin=16 l=42n    $ 4:1 density ratio
-Ndegen core_s vdd vss vss nmos_lvt nfin=8 l=84n         $ about 96 uA at tt, 0.62x at ss, 1.6x at ff
+Ndegen core_s vdd vss vss nmos_lvt nfin=8 l=84n         $ 100 uA at tt, 62 at ss, 160 at ff
 Nmirror core_n core_p vdd vdd pmos_lvt nfin=40 l=84n
 Ndiode core_p core_p vdd vdd pmos_lvt nfin=40 l=84n     $ reference for the DAC cells, 2.4 uA a fin
 
 * START-UP AND ENABLE
-Nstart core_n en_b vdd vdd pmos_lvt nfin=1 l=42n        $ kicks the loop, shifts the current by 1%
+Nstart core_n en_b vdd vdd pmos_lvt nfin=1 l=42n        $ start-up kick, on while enabled
 Ndisable core_n en_b vss vss nmos_lvt nfin=1 l=21n
 
 * FILTER
-* The DAC gates leak about 5 nA (9 nA at 105 C), so the resistor is kept at
-* 1 Mohm to hold the DC drop across it near 5 mV. The bias current is sized for
-* the start-up slew of Cfilter, not for noise.
+* The DAC gates leak about 5 nA (8 nA at ss), so the resistor is kept at 1 Mohm
+* and the DC drop across it stays under 10 mV. The bias current is sized for the
+* start-up slew of Cfilter, not for noise.
 Rfilter core_p ibias {1Meg*rscale}                      $ 11 kHz with Cfilter, 18 kHz at ff
 Cfilter ibias vdd {14p*cscale}
 * The bypass is a full transmission gate, because ibias starts at vdd, where

@@ -21,10 +21,11 @@ Ncode0_n select0 code0 vss vss nmos_lvt nfin=2 l=21n
 
 * CELLS
 * Each source mirrors the bias diode (40 fins, l=84n), so a unit of 14 fins
-* carries 0.35 times the bias current (29 uA at tt). Full scale is about 40% of the header current,
-* the least that keeps adjacent bands 20% overlapped at the fast corner.
-Nsource7 cell7 ibias vdd vdd pmos_lvt nfin=1792 l=84n    $ 128 units of 14 fins
-Nswitch7 iout select7 cell7 vdd pmos_lvt nfin=1792 l=21n      $ wide for a small drop, vring leaves about 0.2 V
+* carries 0.35 times the bias current, 31 uA at tt. Full scale (7.8 mA at tt)
+* is about 35% of the header current. A smaller DAC leaves the top bands of the
+* fast corner without their 20% overlap.
+Nsource7 cell7 ibias vdd vdd pmos_lvt nfin=1792 l=84n    $ 128 units, 2x length for flicker
+Nswitch7 iout select7 cell7 vdd pmos_lvt nfin=1792 l=21n    $ small drop, only 0.2 V above vring
 Nsource6 cell6 ibias vdd vdd pmos_lvt nfin=896 l=84n
 Nswitch6 iout select6 cell6 vdd pmos_lvt nfin=896 l=21n
 Nsource5 cell5 ibias vdd vdd pmos_lvt nfin=448 l=84n

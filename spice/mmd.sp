@@ -28,23 +28,6 @@ Cw_charge charge vss {0.15f*wire}
 Cw_hold hold vss {0.15f*wire}
 .ends
 
-* RISING-EDGE TOGGLE
-.subckt mmd_rise clock count evaluate vdd vss
-Nsample_pull sample_pull count vdd vdd pmos_lvt nfin=3 l=21n   $ as the falling stage
-Nsample_p sample clock sample_pull vdd pmos_lvt nfin=3 l=21n
-Nsample_n sample count vss vss nmos_lvt nfin=3 l=21n
-Nprecharge evaluate clock vdd vdd pmos_lvt nfin=3 l=21n
-Nevaluate evaluate sample foot vss nmos_lvt nfin=3 l=21n
-Nfoot foot clock vss vss nmos_lvt nfin=3 l=21n
-Nout_p count evaluate vdd vdd pmos_lvt nfin=3 l=21n
-Nout_n count clock hold vss nmos_lvt nfin=3 l=21n
-Nhold hold evaluate vss vss nmos_lvt nfin=3 l=21n
-Cw_sample_pull sample_pull vss {0.15f*wire}
-Cw_sample sample vss {0.15f*wire}
-Cw_foot foot vss {0.15f*wire}
-Cw_hold hold vss {0.15f*wire}
-.ends
-
 .subckt mmd clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss
 
 * A five-bit ripple counter counts clk from 1 and is forced back to 1 at each
@@ -52,8 +35,9 @@ Cw_hold hold vss {0.15f*wire}
 * set bit of the word, which is when the count equals the word, so the counter
 * needs no load path. The word is taken once per cycle by the clocked input
 * inverters, so all five bits are read at the same instant. A chain of 2/3
-* cells reads its bits at different times and would need a word register on
-* top of its four cells, which costs more devices than this.
+* cells reads its bits at different times, so it would need a five-bit word
+* register on top of its four cells and extension, which we estimate at more
+* devices than this counter and match node.
 *
 * Timing in input cycles after the div rising edge (count 0):
 * - div is high for counts 0 to 4 (5 cycles) and low for the other N - 5
@@ -88,11 +72,10 @@ Ncount0_out_n count0 clk hold0 vss nmos_lvt nfin=2 l=21n
 Ncount0_hold hold0 evaluate0 vss vss nmos_lvt nfin=2 l=21n
 
 * COUNTER BITS 1 TO 4
-* Bit 3 is clocked from bit 2's evaluate node, one gate ahead of count2, to
-* shorten the 15 to 16 ripple that sets the 7 GHz limit.
+* The 15 to 16 ripple through these stages sets the 7 GHz limit.
 Xcount1 count0 count1 sample1 evaluate1 vdd vss mmd_fall
 Xcount2 count1 count2 sample2 evaluate2 vdd vss mmd_fall
-Xcount3 evaluate2 count3 evaluate3 vdd vss mmd_rise
+Xcount3 count2 count3 sample3 evaluate3 vdd vss mmd_fall
 Xcount4 count3 count4 sample4 evaluate4 vdd vss mmd_fall
 
 * RESTART
@@ -110,8 +93,11 @@ Nrestart4 evaluate4 open_bar vdd vdd pmos_lvt nfin=2 l=21n
 * match node and bit 4 at the bottom, so a link is pulled low only while every
 * pair below it conducts, which before the hit happens only in the last block
 * of counts. Links 2 and 3 are precharged too, because they can stay low from
-* the last hit when no count in the open window reaches them.
+* the last hit when no count in the open window reaches them. The keeper holds
+* the match node against leakage through one off pair, up to 26 cycles at 3 GHz.
+* Without it the fast corner at 105 C gave false hits.
 Nprecharge match open_bar vdd vdd pmos_lvt nfin=2 l=21n
+Nkeep match hit vdd vdd pmos_lvt nfin=1 l=126n                 $ long, only outruns leakage
 Nprecharge2 link2 open_bar vdd vdd pmos_lvt nfin=1 l=21n      $ only restores charge
 Nprecharge3 link3 open_bar vdd vdd pmos_lvt nfin=1 l=21n
 Nmatch0 match count0 link0 vss nmos_lvt nfin=2 l=21n           $ wider toward the bottom, which carries the stack
@@ -128,19 +114,21 @@ Nskip4 link3 skip4 vss vss nmos_lvt nfin=5 l=21n
 * HIT
 * Follows the match node only while clk is low, so a hit is held through the
 * clk edge that raises div.
-Nhit_pull pull_hit match vdd vdd pmos_lvt nfin=3 l=21n         $ drives five gates before the clk edge
-Nhit_gate hit clk pull_hit vdd pmos_lvt nfin=3 l=21n
-Nhit_sink hit match vss vss nmos_lvt nfin=2 l=21n
+Nhit_pull pull_hit match vdd vdd pmos_lvt nfin=4 l=21n         $ drives six gates before the clk edge
+Nhit_gate hit clk pull_hit vdd pmos_lvt nfin=4 l=21n
+Nhit_sink hit match vss vss nmos_lvt nfin=1 l=21n              $ weak, hit rises early in the match fall
 
 * DIV
-* div_bar is dynamic. hit sits next to it in the release path, so nothing is
-* connected to div_bar while it is set and the div rise does not depend on
-* the word. The release comes from bit 2's sample node (bits 2 and 1 set,
-* count 6). The fall comes through three more gates than the rise, so the
-* rise is made weak to keep the high time near 5 cycles.
+* hit sits next to div_bar in the release path, so nothing else is connected
+* to div_bar while it is set. The release comes from bit 2's sample node (bits
+* 2 and 1 set, count 6), and div then holds div_bar high until the next hit.
+* Left floating, the level of div_bar at the set varied with the word and moved
+* the div rise by 2.5 ps. The fall comes through three more gates than the
+* rise, so the rise is made weak to keep the high time near 5 cycles.
 Ndiv_set div_bar hit div_foot vss nmos_lvt nfin=2 l=21n
 Ndiv_foot div_foot clk vss vss nmos_lvt nfin=1 l=21n            $ own foot, bit 0's load varies with the word
 Ndiv_release_a div_pull sample2 vdd vdd pmos_lvt nfin=3 l=21n
+Ndiv_keep div_pull div vdd vdd pmos_lvt nfin=1 l=21n            $ holds div_bar while div is low
 Ndiv_release_b div_bar hit div_pull vdd pmos_lvt nfin=3 l=21n
 Ndiv_n div div_bar vss vss nmos_lvt nfin=3 l=21n                $ 1 fF latch input and wire
 Ndiv_p div div_bar vdd vdd pmos_lvt nfin=1 l=21n               $ weak, delays the rise toward the fall
@@ -175,6 +163,7 @@ Cw_count3 count3 vss {0.15f*wire}
 Cw_count4 count4 vss {0.15f*wire}
 Cw_sample1 sample1 vss {0.15f*wire}
 Cw_sample2 sample2 vss {0.15f*wire}
+Cw_sample3 sample3 vss {0.15f*wire}
 Cw_sample4 sample4 vss {0.15f*wire}
 Cw_evaluate1 evaluate1 vss {0.15f*wire}
 Cw_evaluate2 evaluate2 vss {0.15f*wire}

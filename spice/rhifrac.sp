@@ -10,6 +10,8 @@ xrefbuf ref_in dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ref_clk vdd vss refbuf
 xlatch ref_clk div vref pd_q pd_qb vdd vss latch dvt_inp={latch_offset} dvt_inn={-latch_offset}
 Rref_top vdd vref {20k*rscale}
 Rref_bottom vref vss {20k*rscale}
+* The latch kicks vref by 100 mV without it
+Cref vref vss {50f*cscale}
 
 * OSCILLATOR
 xbias bias_en bias_fast ibias vdd vss bias

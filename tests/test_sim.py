@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -51,3 +53,19 @@ def test_corner_reads_environment(monkeypatch, tmp_path):
     corner = sim.corner()
     assert (corner.vdd, corner.temp, corner.rscale, corner.wire) == (0.665, 105, 1.2, 2)
     assert f'.include "{netlist}"' in corner.includes()
+
+
+def test_failure_at_the_stop_time_only_passes(tmp_path, monkeypatch):
+    log = ("doAnalyses: TRAN:  Timestep too small; time = {at}, timestep = 1.25e-24: trouble with node \"x\"\n"
+           "run simulation(s) aborted\nError: incomplete or empty netlist\n")
+    def fake(at):
+        def run(*arguments, **options):
+            (tmp_path / "rc.dat").write_text(" time v(out)\n 0 0\n 6e-09 1\n")
+            return subprocess.CompletedProcess(arguments, 0, stdout=log.format(at=at), stderr="")
+        return run
+
+    monkeypatch.setattr(sim.subprocess, "run", fake("6e-09"))
+    assert sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])["time"][-1] == 6e-9
+    monkeypatch.setattr(sim.subprocess, "run", fake("5e-09"))
+    with pytest.raises(sim.SimulationError, match="(?i)timestep too small"):
+        sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
