@@ -160,6 +160,7 @@ def latch_deck(corner, pattern):
             f"Rref_top_{name} vdd vref_{name} {{20k*rscale}}",
             f"Rref_bottom_{name} vref_{name} vss {{20k*rscale}}",
             f"Cw_vref_{name} vref_{name} vss {{0.15f*wire}}",
+            f"Cref_{name} vref_{name} vss {{50f*cscale}}",
             f"xlatch_{name} ref_clk div vref_{name} q_{name} qb_{name} vdd vss latch "
             f"dvt_inp={sign * LATCH_OFFSET:g} dvt_inn={-sign * LATCH_OFFSET:g}",
             f"Cw_q_{name} q_{name} vss {{0.15f*wire}}",

@@ -14,9 +14,9 @@ LOOP_RATIOS = range(10, 25)
 START_WORD = 16
 EDGE = 20e-12
 STEPS_PER_CYCLE = 50
-# Above about 3.5 ps ngspice stops with 'timestep too small' in these decks
-# (seen at the fast corner), so the step is capped below the usual 50 a cycle.
-LONGEST_STEP = 3e-12
+# With the real latch as load, ngspice stopped with 'timestep too small' at a
+# 3 ps step at the fast corner, so the step is capped below the usual 50 a cycle.
+LONGEST_STEP = 2e-12
 
 # Each entry is the word for one divider cycle and the time its new value
 # reaches the ports, in input cycles from that cycle's div rising edge.
@@ -93,6 +93,7 @@ def load(has_latch):
         "Rref_bottom vref vss {20k*rscale}",
         "Cw_ref_clk ref_clk vss {0.15f*wire}",
         "Cw_vref vref vss {0.15f*wire}",
+        "Cref vref vss {50f*cscale}",
         "Cw_q q vss {0.15f*wire}",
         "Cw_qb qb vss {0.15f*wire}",
     ]

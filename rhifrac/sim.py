@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from rhifrac.measure import read_wrdata
 
 
@@ -75,6 +77,14 @@ def run(deck, path, stop, vectors, minutes=60):
 
     _ngspice(path, minutes, stop)
     values = read_wrdata(data, vectors)
+
+    # Steps of 1e-22 s at coincident source edges print as repeated times at 12 digits;
+    # only the last point of each repeated time is kept.
+    time = values["time"]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path.name}: time runs backwards in {data.name}")
+    kept = np.append(np.diff(time) > 0, True)
+    values = {name: column[kept] for name, column in values.items()}
     time = values["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path.name}: stopped at {time[-1]:.4g} s, before {stop:.4g} s")
@@ -100,7 +110,8 @@ def operating_point(deck, path, names, minutes=10):
 
 
 # With XSPICE bridges in the deck, ngspice can report "timestep too small" on the
-# stop time itself, after the last point is stored. Only that case is passed over.
+# stop time itself, after the last point is stored, and then exit 1. Only that
+# case is passed over, and run() still checks that the data reach the stop time.
 END_OF_RUN = re.compile(r"(?i)timestep too small; time = (\S+), timestep")
 FOLLOW_ON = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|incomplete or empty netlist|"
                        r"no \.plot|no simulations run).*$")
@@ -114,12 +125,13 @@ def _ngspice(path, minutes, stop=None):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path.name}: ngspice ran past {minutes} minutes") from None
     log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise SimulationError(f"{path.name}: ngspice exited {done.returncode}; see {log}")
     text = done.stdout + done.stderr
     ended = END_OF_RUN.search(text)
-    if stop is not None and ended and float(ended.group(1).rstrip(",")) >= stop * (1 - 1e-9):
+    at_stop = stop is not None and ended is not None and float(ended.group(1).rstrip(",")) >= stop * (1 - 1e-9)
+    if at_stop:
         text = FOLLOW_ON.sub("", text)
+    if done.returncode and not (at_stop and done.returncode == 1):
+        raise SimulationError(f"{path.name}: ngspice exited {done.returncode}; see {log}")
     if bad := FAILURE.search(text):
         raise SimulationError(f"{path.name}: {bad.group(0).strip()}; see {log}")
     return done.stdout

@@ -61,11 +61,22 @@ def test_failure_at_the_stop_time_only_passes(tmp_path, monkeypatch):
     def fake(at):
         def run(*arguments, **options):
             (tmp_path / "rc.dat").write_text(" time v(out)\n 0 0\n 6e-09 1\n")
-            return subprocess.CompletedProcess(arguments, 0, stdout=log.format(at=at), stderr="")
+            return subprocess.CompletedProcess(arguments, 1, stdout=log.format(at=at), stderr="")
         return run
 
     monkeypatch.setattr(sim.subprocess, "run", fake("6e-09"))
     assert sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])["time"][-1] == 6e-9
     monkeypatch.setattr(sim.subprocess, "run", fake("5e-09"))
-    with pytest.raises(sim.SimulationError, match="(?i)timestep too small"):
+    with pytest.raises(sim.SimulationError, match="exited 1"):
         sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
+
+
+def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
+    def run(*arguments, **options):
+        (tmp_path / "rc.dat").write_text(" time v(out)\n 0 0\n 1e-09 0.2\n 1e-09 0.3\n 6e-09 1\n")
+        return subprocess.CompletedProcess(arguments, 0, stdout="", stderr="")
+
+    monkeypatch.setattr(sim.subprocess, "run", run)
+    values = sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
+    assert list(values["time"]) == [0, 1e-9, 6e-9]
+    assert list(values["v(out)"]) == [0, 0.3, 1]

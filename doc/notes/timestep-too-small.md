@@ -17,3 +17,9 @@ abstol, vntol, pivrel, a looser reltol, gear integration, xmu of 0.1 to 0.4, KLU
 
 Fix: every transient of the whole top uses a 2 ps maximum step, which is the rate measured in the note
 on the loop's run time. Block benches keep their own steps at 1 or 2 ps.
+
+At the slow corner every run of the top with the co-simulated logic ends with "timestep too small" on
+the stop time itself, named at a node of the logic's output bridges, and ngspice exits 1. The last point
+is already stored. The runner passes over exactly that case (the failure at the stop time, exit code 1),
+and still checks that the saved data reach the stop time. A failure at any earlier time still fails the
+run.

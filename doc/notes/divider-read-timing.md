@@ -1,0 +1,24 @@
+# The divider must take its whole word at one instant
+
+The plan's divider is a chain of 2/3 cells. In such a chain the last cell reads its bit early in the
+output cycle and the first cell reads late. The latch's decision for the cycle in progress reaches the
+divider about 0.1 ns after the reference edge, and the divided edge may lie 4.5 cycles either side of
+it, so a new word can arrive while some cells have read and others have not. The cycle then takes a
+mixed ratio that neither S nor M knows, and the loop's phase jumps.
+
+Fix: the divider is a five-bit ripple counter with a dynamic match node. Its five input inverters are
+clocked and take the whole word at one instant, on the clock fall between counts 5 and 6 after the div
+edge (5.4 cycles from div's crossing). div is high for counts 0 to 4 and low for the rest, because the
+fall must be placed before the word is known. The window for a new word is therefore about 4.9 to 5.4
+cycles after the div edge, which fits a decision 0.1 ns after a reference edge that the divided edge
+leads by 4.5 cycles. At ratio 10 the low time is 4.92 to 4.94 cycles, not 5, because div falls about
+11 ps later than it rises.
+
+Failures met on the way, all in transistor runs of the divider bench:
+- False hits at 7 GHz from charge sharing in the five-high match stack: bit 0 moved to the top and the
+  two lowest stack nodes are precharged.
+- Hits undone by the restart: the restart is driven from the latched hit and the input window.
+- A div rise delay that moved 9 ps with the word, from charge dumped into a floating node: the release
+  chain was reordered and a keeper driven by div added.
+- False hits at fast and hot with a 3 GHz input, from leakage on the match node over long cycles: a
+  leakage keeper.
