@@ -43,7 +43,9 @@ First review
      - High (lock)
      - div high and low for at least 5 oscillator cycles at every ratio 10 to 24 and corner.
      - The mmd bench prints the least high and low time at every corner, held by the project rows
-       ``mmd_high_cycles`` and ``mmd_low_cycles``. The model's slip case is not built yet.
+       ``mmd_high_cycles`` and ``mmd_low_cycles``. div is high for 5 cycles and low for N − 5, so at
+       ratio 10 the low time reads 4.86 to 4.91 cycles, just under 5, and both rows stay open. The
+       model's slip case is not built yet.
    * - R4
      - A binary capacitor band gives steps from 9.5% to 4.1%, and a 7.8% DAC leaves holes at the slow
        corner.
@@ -129,8 +131,10 @@ Review of the amended plan
      - The decision sets the ratio of the cycle in progress, and div is high for about half of each
        ratio.
      - ``rtl/pml.sv`` forms the ratio combinationally from the latch decision, the mmd bench checks
-       the timed load, and the loop bench locks at the typical corner. The 100 µs model run is not
-       built yet.
+       the timed load, and the loop bench locks at every corner. div is high for 5 cycles rather than
+       half the ratio, because its fall must be placed before the word is taken
+       (``doc/notes/divider-read-timing.md``), so the early side of the read window is 5 cycles at
+       every ratio. The 100 µs model run is not built yet.
    * - D3
      - A phase-span limit of 3 cycles fails 19% of locked windows at the slow corner.
      - Medium (lock)

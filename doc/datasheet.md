@@ -60,7 +60,28 @@ corner, for a 5 MHz loop.
 
 ## Measured figures
 
-RESULTS_TABLE
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, netlist |
+|---|---|---|---|---|---|
+| lowest frequency, all bands (GHz) | 2.767 | 2.221 | 3.389 | at most 3.6 | tuning, schematic |
+| highest frequency, all bands (GHz) | 7.225 | 5.348 | 9.566 | at least 4.8 | tuning, schematic |
+| least overlap of adjacent bands (% of a step) | 83.9 | 94.9 | 62.5 | at least 20 | tuning, schematic |
+| locked frequency error, last 1 µs (ppm) | 74.4 | 96.9 | 53.8 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span, last 1 µs (cycles) | 0.98 | 0.91 | 1.00 | at most 4 | loop, settling run on fitted stand-ins |
+| divider counts unequal to the word, ten cycles | 0 | 0 | 0 | 0 | loop, transistors and co-simulated logic |
+| latch decisions against the edge order, ten cycles | 0 | 0 | 0 | 0 | loop, transistors and co-simulated logic |
+| phase error lowers the code and slows the ring | yes | yes | yes | yes | loop, transistors and co-simulated logic |
+| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
+| div high after its edge, least (cycles) | 5.04 | 5.04 | 5.03 | at least 5 | mmd, schematic |
+| div low before its edge, least (cycles) | 4.89 | 4.86 | 4.91 | at least 5, open | mmd, schematic |
+| DTC span (ps) | 494 | 676 | 340 | at least 306 | dtc, schematic |
+| DTC INL (% of a 4.8 GHz period) | 0.38 | 1.11 | 0.23 | at most 1, open at ss | dtc, schematic |
+| latch clock to decision, worst (ps) | 29.5 | 37.4 | 22.9 | at most 50 | latch, schematic |
+| jitter, spur, cold start | | | | 5 ps, −35 dBc, 10 µs | model not built |
+| power at 4.8 GHz, prescaler ratio, gated pulse | | | | 32 mW, 16, 45% | benches not written |
+
+All figures are from one `signoff run signoff/rhifrac.toml` of this tree through `.ci/run` in a clean
+clone (the table is copied from `build/signoff/rhifrac/spec/values.csv`). The stretch rows at doubled
+wire loads move the tuning figures by under 0.6%.
 
 ## Not built yet
 

@@ -11,7 +11,7 @@ clocked and take the whole word at one instant, on the clock fall between counts
 edge (5.4 cycles from div's crossing). div is high for counts 0 to 4 and low for the rest, because the
 fall must be placed before the word is known. The window for a new word is therefore about 4.9 to 5.4
 cycles after the div edge, which fits a decision 0.1 ns after a reference edge that the divided edge
-leads by 4.5 cycles. At ratio 10 the low time is 4.92 to 4.94 cycles, not 5, because div falls about
+leads by 4.5 cycles. At ratio 10 the low time is 4.86 to 4.91 cycles, not 5, because div falls about
 11 ps later than it rises.
 
 Failures met on the way, all in transistor runs of the divider bench:

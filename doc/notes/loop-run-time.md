@@ -23,4 +23,5 @@ specification's two runs at every corner:
   the divider aligned, which show the right divider count, the right latch decisions and a correction of
   the right sign.
 
-The whole 2 µs run on transistors stays open on the pending list.
+In CI the loop bench, with its fitting runs, takes 7.7 to 8.5 CPU minutes a corner. The whole 2 µs run
+on transistors stays open on the pending list.
