@@ -135,12 +135,3 @@ def _ngspice(path, minutes, stop=None):
     if bad := FAILURE.search(text):
         raise SimulationError(f"{path.name}: {bad.group(0).strip()}; see {log}")
     return done.stdout
-
-
-def spiceinit(folder):
-    """Start-up file for runs outside signoff, which writes its own."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT unset")
-    Path(folder, ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")

@@ -1,8 +1,8 @@
 # The bias filter settles slowly at start-up
 
 A PMOS-only bypass switch across the filter resistor could not pass the 0.3 V gate level of the DAC's
-sources, so the filter still settled with its 11 kHz pole. The plan allows 0.2 µs for the bias at cold
-start, and a second review of the plan pointed out that an unsettled DAC leaves too little span for the
+sources, so the filter still settled with its 11 kHz pole. The start-up budget of the architecture notes (section "Budgets") allows 0.2 µs for the bias at cold
+start, and case S1 of the design review points out that an unsettled DAC leaves too little span for the
 band search.
 
 Fix: a transmission-gate bypass, driven by `fast`, with more bias current and a stronger start-up kick.

@@ -1,6 +1,6 @@
 # The divider must take its whole word at one instant
 
-The plan's divider is a chain of 2/3 cells. In such a chain the last cell reads its bit early in the
+The divider of the architecture notes (section "Blocks") is a chain of 2/3 cells. In such a chain the last cell reads its bit early in the
 output cycle and the first cell reads late. The latch's decision for the cycle in progress reaches the
 divider about 0.1 ns after the reference edge, and the divided edge may lie 4.5 cycles either side of
 it, so a new word can arrive while some cells have read and others have not. The cycle then takes a
