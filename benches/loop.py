@@ -265,9 +265,8 @@ def main():
     corner = sim.corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    band, lock_code, kdco, f_mid = lock_point(corner)
+    band, lock_code, kdco, f_center = lock_point(corner)
     dtc_zero, dtc_step = dtc_delays(corner)
-    f_center = f_mid
 
     # Settling: the DAC 16 codes off its lock code and S 4 cycles off
     preset = lock_code + CODE_OFFSET if lock_code + CODE_OFFSET <= 255 else lock_code - CODE_OFFSET
