@@ -68,7 +68,7 @@ def run(deck, path, stop, vectors, minutes=60):
     path = Path(path)
     data = path.with_suffix(".dat")
     data.unlink(missing_ok=True)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
                f"wrdata {data.name} {' '.join(vectors)}", ".endc", ".end"]
     text = deck.rstrip()
     if text.lower().endswith(".end"):
@@ -97,7 +97,7 @@ def operating_point(deck, path, names, minutes=10):
     text = deck.rstrip()
     if text.lower().endswith(".end"):
         text = text[:-4].rstrip()
-    control = [".control", "option numdgt=12", "run", f"print {' '.join(names)}", ".endc", ".end"]
+    control = [".control", "set num_threads=1", "option numdgt=12", "run", f"print {' '.join(names)}", ".endc", ".end"]
     path.write_text(text + "\n" + "\n".join(control) + "\n")
     output = _ngspice(path, minutes)
     values = {}

@@ -5,41 +5,42 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import blocks  # noqa: E402
+import dtc  # noqa: E402
+import latch  # noqa: E402
 import loop  # noqa: E402
 
 # DTC FIGURES
 
 
 def test_dtc_straight_line_has_no_inl():
-    delay = 100e-12 + 4e-12 * np.arange(blocks.CODES)
-    span, inl, monotonic = blocks.dtc_figures(delay)
+    delay = 100e-12 + 4e-12 * np.arange(dtc.CODES)
+    span, inl, monotonic = dtc.dtc_figures(delay)
     assert span == pytest.approx(127 * 4e-12)
     assert inl == pytest.approx(0, abs=1e-9)
     assert monotonic
 
 
 def test_dtc_bow_reads_its_size():
-    codes = np.arange(blocks.CODES)
+    codes = np.arange(dtc.CODES)
     bow = 2.0833e-12 * np.sin(np.pi * codes / 127)          # 1% of a 4.8 GHz period at mid-code
-    span, inl, monotonic = blocks.dtc_figures(4e-12 * codes + bow)
+    span, inl, monotonic = dtc.dtc_figures(4e-12 * codes + bow)
     assert inl == pytest.approx(1.0, rel=0.01)
     assert monotonic
 
 
 def test_dtc_step_back_is_not_monotonic():
-    delay = 4e-12 * np.arange(blocks.CODES)
+    delay = 4e-12 * np.arange(dtc.CODES)
     delay[64] = delay[62]
-    assert not blocks.dtc_figures(delay)[2]
+    assert not dtc.dtc_figures(delay)[2]
 
 
 def test_dtc_needs_every_code():
     with pytest.raises(ValueError):
-        blocks.dtc_figures(np.arange(100) * 1e-12)
-    delay = np.arange(blocks.CODES) * 1e-12
+        dtc.dtc_figures(np.arange(100) * 1e-12)
+    delay = np.arange(dtc.CODES) * 1e-12
     delay[3] = np.nan
     with pytest.raises(ValueError):
-        blocks.dtc_figures(delay)
+        dtc.dtc_figures(delay)
 
 
 # LATCH DECISIONS
@@ -58,20 +59,20 @@ def test_latch_worst_delay_either_order():
     pattern = [1, 0, 1, 0]
     for delays in ([0, 30e-12, 50e-12, 40e-12], [0, 50e-12, 30e-12, 40e-12]):
         time, clock, q = latch_waves(pattern, delays)
-        worst, correct = blocks.decisions(time, clock, q, 0.35, pattern)
+        worst, correct = latch.decisions(time, clock, q, 0.35, pattern)
         assert worst == pytest.approx(50e-12, abs=2e-12)
         assert correct
 
 
 def test_latch_wrong_decision_is_caught():
     time, clock, q = latch_waves([1, 0, 0, 1], [0, 40e-12, 40e-12, 40e-12])
-    assert not blocks.decisions(time, clock, q, 0.35, [1, 0, 1, 1])[1]
+    assert not latch.decisions(time, clock, q, 0.35, [1, 0, 1, 1])[1]
 
 
 def test_latch_missing_edges_fail():
     time, clock, q = latch_waves([1, 0], [0, 40e-12])
     with pytest.raises(ValueError):
-        blocks.decisions(time, clock, q, 0.35, [1, 0, 1, 0, 1])
+        latch.decisions(time, clock, q, 0.35, [1, 0, 1, 0, 1])
 
 
 # STAND-IN EDGES

@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rhifrac import sim  # noqa: E402
+
+REFERENCE_PERIOD = 4e-9
+
+# Nodes held only by leakage (an off capacitor of the DTC, a dynamic node of a
+# single-phase divider) stopped the operating point of the prescaler at the
+# fast, cold corner. 10 Gohm from every node to ground draws at most 74 pA.
+OPTIONS = ".option method=trap rshunt=1e10"
+
+# Reference pad: 50 ohm, 100 ps edges, and an estimated 0.5 pF of pad and ESD
+# capacitance
+PAD = """Vpad pad 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
+Rpad pad ref_in 50
+Cpad ref_in 0 500f"""
+
+
+def stop_time(cycles):
+    return float(f"{cycles * REFERENCE_PERIOD + 0.5e-9:.6g}")
+
+
+def rising_after(edges, start, stop, what):
+    found = edges[(edges > start) & (edges < stop)]
+    if found.size == 0:
+        raise sim.SimulationError(f"no {what} edge between {start:.4g} s and {stop:.4g} s")
+    return found[0]
+
+
+def run_bench(name, bench):
+    """Run one bench at the corner that signoff sets, exiting non-zero on any failure."""
+    try:
+        bench(sim.corner())
+    except (sim.SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
