@@ -28,8 +28,10 @@ test: build
 # The plot is committed as doc/plots/lock_transient.png from a run at the typical corner.
 LOOP_RUN := build/signoff/rhifrac.sim.loop/spec/loop/$(CORNER)
 
+# A row that misses is a result, so the plot is drawn whatever signoff's verdict, and make
+# fails only when the bench left no run to plot.
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m rhifrac.plots $(LOOP_RUN) build/lock_transient_$(CORNER).png
 	@echo "lock transient: build/lock_transient_$(CORNER).png"
 

@@ -202,3 +202,128 @@ Second reading of the plan
      - High (invariants)
      - Drop ``gate_en`` first, and hold band, code and bias until the gate has closed.
      - Not built yet (sequencer and gate bench).
+
+Review of the first loop
+------------------------
+
+The first closed loop locked at the three corners. Its review read the netlists, the benches and the
+waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a reference-rate plant and ran
+.noise of the ring, header, DAC and bias at the lock point. L1 to L4 changed the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - One period of DTC dither leaves a periodic error of φ against the sub-cycle position: −16.3 dBc
+       at 16 + 10 kHz in tracking, −13.7 to −19.6 dBc in the bare PML.
+     - High (spur)
+     - The DTC cancels the modulator's accumulated error M plus one period of dither, with a span of
+       at least 5.5 periods at 3.6 GHz.
+     - STATUS_L1
+   * - L2
+     - The bias filter resistor's noise through the DAC's 22 mS gives 2.32 nA/√Hz at 10 kHz, 42 ps
+       through a 25 kHz loop.
+     - High (jitter)
+     - The DAC's gates come from a node that is quiet by construction.
+     - STATUS_L2
+   * - L3
+     - The header's flicker (676 pA/√Hz at 10 kHz, corner near 2 MHz) gives 13.5 ps.
+     - High (jitter)
+     - A much larger gate area or a resistor feed.
+     - STATUS_L3
+   * - L4
+     - At the slow corner the ring draws 9.5 mW, where the thermal bound is −101 to −103 dBc/Hz at
+       1 MHz, and whole-cycle steps need −103.
+     - High (jitter)
+     - More ring power at the slow corner within the power row, and fine PML steps in tracking.
+     - STATUS_L4
+   * - L5
+     - A 40-code step of the free-running frequency pins φ at the clamp in the tracking gear for
+       1.5 ms.
+     - High (lock)
+     - Back to the acquisition gear when |φ| exceeds 8 cycles, with anti-windup.
+     - Not built yet (sequencer and the logic bench's frequency step).
+   * - L6
+     - The ratio resets to 16, so at FCW 19.2 S loads with the latch input at −8.9 cycles, and the
+       settling run's divider stand-in hides it.
+     - Medium (start-up)
+     - The ratio resets from the frequency word, S loads once the decisions alternate, and the
+       stand-in takes the transistors' timing.
+     - STATUS_L6
+   * - L7
+     - An overloaded PML drives the integrator to the top rail whatever the sign of the error.
+     - Medium (calibration)
+     - The direction of a search comes from a frequency count.
+     - Not built yet (band search and the logic bench's writes both ways).
+   * - L8
+     - The latch kicks div down by 260 to 290 mV at every reference edge while div is high.
+     - Medium (lock margin)
+     - A buffer for the latch's div input, or less kickback.
+     - STATUS_L8
+   * - L9
+     - The logic's bridges drive the blocks through 2 kΩ instead of a transistor inverter.
+     - Low (bench realism)
+     - An inverter after each bridge.
+     - STATUS_L9
+
+Review of the second architecture
+---------------------------------
+
+L1 to L4 changed the architecture, so the amended plan was read once more with the same method, by
+reading and by reference-rate NumPy runs of its equations. No circuit was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - M cleared at an arbitrary load shifts the DTC codes by up to 2 periods, and at C = −1.0 the
+       line is −33 dBc.
+     - High (spur)
+     - M comes from the modulator's state and a load or relock clears S only.
+     - STATUS_A1
+   * - A2
+     - Fine steps follow at most 1/16 cycle a period, so a 10 mV supply step reaches |φ| > 8 only
+       after 1.94 µs, 193 cycles off.
+     - High (lock)
+     - Whole steps outside lock and in acquisition, and 16 decisions of one sign return to whole
+       steps.
+     - STATUS_A2
+   * - A3
+     - A sign-LMS on the whole code settles 12% off, because the dither moves the decisions.
+     - Margin (spur)
+     - The LMS correlates the decisions with sign(M) only.
+     - STATUS_A3
+   * - A4
+     - A monitor window timed by the DTC's output errs by up to 84 ppm.
+     - Margin (monitor)
+     - The reference buffer gives an output ahead of the DTC, which times the window.
+     - STATUS_A4
+   * - A5
+     - In the 5 MHz gear, 24 cycles after a 4-cycle step score a 30% gain error at only 13 to 18%.
+     - Medium (model agreement)
+     - A 16-code frequency step with the PI held in a slow gear, and self-tests of a 30% K_dco error
+       and a 0.05-cycle latch offset.
+     - STATUS_A5
+   * - A6
+     - A band hop switches all four band bits at once under an open gate.
+     - High (invariants)
+     - The bits change together from one register, and the gate bench runs a hop at the largest
+       band step.
+     - Not built yet (sequencer and gate bench).
+   * - A7
+     - A DTC code taken on the falling edge of the delayed clock leaves about 0.5 ns to settle.
+     - Margin (spur)
+     - The code changes just after the ref_clk edge and settles in the low half of ref_in.
+     - STATUS_A7

@@ -29,8 +29,6 @@ synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verila
 Every figure below is from the schematic (nothing is drawn). Figures from the model are not available
 yet, because the model is not built.
 
-| Figure | Typical | Slow | Fast | Limit | Source |
-|---|---|---|---|---|---|
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, netlist |
 |---|---|---|---|---|---|
 | lowest frequency, all bands (GHz) | 2.767 | 2.221 | 3.389 | at most 3.6 | tuning, schematic |
