@@ -26,10 +26,11 @@ SWEEP = 1e3 * 10 ** (np.arange(81) / 10)         # up to 100 GHz, for the white 
 STAGES = ("p1", "p2", "p3", "p4")
 SUPPLY = "vring"
 KICK_START = 2e-9
+STEPS_PER_CYCLE = 200
 KICK_GAP = 0.5e-9           # least time from one kick to the next
 KICK_SKIP = 0.12e-9         # edges this soon after a kick are left out of the fit
-KICKS_PER_STAGE = 9         # spread over the cycle, plus one at the stage's own edge
-SUPPLY_KICKS = 7
+KICKS_PER_STAGE = 7         # spread over the cycle, plus one at the stage's own edge
+SUPPLY_KICKS = 5
 STAGE_CHARGE = 4e-15        # a few % of a stage's charge swing
 SUPPLY_CHARGE = 10e-15
 SEED = 1
@@ -85,9 +86,9 @@ def ring_sources(netlist):
 
 # RUNS
 
-def with_lines(deck, lines, stop, saved):
+def with_lines(deck, lines, stop, saved, step=2e-12):
     # Saving only what is read takes a quarter off the run time.
-    lines = [*lines, ".save " + " ".join(saved), f".tran 2p {stop:.6g}"]
+    lines = [*lines, ".save " + " ".join(saved), f".tran {step:.4g} {stop:.9g}"]
     text, count = re.subn(r"(?m)^\.tran\s.*$", "\n".join(lines), deck)
     if count != 1:
         raise sim.SimulationError("the tuning deck has no single .tran line")
@@ -144,13 +145,12 @@ def schedule(plus, minus):
     for stage in STAGES:
         edge = 0.5 * (stage_edge_phase(plus, stage) + stage_edge_phase(minus, stage))
         at_edge = add(stage, edge, STAGE_CHARGE)
-        if stage in ("p1", "p3"):
-            add(stage, edge, STAGE_CHARGE / 2, "half", at_edge)
-        spread = (np.arange(KICKS_PER_STAGE) + random.uniform(0.15, 0.85, KICKS_PER_STAGE)) / KICKS_PER_STAGE
-        first = [add(stage, phase, STAGE_CHARGE) for phase in spread][0]
         if stage == "p1":
+            add(stage, edge, STAGE_CHARGE / 2, "half", at_edge)
             add("n1", edge + 0.5, STAGE_CHARGE, "mirror", at_edge)
-            add("n1", spread[0] + 0.5, STAGE_CHARGE, "mirror", first)
+        spread = (np.arange(KICKS_PER_STAGE) + random.uniform(0.15, 0.85, KICKS_PER_STAGE)) / KICKS_PER_STAGE
+        for phase in spread:
+            add(stage, phase, STAGE_CHARGE)
     spread = (np.arange(SUPPLY_KICKS) + random.uniform(0.15, 0.85, SUPPLY_KICKS)) / SUPPLY_KICKS
     first = [add(SUPPLY, phase, SUPPLY_CHARGE) for phase in spread][0]
     add(SUPPLY, spread[0], SUPPLY_CHARGE / 2, "half", first)
@@ -161,25 +161,37 @@ def schedule(plus, minus):
     origin = 0.5 * (plus["rising"][count - 1] + minus["rising"][count - 1])
     period = 0.5 * (np.median(np.diff(plus["rising"])) + np.median(np.diff(minus["rising"])))
 
-    # whichever kick can come first goes next
+    # Whichever kick can come first goes next, and the kicks that repeat it
+    # follow at once, because every kick moves the phase of the later ones.
+    followers = {}
+    for index, kick in enumerate(plan):
+        if kick["pair"] is not None:
+            followers.setdefault(kick["pair"], []).append(index)
+    slot = lambda index, earliest: origin + (np.ceil((earliest - origin) / period - plan[index]["phase"])
+                                             + plan[index]["phase"]) * period
     order, times, earliest = [], [], KICK_START
-    waiting = list(range(len(plan)))
+    waiting = [index for index, kick in enumerate(plan) if kick["pair"] is None]
     while waiting:
-        start = {i: origin + (np.ceil((earliest - origin) / period - plan[i]["phase"]) + plan[i]["phase"]) * period
-                 for i in waiting}
-        chosen = min(waiting, key=start.get)
+        chosen = min(waiting, key=lambda index: slot(index, earliest))
         waiting.remove(chosen)
-        order.append(chosen)
-        times.append(start[chosen])
-        earliest = start[chosen] + KICK_GAP
+        for index in [chosen] + followers.get(chosen, []):
+            order.append(index)
+            times.append(slot(index, earliest))
+            earliest = times[-1] + KICK_GAP
     position = {index: k for k, index in enumerate(order)}
     kicks = [dict(plan[i], pair=None if plan[i]["pair"] is None else position[plan[i]["pair"]]) for i in order]
     return kicks, np.array(times)
 
 
-def kick_deck(corner, band, code, kicks, times, stop, scale, saved):
-    """The tuning deck with one PWL current source a kicked node; scale 0 gives the same breakpoints."""
-    lines = []
+def kick_deck(corner, band, code, kicks, times, stop, scale, step):
+    """The tuning deck with one PWL current source a kicked node; scale 0 gives the same breakpoints.
+
+    Truncation-error control would cut the steps differently in the kicked
+    and the unkicked run, and at the fast corner their edges then differed by
+    20 fs with no kick at all. It is therefore turned off, and steps of a
+    200th of a period keep the error of the fixed steps down.
+    """
+    lines = [".option trtol=100"]
     for node in dict.fromkeys(kick["node"] for kick in kicks):
         points = ["0 0"]
         for kick, start in zip(kicks, times):
@@ -193,14 +205,36 @@ def kick_deck(corner, band, code, kicks, times, stop, scale, saved):
         lines.append(f"Ikick_{node} 0 {net} PWL(")
         lines += ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
         lines.append("+ )")
-    return with_lines(tuning.deck(corner, band, code), lines, stop, saved)
+    return with_lines(tuning.deck(corner, band, code), lines, stop, WAVEFORMS, step)
+
+
+def kick_runs(corner, band, code, kicks, times, stop, period):
+    """The unkicked and the kicked run on the same steps and breakpoints.
+
+    With fixed steps a step can land within a rounding error of a kick's
+    breakpoint, and ngspice then stops with "timestep too small". Both runs
+    are then made again with steps 3% shorter, once.
+    """
+    for attempt, step in enumerate(np.floor(period / STEPS_PER_CYCLE * np.array([1, 0.97]) / 1e-15) * 1e-15):
+        try:
+            runs = {}
+            for tag, scale in (("reference", 0), ("kicked", 1)):
+                path = corner.folder / f"ring_noise_b{band:02d}_c{code:03d}_{tag}.sp"
+                values = sim.run(kick_deck(corner, band, code, kicks, times, stop, scale, step), path, stop, WAVEFORMS)
+                runs[tag] = oscillation(values, KICK_START / 2, path.name)
+            return runs
+        except sim.SimulationError:
+            log = path.with_suffix(".log")
+            if attempt or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
 
 
 # ISF
 
 def isf_from_kicks(reference, kicked, kicks, times):
     shifts, tail, residual = noise.kick_shifts(reference["edges"], kicked["edges"], times, KICK_SKIP)
-    phases = noise.cycle_phase(times + 2e-12, reference["rising"])
+    # phase in the kicked run itself, which earlier kicks have moved by up to 2% of a cycle
+    phases = noise.cycle_phase(times + 2e-12, kicked["rising"])
     charges = np.array([kick["charge"] for kick in kicks])
     isf = shifts / charges
     records = [dict(kick, phase=float(phase), shift_s=float(shift)) for kick, phase, shift in zip(kicks, phases, shifts)]
@@ -345,12 +379,9 @@ def ring_noise(corner, band, code):
         / (2 * PROBE_CURRENT)
 
     kicks, times = schedule(plus, minus)
-    stop = times[-1] + 2 * KICK_GAP
-    runs = {}
-    for tag, scale, vectors in (("reference", 0, WAVEFORMS), ("kicked", 1, ["v(osc_p)", "v(osc_n)"])):
-        path = corner.folder / f"ring_noise_b{band:02d}_c{code:03d}_{tag}.sp"
-        values = sim.run(kick_deck(corner, band, code, kicks, times, stop, scale, vectors), path, stop, vectors)
-        runs[tag] = oscillation(values, KICK_START / 2, path.name)
+    stop = np.ceil((times[-1] + 2 * KICK_GAP) / 1e-12) * 1e-12
+    period = 0.5 * (np.median(np.diff(plus["rising"])) + np.median(np.diff(minus["rising"])))
+    runs = kick_runs(corner, band, code, kicks, times, stop, period)
     reference = runs["reference"]
     f_osc = measure.frequency_by_slope(reference["rising"][reference["rising"] > KICK_START])
 
@@ -391,17 +422,35 @@ def ring_noise(corner, band, code):
 
 
 def summary(result):
-    """L(f) by source at a few offsets, and the figures of the checks, for a record."""
+    """L(f) by source at a few offsets, the corners, the currents at 10 kHz and the checks, for a record."""
     frequency = result["frequency_hz"]
-    offsets = (40e3, 100e3, 1e6)
-    at = lambda s_phi, f: float(noise.l_dbc(np.exp(np.interp(np.log(f), np.log(frequency), np.log(s_phi)))))
+    at = lambda values, f: float(np.exp(np.interp(np.log(f), np.log(frequency), np.log(values))))
     total = sum(result["sources"].values())
-    table = {name: {f"{f:g}": at(s_phi, f) for f in offsets} for name, s_phi in result["sources"].items()}
-    table["total"] = {f"{f:g}": at(total, f) for f in offsets}
-    return {"f_osc_hz": result["f_osc_hz"], "l_dbc_hz": table, "k_i_hz_per_a": result["k_i_hz_per_a"],
-            "linearity": result["isf"]["linearity"], "mirror_error": result["isf"]["mirror_error"],
-            "tail_s": result["isf"]["tail_s"], "residual_s": result["isf"]["residual_s"],
-            "cpu_s": result["cpu_s"]}
+    table = {name: {f"{f:g}": float(noise.l_dbc(at(s_phi, f))) for f in (40e3, 100e3, 1e6)}
+             for name, s_phi in dict(result["sources"], total=total).items()}
+    parts = result["parts"]
+    corners = {"ring": noise.crossing_frequency(frequency, parts["ring"]["excess"], parts["ring"]["white"]),
+               "total": noise.crossing_frequency(frequency, sum(part["excess"] for part in parts.values()),
+                                                 sum(part["white"] for part in parts.values()))}
+
+    # noise currents into vring, averaged over the cycle
+    currents = result["currents"]["sources"]
+    mean = lambda entries: sum(entry["psd"].mean(axis=0) for entry in entries)
+    supply = mean(currents["dac"] + currents["bias"])
+    resistor = mean([entry for entry in currents["bias"] if entry["device"].lower() == "rfilter"])
+    header = mean(currents["header"])
+    header_white = float(np.mean(currents["header"][0]["white"]))
+    into_vring = {"dac_and_bias_a_rthz": float(np.sqrt(at(supply, 1e4))),
+                  "dac_alone_a_rthz": float(np.sqrt(at(mean(currents["dac"]), 1e4))),
+                  "resistor_share": at(resistor, 1e4) / at(supply, 1e4),
+                  "header_a_rthz": float(np.sqrt(at(header, 1e4))),
+                  "header_white_a_rthz": float(np.sqrt(header_white)),
+                  "header_flicker_corner_hz": noise.crossing_frequency(frequency, np.clip(header - header_white, 1e-40, None),
+                                                                       np.full(frequency.size, header_white))}
+    isf = result["isf"]
+    return {"f_osc_hz": result["f_osc_hz"], "l_dbc_hz": table, "corner_hz": corners, "at_10khz": into_vring,
+            "k_i_hz_per_a": result["k_i_hz_per_a"], "linearity": isf["linearity"], "mirror_error": isf["mirror_error"],
+            "tail_s": isf["tail_s"], "residual_s": isf["residual_s"], "cpu_s": result["cpu_s"]}
 
 
 def main():
