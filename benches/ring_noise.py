@@ -167,8 +167,11 @@ def schedule(plus, minus):
     for index, kick in enumerate(plan):
         if kick["pair"] is not None:
             followers.setdefault(kick["pair"], []).append(index)
-    slot = lambda index, earliest: origin + (np.ceil((earliest - origin) / period - plan[index]["phase"])
-                                             + plan[index]["phase"]) * period
+
+    def slot(index, earliest):
+        phase = plan[index]["phase"]
+        return origin + (np.ceil((earliest - origin) / period - phase) + phase) * period
+
     order, times, earliest = [], [], KICK_START
     waiting = [index for index, kick in enumerate(plan) if kick["pair"] is None]
     while waiting:
@@ -186,10 +189,10 @@ def schedule(plus, minus):
 def kick_deck(corner, band, code, kicks, times, stop, scale, step):
     """The tuning deck with one PWL current source a kicked node; scale 0 gives the same breakpoints.
 
-    Truncation-error control would cut the steps differently in the kicked
-    and the unkicked run, and at the fast corner their edges then differed by
-    20 fs with no kick at all. It is therefore turned off, and steps of a
-    200th of a period keep the error of the fixed steps down.
+    Truncation-error control cut the steps differently in the kicked and the
+    unkicked run at the fast corner, and the edge differences then scattered
+    by up to 20 fs about the kicks' steps. It is therefore turned off, and
+    steps of a 200th of a period keep the error of the fixed steps down.
     """
     lines = [".option trtol=100"]
     for node in dict.fromkeys(kick["node"] for kick in kicks):
