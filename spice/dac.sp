@@ -2,14 +2,14 @@
 
 * INPUT BUFFERS
 * select is low while its bit is set, which turns the PMOS switch on.
-Ncode7_p select7 code7 vdd vdd pmos_lvt nfin=8 l=21n      $ sized to the switch gate
-Ncode7_n select7 code7 vss vss nmos_lvt nfin=8 l=21n
-Ncode6_p select6 code6 vdd vdd pmos_lvt nfin=4 l=21n
-Ncode6_n select6 code6 vss vss nmos_lvt nfin=4 l=21n
-Ncode5_p select5 code5 vdd vdd pmos_lvt nfin=2 l=21n
-Ncode5_n select5 code5 vss vss nmos_lvt nfin=2 l=21n
-Ncode4_p select4 code4 vdd vdd pmos_lvt nfin=2 l=21n
-Ncode4_n select4 code4 vss vss nmos_lvt nfin=2 l=21n
+Ncode7_p select7 code7 vdd vdd pmos_lvt nfin=20 l=21n      $ sized to the switch gate, 2048 fins
+Ncode7_n select7 code7 vss vss nmos_lvt nfin=20 l=21n
+Ncode6_p select6 code6 vdd vdd pmos_lvt nfin=10 l=21n
+Ncode6_n select6 code6 vss vss nmos_lvt nfin=10 l=21n
+Ncode5_p select5 code5 vdd vdd pmos_lvt nfin=5 l=21n
+Ncode5_n select5 code5 vss vss nmos_lvt nfin=5 l=21n
+Ncode4_p select4 code4 vdd vdd pmos_lvt nfin=3 l=21n
+Ncode4_n select4 code4 vss vss nmos_lvt nfin=3 l=21n
 Ncode3_p select3 code3 vdd vdd pmos_lvt nfin=2 l=21n
 Ncode3_n select3 code3 vss vss nmos_lvt nfin=2 l=21n
 Ncode2_p select2 code2 vdd vdd pmos_lvt nfin=2 l=21n
@@ -20,26 +20,25 @@ Ncode0_p select0 code0 vdd vdd pmos_lvt nfin=2 l=21n
 Ncode0_n select0 code0 vss vss nmos_lvt nfin=2 l=21n
 
 * CELLS
-* Each source mirrors the bias diode (40 fins, l=84n), so a unit of 14 fins
-* carries 0.35 times the bias current, 31 uA at tt. Full scale (7.8 mA at tt)
-* is about 35% of the header current. A smaller DAC leaves the top bands of the
-* fast corner without their 20% overlap.
-Nsource7 cell7 ibias vdd vdd pmos_lvt nfin=1792 l=84n    $ 128 units, 2x length for flicker
-Nswitch7 iout select7 cell7 vdd pmos_lvt nfin=1792 l=21n    $ small drop, only 0.2 V above vring
-Nsource6 cell6 ibias vdd vdd pmos_lvt nfin=896 l=84n
-Nswitch6 iout select6 cell6 vdd pmos_lvt nfin=896 l=21n
-Nsource5 cell5 ibias vdd vdd pmos_lvt nfin=448 l=84n
-Nswitch5 iout select5 cell5 vdd pmos_lvt nfin=448 l=21n
-Nsource4 cell4 ibias vdd vdd pmos_lvt nfin=224 l=84n
-Nswitch4 iout select4 cell4 vdd pmos_lvt nfin=224 l=21n
-Nsource3 cell3 ibias vdd vdd pmos_lvt nfin=112 l=84n
-Nswitch3 iout select3 cell3 vdd pmos_lvt nfin=112 l=21n
-Nsource2 cell2 ibias vdd vdd pmos_lvt nfin=56 l=84n
-Nswitch2 iout select2 cell2 vdd pmos_lvt nfin=56 l=21n
-Nsource1 cell1 ibias vdd vdd pmos_lvt nfin=28 l=84n
-Nswitch1 iout select1 cell1 vdd pmos_lvt nfin=28 l=21n
-Nsource0 cell0 ibias vdd vdd pmos_lvt nfin=14 l=84n    $ one unit, 14 fins
-Nswitch0 iout select0 cell0 vdd pmos_lvt nfin=14 l=21n
+* Each unit is a rail-switched PMOS and an ideal resistor from vdd to iout, so no
+* bias noise enters, and the resistor takes most of the drop, which keeps the
+* switch's flicker low. Bit k is 2^k exact copies of bit 0. ibias is unused.
+Nswitch7 cell7 select7 vdd vdd pmos_lvt nfin=2048 l=42n    $ 128 units, full scale 0.46 of the header conductance
+Runit7 cell7 iout {28*rscale}
+Nswitch6 cell6 select6 vdd vdd pmos_lvt nfin=1024 l=42n
+Runit6 cell6 iout {56*rscale}
+Nswitch5 cell5 select5 vdd vdd pmos_lvt nfin=512 l=42n
+Runit5 cell5 iout {112*rscale}
+Nswitch4 cell4 select4 vdd vdd pmos_lvt nfin=256 l=42n
+Runit4 cell4 iout {224*rscale}
+Nswitch3 cell3 select3 vdd vdd pmos_lvt nfin=128 l=42n
+Runit3 cell3 iout {448*rscale}
+Nswitch2 cell2 select2 vdd vdd pmos_lvt nfin=64 l=42n
+Runit2 cell2 iout {896*rscale}
+Nswitch1 cell1 select1 vdd vdd pmos_lvt nfin=32 l=42n
+Runit1 cell1 iout {1792*rscale}
+Nswitch0 cell0 select0 vdd vdd pmos_lvt nfin=16 l=42n    $ 590 ohm at tt, 14% of the unit, 2x length for flicker
+Runit0 cell0 iout {3584*rscale}    $ 4.2 kohm with the switch, 48 uA into 0.5 V at tt
 
 * WIRE LOADS
 Cw_select7 select7 vss {0.15f*wire}

@@ -1,51 +1,51 @@
 .subckt ring band3 band2 band1 band0 vring osc_p osc_n vdd vss
 
 * HEADER
-* The gate is tied to vss rather than to a bias, so no reference noise enters
-* the ring current. The drop of about 0.2 V keeps the header close to
-* saturation, and DAC current into vring then raises the frequency.
-Nheader vring vss vdd vdd pmos_lvt nfin=1320 l=42n       $ about 22 mA at tt, vring near 0.48 V
+* An ideal resistor feeds the ring rather than a PMOS, so the feed adds thermal
+* noise only and no flicker. It also holds vring near 0.5 V at every corner,
+* which narrows the corner spread and keeps the ring's power up at ss.
+Rheader vdd vring {7.5*rscale}    $ 0.2 V drop, about 27 mA at tt
 
 * STAGE 1
 * The loop closes with a twist (n4 drives p1), so four inverting stages oscillate.
-Nmain1p_p p1 n4 vring vdd pmos_lvt nfin=1760 l=42n    $ sets the ring power, 2x length for flicker
-Nmain1p_n p1 n4 vss vss nmos_lvt nfin=1760 l=42n    $ equal fins, ASAP7 PMOS and NMOS match
-Nmain1n_p n1 p4 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain1n_n n1 p4 vss vss nmos_lvt nfin=1760 l=42n
-Nhold1p_p p1 n1 vring vdd pmos_lvt nfin=880 l=42n    $ half the main drive holds antiphase
-Nhold1p_n p1 n1 vss vss nmos_lvt nfin=880 l=42n
-Nhold1n_p n1 p1 vring vdd pmos_lvt nfin=880 l=42n
-Nhold1n_n n1 p1 vss vss nmos_lvt nfin=880 l=42n
+Nmain1p_p p1 n4 vring vdd pmos_lvt nfin=2200 l=42n    $ sets the ring power, 2x length for flicker
+Nmain1p_n p1 n4 vss vss nmos_lvt nfin=2200 l=42n    $ equal fins, ASAP7 PMOS and NMOS match
+Nmain1n_p n1 p4 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain1n_n n1 p4 vss vss nmos_lvt nfin=2200 l=42n
+Nhold1p_p p1 n1 vring vdd pmos_lvt nfin=1100 l=42n    $ half the main drive holds antiphase
+Nhold1p_n p1 n1 vss vss nmos_lvt nfin=1100 l=42n
+Nhold1n_p n1 p1 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold1n_n n1 p1 vss vss nmos_lvt nfin=1100 l=42n
 
 * STAGE 2
-Nmain2p_p p2 p1 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain2p_n p2 p1 vss vss nmos_lvt nfin=1760 l=42n
-Nmain2n_p n2 n1 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain2n_n n2 n1 vss vss nmos_lvt nfin=1760 l=42n
-Nhold2p_p p2 n2 vring vdd pmos_lvt nfin=880 l=42n
-Nhold2p_n p2 n2 vss vss nmos_lvt nfin=880 l=42n
-Nhold2n_p n2 p2 vring vdd pmos_lvt nfin=880 l=42n
-Nhold2n_n n2 p2 vss vss nmos_lvt nfin=880 l=42n
+Nmain2p_p p2 p1 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain2p_n p2 p1 vss vss nmos_lvt nfin=2200 l=42n
+Nmain2n_p n2 n1 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain2n_n n2 n1 vss vss nmos_lvt nfin=2200 l=42n
+Nhold2p_p p2 n2 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold2p_n p2 n2 vss vss nmos_lvt nfin=1100 l=42n
+Nhold2n_p n2 p2 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold2n_n n2 p2 vss vss nmos_lvt nfin=1100 l=42n
 
 * STAGE 3
-Nmain3p_p p3 p2 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain3p_n p3 p2 vss vss nmos_lvt nfin=1760 l=42n
-Nmain3n_p n3 n2 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain3n_n n3 n2 vss vss nmos_lvt nfin=1760 l=42n
-Nhold3p_p p3 n3 vring vdd pmos_lvt nfin=880 l=42n
-Nhold3p_n p3 n3 vss vss nmos_lvt nfin=880 l=42n
-Nhold3n_p n3 p3 vring vdd pmos_lvt nfin=880 l=42n
-Nhold3n_n n3 p3 vss vss nmos_lvt nfin=880 l=42n
+Nmain3p_p p3 p2 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain3p_n p3 p2 vss vss nmos_lvt nfin=2200 l=42n
+Nmain3n_p n3 n2 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain3n_n n3 n2 vss vss nmos_lvt nfin=2200 l=42n
+Nhold3p_p p3 n3 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold3p_n p3 n3 vss vss nmos_lvt nfin=1100 l=42n
+Nhold3n_p n3 p3 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold3n_n n3 p3 vss vss nmos_lvt nfin=1100 l=42n
 
 * STAGE 4
-Nmain4p_p p4 p3 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain4p_n p4 p3 vss vss nmos_lvt nfin=1760 l=42n
-Nmain4n_p n4 n3 vring vdd pmos_lvt nfin=1760 l=42n
-Nmain4n_n n4 n3 vss vss nmos_lvt nfin=1760 l=42n
-Nhold4p_p p4 n4 vring vdd pmos_lvt nfin=880 l=42n
-Nhold4p_n p4 n4 vss vss nmos_lvt nfin=880 l=42n
-Nhold4n_p n4 p4 vring vdd pmos_lvt nfin=880 l=42n
-Nhold4n_n n4 p4 vss vss nmos_lvt nfin=880 l=42n
+Nmain4p_p p4 p3 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain4p_n p4 p3 vss vss nmos_lvt nfin=2200 l=42n
+Nmain4n_p n4 n3 vring vdd pmos_lvt nfin=2200 l=42n
+Nmain4n_n n4 n3 vss vss nmos_lvt nfin=2200 l=42n
+Nhold4p_p p4 n4 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold4p_n p4 n4 vss vss nmos_lvt nfin=1100 l=42n
+Nhold4n_p n4 p4 vring vdd pmos_lvt nfin=1100 l=42n
+Nhold4n_n n4 p4 vss vss nmos_lvt nfin=1100 l=42n
 
 * BAND
 * Each bit drives the shorted source and drain of a PMOS capacitor pair. With
@@ -53,28 +53,28 @@ Nhold4n_n n4 p4 vss vss nmos_lvt nfin=880 l=42n
 * pulls tune to vss and removes that capacitance, so a higher band runs faster.
 * Bit 3 loads stage 1 and bits 2 to 0 load stage 3, which keeps the output stage
 * free of band load.
-Nband3_p tune3 band3 vdd vdd pmos_lvt nfin=70 l=21n    $ channel charge of p and n cancels on tune
-Nband3_n tune3 band3 vss vss nmos_lvt nfin=35 l=21n
-Nvar3p tune3 p1 tune3 vdd pmos_lvt nfin=11616 l=100n    $ eight units
-Nvar3n tune3 n1 tune3 vdd pmos_lvt nfin=11616 l=100n
-Nband2_p tune2 band2 vdd vdd pmos_lvt nfin=35 l=21n
-Nband2_n tune2 band2 vss vss nmos_lvt nfin=18 l=21n
-Nvar2p tune2 p3 tune2 vdd pmos_lvt nfin=5808 l=100n    $ four units
-Nvar2n tune2 n3 tune2 vdd pmos_lvt nfin=5808 l=100n
-Nband1_p tune1 band1 vdd vdd pmos_lvt nfin=18 l=21n
-Nband1_n tune1 band1 vss vss nmos_lvt nfin=9 l=21n
-Nvar1p tune1 p3 tune1 vdd pmos_lvt nfin=2904 l=100n    $ two units
-Nvar1n tune1 n3 tune1 vdd pmos_lvt nfin=2904 l=100n
-Nband0_p tune0 band0 vdd vdd pmos_lvt nfin=9 l=21n
-Nband0_n tune0 band0 vss vss nmos_lvt nfin=4 l=21n
-Nvar0p tune0 p3 tune0 vdd pmos_lvt nfin=1452 l=100n    $ one unit of 1452 fins
-Nvar0n tune0 n3 tune0 vdd pmos_lvt nfin=1452 l=100n
+Nband3_p tune3 band3 vdd vdd pmos_lvt nfin=88 l=21n    $ channel charge of p and n cancels on tune
+Nband3_n tune3 band3 vss vss nmos_lvt nfin=44 l=21n
+Nvar3p tune3 p1 tune3 vdd pmos_lvt nfin=14520 l=100n    $ eight units
+Nvar3n tune3 n1 tune3 vdd pmos_lvt nfin=14520 l=100n
+Nband2_p tune2 band2 vdd vdd pmos_lvt nfin=44 l=21n
+Nband2_n tune2 band2 vss vss nmos_lvt nfin=22 l=21n
+Nvar2p tune2 p3 tune2 vdd pmos_lvt nfin=7260 l=100n    $ four units
+Nvar2n tune2 n3 tune2 vdd pmos_lvt nfin=7260 l=100n
+Nband1_p tune1 band1 vdd vdd pmos_lvt nfin=22 l=21n
+Nband1_n tune1 band1 vss vss nmos_lvt nfin=11 l=21n
+Nvar1p tune1 p3 tune1 vdd pmos_lvt nfin=3630 l=100n    $ two units
+Nvar1n tune1 n3 tune1 vdd pmos_lvt nfin=3630 l=100n
+Nband0_p tune0 band0 vdd vdd pmos_lvt nfin=11 l=21n
+Nband0_n tune0 band0 vss vss nmos_lvt nfin=5 l=21n
+Nvar0p tune0 p3 tune0 vdd pmos_lvt nfin=1815 l=100n    $ one unit of 1815 fins
+Nvar0n tune0 n3 tune0 vdd pmos_lvt nfin=1815 l=100n
 
 * FIXED LOAD
 * This PMOS capacitor to vdd loses capacitance as vring rises, which raises the
 * DAC gain in the top bands and narrows their steps.
-Nfixed_p vdd p2 vdd vdd pmos_lvt nfin=3520 l=100n    $ top band keeps 10% margin at ss
-Nfixed_n vdd n2 vdd vdd pmos_lvt nfin=3520 l=100n
+Nfixed_p vdd p2 vdd vdd pmos_lvt nfin=4400 l=100n    $ top band near 5.9 GHz at ss
+Nfixed_n vdd n2 vdd vdd pmos_lvt nfin=4400 l=100n
 
 * OUTPUT
 * Inverters on vdd restore the vring swing to full rail. The weak cross-coupled
