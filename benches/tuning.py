@@ -15,7 +15,7 @@ POWER_HZ = 4.8e9     # the power row's frequency
 STOP = 5e-9
 SETTLE = 2e-9        # start-up of the slowest band at the slow corner
 SLOPE_CODES = 8      # either side of the code nearest the target
-NOISE_HZ = (1e4, 1e6)
+NOISE_HZ = (1e4, 2.5e4, 1e6)
 BLOCKS = ("ring", "dac", "bias")
 
 # The ring's outputs are buffered, so the clock inputs of mmd and clkgate are
@@ -92,7 +92,7 @@ def noise_deck(corner, band, code, vring, data):
     operating point here, which does not touch the noise of the other devices,
     because the source takes every current into vring.
     """
-    start, stop = NOISE_HZ[0] / 10, NOISE_HZ[1] * 10
+    start, stop = NOISE_HZ[0] / 10, NOISE_HZ[-1] * 10
     return "\n".join([
         f"* tuning noise, band {band}, code {code}",
         corner.includes(),
@@ -259,6 +259,8 @@ def feed_noise(corner, band, code, vring):
     if not data.is_file():
         raise sim.SimulationError(f"{path.name}: no noise data written")
     lines = [line.split() for line in data.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise sim.SimulationError(f"{data.name}: no noise data")
     names, table = lines[0], np.array(lines[1:], dtype=float)
     if names[0] != "frequency":
         raise sim.SimulationError(f"{data.name}: first column is {names[0]!r}, not frequency")
