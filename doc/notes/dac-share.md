@@ -11,3 +11,6 @@ Fix: the DAC full scale is about 35% of the header current (7.8 mA at the typica
 overlap is then 62.6% or more at the three corners. This departs from the 15% of the architecture notes, so more of the
 DAC's bias noise reaches the ring than the jitter budget assumed. The model must take the bias and DAC
 noise at this share before the jitter row can be judged.
+
+The resistor DAC that replaced the current sources (see the note on bias noise through the DAC) has a
+full-scale conductance of 0.46 times the header's, which gives at least 68% overlap at every corner.
