@@ -38,7 +38,7 @@ Runit2 cell2 iout {896*rscale}
 Nswitch1 cell1 select1 vdd vdd pmos_lvt nfin=32 l=42n
 Runit1 cell1 iout {1792*rscale}
 Nswitch0 cell0 select0 vdd vdd pmos_lvt nfin=16 l=42n    $ 590 ohm at tt, 14% of the unit, 2x length for flicker
-Runit0 cell0 iout {3584*rscale}    $ 4.2 kohm with the switch, 48 uA into 0.5 V at tt
+Runit0 cell0 iout {3584*rscale}    $ 4.2 kohm with the switch, 47 uA into 0.5 V at tt
 
 * WIRE LOADS
 Cw_select7 select7 vss {0.15f*wire}

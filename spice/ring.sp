@@ -4,11 +4,11 @@
 * An ideal resistor feeds the ring rather than a PMOS, so the feed adds thermal
 * noise only and no flicker. It also holds vring near 0.5 V at every corner,
 * which narrows the corner spread and keeps the ring's power up at ss.
-Rheader vdd vring {7.5*rscale}    $ 0.2 V drop, about 27 mA at tt
+Rheader vdd vring {7.5*rscale}    $ 0.2 V drop, about 26 mA at tt
 
 * STAGE 1
 * The loop closes with a twist (n4 drives p1), so four inverting stages oscillate.
-Nmain1p_p p1 n4 vring vdd pmos_lvt nfin=2200 l=42n    $ sets the ring power, 2x length for flicker
+Nmain1p_p p1 n4 vring vdd pmos_lvt nfin=2200 l=42n    $ sized to the power row, 2x length for flicker
 Nmain1p_n p1 n4 vss vss nmos_lvt nfin=2200 l=42n    $ equal fins, ASAP7 PMOS and NMOS match
 Nmain1n_p n1 p4 vring vdd pmos_lvt nfin=2200 l=42n
 Nmain1n_n n1 p4 vss vss nmos_lvt nfin=2200 l=42n
