@@ -53,22 +53,22 @@ Nhold4n_n n4 p4 vss vss nmos_lvt nfin=1100 l=42n
 * pulls tune to vss and removes that capacitance, so a higher band runs faster.
 * Bit 3 loads stage 1 and bits 2 to 0 load stage 3, which keeps the output stage
 * free of band load.
-Nband3_p tune3 band3 vdd vdd pmos_lvt nfin=88 l=21n    $ channel charge of p and n cancels on tune
-Nband3_n tune3 band3 vss vss nmos_lvt nfin=44 l=21n
-Nvar3p tune3 p1 tune3 vdd pmos_lvt nfin=14520 l=100n    $ eight units
-Nvar3n tune3 n1 tune3 vdd pmos_lvt nfin=14520 l=100n
-Nband2_p tune2 band2 vdd vdd pmos_lvt nfin=44 l=21n
-Nband2_n tune2 band2 vss vss nmos_lvt nfin=22 l=21n
-Nvar2p tune2 p3 tune2 vdd pmos_lvt nfin=7260 l=100n    $ four units
-Nvar2n tune2 n3 tune2 vdd pmos_lvt nfin=7260 l=100n
-Nband1_p tune1 band1 vdd vdd pmos_lvt nfin=22 l=21n
-Nband1_n tune1 band1 vss vss nmos_lvt nfin=11 l=21n
-Nvar1p tune1 p3 tune1 vdd pmos_lvt nfin=3630 l=100n    $ two units
-Nvar1n tune1 n3 tune1 vdd pmos_lvt nfin=3630 l=100n
-Nband0_p tune0 band0 vdd vdd pmos_lvt nfin=11 l=21n
-Nband0_n tune0 band0 vss vss nmos_lvt nfin=5 l=21n
-Nvar0p tune0 p3 tune0 vdd pmos_lvt nfin=1815 l=100n    $ one unit of 1815 fins
-Nvar0n tune0 n3 tune0 vdd pmos_lvt nfin=1815 l=100n
+Nband3_p tune3 band3 vdd vdd pmos_lvt nfin=100 l=21n    $ channel charge of p and n cancels on tune
+Nband3_n tune3 band3 vss vss nmos_lvt nfin=50 l=21n
+Nvar3p tune3 p1 tune3 vdd pmos_lvt nfin=16704 l=100n    $ eight units
+Nvar3n tune3 n1 tune3 vdd pmos_lvt nfin=16704 l=100n
+Nband2_p tune2 band2 vdd vdd pmos_lvt nfin=50 l=21n
+Nband2_n tune2 band2 vss vss nmos_lvt nfin=25 l=21n
+Nvar2p tune2 p3 tune2 vdd pmos_lvt nfin=8352 l=100n    $ four units
+Nvar2n tune2 n3 tune2 vdd pmos_lvt nfin=8352 l=100n
+Nband1_p tune1 band1 vdd vdd pmos_lvt nfin=26 l=21n
+Nband1_n tune1 band1 vss vss nmos_lvt nfin=13 l=21n
+Nvar1p tune1 p3 tune1 vdd pmos_lvt nfin=4176 l=100n    $ two units
+Nvar1n tune1 n3 tune1 vdd pmos_lvt nfin=4176 l=100n
+Nband0_p tune0 band0 vdd vdd pmos_lvt nfin=13 l=21n
+Nband0_n tune0 band0 vss vss nmos_lvt nfin=6 l=21n
+Nvar0p tune0 p3 tune0 vdd pmos_lvt nfin=2088 l=100n    $ one unit of 2088 fins, band 0 under 3.4 GHz at every crossing
+Nvar0n tune0 n3 tune0 vdd pmos_lvt nfin=2088 l=100n
 
 * FIXED LOAD
 * This PMOS capacitor to vdd loses capacitance as vring rises, which raises the
