@@ -8,5 +8,5 @@ close it.
 Fix: the band capacitors are PMOS capacitor devices whose shorted source and drain are driven by the
 band's input inverters, so they follow the transistors' own corner. The spread became x0.79 and x1.22.
 
-With the resistor feed (see the note on the ring's feed) the spread, band by band against the typical
-corner, is x0.81 to x0.91 at the slow corner and x1.07 to x1.22 at the fast one.
+With the resistor feed (see the note on the ring's feed) the lowest frequency moves x0.91 at the slow
+corner and x1.06 at the fast one, and the highest x0.81 and x1.22.

@@ -13,4 +13,4 @@ DAC's bias noise reaches the ring than the jitter budget assumed. The model must
 noise at this share before the jitter row can be judged.
 
 The resistor DAC that replaced the current sources (see the note on bias noise through the DAC) has a
-full-scale conductance of 0.46 times the header's, which gives at least 68% overlap at every corner.
+full-scale conductance of 0.46 times the header's, which gives at least 50% overlap at every corner.
