@@ -2,7 +2,7 @@ from rhifrac import sim
 
 
 def bias_point(corner, code):
-    """The settled voltage of the DAC's filtered bias, from an operating point of bias and DAC."""
+    """The settled voltage of the bias filter, from an operating point of bias and DAC."""
     path = corner.folder / f"bias_point_c{code:03d}.sp"
     deck = "\n".join([
         "* bias and DAC operating point",

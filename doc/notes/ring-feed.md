@@ -131,6 +131,7 @@ bench's deck, run outside CI) gives:
 
 The bench runs 38 transients, one noise analysis and one operating point at each wire load. The
 first cut's bench took 8.9 CPU minutes at tt with 34 transients. The loop bench at tt was run once
-with these blocks: 102 ppm, a phase span of 0.82 cycles, no count or decision error in the ten
-transistor cycles and a correction of the right sign, in 14.9 CPU minutes. It was not run at ss or
-ff, and the DAC was not run with mismatch.
+with these blocks: 61 ppm, a phase span of 0.82 cycles, no count or decision error in the ten
+transistor cycles and a correction of the right sign, in 14.5 CPU minutes, most of it the ten
+transistor cycles at the bench's 1 ps step. It was not run at ss or ff, and the DAC was not run with
+mismatch.
