@@ -9,7 +9,7 @@ frequency. The header, which weakens at the slow corner with the ring, let vring
 0.445 V, and the current fell with it to 0.63 of its typical value.
 
 Fix: the ring is fed through an ideal resistor, so a slower ring draws less current and lets vring
-rise. vring now stays between 0.47 and 0.53 V at every corner, band and code, and the corner spread
-of the frequency narrowed with it. The ring's devices and band capacitors were scaled by 1.25 to use
-the power row, which leaves ring and DAC at 15.5 mW at 4.2 GHz at the slow corner. The figures are in
+rise. vring now stays between 0.47 and 0.53 V at the three corners over every band and code, and the
+corner spread of the frequency narrowed with it. The ring's devices were scaled by 1.25 to use the
+power row, which leaves ring and DAC at 15.5 mW at 4.2 GHz at the slow corner. The figures are in
 the note on the ring's feed.
