@@ -3,9 +3,9 @@
 With the PMOS header, ring and DAC drew 16.9 mW at 4.2 GHz at the typical corner but 10.6 mW at the
 slow corner (band 12, code 157), where the thermal bound is about −101 to −103 dBc/Hz at 1 MHz.
 
-Cause: the ring draws a current that depends on vring alone. With vring forced, the current moved by
-under 4% from band 0 to band 15, and at 0.5 V the ring at the slow corner runs at 0.91 of its typical
-frequency. The header, which weakens at the slow corner with the ring, let vring fall from 0.49 V to
+Cause: the ring draws a current that depends on vring alone. With vring held by a source (the first
+cut's ring without its header, run outside CI at bands 0, 8 and 15), the current moved by under 4%
+from band 0 to band 15, and at 0.5 V the ring at the slow corner ran at 0.91 of its typical frequency. The header, which weakens at the slow corner with the ring, let vring fall from 0.49 V to
 0.445 V, and the current fell with it to 0.63 of its typical value.
 
 Fix: the ring is fed through an ideal resistor, so a slower ring draws less current and lets vring
