@@ -1,0 +1,272 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from rhifrac import measure, sim  # noqa: E402
+from rhifrac.model import plant as plant_module  # noqa: E402
+import dtc  # noqa: E402
+import mmd  # noqa: E402
+import tuning  # noqa: E402
+
+TARGET_HZ = 4.2e9
+MID_CODE = 128
+GRID_CODES = (0, 64, 128, 192, 255)
+SLOPE_CODES = 8
+EDGE_MARGIN = 8            # codes kept clear of the DAC's ends for a channel
+
+# LATCH RUN
+LATCH_OFFSET = 0.032                         # 3 sigma of 15 mV a device, as in the loop bench
+LATCH_CLOCK_PERIOD = 1e-9
+LATCH_COARSE = np.arange(-100e-12, 101e-12, 10e-12)      # div source edge from the clock source edge
+LATCH_FINE = np.arange(-6e-12, 6.1e-12, 0.5e-12)         # about the coarse threshold
+LATCH_HIGH = 0.3e-9                          # div pulse width
+
+# DIVIDER RUN
+DIVIDER_HZ = 4.2e9
+READ_WORD = 12
+READ_SPAN = (4.5, 6.5)
+READ_PROBES = 3
+
+
+# TUNING
+
+def tuning_grid(corner):
+    """Band of 4.2 GHz by binary search at mid-code, then its frequency over the grid codes and K_dco."""
+    at_mid = {}
+    low, high = 0, 15
+    while low < high:
+        band = (low + high) // 2
+        at_mid[band] = tuning.frequency(corner, band, MID_CODE)
+        if at_mid[band] < TARGET_HZ:
+            low = band + 1
+        else:
+            high = band
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
+    for band in candidates:
+        if band not in at_mid:
+            at_mid[band] = tuning.frequency(corner, band, MID_CODE)
+    band = min(candidates, key=lambda band: abs(at_mid[band] - TARGET_HZ))
+
+    curve = {MID_CODE: at_mid[band]}
+    for code in GRID_CODES:
+        if code not in curve:
+            curve[code] = tuning.frequency(corner, band, code)
+    if not curve[0] <= TARGET_HZ <= curve[255]:
+        raise sim.SimulationError(f"band {band} spans {curve[0] / 1e9:.3f} to {curve[255] / 1e9:.3f} GHz, not 4.2 GHz")
+    guess = np.interp(TARGET_HZ, [curve[code] for code in GRID_CODES], GRID_CODES)
+    below = int(np.clip(round(guess) - SLOPE_CODES, 1, 254 - 2 * SLOPE_CODES))
+    above = below + 2 * SLOPE_CODES
+    for code in (below, above):
+        if code not in curve:
+            curve[code] = tuning.frequency(corner, band, code)
+    k_dco = (curve[above] - curve[below]) / (above - below)
+    codes = sorted(curve)
+    return {"bands": [band], "codes": codes, "frequency_hz": [[curve[code] for code in codes]],
+            "band_42": band, "k_dco_hz_per_lsb": k_dco}
+
+
+def add_band(corner, grid, band):
+    """Another band on the same codes, for channels that the band of 4.2 GHz cannot reach."""
+    row = [tuning.frequency(corner, band, code) for code in grid["codes"]]
+    pairs = sorted(zip(grid["bands"] + [band], grid["frequency_hz"] + [row]))
+    grid["bands"] = [pair[0] for pair in pairs]
+    grid["frequency_hz"] = [pair[1] for pair in pairs]
+
+
+# LATCH
+
+def latch_line():
+    """The latch instance of the analog top, as the top connects it."""
+    text = (ROOT / "spice" / "rhifrac.sp").read_text()
+    top = re.search(r"(?ims)^\s*\.subckt\s+rhifrac\b.*?^\s*\.ends", text)
+    if not top:
+        raise sim.SimulationError("spice/rhifrac.sp has no rhifrac subcircuit")
+    lines = re.sub(r"\n\s*\+", " ", top.group(0)).splitlines()
+    found = [line.strip() for line in lines if re.match(r"(?i)\s*xlatch\s", line)]
+    if len(found) != 1:
+        raise sim.SimulationError(f"the analog top holds {len(found)} latch instances, expected 1")
+    tokens = found[0].split()
+    if "latch" not in [token.lower() for token in tokens]:
+        raise sim.SimulationError(f"unreadable latch instance: {found[0]}")
+    nodes = tokens[1:[token.lower() for token in tokens].index("latch")]
+    if sorted(nodes) != sorted(["ref_clk", "div", "vref", "pd_q", "pd_qb", "vdd", "vss"]):
+        raise sim.SimulationError(f"the latch instance connects {nodes}")
+    return found[0]
+
+
+def latch_deck(corner, offsets):
+    """The top's latch clocked at 1 GHz, div rising at each offset from the clock's source edge."""
+    period = LATCH_CLOCK_PERIOD
+    first = 2 * period
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = first + cycle * period + offset
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, 1.0), (rise + LATCH_HIGH, 1.0), (rise + LATCH_HIGH + 20e-12, 0.0)]
+    wave = " ".join(f"{time:.6g} {value * corner.vdd:.4g}" for time, value in points)
+    stop = first + (len(offsets) + 0.5) * period
+    deck = "\n".join([
+        "* latch offset and sense, latch as the analog top connects it",
+        corner.includes(),
+        f".param latch_offset={LATCH_OFFSET}",
+        "Vsupply vdd 0 {vdd}",
+        "Vground vss 0 0",
+        *mmd.clock_driver("clock", "ref_clk", period, first - mmd.EDGE / 2),
+        f"Vdiv div_source 0 pwl({wave})",
+        "Rdiv div_source div 2k",
+        "Rref_top vdd vref {20k*rscale}",
+        "Rref_bottom vref vss {20k*rscale}",
+        "Cref vref vss {50f*cscale}",
+        latch_line(),
+        "Cw_ref_clk ref_clk vss {0.15f*wire}",
+        "Cw_div div vss {0.15f*wire}",
+        "Cw_vref vref vss {0.15f*wire}",
+        "Cw_pd_q pd_q vss {0.15f*wire}",
+        "Cw_pd_qb pd_qb vss {0.15f*wire}",
+        "* logic bridge on pd_q, estimated",
+        "Cbridge pd_q vss 0.5f",
+        ".option method=trap",
+        f".tran 1p {stop:.6g} 0 1p",
+    ])
+    return deck, stop
+
+
+def latch_threshold(lead, decision):
+    """Where the decision turns, from div leads (clock minus div crossing, s) and decisions.
+
+    Returns (threshold, sense); sense is +1 when div leading (high at the clock) gives pd_q high.
+    """
+    lead = np.asarray(lead, dtype=float)
+    decision = np.asarray(decision, dtype=bool)
+    if lead.size != decision.size or lead.size < 4:
+        raise ValueError("need at least 4 decisions, one a lead")
+    order = np.argsort(lead)
+    lead, decision = lead[order], decision[order]
+    if decision[0] == decision[-1]:
+        raise ValueError("the decision does not change over the leads tried")
+    sense = 1 if decision[-1] else -1
+    high = decision if sense > 0 else ~decision
+    turns = np.flatnonzero(high[1:] != high[:-1])
+    if turns.size != 1:
+        raise ValueError(f"the decision turns {turns.size} times over the leads")
+    index = turns[0]
+    return (lead[index] + lead[index + 1]) / 2, sense
+
+
+def latch_run(corner, offsets, name):
+    """Leads of the clock edge over the div edge at the latch's pins, the decisions and the delays."""
+    deck, stop = latch_deck(corner, offsets)
+    path = corner.folder / f"{name}.sp"
+    values = sim.run(deck, path, stop, ["v(ref_clk)", "v(div)", "v(pd_q)"])
+    time, level = values["time"], corner.vdd / 2
+    clock = measure.crossing_times(time, values["v(ref_clk)"], level, "rising")
+    div = measure.crossing_times(time, values["v(div)"], level, "rising")
+    clock = clock[clock > LATCH_CLOCK_PERIOD * 1.5]
+    if clock.size < len(offsets) or div.size != len(offsets):
+        raise sim.SimulationError(f"{path.name}: {clock.size} clock and {div.size} div edges for {len(offsets)} cycles")
+    clock = clock[:len(offsets)]
+    lead = clock - div
+    settle = clock + 0.9 * LATCH_CLOCK_PERIOD
+    decision = np.interp(settle, time, values["v(pd_q)"]) > level
+
+    moves = np.sort(np.concatenate([measure.crossing_times(time, values["v(pd_q)"], level, edge)
+                                    for edge in ("rising", "falling")]))
+    delays = []
+    for cycle in np.flatnonzero(decision[1:] != decision[:-1]) + 1:
+        after = moves[(moves > clock[cycle]) & (moves < settle[cycle])]
+        if after.size:
+            delays.append(after[0] - clock[cycle])
+    return lead, decision, delays
+
+
+def latch(corner):
+    """Latch offset in seconds (reference edge after div edge at which pd_q turns), sense and delay."""
+    lead, decision, delays = latch_run(corner, LATCH_COARSE, "model_latch_coarse")
+    coarse, sense = latch_threshold(lead, decision)
+    # The fine run places div about the coarse threshold, from the source timing of the coarse run.
+    source_lead = np.interp(coarse, lead[::-1], -LATCH_COARSE[::-1])
+    lead, decision, fine_delays = latch_run(corner, -(source_lead + LATCH_FINE), "model_latch_fine")
+    threshold, fine_sense = latch_threshold(lead, decision)
+    if fine_sense != sense:
+        raise sim.SimulationError("the latch's sense differs between its coarse and fine runs")
+    if not delays:
+        raise sim.SimulationError("pd_q never changed after a clock edge")
+    return threshold, sense, max(delays + fine_delays)
+
+
+# DIVIDER
+
+def divider(corner):
+    """div high time after its edge and the read instant, in oscillator cycles, at 4.2 GHz."""
+    period = 1 / DIVIDER_HZ
+    word = mmd.START_WORD
+    stop = 0.1e-9 + (36 + 2 * word) * period
+    _, rising, falling = mmd.divider_edges(corner, DIVIDER_HZ, [(0.0, word)], stop, True, "model_divider")
+    whole = np.flatnonzero(np.round(np.diff(rising) / period) == word)
+    if whole.size < 2:
+        raise sim.SimulationError(f"model_divider: {whole.size} whole cycles of {word}")
+    highs = [(falling[falling > rising[index]][0] - rising[index]) / period for index in whole]
+    start = rising[whole[0]]
+
+    # Read instant: the word for the second cycle changes at one arrival a probe, and the
+    # cycle's length tells whether the divider had read it.
+    early, late = READ_SPAN
+    for step in range(READ_PROBES):
+        arrival = (early + late) / 2
+        edge = start + word * period
+        events = [(0.0, word), (edge + arrival * period, READ_WORD)]
+        probe_stop = edge + (max(word, READ_WORD) + 1) * period
+        _, probe, _ = mmd.divider_edges(corner, DIVIDER_HZ, events, probe_stop, True, f"model_read_{step}")
+        probe = probe[probe > edge - period / 2]
+        if probe.size < 2:
+            raise sim.SimulationError(f"model_read_{step}: no whole cycle after the probe")
+        length = round((probe[1] - probe[0]) / period)
+        if length == READ_WORD:
+            early = arrival
+        elif length == word:
+            late = arrival
+        else:
+            raise sim.SimulationError(f"model_read_{step}: a cycle of {length}, neither word")
+    return min(highs), (early + late) / 2
+
+
+# RING NOISE
+
+def ring(corner, band, code):
+    import ring_noise
+    result = ring_noise.ring_noise(corner, band, code)
+    return {"band": band, "code": code, "f_osc_hz": float(result["f_osc_hz"]),
+            "frequency_hz": np.asarray(result["frequency_hz"], dtype=float).tolist(),
+            "sources": {name: np.asarray(result["sources"][name], dtype=float).tolist()
+                        for name in plant_module.NOISE_SOURCES}}
+
+
+# PLANT
+
+def plant(corner, channels_hz=()):
+    """Every block run of the model at the corner, checked and written to plant.json."""
+    grid = tuning_grid(corner)
+    band = grid["band_42"]
+    curve = grid["frequency_hz"][0]
+    for frequency in channels_hz:
+        code = float(plant_module.code_for(grid["codes"], curve, frequency))
+        if code < EDGE_MARGIN and band + 1 <= 15 and band + 1 not in grid["bands"]:
+            add_band(corner, grid, band + 1)
+        if code > 255 - EDGE_MARGIN and band >= 1 and band - 1 not in grid["bands"]:
+            add_band(corner, grid, band - 1)
+
+    delay = dtc.dtc_delays(corner)
+    offset, sense, latch_delay = latch(corner)
+    high, read = divider(corner)
+    lock_code = int(round(float(plant_module.code_for(grid["codes"], curve, TARGET_HZ))))
+    noise = ring(corner, band, lock_code)
+    data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, **grid,
+            "dtc_delay_s": delay.tolist(), "latch_offset_s": offset, "latch_sense": sense,
+            "latch_delay_s": latch_delay, "div_high_cycles": high, "read_cycles": read, "ring_noise": noise}
+    result = plant_module.from_dict(data)
+    plant_module.dump(result, corner.folder / "plant.json")
+    return result
