@@ -66,13 +66,13 @@ def tuning_grid(corner):
             curve[code] = tuning.frequency(corner, band, code)
     k_dco = (curve[above] - curve[below]) / (above - below)
     codes = sorted(curve)
-    return {"bands": [band], "codes": codes, "frequency_hz": [[curve[code] for code in codes]],
-            "band_42": band, "k_dco_hz_per_lsb": k_dco}
+    return {"bands": [band], "codes": codes, "frequency_hz": [[float(curve[code]) for code in codes]],
+            "band_42": band, "k_dco_hz_per_lsb": float(k_dco)}
 
 
 def add_band(corner, grid, band):
     """Another band on the same codes, for channels that the band of 4.2 GHz cannot reach."""
-    row = [tuning.frequency(corner, band, code) for code in grid["codes"]]
+    row = [float(tuning.frequency(corner, band, code)) for code in grid["codes"]]
     pairs = sorted(zip(grid["bands"] + [band], grid["frequency_hz"] + [row]))
     grid["bands"] = [pair[0] for pair in pairs]
     grid["frequency_hz"] = [pair[1] for pair in pairs]
@@ -247,26 +247,34 @@ def ring(corner, band, code):
 
 # PLANT
 
-def plant(corner, channels_hz=()):
-    """Every block run of the model at the corner, checked and written to plant.json."""
-    grid = tuning_grid(corner)
+def reach(corner, grid, frequencies_hz):
+    """Adds the neighbouring band of the grid for channels too near the ends of the band of 4.2 GHz."""
     band = grid["band_42"]
-    curve = grid["frequency_hz"][0]
-    for frequency in channels_hz:
+    curve = grid["frequency_hz"][grid["bands"].index(band)]
+    for frequency in frequencies_hz:
         code = float(plant_module.code_for(grid["codes"], curve, frequency))
         if code < EDGE_MARGIN and band + 1 <= 15 and band + 1 not in grid["bands"]:
             add_band(corner, grid, band + 1)
         if code > 255 - EDGE_MARGIN and band >= 1 and band - 1 not in grid["bands"]:
             add_band(corner, grid, band - 1)
 
-    delay = dtc.dtc_delays(corner)
-    offset, sense, latch_delay = latch(corner)
-    high, read = divider(corner)
-    lock_code = int(round(float(plant_module.code_for(grid["codes"], curve, TARGET_HZ))))
-    noise = ring(corner, band, lock_code)
-    data = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, **grid,
-            "dtc_delay_s": delay.tolist(), "latch_offset_s": offset, "latch_sense": sense,
-            "latch_delay_s": latch_delay, "div_high_cycles": high, "read_cycles": read, "ring_noise": noise}
-    result = plant_module.from_dict(data)
-    plant_module.dump(result, corner.folder / "plant.json")
-    return result
+
+def straight_dtc(corner):
+    """DTC delays on a straight line through two codes, for a quick lock check before the full sweep."""
+    import loop
+    start, step = loop.dtc_delays(corner)
+    return start + step * np.arange(dtc.CODES)
+
+
+def lock_code(grid):
+    curve = grid["frequency_hz"][grid["bands"].index(grid["band_42"])]
+    return int(round(float(plant_module.code_for(grid["codes"], curve, TARGET_HZ))))
+
+
+def assemble(corner, grid, delay, latch_figures, divider_figures, noise):
+    offset, sense, latch_delay = latch_figures
+    high, read = divider_figures
+    return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, **grid,
+            "dtc_delay_s": np.asarray(delay).tolist(), "latch_offset_s": float(offset), "latch_sense": int(sense),
+            "latch_delay_s": float(latch_delay), "div_high_cycles": float(high), "read_cycles": float(read),
+            "ring_noise": noise}

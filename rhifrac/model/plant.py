@@ -183,8 +183,11 @@ class Plant:
         return dataclasses.replace(self, **changes)
 
 
-def from_dict(data, dtc_codes=None):
-    """A checked plant; dtc_codes, when given, is the number of DTC codes that the logic drives."""
+def from_dict(data, dtc_codes=None, noise=True):
+    """A checked plant; dtc_codes, when given, is the number of DTC codes that the logic drives.
+
+    noise=False reads a plant without its ring noise, for loop runs that need none.
+    """
     if not isinstance(data, dict):
         raise PlantError("the plant must be a JSON object")
     if not isinstance(data.get("corner"), str) or not data["corner"]:
@@ -234,6 +237,11 @@ def from_dict(data, dtc_codes=None):
     read = _number(data, "read_cycles", 0.5, 31)
 
     # ring noise
+    if not noise:
+        return Plant(corner=data["corner"], vdd=vdd, temp=temp, bands=bands.astype(int), codes=codes,
+                     frequency_hz=frequency, band_42=band_42, k_dco_hz_per_lsb=k_dco, dtc_delay_s=delay,
+                     latch_offset_s=offset, latch_sense=sense, latch_delay_s=latch_delay,
+                     div_high_cycles=high, read_cycles=read, ring_noise=None)
     noise = data.get("ring_noise")
     if not isinstance(noise, dict):
         raise PlantError("ring_noise is missing")
