@@ -46,6 +46,8 @@ def block_runs(corner):
         return quick, lock
 
     delay = model_blocks.dtc.dtc_delays(corner)
+    blocks = model_blocks.assemble(corner, grid, delay, latch, divider, None)
+    (corner.folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     noise = model_blocks.ring(corner, grid["band_42"], model_blocks.lock_code(grid))
     plant = plant_module.from_dict(model_blocks.assemble(corner, grid, delay, latch, divider, noise))
     plant_module.dump(plant, corner.folder / "plant.json")

@@ -21,9 +21,11 @@ EDGE_MARGIN = 8            # codes kept clear of the DAC's ends for a channel
 
 # LATCH RUN
 LATCH_OFFSET = 0.032                         # 3 sigma of 15 mV a device, as in the loop bench
-LATCH_CLOCK_PERIOD = 1e-9
-LATCH_COARSE = np.arange(-100e-12, 101e-12, 10e-12)      # div source edge from the clock source edge
-LATCH_FINE = np.arange(-6e-12, 6.1e-12, 0.5e-12)         # about the coarse threshold
+# The clock runs at 500 MHz, so that vref (0.5 ns through its divider) recovers from each
+# kick before the next decision; at 1 GHz the threshold moved with the previous decision.
+LATCH_CLOCK_PERIOD = 2e-9
+LATCH_COARSE = np.arange(-100e-12, 101e-12, 12.5e-12)    # div source edge from the clock source edge
+LATCH_FINE = np.arange(-10e-12, 10.1e-12, 1e-12)         # about the coarse threshold
 LATCH_HIGH = 0.3e-9                          # div pulse width
 
 # DIVIDER RUN
@@ -100,7 +102,7 @@ def latch_line():
 
 
 def latch_deck(corner, offsets):
-    """The top's latch clocked at 1 GHz, div rising at each offset from the clock's source edge."""
+    """The top's latch clocked at 500 MHz, div rising at each offset from the clock's source edge."""
     period = LATCH_CLOCK_PERIOD
     first = 2 * period
     points = [(0.0, 0.0)]

@@ -32,6 +32,17 @@ def test_round_trip(tmp_path, data):
     assert again.ring_noise.sources["dac"].tolist() == plant.ring_noise.sources["dac"].tolist()
 
 
+def test_one_band_grid(data):
+    data["bands"] = [8]
+    data["frequency_hz"] = data["frequency_hz"][1:2]
+    plant = plant_module.from_dict(data)
+    assert plant.band_for(4.2e9) == 8
+    data["bands"] = [8, 8]
+    data["frequency_hz"] = data["frequency_hz"] * 2
+    with pytest.raises(plant_module.PlantError):
+        plant_module.from_dict(data)
+
+
 def test_cycles_table_follows_the_grid(data):
     plant = plant_module.from_dict(data)
     table = plant.cycles_table()

@@ -61,9 +61,9 @@ def _array(data, name, shape=None):
     return array
 
 
-def _increasing(array, name):
-    if array.ndim != 1 or array.size < 2 or np.any(np.diff(array) <= 0):
-        raise PlantError(f"{name} must rise strictly")
+def _increasing(array, name, least=2):
+    if array.ndim != 1 or array.size < least or np.any(np.diff(array) <= 0):
+        raise PlantError(f"{name} must rise strictly over at least {least} values")
 
 
 def code_for(codes, frequency_hz, target_hz):
@@ -200,7 +200,7 @@ def from_dict(data, dtc_codes=None, noise=True):
     codes = _array(data, "codes")
     if np.any(bands != np.round(bands)) or np.any(codes != np.round(codes)):
         raise PlantError("bands and codes must be whole numbers")
-    _increasing(bands, "bands")
+    _increasing(bands, "bands", least=1)
     _increasing(codes, "codes")
     if bands[0] < 0 or bands[-1] >= BANDS or codes[0] < 0 or codes[-1] >= DAC_CODES:
         raise PlantError("a band or code of the grid is out of range")
