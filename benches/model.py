@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rhifrac import sim  # noqa: E402
-from rhifrac.model import jitter, loop, plant as plant_module, spur, sweeps  # noqa: E402
+from rhifrac.model import jitter, loop, plant as plant_module, settings as settings_module, spur, sweeps  # noqa: E402
 import model_blocks  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -31,7 +31,7 @@ def note(text):
 # BLOCK RUNS
 
 def block_runs(corner):
-    """The plant from block runs at the corner; the loop is checked for lock before the long runs."""
+    """The plant without its ring noise, and the lock check made before the long runs."""
     latch = model_blocks.latch(corner)
     grid = model_blocks.tuning_grid(corner)
     channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
@@ -43,15 +43,20 @@ def block_runs(corner):
     quick = plant_module.from_dict(model_blocks.assemble(corner, grid, straight, latch, divider, None), noise=False)
     lock = sweeps.lock_check(quick)
     if not lock.locked:
-        return quick, lock
+        return quick, lock, None
 
     delay = model_blocks.dtc.dtc_delays(corner)
     blocks = model_blocks.assemble(corner, grid, delay, latch, divider, None)
     (corner.folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
-    noise = model_blocks.ring(corner, grid["band_42"], model_blocks.lock_code(grid))
-    plant = plant_module.from_dict(model_blocks.assemble(corner, grid, delay, latch, divider, noise))
+    plant = plant_module.from_dict(blocks, noise=False)
+    return plant, sweeps.lock_check(plant), blocks
+
+
+def with_ring_noise(corner, blocks):
+    noise = model_blocks.ring(corner, blocks["band_42"], model_blocks.lock_code(blocks))
+    plant = plant_module.from_dict(dict(blocks, ring_noise=noise))
     plant_module.dump(plant, corner.folder / "plant.json")
-    return plant, sweeps.lock_check(plant)
+    return plant
 
 
 # PLOT
@@ -83,7 +88,7 @@ def main():
     corner = sim.corner()
     started = cpu_seconds()
 
-    plant, lock = block_runs(corner)
+    plant, lock, blocks = block_runs(corner)
     print(f"lock_error_ppm = {lock.error_ppm:.2f}")
     print(f"lock_slips = {lock.slips}")
     if not lock.locked:
@@ -91,26 +96,43 @@ def main():
         raise sim.SimulationError(f"the model loop does not lock: {lock.error_ppm:.1f} ppm, span "
                                   f"{lock.span_cycles:.2f} cycles, {lock.slips} slips in {sweeps.LOCK_CYCLES // 2} "
                                   f"cycles (latch sense {plant.latch_sense:+d})")
-    blocks = cpu_seconds() - started
 
-    # JITTER
+    # QUANTIZER FLOOR
     steps = ["whole"] + (["fine"] if fine_steps_offered() else [])
     floors = {step: sweeps.floor_run(plant, step) for step in steps}
-    sweeps_by_step = {step: sweeps.jitter_sweep(plant, floors[step]) for step in steps}
-    chosen = {step: sweeps.best(sweeps_by_step[step]) for step in steps}
     tracking_step = steps[-1]
-    choice, floor = chosen[tracking_step], floors[tracking_step]
-    for step in steps:
-        for option in sweeps_by_step[step]:
-            note(f"{step} steps, tracking {option.bandwidth_hz / 1e3:8.1f} kHz "
-                 f"(kp_stage_shift {option.stage_shifts['kp_stage_shift']}, ki_stage_shift "
-                 f"{option.stage_shifts['ki_stage_shift']}): "
-                 + ", ".join(f"{name} {value:.2f}" for name, value in option.figures.items()) + " ps")
-    draw(corner.folder / "phase_noise.png", choice, floor, plant)
+    floor = floors[tracking_step]
+
+    # JITTER
+    # The spur sweep runs the chosen tracking gear; without the ring noise it runs the
+    # logic's own stage shifts, and the bench still fails after printing the spurs.
+    missing = None
+    try:
+        plant = with_ring_noise(corner, blocks)
+    except (sim.SimulationError, plant_module.PlantError, ValueError) as error:
+        missing = error
+        note(f"ring noise failed, so no jitter: {error}")
+    if missing is None:
+        sweeps_by_step = {step: sweeps.jitter_sweep(plant, floors[step]) for step in steps}
+        chosen = {step: sweeps.best(sweeps_by_step[step]) for step in steps}
+        choice = chosen[tracking_step]
+        for step in steps:
+            for option in sweeps_by_step[step]:
+                note(f"{step} steps, tracking {option.bandwidth_hz / 1e3:8.1f} kHz "
+                     f"(kp_stage_shift {option.stage_shifts['kp_stage_shift']}, ki_stage_shift "
+                     f"{option.stage_shifts['ki_stage_shift']}): "
+                     + ", ".join(f"{name} {value:.2f}" for name, value in option.figures.items()) + " ps")
+        draw(corner.folder / "phase_noise.png", choice, floor, plant)
+        stage_shifts, tracking_hz = choice.stage_shifts, choice.bandwidth_hz
+    else:
+        stage_shifts = dict(settings_module.STAGE_SHIFTS)
+        tracking_hz = sweeps.tracking_bandwidth(plant, floor, stage_shifts)
 
     # SPURS
-    lanes = sweeps.spur_sweep(plant, choice.stage_shifts)
+    lanes = sweeps.spur_sweep(plant, stage_shifts)
     worst_lane, worst_line = sweeps.worst_spur(lanes)
+    note(f"spur sweep in the tracking gear of kp_stage_shift {stage_shifts['kp_stage_shift']}, "
+         f"ki_stage_shift {stage_shifts['ki_stage_shift']} ({tracking_hz / 1e3:.1f} kHz)")
     for lane in lanes:
         line = max(lane.lines, key=lambda found: found.dbc)
         note(f"spur {lane.gear:11s} {lane.base:7s} +{lane.offset_words:4d} words (fcw {lane.fcw}): "
@@ -119,26 +141,29 @@ def main():
     spent = cpu_seconds() - started
 
     summary = {
-        "corner": corner.name, "plant": "plant.json", "lock": lock.__dict__,
+        "corner": corner.name, "lock": lock.__dict__,
         "quantizer": {step: floors[step].quantizer.__dict__ for step in steps},
-        "jitter": {step: [{"stage_shifts": option.stage_shifts, "bandwidth_hz": option.bandwidth_hz,
-                           "kp": option.gains.kp, "ki": option.gains.ki, "ps": option.figures}
-                          for option in sweeps_by_step[step]] for step in steps},
-        "chosen": {step: {"stage_shifts": chosen[step].stage_shifts, "bandwidth_hz": chosen[step].bandwidth_hz,
-                          "ps": chosen[step].figures} for step in steps},
         "spurs": [{"base": lane.base, "offset_words": lane.offset_words, "fcw": lane.fcw, "gear": lane.gear,
                    "slips": lane.slips, "lines": [line.__dict__ for line in lane.lines]} for lane in lanes],
-        "cpu_s": {"block_runs": blocks, "total": spent},
+        "spur_stage_shifts": stage_shifts, "cpu_s": spent,
     }
+    if missing is None:
+        summary["jitter"] = {step: [{"stage_shifts": option.stage_shifts, "bandwidth_hz": option.bandwidth_hz,
+                                     "kp": option.gains.kp, "ki": option.gains.ki, "ps": option.figures}
+                                    for option in sweeps_by_step[step]] for step in steps}
+        summary["chosen"] = {step: {"stage_shifts": chosen[step].stage_shifts,
+                                    "bandwidth_hz": chosen[step].bandwidth_hz, "ps": chosen[step].figures}
+                             for step in steps}
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
-    print(f"jitter_ps = {choice.figures['total']:.3f}")
-    for name, value in choice.figures.items():
-        if name != "total":
-            print(f"jitter_{name}_ps = {value:.3f}")
-    if len(steps) > 1:
-        print(f"jitter_whole_steps_ps = {chosen['whole'].figures['total']:.3f}")
-    print(f"tracking_khz = {choice.bandwidth_hz / 1e3:.1f}")
+    if missing is None:
+        print(f"jitter_ps = {choice.figures['total']:.3f}")
+        for name, value in choice.figures.items():
+            if name != "total":
+                print(f"jitter_{name}_ps = {value:.3f}")
+        if len(steps) > 1:
+            print(f"jitter_whole_steps_ps = {chosen['whole'].figures['total']:.3f}")
+    print(f"tracking_khz = {tracking_hz / 1e3:.1f}")
     print(f"quantizer_gain = {floor.quantizer.gain:.4f}")
     print(f"latch_sigma_cycles = {floor.quantizer.sigma:.4f}")
     print(f"spur_dbc = {worst_line.dbc:.2f}")
@@ -148,6 +173,8 @@ def main():
     print(f"worst_gear = {sweeps.TRACKING_GEAR if worst_lane.gear == 'tracking' else 0}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
     print(f"cpu_minutes = {spent / 60:.2f}")
+    if missing is not None:
+        raise sim.SimulationError(f"no jitter, the ring noise failed: {missing}")
 
 
 def fine_steps_offered():

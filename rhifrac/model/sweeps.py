@@ -114,6 +114,16 @@ def jitter_sweep(plant, floor, frequency=None):
     return sorted(choices, key=lambda choice: choice.bandwidth_hz)
 
 
+def tracking_bandwidth(plant, floor, stage_shifts):
+    """-3 dB bandwidth of the tracking gear of some stage shifts, from the linear loop."""
+    base = settings_module.loop_settings(plant, np.array([CHANNEL_42]), hold_acquisition=False,
+                                         stage_shifts=stage_shifts)
+    wide = jitter.frequency_grid(1e3, 120e6)
+    closed, _, _ = jitter.transfers(wide, settings_module.gains(base, TRACKING_GEAR), plant.k_dco_hz_per_lsb,
+                                    floor.quantizer.gain)
+    return jitter.bandwidth(wide, closed)
+
+
 def best(choices, bandwidth_range=BANDWIDTH_RANGE):
     inside = [choice for choice in choices if bandwidth_range[0] <= choice.bandwidth_hz <= bandwidth_range[1]]
     if not inside:
