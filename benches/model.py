@@ -97,6 +97,8 @@ def main():
                                   f"{lock.span_cycles:.2f} cycles, {lock.slips} slips in {sweeps.LOCK_CYCLES // 2} "
                                   f"cycles (latch sense {plant.latch_sense:+d})")
 
+    spent = {"block_runs": cpu_seconds() - started}
+
     # QUANTIZER FLOOR
     steps = ["whole"] + (["fine"] if fine_steps_offered() else [])
     floors = {step: sweeps.floor_run(plant, step) for step in steps}
@@ -107,11 +109,13 @@ def main():
     # The spur sweep runs the chosen tracking gear; without the ring noise it runs the
     # logic's own stage shifts, and the bench still fails after printing the spurs.
     missing = None
+    before = cpu_seconds()
     try:
         plant = with_ring_noise(corner, blocks)
     except (sim.SimulationError, plant_module.PlantError, ValueError) as error:
         missing = error
         note(f"ring noise failed, so no jitter: {error}")
+    spent["ring_noise"] = cpu_seconds() - before
     if missing is None:
         sweeps_by_step = {step: sweeps.jitter_sweep(plant, floors[step]) for step in steps}
         chosen = {step: sweeps.best(sweeps_by_step[step]) for step in steps}
@@ -129,7 +133,9 @@ def main():
         tracking_hz = sweeps.tracking_bandwidth(plant, floor, stage_shifts)
 
     # SPURS
+    before = cpu_seconds()
     lanes = sweeps.spur_sweep(plant, stage_shifts)
+    spent["spur_sweep"] = cpu_seconds() - before
     worst_lane, worst_line = sweeps.worst_spur(lanes)
     note(f"spur sweep in the tracking gear of kp_stage_shift {stage_shifts['kp_stage_shift']}, "
          f"ki_stage_shift {stage_shifts['ki_stage_shift']} ({tracking_hz / 1e3:.1f} kHz)")
@@ -138,7 +144,8 @@ def main():
         note(f"spur {lane.gear:11s} {lane.base:7s} +{lane.offset_words:4d} words (fcw {lane.fcw}): "
              f"{line.dbc:7.2f} dBc at {line.frequency_hz / 1e3:9.2f} kHz (k = {line.harmonic}), "
              f"floor {line.floor_dbc:7.2f} dBc, {lane.slips} slips")
-    spent = cpu_seconds() - started
+    spent["total"] = cpu_seconds() - started
+    note("cpu " + ", ".join(f"{name} {value / 60:.2f}" for name, value in spent.items()) + " min")
 
     summary = {
         "corner": corner.name, "lock": lock.__dict__,
@@ -172,7 +179,7 @@ def main():
     print(f"worst_line_khz = {worst_line.frequency_hz / 1e3:.3f}")
     print(f"worst_gear = {sweeps.TRACKING_GEAR if worst_lane.gear == 'tracking' else 0}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
-    print(f"cpu_minutes = {spent / 60:.2f}")
+    print(f"cpu_minutes = {spent['total'] / 60:.2f}")
     if missing is not None:
         raise sim.SimulationError(f"no jitter, the ring noise failed: {missing}")
 
