@@ -57,8 +57,8 @@ output noise is:
 Jitter is integrated from 10 kHz to 100 MHz at 4.2 GHz. The tracking gear is chosen among the stage
 shifts that the logic takes (kp_stage_shift 0 to 3, ki_stage_shift 0 to 7 on the 5 MHz gear), keeping
 the stable ones with a bandwidth of 10 kHz to 1 MHz, and the best is printed. With the landed logic the
-realizable bandwidths are coarse (about 14, 17, 43, 160, 220 and 270 kHz at the typical plant), because
-each stage shift is a factor of 16 over four stages.
+realizable bandwidths are coarse (13, 17, 43, 164, 216 and 267 kHz in the range at the typical corner),
+because each stage shift is a factor of 16 over four stages.
 
 The DTC, reference buffer, latch and divider add no random jitter in the model: the plant has no noise
 data for them. Their deterministic parts (DTC INL, latch offset, window and read timing) are in the time
@@ -110,3 +110,26 @@ With the landed logic, φ carries the modulator's accumulated error as well as o
 a 30% gain error changes few decisions in 24 cycles and the high side scores under 20%. The comparison
 needs 48 cycles on the landed logic, and a start whose first latch input is clear of the threshold by
 more than the start spread: a start within 0.05 cycle of it scored 47 to 88% for the offset case.
+
+## Bench figures
+
+The model bench prints these as "name = number" lines, and writes `plant.json`, `blocks.json`,
+`model_summary.json` (the whole sweep and every line) and `phase_noise.png` into its run folder.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| lock_error_ppm, lock_slips | ppm, decisions | lock check at 4.2 GHz, second half of 4096 cycles |
+| jitter_ps | ps rms | 10 kHz to 100 MHz at 4.2 GHz, best tracking gear, the step size the logic tracks in |
+| jitter_ring_ps, jitter_header_ps, jitter_dac_ps, jitter_bias_ps | ps rms | oscillator sources through 1 − H |
+| jitter_quantizer_ps, jitter_dac_sigma_delta_ps | ps rms | the loop's own noise from the time step |
+| jitter_whole_steps_ps | ps rms | whole steps, printed when the logic also offers fine steps |
+| tracking_khz | kHz | −3 dB bandwidth of the chosen tracking gear |
+| quantizer_gain, latch_sigma_cycles | 1, cycles | K and σ of the latch input in tracking |
+| spur_dbc, spur_floor_dbc | dBc | worst line over the sweep and both gears, and the floor in its bin |
+| worst_channel_fcw, worst_line_khz, worst_gear | word, kHz, gear | where the worst line is (gear 0 acquisition, 4 tracking) |
+| spur_slips | decisions | misreads over the whole spur sweep |
+| cpu_minutes | min | user and system time of the bench and its ngspice runs |
+
+A loop that fails the lock check prints the lock figures and cpu_minutes and exits non-zero before the
+DTC sweep or the long runs. A failed ring noise run leaves the jitter unprinted and the bench exits
+non-zero after printing the spurs, which then run in the logic's own tracking gear.
