@@ -12,17 +12,19 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "pml.sv", "pi_filter.sv", "loop_logic.sv")]
 TESTBENCH = ROOT / "tests" / "rtl" / "loop_logic_trace.sv"
 CYCLES = 4096
-COLUMNS = ("ratio", "dtc", "code", "phi", "integrator", "s", "m", "gear", "band", "gate_en", "running")
+COLUMNS = ("ratio", "dtc", "code", "phi", "integrator", "s", "m", "gear", "band", "running", "gain", "y",
+           "error1", "error2")
+MODULATOR_START = 3          # first rising edge whose ratio carries a modulator output
 
 
 def word(integer, numerator=0):
     return integer << 19 | numerator
 
 
-def runs(rng, cycles, longest):
+def runs(rng, cycles, longest, first=True):
     """Runs of one sign with random lengths up to longest."""
     lengths = rng.integers(1, longest + 1, size=cycles)
-    signs = np.arange(cycles) % 2 == 0
+    signs = np.arange(cycles) % 2 == (0 if first else 1)
     return np.repeat(signs, lengths)[:cycles]
 
 
@@ -32,27 +34,67 @@ def biased(rng, cycles):
     return rng.random(cycles) < bias
 
 
+# CLOSED LOOP
+def closed_loop(settings, lanes, cycles, true_gain, lead=0.3, noise=0.02, seed=3, model=LoopLogic):
+    """Mirror in a reference-rate loop with an ideal oscillator, DTC and latch.
+
+    true_gain is the DTC's real gain in codes per oscillator cycle. lead is the oscillator's
+    phase ahead of the divider's count at the undelayed reference edge, in cycles. The ring
+    runs 12 codes below its lock code at 1.8 MHz per LSB. Returns the mirror and the
+    decisions and gain estimates of every edge.
+    """
+    rng = np.random.default_rng(seed)
+    mirror = model(settings, lanes)
+    frequency = mirror.settings["fcw"] / 2**19
+    per_code = 1.8e6 / 250e6
+    free = frequency - 12 * per_code
+    lead = np.full(lanes, lead)
+    decisions = np.zeros((cycles, lanes), dtype=bool)
+    gains = np.zeros((cycles, lanes))
+    for cycle in range(cycles):
+        mirror.rise()
+        latch = lead + mirror.dtc / true_gain + noise * rng.standard_normal(lanes)
+        decision = latch > 0
+        ratio = mirror.ratio(decision)
+        mirror.fall(decision)
+        lead += free + per_code * (mirror.code - 128) - ratio
+        decisions[cycle], gains[cycle] = decision, mirror.gain
+    return mirror, decisions, gains
+
+
 # CASES
 # Each case is its own lane in one mirror, with its own settings.
 def cases():
     rng = np.random.default_rng(7)
     alternating = np.arange(CYCLES) % 2 == 0
-    return {
+    table = {
         "random": ({"hold_acq": 0}, rng.random(CYCLES) < 0.5),
-        "alternating_near_zero": ({"fcw": word(19, 1), "hold_acq": 0}, alternating),
-        "runs_near_one": ({"fcw": word(15, 2**19 - 1), "hold_acq": 0, "ki_shift": 4}, runs(rng, CYCLES, 700)),
-        "integer_channel": ({"fcw": word(17), "hold_acq": 0, "pml_preset": 5}, biased(rng, CYCLES)),
-        "long_dtc_step": ({"fcw": word(16, 262144), "dtc_gain": 2**19 - 1, "pml_preset": -128,
-                           "kp_mantissa": 255, "kp_shift": 0, "hold_acq": 0}, rng.random(CYCLES) < 0.5),
-        "zero_dtc_gain": ({"fcw": word(18, 174763), "dtc_gain": 0, "ki_mantissa": 255, "ki_shift": 0,
-                           "kp_stage_shift": 3, "ki_stage_shift": 7, "hold_acq": 0}, runs(rng, CYCLES, 300)),
-        "short_dtc_step": ({"fcw": word(14, 37), "dtc_gain": 1, "preset_code": 0, "band": 15,
-                            "pml_preset": 127}, biased(rng, CYCLES)),
-        "long_late_run": ({"fcw": word(16, 5243), "hold_acq": 0},
+        "alternating_near_zero": ({"fcw": word(19, 1), "hold_acq": 0, "dither_seed": 1}, alternating),
+        "runs_near_one": ({"fcw": word(15, 2**19 - 1), "hold_acq": 0, "ki_shift": 4, "lms_shift": 3,
+                           "lms_final_shift": 4},
+                          runs(rng, CYCLES, 700)),
+        "integer_channel": ({"fcw": word(17), "hold_acq": 0, "pml_preset": 5, "kp_track_shift": 4,
+                             "ki_track_mantissa": 255, "ki_track_shift": 14}, biased(rng, CYCLES)),
+        "late_start_long_dtc": ({"fcw": word(16, 262144), "dtc_gain": 110 << 16, "pml_preset": -128,
+                                 "kp_mantissa": 255, "kp_shift": 0, "hold_acq": 0, "dither_seed": 0xFFFFFFFF},
+                                np.concatenate([np.ones(40, bool), [False], rng.random(CYCLES - 41) < 0.5])),
+        "gain_at_top": ({"fcw": word(18, 174763), "dtc_gain": 2**24 - 3, "lms_shift": 1, "lms_final_shift": 0,
+                         "ki_mantissa": 255,
+                         "ki_shift": 0, "kp_stage_shift": 3, "ki_stage_shift": 7, "hold_acq": 0},
+                        runs(rng, CYCLES, 300, first=False)),
+        "low_code": ({"fcw": word(14, 37), "dtc_gain": 1 << 16, "preset_code": 0, "band": 15, "pml_preset": -3,
+                      "kp_mantissa": 205, "kp_shift": 10, "ki_mantissa": 0, "hold_acq": 1},
+                     alternating),
+        "long_late_run": ({"fcw": word(16, 5243), "hold_acq": 0, "lms_shift": 0, "lms_final_shift": 31},
                           np.concatenate([np.zeros(1200, bool), runs(rng, CYCLES - 1200, 500)])),
         "ratio_wrap": ({"fcw": 2**24 - 1, "preset_code": 255, "kp_mantissa": 1, "kp_shift": 31,
-                        "ki_mantissa": 1, "ki_shift": 31, "hold_acq": 0}, runs(rng, CYCLES, 40)),
+                        "ki_mantissa": 1, "ki_shift": 31, "hold_acq": 0, "dither_seed": 12345}, runs(rng, CYCLES, 40)),
     }
+    loop_settings = {"fcw": word(16, 419430), "hold_acq": 0, "dtc_gain": 24 << 16,
+                     "kp_track_mantissa": 192, "kp_track_shift": 9, "ki_track_mantissa": 160, "ki_track_shift": 19}
+    _, decisions, _ = closed_loop(loop_settings, 1, CYCLES, true_gain=40)
+    table["closed_loop"] = (loop_settings, decisions[:, 0])
+    return table
 
 
 def settings_of(case):
@@ -85,11 +127,12 @@ def rtl_trace(binary, folder, settings, decisions):
     if result.returncode != 0:
         pytest.fail(f"trace run failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     rows = np.loadtxt(trace, dtype=np.int64, ndmin=2)
-    if rows.shape != (len(decisions), len(COLUMNS) + 2):
-        pytest.fail(f"trace holds {rows.shape}, expected {(len(decisions), len(COLUMNS) + 2)}")
-    # ratio dtc code phi integrator s m gear band bias_en bias_fast gate_en running
-    assert np.all(rows[:, 9] == 1) and np.all(rows[:, 10] == 0)
-    return np.delete(rows, [9, 10], axis=1)
+    if rows.shape != (len(decisions), len(COLUMNS) + 3):
+        pytest.fail(f"trace holds {rows.shape}, expected {(len(decisions), len(COLUMNS) + 3)}")
+    bias_en, bias_fast, gate_en = rows[:, -3:].T
+    assert np.all(bias_en == 1) and np.all(bias_fast == 0)
+    assert np.array_equal(gate_en, rows[:, COLUMNS.index("running")])
+    return rows[:, :len(COLUMNS)]
 
 
 @pytest.fixture(scope="module")
@@ -102,9 +145,9 @@ def rtl_traces(trace_binary, tmp_path_factory):
 
 
 # MIRROR TRACE
-def mirror_traces(model=LoopLogic):
+def mirror_traces(names=None, model=LoopLogic):
     table = cases()
-    names = list(table)
+    names = list(table) if names is None else names
     settings = {key: np.array([settings_of(table[name][0])[key] for name in names]) for key in logic.DEFAULTS}
     decisions = np.array([table[name][1] for name in names])
     mirror = model(settings, len(names))
@@ -114,8 +157,9 @@ def mirror_traces(model=LoopLogic):
         ratio = mirror.ratio(decisions[:, cycle])
         mirror.fall(decisions[:, cycle])
         rows[:, cycle] = np.column_stack([
-            ratio, mirror.dtc, mirror.code, mirror.phi_raw, mirror.integrator_raw, mirror.s_acc, mirror.m_acc,
-            mirror.gear, mirror.band, np.full(len(names), mirror.running), np.full(len(names), mirror.running),
+            ratio, mirror.dtc, mirror.code, mirror.phi_raw, mirror.integrator_raw, mirror.s_raw, mirror.m_raw,
+            mirror.gear, mirror.band, mirror.running, np.round(mirror.gain * 2**16), mirror.y,
+            mirror.error1, mirror.error2,
         ])
     return dict(zip(names, rows))
 
@@ -136,25 +180,64 @@ def first_difference(expected, actual):
             f"mirror {actual[cycle].tolist()}")
 
 
-# TESTS
+def column(traces, name):
+    return traces[:, COLUMNS.index(name)]
+
+
+# BIT-TRUE
 @pytest.mark.parametrize("name", list(cases()))
 def test_mirror_is_bit_true(name, rtl_traces, mirrored):
     difference = first_difference(rtl_traces[name], mirrored[name])
     assert difference is None, difference
 
 
+@pytest.mark.parametrize("name", ["random", "closed_loop", "low_code"])
+def test_mirror_of_one_lane_is_bit_true(name, rtl_traces):
+    difference = first_difference(rtl_traces[name], mirror_traces([name])[name])
+    assert difference is None, difference
+
+
 def test_cases_reach_every_path(rtl_traces):
     traces = np.concatenate(list(rtl_traces.values()))
-    ratio, dtc, code, phi, integrator, gear = (traces[:, COLUMNS.index(name)] for name in
-                                               ("ratio", "dtc", "code", "phi", "integrator", "gear"))
+    ratio, dtc, code, phi, integrator, gain = (column(traces, name) for name in
+                                               ("ratio", "dtc", "code", "phi", "integrator", "gain"))
     assert ratio.min() <= 2 and ratio.max() >= 30
-    assert dtc.max() == 127 and (rtl_traces["long_dtc_step"][:, 1] == 1).any()
+    assert dtc.max() == 255 and (column(rtl_traces["low_code"], "dtc")[MODULATOR_START:] < 5).all()
     assert code.min() == 0 and code.max() == 255
-    assert phi.max() > 256 * 2**19 and phi.min() < -256 * 2**19
+    assert phi.max() > 128 * 2**19 and phi.min() < -128 * 2**19
     assert integrator.min() == 0 and integrator.max() == 2**40 - 1
-    assert set(gear.tolist()) == {0, 1, 2, 3, 4}
+    assert set(column(traces, "gear").tolist()) == {0, 1, 2, 3, 4}
+
+    # the load waits for the decisions to alternate
+    starts = {name: int(np.argmax(column(trace, "running"))) for name, trace in rtl_traces.items()}
+    assert starts["random"] < 10 and starts["late_start_long_dtc"] == 40
+
+    # gain estimate rises, falls, holds and saturates
+    steps = np.diff(column(rtl_traces["random"], "gain")[starts["random"]:])
+    assert (steps > 0).any() and (steps < 0).any()
+    assert np.all(column(rtl_traces["integer_channel"], "gain") == settings_of(cases()["integer_channel"][0])["dtc_gain"])
+    assert column(rtl_traces["gain_at_top"], "gain").max() == 2**24 - 1
+
+    # both orders of the sigma-delta
+    low = rtl_traces["low_code"]
+    assert set(column(low, "code")[starts["low_code"] + 10:].tolist()) == {0, 1}
+    high = rtl_traces["ratio_wrap"]
+    assert set(column(high, "code")[starts["ratio_wrap"] + 10:].tolist()) == {254, 255}
+    error1, error2 = column(traces, "error1"), column(traces, "error2")
+    assert ((code > 2) & (code < 253) & (error1 != error2) & (error2 != 0)).any()
 
 
+def test_m_is_the_modulator_error_from_reset(rtl_traces):
+    table = cases()
+    for name, trace in rtl_traces.items():
+        frac = settings_of(table[name][0])["fcw"] & (2**19 - 1)
+        y_in_ratio = np.concatenate([[0], column(trace, "y")[:-1]])
+        error = np.cumsum(np.where(np.arange(CYCLES) >= MODULATOR_START, (y_in_ratio << 19) - frac, 0))
+        assert np.array_equal(column(trace, "m"), error), name
+        assert np.abs(column(trace, "m")).max() < 2 * 2**19
+
+
+# FAULTS
 def late_ratio_modulator(monkeypatch):
     original = LoopLogic.rise
 
@@ -178,19 +261,110 @@ def late_dtc_register(monkeypatch):
     monkeypatch.setattr(LoopLogic, "fall", fall)
 
 
-def late_code_register(monkeypatch):
+def early_lms_pairing(monkeypatch):
     original = LoopLogic.fall
 
     def fall(self, decision):
-        previous = self.filter_code
+        if self.reset_count >= 2 and 0 < self.index < logic.BLOCK:
+            self.m_sign = self.block_sign[self.index]
         original(self, decision)
-        self.filter_code, self.held_code = getattr(self, "held_code", previous), self.filter_code
 
     monkeypatch.setattr(LoopLogic, "fall", fall)
 
 
-@pytest.mark.parametrize("fault", [late_ratio_modulator, late_dtc_register, late_code_register])
+@pytest.mark.parametrize("fault", [late_ratio_modulator, late_dtc_register, early_lms_pairing])
 def test_mirror_with_a_late_register_is_caught(fault, monkeypatch, rtl_traces):
     fault(monkeypatch)
     wrong = mirror_traces()
     assert any(first_difference(rtl_traces[name], wrong[name]) for name in rtl_traces)
+
+
+# MODULATOR
+def test_m_counts_from_reset_over_long_runs():
+    fractions = np.array([0, 1, 2**18, 2**19 - 1, 174763, 5243, 419430, 3])
+    registers = (np.zeros(len(fractions), dtype=np.int64),) * 8
+    outputs, errors = [], []
+    for _ in range(20):
+        y, m, registers = logic.modulator_block(registers, fractions, 1000)
+        outputs.append(y)
+        errors.append(m)
+    y, m = np.vstack(outputs), np.vstack(errors)
+    counted = np.vstack([np.zeros((1, len(fractions)), dtype=np.int64), np.cumsum((y << 19) - fractions, axis=0)[:-1]])
+    assert np.array_equal(m, counted)
+    assert y.min() >= -3 and y.max() <= 4 and np.abs(m).max() < 2**20
+    assert np.all(np.abs(m[:, 0]) == 0) and np.abs(m[:, 2]).max() > 2**18
+
+
+# DAC SIGMA-DELTA
+def run_sigma_delta(levels):
+    error1 = error2 = np.zeros(levels.shape[1], dtype=np.int64)
+    codes = np.zeros(levels.shape, dtype=np.int64)
+    for index, level in enumerate(levels):
+        codes[index], error = logic.sigma_delta(level, error1, error2)
+        assert np.all((error >= 0) & (error < 2**16))
+        error1, error2 = error, error1
+    return codes
+
+
+def test_sigma_delta_is_second_order_inside_and_first_order_at_the_ends():
+    inside = np.array([1.0, 1.5, 100.123, 127.999, 253.99]) * 2**16
+    ends = np.array([0.0, 0.3, 0.9999, 254.0, 254.6, 255.0]) * 2**16
+    levels = np.round(np.concatenate([inside, ends])).astype(np.int64)
+    codes = run_sigma_delta(np.tile(levels, (4096, 1)))
+    assert codes.min() == 0 and codes.max() == 255
+    excess = (codes << 16) - levels
+    once, twice = np.cumsum(excess, axis=0), np.cumsum(np.cumsum(excess, axis=0), axis=0)
+    assert np.abs(twice[:, :len(inside)]).max() < 2**16
+    assert np.abs(once[:, len(inside):]).max() < 2**16
+    assert np.all(np.abs(codes - (levels >> 16)) <= 2)
+    assert np.ptp(codes[:, 2]) >= 3
+
+
+def test_sigma_delta_recovers_at_once_from_the_ends():
+    segments = [255 * 2**16, round(200.3 * 2**16), 0, round(3.7 * 2**16)]
+    path = np.repeat(segments, 1000)
+    codes = run_sigma_delta(path[:, None])[:, 0]
+    assert np.all(codes[:1000] == 255) and np.all(codes[2000:3000] == 0)
+    excess = ((codes << 16) - path).reshape(4, 1000)
+    assert np.abs(np.cumsum(excess, axis=1)).max() < 2 * 2**16
+
+
+def test_sigma_delta_loses_under_a_code_a_change_of_order():
+    # slow triangles across 254 and across 1, as the filter moves
+    steps = np.arange(4000)
+    triangle = np.abs((steps % 1000) - 500) / 500
+    for low in (252.5 * 2**16, 0):
+        path = np.round(low + 2.5 * 2**16 * triangle).astype(np.int64)
+        codes = run_sigma_delta(path[:, None])[:, 0]
+        changes = np.count_nonzero(np.diff((path >= 2**16) & (path < 254 * 2**16)))
+        assert 4 <= changes <= 8
+        assert np.abs(np.cumsum((codes << 16) - path)).max() < (changes + 2) * 2**16
+
+
+# GAIN ESTIMATE
+LMS_START = 24.0
+LMS_TRUTH = np.array([LMS_START / 0.6, LMS_START / 1.4] * 4)         # delay per code 1/c +-40%
+LMS_CHANNELS = np.repeat([word(16, 419430), word(19, 104858), word(14, 2**19 - 5243), word(17, 174763)], 2)
+
+
+def lms_error(model=LoopLogic, cycles=30000):
+    settings = {"fcw": LMS_CHANNELS, "hold_acq": 0, "dtc_gain": int(LMS_START * 2**16)}
+    _, _, gains = closed_loop(settings, len(LMS_CHANNELS), cycles, true_gain=LMS_TRUTH, model=model)
+    return gains / LMS_TRUTH - 1
+
+
+def test_gain_estimate_settles_within_3_percent_from_40_percent_off():
+    error = lms_error()
+    assert np.all(np.abs(error[10]) > 0.25)
+    assert np.abs(error[15000:]).max() < 0.03          # from 60 us at 250 MHz
+
+
+def test_gain_estimate_with_the_opposite_sign_runs_away(monkeypatch):
+    original = LoopLogic.fall
+
+    def fall(self, decision):
+        self.m_sign = -self.m_sign
+        original(self, decision)
+
+    monkeypatch.setattr(LoopLogic, "fall", fall)
+    assert np.all(np.abs(lms_error(cycles=15000)[-1]) > 0.1)

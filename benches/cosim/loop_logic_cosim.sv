@@ -1,30 +1,37 @@
 // Bench wrapper of loop_logic for ngspice's d_cosim, configured by plusargs.
 module loop_logic_cosim (
-    input  logic [2:0]  port_in,     // rst_n ref_clk pd_q
-    output logic [26:0] port_out     // dtc[6:0] ratio[4:0] band[3:0] code[7:0] bias_en bias_fast gate_en
+    input  logic [2:0]  port_in,     // rst_n ref_direct pd_q
+    output logic [27:0] port_out     // dtc[7:0] ratio[4:0] band[3:0] code[7:0] bias_en bias_fast gate_en
 );
 
-    logic rst_n, ref_clk, pd_q;
+    logic rst_n, ref_direct, pd_q;
 
-    assign {rst_n, ref_clk, pd_q} = port_in;
+    assign {rst_n, ref_direct, pd_q} = port_in;
 
     // SETTINGS
     // Settings arrive through d_cosim's sim_args, so a run changes them without a rebuild.
     /* verilator lint_off UNUSEDSIGNAL */
-    int fcw            = 8808038;        // 16.8
-    int band_select    = 8;
-    int preset_code    = 128;
-    int pml_preset     = 0;
-    int dtc_gain       = 6554;           // 0.0125 cycle per code
-    int kp_mantissa    = 96;             // Kp 12 codes per cycle
-    int kp_shift       = 3;
-    int ki_mantissa    = 128;            // Ki 0.25 codes per cycle per reference cycle
-    int ki_shift       = 9;
-    int kp_stage_shift = 2;
-    int ki_stage_shift = 4;
-    int hold_acq       = 1;
-    string log_name    = "";
-    int log_file       = 0;
+    int fcw               = 8808038;        // 16.8
+    int band_select       = 8;
+    int preset_code       = 128;
+    int pml_preset        = 0;
+    int dtc_gain          = 2621440;        // 40 codes per cycle, Q8.16
+    int lms_shift         = 9;
+    int lms_final_shift   = 14;
+    int dither_seed       = 0;
+    int kp_mantissa       = 96;             // Kp 12 codes per cycle
+    int kp_shift          = 3;
+    int ki_mantissa       = 128;            // Ki 0.25 codes per cycle per reference cycle
+    int ki_shift          = 9;
+    int kp_stage_shift    = 2;
+    int ki_stage_shift    = 4;
+    int kp_track_mantissa = 96;             // Kp and Ki of the tracking gear
+    int kp_track_shift    = 11;
+    int ki_track_mantissa = 128;
+    int ki_track_shift    = 25;
+    int hold_acq          = 1;
+    string log_name       = "";
+    int log_file          = 0;
     /* verilator lint_on UNUSEDSIGNAL */
 
     initial begin
@@ -33,74 +40,91 @@ module loop_logic_cosim (
         void'($value$plusargs("preset_code=%d", preset_code));
         void'($value$plusargs("pml_preset=%d", pml_preset));
         void'($value$plusargs("dtc_gain=%d", dtc_gain));
+        void'($value$plusargs("lms_shift=%d", lms_shift));
+        void'($value$plusargs("lms_final_shift=%d", lms_final_shift));
+        void'($value$plusargs("dither_seed=%d", dither_seed));
         void'($value$plusargs("kp_mantissa=%d", kp_mantissa));
         void'($value$plusargs("kp_shift=%d", kp_shift));
         void'($value$plusargs("ki_mantissa=%d", ki_mantissa));
         void'($value$plusargs("ki_shift=%d", ki_shift));
         void'($value$plusargs("kp_stage_shift=%d", kp_stage_shift));
         void'($value$plusargs("ki_stage_shift=%d", ki_stage_shift));
+        void'($value$plusargs("kp_track_mantissa=%d", kp_track_mantissa));
+        void'($value$plusargs("kp_track_shift=%d", kp_track_shift));
+        void'($value$plusargs("ki_track_mantissa=%d", ki_track_mantissa));
+        void'($value$plusargs("ki_track_shift=%d", ki_track_shift));
         void'($value$plusargs("hold_acq=%d", hold_acq));
         // ngspice evaluates whatever follows '=' in sim_args, so a file name follows ':'.
         if (!$value$plusargs("log:%s", log_name) && $test$plusargs("log"))
             log_name = "loop_logic.log";
         if (log_name != "") begin
             log_file = $fopen(log_name, "w");
-            $fdisplay(log_file, "cycle d s m phi integrator code ratio dtc gear");
+            $fdisplay(log_file, "cycle d s m phi integrator code ratio dtc gear gain");
         end
-        $display("loop_logic_cosim: fcw=%0d band=%0d preset_code=%0d pml_preset=%0d dtc_gain=%0d kp=%0d/2^%0d ki=%0d/2^%0d hold_acq=%0d",
-                 fcw, band_select, preset_code, pml_preset, dtc_gain, kp_mantissa, kp_shift,
-                 ki_mantissa, ki_shift, hold_acq);
+        $display("loop_logic_cosim: fcw=%0d band=%0d preset_code=%0d pml_preset=%0d dtc_gain=%0d lms=%0d..%0d kp=%0d/2^%0d ki=%0d/2^%0d tracking kp=%0d/2^%0d ki=%0d/2^%0d hold_acq=%0d",
+                 fcw, band_select, preset_code, pml_preset, dtc_gain, lms_shift, lms_final_shift,
+                 kp_mantissa, kp_shift, ki_mantissa, ki_shift, kp_track_mantissa, kp_track_shift,
+                 ki_track_mantissa, ki_track_shift, hold_acq);
     end
 
     // LOGIC
-    logic [6:0] dtc;
+    logic [7:0] dtc;
     logic [4:0] ratio;
     logic [3:0] band;
     logic [7:0] code;
     logic       bias_en, bias_fast, gate_en;
 
     loop_logic logic_top (
-        .ref_clk        (ref_clk),
-        .rst_n          (rst_n),
-        .pd_q           (pd_q),
-        .fcw            (fcw[23:0]),
-        .band_select    (band_select[3:0]),
-        .preset_code    (preset_code[7:0]),
-        .pml_preset     (pml_preset[7:0]),
-        .dtc_gain       (dtc_gain[18:0]),
-        .kp_mantissa    (kp_mantissa[7:0]),
-        .kp_shift       (kp_shift[4:0]),
-        .ki_mantissa    (ki_mantissa[7:0]),
-        .ki_shift       (ki_shift[4:0]),
-        .kp_stage_shift (kp_stage_shift[1:0]),
-        .ki_stage_shift (ki_stage_shift[2:0]),
-        .hold_acq       (hold_acq[0]),
-        .dtc            (dtc),
-        .ratio          (ratio),
-        .band           (band),
-        .code           (code),
-        .bias_en        (bias_en),
-        .bias_fast      (bias_fast),
-        .gate_en        (gate_en)
+        .ref_direct        (ref_direct),
+        .rst_n             (rst_n),
+        .pd_q              (pd_q),
+        .fcw               (fcw[23:0]),
+        .band_select       (band_select[3:0]),
+        .preset_code       (preset_code[7:0]),
+        .pml_preset        (pml_preset[7:0]),
+        .dtc_gain          (dtc_gain[23:0]),
+        .lms_shift         (lms_shift[4:0]),
+        .lms_final_shift   (lms_final_shift[4:0]),
+        .dither_seed       (dither_seed),
+        .kp_mantissa       (kp_mantissa[7:0]),
+        .kp_shift          (kp_shift[4:0]),
+        .ki_mantissa       (ki_mantissa[7:0]),
+        .ki_shift          (ki_shift[4:0]),
+        .kp_stage_shift    (kp_stage_shift[1:0]),
+        .ki_stage_shift    (ki_stage_shift[2:0]),
+        .kp_track_mantissa (kp_track_mantissa[7:0]),
+        .kp_track_shift    (kp_track_shift[4:0]),
+        .ki_track_mantissa (ki_track_mantissa[7:0]),
+        .ki_track_shift    (ki_track_shift[4:0]),
+        .hold_acq          (hold_acq[0]),
+        .dtc               (dtc),
+        .ratio             (ratio),
+        .band              (band),
+        .code              (code),
+        .bias_en           (bias_en),
+        .bias_fast         (bias_fast),
+        .gate_en           (gate_en)
     );
 
     assign port_out = {dtc, ratio, band, code, bias_en, bias_fast, gate_en};
 
     // CYCLE LOG
-    // Written at the falling edge, before the update, so each row holds the values being registered.
+    // Written at the falling edge, before the update, so each row holds the values being
+    // registered: S after this decision, M and the DTC code for the next edge, phi of this
+    // edge, and the gain estimate that made the code.
     int cycle;
 
     initial cycle = 0;
 
-    always @(negedge ref_clk) begin
+    always @(negedge ref_direct) begin
         if (logic_top.running && log_file != 0) begin
-            $fdisplay(log_file, "%0d %0d %0d %.6f %.6f %.6f %0d %0d %0d %0d",
-                      cycle, pd_q ? 1 : -1, logic_top.accumulator.s_next,
-                      real'(logic_top.accumulator.m_next) / 524288.0,
-                      real'(logic_top.accumulator.phi) / 524288.0,
+            $fdisplay(log_file, "%0d %0d %.4f %.6f %.6f %.6f %0d %0d %0d %0d %.5f",
+                      cycle, pd_q ? 1 : -1, real'(logic_top.accumulator.s_next) / 16.0,
+                      real'(logic_top.m) / 524288.0,
+                      real'(logic_top.phi) / 524288.0,
                       real'(logic_top.filter.integrator_next) / 4294967296.0,
-                      logic_top.filter.code_next, ratio, logic_top.accumulator.dtc_next,
-                      logic_top.gear);
+                      logic_top.filter.shaped[23:16], ratio, logic_top.accumulator.dtc_next,
+                      logic_top.gear, real'(logic_top.accumulator.gain_now) / 65536.0);
             $fflush(log_file);
             cycle <= cycle + 1;
         end

@@ -1,0 +1,98 @@
+# Loop logic
+
+The loop logic runs on ref_direct, the reference ahead of the DTC. Its state moves on the falling edge,
+and only the latch decision pd_q comes from the delayed edge. The Python mirror `rhifrac/model/logic.py`
+follows the RTL bit for bit, and `tests/test_logic_mirror.py` checks it against a Verilator trace of
+`rtl/loop_logic.sv` on every output and on the internal registers.
+
+## Timing
+
+| Output | Changes | Holds the value for |
+|---|---|---|
+| ratio[4:0] | registered part on the rising edge of reference edge k, then pd_q of edge k through a multiplexer | the divider cycle that ends at div edge k+1 |
+| dtc[7:0] | falling edge after edge k | delayed edge k+1 |
+| code[7:0] | falling edge | the next reference period |
+| gate_en | falling edge of the load | from the load on |
+| band[3:0] | with band_select | |
+| bias_en | with rst_n, at once | |
+
+The ratio's registered part is fcw[23:19] + y. While the core is in reset it is the word's integer part,
+so the PML corrects from the first edge. The DTC code must settle in the low half of ref_in, because the
+next delayed edge can come 5 periods after ref_direct's rising edge. The filter takes the phase error of
+the edge before, which removes pd_q from every path through the multipliers.
+
+## Phase error and DTC code
+
+Let the latch input of edge k be x_k = phi_true + delta_k - M_k - D_k in oscillator cycles, positive
+when the divided edge is early (pd_q = 1, ratio base + 1). D_k is the sum of the corrections applied to
+the divider before edge k, and M_k the sum of y - frac over the divider cycles before edge k.
+
+- delta_k = M_k + 2 + u_k is the delay that the DTC is asked for, u_k the top 19 bits of an xorshift32
+  state as a fraction of a cycle.
+- dtc = floor(delta_k * c), limited to 255, with c the gain estimate in codes per cycle. M > -2, so the
+  code is never negative.
+- phi_k = D_k + M_k - delta_k = S_k - 2 - u_k. M cancels, so x_k = phi_true - phi_k and the DTC removes the
+  modulator's error from the latch.
+
+M comes from the modulator, M = -(a3 - 2 a3_d + a3_dd) / 2^19 from its third accumulator and that
+accumulator delayed once and twice. Taken from the registers before a falling edge, it equals the sum of
+y - frac over every output since the modulator's reset up to the y in the ratio at that moment, which is
+M for the next edge's delay. The first modulator output reaches the ratio at the fourth rising edge after
+rst_n rises. The cycles before it shift M by a constant that the PML absorbs, and the test checks the
+identity exactly on the RTL trace. Nothing clears M. A load clears only S.
+
+## Start
+
+Two falling edges after rst_n rises the core leaves reset, and the DTC and the modulator start. S and the
+filter load on the first falling edge whose decision differs from the one before, because only then is
+the divided edge at the latch. S loads pml_preset + 2, so that phi starts at pml_preset - u, and the DAC
+holds preset_code until then.
+
+## Gain estimate
+
+The estimate c steps by c / 2^shift on every decision, down when pd_q times the sign of the M that the
+edge's delay used is positive, up when it is negative, and not at all when M = 0. A gain too high delays
+the reference edge by (c / c_true - 1) M beyond M, so for M > 0 the divided edge reads early. The
+correlation uses the sign of M alone, because the dither is meant to move the decisions.
+
+The shift starts at lms_shift and rises by one every 2048 edges after the load until lms_final_shift.
+In the reference-rate test loop (ideal ring at 1.8 MHz a code, true gain 40 or 17.1 codes a cycle,
+estimate started at 24, channels 16.8, 19.2, 14.99 and 17.33, defaults 9 and 14), the mirror was last
+outside 3% at 14 to 37 µs, and from 60 to 200 µs stayed within 2.4% (model, not schematic).
+
+## DAC sigma-delta
+
+The 16 bits below the DAC code go through second-order error feedback, code = level + 2 e1 - e2 - e. With
+the level clamped to 0 to 255 codes and the loop dropped to first order within one code of either end,
+the sum before the quantizer stays inside 0 to 256 codes, so the quantizer never saturates and the error
+stays within one code. A change of order can lose up to one code-period of accumulated error. The level
+crosses 1 or 254 codes only when the filter moves through them, so this is rare.
+
+## Settings
+
+| Setting | Bits | Format |
+|---|---|---|
+| fcw | 24 | 5 integer and 19 fractional bits |
+| band | 4 | band select |
+| preset_code | 8 | DAC code and integrator at load |
+| pml_preset | 8 | signed cycles of phase error at load |
+| dtc_gain | 24 | start of the gain estimate, codes a cycle, Q8.16 |
+| lms_shift, lms_final_shift | 5, 5 | first and last step shift of the estimate |
+| dither_seed | 32 | xorshift32 seed, 0 takes 0x2545F491 |
+| kp_mantissa, kp_shift | 8, 5 | Kp of the acquisition gear, codes a cycle |
+| ki_mantissa, ki_shift | 8, 5 | Ki of the acquisition gear, codes a cycle a reference period |
+| kp_stage_shift, ki_stage_shift | 2, 3 | extra shift for each of gears 1 to 3 |
+| kp_track_mantissa, kp_track_shift | 8, 5 | Kp of the tracking gear (4) |
+| ki_track_mantissa, ki_track_shift | 8, 5 | Ki of the tracking gear |
+| hold_acq | 1 | holds the acquisition gear |
+
+Each gear but tracking lasts 512 reference cycles. The integrator is Q8.32 codes and phi is limited to
+±128 cycles before the gains.
+
+## Failures met
+
+- A single step size could not both settle and hold. In the same test loop a fixed shift of 11 first came
+  within 3% at 12 to 29 µs but then wandered to 6.5%, and a fixed shift of 13 took 67 to 190 µs to come
+  within 3%. The step schedule fixed both.
+- A test loop whose true gain put delta c past 255 codes biased the estimate, because clamped codes do not
+  follow M. The DTC's 255 codes must span the 5 periods of delta, so the test keeps its gains inside.
