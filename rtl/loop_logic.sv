@@ -22,6 +22,7 @@ module loop_logic (
     input  logic [7:0]        ki_track_mantissa,
     input  logic [4:0]        ki_track_shift,
     input  logic              hold_acq,
+    input  logic              fine_steps,        // 1/16-cycle PML steps in the tracking gear
     output logic [7:0]        dtc,
     output logic [4:0]        ratio,
     output logic [3:0]        band,
@@ -70,14 +71,20 @@ module loop_logic (
     end
 
     // GEAR STAGES
+    // Leaving fine steps restages the loop from the acquisition gear.
     logic [2:0] gear;
     logic [8:0] stage_count;
+    logic       restage, tracking_next, leave_fine;
+
+    assign restage       = !running || hold_acq;
+    assign tracking_next = !restage && (gear == 3'(STAGES)
+                                        || (gear == 3'(STAGES - 1) && stage_count == 9'(STAGE_CYCLES - 1)));
 
     always_ff @(negedge ref_direct or negedge core_rst_n) begin
         if (!core_rst_n) begin
             gear        <= '0;
             stage_count <= '0;
-        end else if (!running || hold_acq) begin
+        end else if (restage || leave_fine) begin
             gear        <= '0;
             stage_count <= '0;
         end else if (gear != 3'(STAGES)) begin
@@ -107,6 +114,8 @@ module loop_logic (
         .running         (running),
         .load            (load),
         .pd_q            (pd_q),
+        .previous        (previous),
+        .fine_allowed    (fine_steps && tracking_next),
         .fcw_integer     (fcw[23:19]),
         .y               (y),
         .m               (m),
@@ -117,7 +126,8 @@ module loop_logic (
         .dither_seed     (dither_seed),
         .ratio           (ratio),
         .dtc             (dtc),
-        .phi             (phi)
+        .phi             (phi),
+        .leave_fine      (leave_fine)
     );
 
     pi_filter filter (

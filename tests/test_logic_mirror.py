@@ -11,9 +11,9 @@ from rhifrac.model.logic import LoopLogic
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "pml.sv", "pi_filter.sv", "loop_logic.sv")]
 TESTBENCH = ROOT / "tests" / "rtl" / "loop_logic_trace.sv"
-CYCLES = 4096
+CYCLES = 6144
 COLUMNS = ("ratio", "dtc", "code", "phi", "integrator", "s", "m", "gear", "band", "running", "gain", "y",
-           "error1", "error2")
+           "error1", "error2", "fine")
 MODULATOR_START = 3          # first rising edge whose ratio carries a modulator output
 
 
@@ -35,13 +35,15 @@ def biased(rng, cycles):
 
 
 # CLOSED LOOP
-def closed_loop(settings, lanes, cycles, true_gain, lead=0.3, noise=0.02, seed=3, model=LoopLogic):
+def closed_loop(settings, lanes, cycles, true_gain, lead=0.3, noise=0.02, seed=3, model=LoopLogic,
+                jump_at=None, jump=0.0):
     """Mirror in a reference-rate loop with an ideal oscillator, DTC and latch.
 
     true_gain is the DTC's real gain in codes per oscillator cycle. lead is the oscillator's
     phase ahead of the divider's count at the undelayed reference edge, in cycles. The ring
-    runs 12 codes below its lock code at 1.8 MHz per LSB. Returns the mirror and the
-    decisions and gain estimates of every edge.
+    runs 12 codes below its lock code at 1.8 MHz per LSB, and from edge jump_at on faster
+    by jump cycles a reference period. Returns the mirror and the decisions and gain
+    estimates of every edge.
     """
     rng = np.random.default_rng(seed)
     mirror = model(settings, lanes)
@@ -58,6 +60,8 @@ def closed_loop(settings, lanes, cycles, true_gain, lead=0.3, noise=0.02, seed=3
         ratio = mirror.ratio(decision)
         mirror.fall(decision)
         lead += free + per_code * (mirror.code - 128) - ratio
+        if jump_at is not None and cycle >= jump_at:
+            lead += jump
         decisions[cycle], gains[cycle] = decision, mirror.gain
     return mirror, decisions, gains
 
@@ -85,6 +89,8 @@ def cases():
         "low_code": ({"fcw": word(14, 37), "dtc_gain": 1 << 16, "preset_code": 0, "band": 15, "pml_preset": -3,
                       "kp_mantissa": 205, "kp_shift": 10, "ki_mantissa": 0, "hold_acq": 1},
                      alternating),
+        "high_code": ({"fcw": word(15, 300001), "preset_code": 255, "pml_preset": 3, "kp_mantissa": 205,
+                       "kp_shift": 10, "ki_mantissa": 0, "hold_acq": 1}, alternating),
         "long_late_run": ({"fcw": word(16, 5243), "hold_acq": 0, "lms_shift": 0, "lms_final_shift": 31},
                           np.concatenate([np.zeros(1200, bool), runs(rng, CYCLES - 1200, 500)])),
         "ratio_wrap": ({"fcw": 2**24 - 1, "preset_code": 255, "kp_mantissa": 1, "kp_shift": 31,
@@ -94,6 +100,17 @@ def cases():
                      "kp_track_mantissa": 192, "kp_track_shift": 9, "ki_track_mantissa": 160, "ki_track_shift": 19}
     _, decisions, _ = closed_loop(loop_settings, 1, CYCLES, true_gain=40)
     table["closed_loop"] = (loop_settings, decisions[:, 0])
+
+    # fine steps from the tracking gear, left on a frequency jump and taken again
+    fine_settings = {**loop_settings, "dtc_gain": 40 << 16, "fine_steps": 1}
+    _, decisions, _ = closed_loop(fine_settings, 1, CYCLES, true_gain=40, jump_at=4000, jump=0.1)
+    table["fine_closed_loop"] = (fine_settings, decisions[:, 0])
+
+    # fine steps across whole cycles both ways, left by runs up and down
+    wander = runs(rng, 1300, 9)
+    table["fine_sequence"] = ({"fcw": word(17, 99999), "hold_acq": 0, "fine_steps": 1, "dither_seed": 77},
+                              np.concatenate([alternating[:2600], np.ones(20, bool), alternating[:2080], wander,
+                                              np.zeros(17, bool), alternating[:CYCLES - 6017]]))
     return table
 
 
@@ -159,7 +176,7 @@ def mirror_traces(names=None, model=LoopLogic):
         rows[:, cycle] = np.column_stack([
             ratio, mirror.dtc, mirror.code, mirror.phi_raw, mirror.integrator_raw, mirror.s_raw, mirror.m_raw,
             mirror.gear, mirror.band, mirror.running, np.round(mirror.gain * 2**16), mirror.y,
-            mirror.error1, mirror.error2,
+            mirror.error1, mirror.error2, mirror.fine,
         ])
     return dict(zip(names, rows))
 
@@ -218,11 +235,20 @@ def test_cases_reach_every_path(rtl_traces):
     assert np.all(column(rtl_traces["integer_channel"], "gain") == settings_of(cases()["integer_channel"][0])["dtc_gain"])
     assert column(rtl_traces["gain_at_top"], "gain").max() == 2**24 - 1
 
+    # fine steps taken, left up and down and taken again, with every carry of S
+    fine = np.concatenate([column(trace, "fine") for trace in rtl_traces.values()])
+    assert np.count_nonzero(np.diff(fine) == 1) >= 4 and np.count_nonzero(np.diff(fine) == -1) >= 3
+    sequence = rtl_traces["fine_sequence"]
+    y_in_ratio = np.concatenate([[0], column(sequence, "y")[:-1]])
+    fine_before = np.concatenate([[0], column(sequence, "fine")[:-1]]) == 1
+    carry = (column(sequence, "ratio") - 17 - y_in_ratio + 16) % 32 - 16
+    assert set(carry[fine_before].tolist()) == {-1, 0, 1} and set(carry[~fine_before].tolist()) == {-1, 1}
+
     # both orders of the sigma-delta
     low = rtl_traces["low_code"]
     assert set(column(low, "code")[starts["low_code"] + 10:].tolist()) == {0, 1}
-    high = rtl_traces["ratio_wrap"]
-    assert set(column(high, "code")[starts["ratio_wrap"] + 10:].tolist()) == {254, 255}
+    high = rtl_traces["high_code"]
+    assert set(column(high, "code")[starts["high_code"] + 10:].tolist()) == {254, 255}
     error1, error2 = column(traces, "error1"), column(traces, "error2")
     assert ((code > 2) & (code < 253) & (error1 != error2) & (error2 != 0)).any()
 
@@ -272,7 +298,12 @@ def early_lms_pairing(monkeypatch):
     monkeypatch.setattr(LoopLogic, "fall", fall)
 
 
-@pytest.mark.parametrize("fault", [late_ratio_modulator, late_dtc_register, early_lms_pairing])
+def early_return_to_whole_steps(monkeypatch):
+    monkeypatch.setattr(logic, "RUN_LIMIT", logic.RUN_LIMIT - 1)
+
+
+@pytest.mark.parametrize("fault", [late_ratio_modulator, late_dtc_register, early_lms_pairing,
+                                   early_return_to_whole_steps])
 def test_mirror_with_a_late_register_is_caught(fault, monkeypatch, rtl_traces):
     fault(monkeypatch)
     wrong = mirror_traces()
@@ -368,3 +399,21 @@ def test_gain_estimate_with_the_opposite_sign_runs_away(monkeypatch):
 
     monkeypatch.setattr(LoopLogic, "fall", fall)
     assert np.all(np.abs(lms_error(cycles=15000)[-1]) > 0.1)
+
+
+# FINE STEPS
+def test_fine_steps_shrink_the_phase_error_and_leave_on_a_jump():
+    class Record(LoopLogic):
+        def fall(self, decision):
+            super().fall(decision)
+            self.record = getattr(self, "record", []) + [(self.phi, self.fine)]
+
+    settings = {"fcw": word(16, 419430), "hold_acq": 0, "dtc_gain": 40 << 16, "fine_steps": np.array([0, 1]),
+                "kp_track_mantissa": 192, "kp_track_shift": 9, "ki_track_mantissa": 160, "ki_track_shift": 19}
+    mirror, _, _ = closed_loop(settings, 2, 4400, true_gain=40, model=Record, jump_at=4000, jump=0.1)
+    phi = np.array([phi for phi, _ in mirror.record])
+    fine = np.array([fine for _, fine in mirror.record])
+    whole_steps, fine_steps = phi[3000:4000].var(axis=0)
+    assert whole_steps > 0.2 and fine_steps < whole_steps / 30
+    assert not fine[:, 0].any() and fine[2100:4000, 1].all()
+    assert not fine[4000 + 16:, 1].any()

@@ -30,6 +30,7 @@ module loop_logic_cosim (
     int ki_track_mantissa = 128;
     int ki_track_shift    = 25;
     int hold_acq          = 1;
+    int fine_steps        = 0;
     string log_name       = "";
     int log_file          = 0;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -54,17 +55,18 @@ module loop_logic_cosim (
         void'($value$plusargs("ki_track_mantissa=%d", ki_track_mantissa));
         void'($value$plusargs("ki_track_shift=%d", ki_track_shift));
         void'($value$plusargs("hold_acq=%d", hold_acq));
+        void'($value$plusargs("fine_steps=%d", fine_steps));
         // ngspice evaluates whatever follows '=' in sim_args, so a file name follows ':'.
         if (!$value$plusargs("log:%s", log_name) && $test$plusargs("log"))
             log_name = "loop_logic.log";
         if (log_name != "") begin
             log_file = $fopen(log_name, "w");
-            $fdisplay(log_file, "cycle d s m phi integrator code ratio dtc gear gain");
+            $fdisplay(log_file, "cycle d s m phi integrator code ratio dtc gear gain fine");
         end
-        $display("loop_logic_cosim: fcw=%0d band=%0d preset_code=%0d pml_preset=%0d dtc_gain=%0d lms=%0d..%0d kp=%0d/2^%0d ki=%0d/2^%0d tracking kp=%0d/2^%0d ki=%0d/2^%0d hold_acq=%0d",
+        $display("loop_logic_cosim: fcw=%0d band=%0d preset_code=%0d pml_preset=%0d dtc_gain=%0d lms=%0d..%0d kp=%0d/2^%0d ki=%0d/2^%0d tracking kp=%0d/2^%0d ki=%0d/2^%0d hold_acq=%0d fine_steps=%0d",
                  fcw, band_select, preset_code, pml_preset, dtc_gain, lms_shift, lms_final_shift,
                  kp_mantissa, kp_shift, ki_mantissa, ki_shift, kp_track_mantissa, kp_track_shift,
-                 ki_track_mantissa, ki_track_shift, hold_acq);
+                 ki_track_mantissa, ki_track_shift, hold_acq, fine_steps);
     end
 
     // LOGIC
@@ -97,6 +99,7 @@ module loop_logic_cosim (
         .ki_track_mantissa (ki_track_mantissa[7:0]),
         .ki_track_shift    (ki_track_shift[4:0]),
         .hold_acq          (hold_acq[0]),
+        .fine_steps        (fine_steps[0]),
         .dtc               (dtc),
         .ratio             (ratio),
         .band              (band),
@@ -111,20 +114,26 @@ module loop_logic_cosim (
     // CYCLE LOG
     // Written at the falling edge, before the update, so each row holds the values being
     // registered: S after this decision, M and the DTC code for the next edge, phi of this
-    // edge, and the gain estimate that made the code.
+    // edge, the gain estimate that made the code, and whether this edge stepped S finely.
     int cycle;
 
     initial cycle = 0;
 
+    logic [19:0] s_after;
+    logic [7:0]  dtc_after;
+
+    assign s_after   = pd_q ? logic_top.accumulator.s_up : logic_top.accumulator.s_down;
+    assign dtc_after = pd_q ? logic_top.accumulator.dtc_up : logic_top.accumulator.dtc_down;
+
     always @(negedge ref_direct) begin
         if (logic_top.running && log_file != 0) begin
-            $fdisplay(log_file, "%0d %0d %.4f %.6f %.6f %.6f %0d %0d %0d %0d %.5f",
-                      cycle, pd_q ? 1 : -1, real'(logic_top.accumulator.s_next) / 16.0,
+            $fdisplay(log_file, "%0d %0d %.4f %.6f %.6f %.6f %0d %0d %0d %0d %.5f %0d",
+                      cycle, pd_q ? 1 : -1, real'($signed(s_after)) / 16.0,
                       real'(logic_top.m) / 524288.0,
                       real'(logic_top.phi) / 524288.0,
                       real'(logic_top.filter.integrator_next) / 4294967296.0,
-                      logic_top.filter.shaped[23:16], ratio, logic_top.accumulator.dtc_next,
-                      logic_top.gear, real'(logic_top.accumulator.gain_now) / 65536.0);
+                      logic_top.filter.shaped[23:16], ratio, dtc_after, logic_top.gear,
+                      real'(logic_top.accumulator.gain_now) / 65536.0, logic_top.accumulator.fine);
             $fflush(log_file);
             cycle <= cycle + 1;
         end

@@ -23,6 +23,7 @@ import numpy as np
 #   ki_track_mantissa  Ki of the tracking gear, with ki_track_shift
 #   ki_track_shift
 #   hold_acq           1 holds the acquisition gear
+#   fine_steps         1 steps S by 1/16 cycle in the tracking gear
 DEFAULTS = {
     "fcw": 8808038,
     "band": 8,
@@ -43,6 +44,7 @@ DEFAULTS = {
     "ki_track_mantissa": 128,
     "ki_track_shift": 25,
     "hold_acq": 1,
+    "fine_steps": 0,
 }
 
 WIDTHS = {
@@ -65,6 +67,7 @@ WIDTHS = {
     "ki_track_mantissa": 8,
     "ki_track_shift": 5,
     "hold_acq": 1,
+    "fine_steps": 1,
 }
 
 SIGNED = {"pml_preset"}
@@ -76,6 +79,7 @@ OFFSET = 2 << FRACTION_BITS            # the DTC's delay above M, cycles
 GAIN_MAX = (1 << 24) - 1
 STEP_CYCLES = 2048
 STAGE_CYCLES = 512
+RUN_LIMIT = 16
 TRACKING = 4
 INTEGRATOR_MAX = (1 << 40) - 1
 PHI_MAX = (1 << 26) - 1
@@ -164,7 +168,7 @@ def sigma_delta(level, error1, error2):
     Second-order error feedback, first order within one code of either end, so the
     quantizer never saturates.
     """
-    second_order = (level >= CODE_ONE) & (level < CODE_HIGH)
+    second_order = (level - CODE_ONE).view(np.uint64) < CODE_HIGH - CODE_ONE
     shaped = level + error1 + second_order * (error1 - error2)
     return shaped >> 16, shaped & 0xFFFF
 
@@ -184,6 +188,8 @@ class LoopLogic:
         self.preset_s = (settings["pml_preset"] + 2) << 4
         self.preset_integrator = settings["preset_code"] << 32
         self.staging = settings["hold_acq"] == 0
+        self.fine_steps = (settings["fine_steps"] == 1) & self.staging
+        self.any_fine_steps = bool(self.fine_steps.any())
         seeds = np.where(settings["dither_seed"] == 0, SEED, settings["dither_seed"])
         self.seed = int(seeds[0]) if np.all(seeds == seeds[0]) else seeds
 
@@ -199,11 +205,13 @@ class LoopLogic:
         self.dither_state = 0 if np.ndim(self.seed) == 0 else zeros.copy()
         self.index = BLOCK
         self.y = zeros.copy()
-        self.base = self.fcw_integer.copy()
+        self.ratio_up = (self.fcw_integer + 1) & 31
+        self.ratio_down = (self.fcw_integer - 1) & 31
 
         # accumulator
         self.s_raw = zeros.copy()
         self.m_raw = zeros.copy()
+        self.delta_raw = zeros.copy()
         self.phi_raw = zeros.copy()
         self.dither_now = 0
         self.dtc = zeros.copy()
@@ -213,6 +221,9 @@ class LoopLogic:
         self.step_count = zeros.copy()
         self.steps_settled = False
         self.fine = np.zeros(lanes, dtype=bool)
+        self.any_fine = False
+        self.run = zeros.copy()
+        self.set_step_size(self.fine)
 
         # filter
         self.integrator_raw = zeros.copy()
@@ -250,6 +261,11 @@ class LoopLogic:
         return self.m_raw / 2.0**FRACTION_BITS
 
     @property
+    def delta(self):
+        """Delay asked of the DTC for the next edge, oscillator cycles."""
+        return self.delta_raw / 2.0**FRACTION_BITS
+
+    @property
     def gain(self):
         """DTC gain in use, codes per oscillator cycle."""
         gain = self.gain_raw if self.all_running else np.where(self.running, self.gain_raw,
@@ -260,7 +276,7 @@ class LoopLogic:
         settings, gear = self.settings, self.gear
         tracking = gear == TRACKING
         self.kp = np.where(tracking, settings["kp_track_mantissa"], settings["kp_mantissa"])
-        self.ki = np.where(tracking, settings["ki_track_mantissa"], settings["ki_mantissa"])
+        self.ki = np.where(tracking, settings["ki_track_mantissa"], settings["ki_mantissa"]) << 13
         self.kp_total = np.where(tracking, settings["kp_track_shift"],
                                  settings["kp_shift"] + gear * settings["kp_stage_shift"])
         self.ki_total = np.where(tracking, settings["ki_track_shift"],
@@ -268,6 +284,13 @@ class LoopLogic:
         # Held lanes stay in acquisition, so the stages need no more steps once every other
         # lane tracks.
         self.settled = bool(np.all(self.running & np.where(self.staging, tracking, gear == 0)))
+        self.fine_allowed = self.fine_steps & tracking & self.running
+
+    def set_step_size(self, fine):
+        self.fine = fine
+        self.any_fine = bool(fine.any())
+        self.step_size = np.where(fine, 1, 16)
+        self.dither_shift = 3 * fine.astype(np.int64)
 
     def next_block(self):
         self.block_y, block_m, self.registers = modulator_block(self.registers, self.frac, BLOCK)
@@ -283,18 +306,31 @@ class LoopLogic:
         self.index = 0
 
     # RISING EDGE
+    # The word for either decision, with the carry of S for fine steps
     def rise(self):
-        self.base = (self.fcw_integer + self.y) & 31
+        base = self.fcw_integer + self.y
+        if self.any_fine:
+            raised = self.s_raw + 15
+            base = base - (raised >> 4)
+            self.ratio_up = (base + ((raised + self.step_size) >> 4)) & 31
+            self.ratio_down = (base + ((raised - self.step_size) >> 4)) & 31
+        else:
+            self.ratio_up = (base + 1) & 31
+            self.ratio_down = (base - 1) & 31
 
     def ratio(self, decision):
-        return (self.base + 2 * np.asarray(decision, dtype=np.int64) - 1) & 31
+        return np.where(decision, self.ratio_up, self.ratio_down)
 
     # FALLING EDGE
     def fall(self, decision):
-        step = 2 * np.asarray(decision, dtype=np.int64) - 1
+        decision = np.asarray(decision, dtype=bool)
+        step = 2 * decision.astype(np.int64) - 1
 
-        # phase error of this edge, D + M - delta, in which M cancels
-        phi = (self.s_raw << 15) - (OFFSET + self.dither_now)
+        # phase error of this edge, D + M - delta, in which M and D cancel
+        if self.any_fine:
+            phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> self.dither_shift)
+        else:
+            phi = (self.s_raw << 15) - (OFFSET + self.dither_now)
         self.phi_raw = phi
 
         # The core's registers stay in reset for two falling edges after rst_n rises.
@@ -306,15 +342,51 @@ class LoopLogic:
         k = self.index
         self.index = k + 1
         settings = self.settings
+        running = self.running
 
         # modulator
         self.y = self.block_y[k]
         self.m_raw = self.block_m[k]
 
+        # S, and the return from fine steps after a run of one sign
+        fine_before = self.any_fine
+        if fine_before:
+            s_next = self.s_raw + step * self.step_size
+            run = self.fine * (1 + (decision == self.previous) * self.run)
+            leave = run == RUN_LIMIT
+            leaving = bool(leave.any())
+            if leaving:
+                s_next = np.where(leave, (s_next + 15) & ~15, s_next)
+            s_next = wrap(s_next, 20)
+        else:
+            s_next = wrap(self.s_raw + 16 * step, 20)
+            run = 0
+            leave = False
+            leaving = False
+
+        # step size for the next edge
+        if not self.any_fine_steps:
+            fine_next = self.fine
+        elif self.settled:
+            fine_next = self.fine_allowed & ~leave if leaving else self.fine_allowed
+        else:
+            gear, done = self.gear, self.stage_count == STAGE_CYCLES - 1
+            tracking_next = running & ((gear == TRACKING) | ((gear == TRACKING - 1) & done))
+            fine_next = self.fine_steps & tracking_next & ~leave
+        changing = fine_next is not self.fine and not np.array_equal(fine_next, self.fine)
+        if changing:
+            self.set_step_size(fine_next)
+        dither_shift = self.dither_shift
+
         # DTC code for the next edge, with the gain before this edge's update
-        gain = self.gain_raw if self.all_running else np.where(self.running, self.gain_raw,
-                                                                settings["dtc_gain"])
-        self.dtc = np.minimum((self.block_delta[k] * gain) >> 35, 255)
+        if fine_before or self.any_fine:
+            fraction = ((s_next + 15) & ~15) - s_next
+            delta = self.block_m[k] + OFFSET + (fraction << 15) + (self.block_dither[k] >> dither_shift)
+        else:
+            delta = self.block_delta[k]
+        self.delta_raw = delta
+        gain = self.gain_raw if self.all_running else np.where(running, self.gain_raw, settings["dtc_gain"])
+        self.dtc = np.minimum((delta * gain) >> 35, 255)
 
         # gain estimate
         gain_next = np.minimum(self.gain_raw - self.m_sign * step * (self.gain_raw >> self.step_shift), GAIN_MAX)
@@ -322,19 +394,15 @@ class LoopLogic:
         dither_row = self.block_dither[k]
         self.dither_now = dither_row[0] if dither_row.shape[0] == 1 else dither_row
 
-        # S
-        s_next = wrap(self.s_raw + 16 * step, 20)
-
         # filter
         phi_limited = np.minimum(np.maximum(phi, PHI_MIN), PHI_MAX)
         kp_term = (phi_limited * self.kp) >> self.kp_total
-        ki_term = ((phi_limited * self.ki) << 13) >> self.ki_total
+        ki_term = (phi_limited * self.ki) >> self.ki_total
         integrator_next = np.minimum(np.maximum(self.integrator_raw - ki_term, 0), INTEGRATOR_MAX)
         level = np.minimum(np.maximum(((integrator_next >> 13) - kp_term) >> 3, 0), CODE_TOP)
         code_next, error_next = sigma_delta(level, self.error1, self.error2)
 
         # register updates
-        running = self.running
         if self.all_running:
             self.s_raw, self.gain_raw = s_next, gain_next
             self.integrator_raw, self.filter_code = integrator_next, code_next
@@ -349,10 +417,11 @@ class LoopLogic:
                                         np.where(running, code_next, self.filter_code))
             self.error1, self.error2 = (np.where(running, error_next, 0),
                                         np.where(running, self.error1, 0))
-            self.previous = np.asarray(decision, dtype=bool)
             self.decided = True
             self.running = running | load
             self.all_running = bool(self.running.all())
+        self.previous = decision
+        self.run = run
 
         # gain estimate step
         if not self.steps_settled:
@@ -362,8 +431,10 @@ class LoopLogic:
             self.step_count = np.where(running, (self.step_count + 1) & (STEP_CYCLES - 1), 0)
             self.steps_settled = self.all_running and bool(np.all(self.step_shift >= final))
 
-        # gear stages
-        if not self.settled:
+        # gear stages, restarted on leaving fine steps
+        if leaving:
+            self.step_gears(self.staging & running & ~leave)
+        elif not self.settled:
             self.step_gears(self.staging & running)
 
     def step_gears(self, staging):

@@ -11,7 +11,7 @@ module loop_logic_trace;
     /* verilator lint_off UNUSEDSIGNAL */
     int fcw, band_select, preset_code, pml_preset, dtc_gain, lms_shift, lms_final_shift, dither_seed;
     int kp_mantissa, kp_shift, ki_mantissa, ki_shift, kp_stage_shift, ki_stage_shift;
-    int kp_track_mantissa, kp_track_shift, ki_track_mantissa, ki_track_shift, hold_acq;
+    int kp_track_mantissa, kp_track_shift, ki_track_mantissa, ki_track_shift, hold_acq, fine_steps;
     int decision;
     /* verilator lint_on UNUSEDSIGNAL */
 
@@ -45,6 +45,7 @@ module loop_logic_trace;
         .ki_track_mantissa (ki_track_mantissa[7:0]),
         .ki_track_shift    (ki_track_shift[4:0]),
         .hold_acq          (hold_acq[0]),
+        .fine_steps        (fine_steps[0]),
         .dtc               (dtc),
         .ratio             (ratio),
         .band              (band),
@@ -84,6 +85,7 @@ module loop_logic_trace;
             "ki_track_mantissa": ki_track_mantissa = number;
             "ki_track_shift":    ki_track_shift = number;
             "hold_acq":          hold_acq = number;
+            "fine_steps":        fine_steps = number;
             default:             $fatal(1, "unknown setting %s", key);
         endcase
     endtask
@@ -129,12 +131,13 @@ module loop_logic_trace;
             m_seen     = logic_top.m;
             #(PERIOD / 8) ref_direct = 1'b0;
             #(PERIOD / 4);
-            // ratio dtc code phi integrator s m gear band running gain y error1 error2 bias_en bias_fast gate_en
-            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+            // ratio dtc code phi integrator s m gear band running gain y error1 error2 fine bias_en bias_fast gate_en
+            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                       ratio_seen, dtc, code, phi_seen, logic_top.filter.integrator,
                       logic_top.accumulator.s, m_seen, logic_top.gear, band,
                       logic_top.running, logic_top.accumulator.gain_now, logic_top.y,
-                      logic_top.filter.error1, logic_top.filter.error2, bias_en, bias_fast, gate_en);
+                      logic_top.filter.error1, logic_top.filter.error2, logic_top.accumulator.fine,
+                      bias_en, bias_fast, gate_en);
             #(PERIOD / 4);
         end
         $fclose(output_file);

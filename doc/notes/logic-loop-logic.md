@@ -9,17 +9,19 @@ follows the RTL bit for bit, and `tests/test_logic_mirror.py` checks it against 
 
 | Output | Changes | Holds the value for |
 |---|---|---|
-| ratio[4:0] | registered part on the rising edge of reference edge k, then pd_q of edge k through a multiplexer | the divider cycle that ends at div edge k+1 |
+| ratio[4:0] | both words registered on the rising edge of reference edge k, then pd_q of edge k picks one | the divider cycle that ends at div edge k+1 |
 | dtc[7:0] | falling edge after edge k | delayed edge k+1 |
 | code[7:0] | falling edge | the next reference period |
 | gate_en | falling edge of the load | from the load on |
 | band[3:0] | with band_select | |
 | bias_en | with rst_n, at once | |
 
-The ratio's registered part is fcw[23:19] + y. While the core is in reset it is the word's integer part,
-so the PML corrects from the first edge. The DTC code must settle in the low half of ref_in, because the
-next delayed edge can come 5 periods after ref_direct's rising edge. The filter takes the phase error of
-the edge before, which removes pd_q from every path through the multipliers.
+The registered words are fcw[23:19] + y + the carry of S for either decision. While the core is in reset
+they are the word's integer part ± 1, so the PML corrects from the first edge. The DTC code for either
+decision is formed before pd_q arrives, and pd_q only picks one at the register. The code must settle in
+the low half of ref_in, because the next delayed edge can come 5 periods after ref_direct's rising edge.
+The filter takes the phase error of the edge before, which keeps pd_q out of every path through the
+multipliers.
 
 ## Phase error and DTC code
 
@@ -27,12 +29,15 @@ Let the latch input of edge k be x_k = phi_true + delta_k - M_k - D_k in oscilla
 when the divided edge is early (pd_q = 1, ratio base + 1). D_k is the sum of the corrections applied to
 the divider before edge k, and M_k the sum of y - frac over the divider cycles before edge k.
 
-- delta_k = M_k + 2 + u_k is the delay that the DTC is asked for, u_k the top 19 bits of an xorshift32
-  state as a fraction of a cycle.
-- dtc = floor(delta_k * c), limited to 255, with c the gain estimate in codes per cycle. M > -2, so the
-  code is never negative.
-- phi_k = D_k + M_k - delta_k = S_k - 2 - u_k. M cancels, so x_k = phi_true - phi_k and the DTC removes the
-  modulator's error from the latch.
+- delta_k = M_k + 2 + (D_k - S_k) + u_k is the delay that the DTC is asked for. u_k is the top 19 bits of
+  an xorshift32 state as a fraction of a cycle, divided by 8 in fine steps.
+- dtc = floor(delta_k * c), limited to 255, with c the gain estimate in codes per cycle.
+- phi_k = D_k + M_k - delta_k = S_k - 2 - u_k. M and D cancel, so x_k = phi_true - phi_k, and the DTC
+  removes both the modulator's error and the fraction of S from the latch.
+
+S counts in 1/16 cycle, and D is S rounded up. D - S then lies in 0 to 15/16, so with M > -2 the delay
+stays within 0 to 5.06 periods and the code is never negative. With S rounded down the delay would fall
+below zero whenever M < -1.1.
 
 M comes from the modulator, M = -(a3 - 2 a3_d + a3_dd) / 2^19 from its third accumulator and that
 accumulator delayed once and twice. Taken from the registers before a falling edge, it equals the sum of
@@ -47,6 +52,17 @@ Two falling edges after rst_n rises the core leaves reset, and the DTC and the m
 filter load on the first falling edge whose decision differs from the one before, because only then is
 the divided edge at the latch. S loads pml_preset + 2, so that phi starts at pml_preset - u, and the DAC
 holds preset_code until then.
+
+## Fine steps
+
+With fine_steps set, S steps by 1/16 cycle from the edge on which the gear reaches tracking. The divider
+takes a carry only when S crosses a whole cycle. Sixteen decisions of one sign in fine steps round S up
+to whole cycles at once and restage the gears from acquisition, because a fine step follows at most 0.4%
+of the frequency. Fine steps resume when the gears reach tracking again.
+
+In the reference-rate test loop (channel 16.8, tracking Kp 192/2^9 and Ki 160/2^19, latch noise 0.02
+cycle), the variance of phi in tracking fell from 0.38 to 0.0038 cycle², and a jump of 0.1 cycle a
+reference period left fine steps 15 edges later (model, not schematic).
 
 ## Gain estimate
 
@@ -85,6 +101,7 @@ crosses 1 or 254 codes only when the filter moves through them, so this is rare.
 | kp_track_mantissa, kp_track_shift | 8, 5 | Kp of the tracking gear (4) |
 | ki_track_mantissa, ki_track_shift | 8, 5 | Ki of the tracking gear |
 | hold_acq | 1 | holds the acquisition gear |
+| fine_steps | 1 | 1/16-cycle steps in the tracking gear |
 
 Each gear but tracking lasts 512 reference cycles. The integrator is Q8.32 codes and phi is limited to
 ±128 cycles before the gains.
@@ -95,4 +112,4 @@ Each gear but tracking lasts 512 reference cycles. The integrator is Q8.32 codes
   within 3% at 12 to 29 µs but then wandered to 6.5%, and a fixed shift of 13 took 67 to 190 µs to come
   within 3%. The step schedule fixed both.
 - A test loop whose true gain put delta c past 255 codes biased the estimate, because clamped codes do not
-  follow M. The DTC's 255 codes must span the 5 periods of delta, so the test keeps its gains inside.
+  follow M. The DTC's 255 codes must span the 5.06 periods of delta, so the test keeps its gains inside.
