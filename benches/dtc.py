@@ -7,101 +7,314 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rhifrac import measure, sim  # noqa: E402
-from reference_pad import OPTIONS, PAD, REFERENCE_PERIOD, rising_after, run_bench, stop_time  # noqa: E402
+from reference_pad import OPTIONS, PAD, REFERENCE_PERIOD, run_bench  # noqa: E402
 
-OUTPUT_PERIOD = 1 / 4.8e9     # INL is quoted against the shortest oscillator period
-CODES = 128
-WARM_UP = [0, 127, 0]
+BITS = 8
+CODES = 2**BITS
+SHORTEST_PERIOD = 1 / 4.8e9      # window INL is quoted against it
+LONGEST_PERIOD = 1 / 3.6e9       # one window of codes spans one of these
+IN_USE = 5.5 * LONGEST_PERIOD    # reach of the codes in use above code 0, margin included
+BRIDGE_DELAY = 150e-12           # latest code change after out_direct falls
+CODE_EDGE = 20e-12
+CODE_SOURCE = "1k"
+PAD_START = 0.2e-9               # first rising edge of the pad source
+END_CODES = [0, 0, CODES - 1, CODES - 1]
 SEED = 7
+LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 
-def code_sources(codes, vdd):
-    """Code bits from the logic's bridges: 20 ps edges through 1 kohm, 1.6 ns after each reference edge."""
-    lines = []
-    for bit in range(6, -1, -1):
-        level = codes[0] >> bit & 1
-        points = [(0.0, level)]
-        for cycle in range(1, len(codes)):
-            new = codes[cycle] >> bit & 1
-            if new != level:
-                # Bits are staggered by 2 ps, because breakpoints of several
-                # sources at one instant drive ngspice's step below 1e-22 s.
-                start = (cycle - 1) * REFERENCE_PERIOD + 1.8e-9 + bit * 2e-12
-                points += [(start, level), (start + 20e-12, new)]
-                level = new
-        wave = " ".join(f"{time:.6g} {value * vdd:.4g}" for time, value in points)
-        lines += [f"Vdtc{bit} bridge{bit} 0 pwl({wave})", f"Rdtc{bit} bridge{bit} dtc{bit} 1k"]
-    return "\n".join(lines)
+# With a 20 ps ceiling and these tolerances, edge times hold to 0.03 ps
+# against a run with a 0.5 ps ceiling and tenfold tighter tolerances, once
+# the endpoint fit takes out a common gain error of 70 ppm.
+# The tight charge tolerance keeps the steps short through fast edges, where
+# longer steps fail Newton and ngspice then stops with "timestep too small".
+STEP = ".option chgtol=1e-17 trtol=1"
+VECTORS = ["v(ref_in)", "v(ref_clk)", "v(ref_direct)", "i(vbuffer)"]
 
 
-def refbuf_deck(corner, codes):
+# BENCH DECKS
+
+def bench_deck(corner, sources, stop):
     return "\n".join([
-        "* refbuf DTC sweep",
+        "* refbuf DTC",
         corner.includes(),
         "Vsupply vdd 0 {vdd}",
+        "Vbuffer vdd_buffer 0 {vdd}",
         "Vground vss 0 0",
         PAD.format(vdd="{vdd}"),
-        code_sources(codes, corner.vdd),
-        "xrefbuf ref_in dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ref_clk vdd vss refbuf",
+        *sources,
+        "xrefbuf ref_in " + " ".join(f"dtc{bit}" for bit in range(BITS - 1, -1, -1))
+        + " ref_clk ref_direct vdd_buffer vss refbuf",
         "Cw_ref_clk ref_clk vss {0.15f*wire}",
+        "Cw_ref_direct ref_direct vss {0.15f*wire}",
+        "* clock buffer of the loop logic and the monitor's window gate, estimated",
+        "Clogic ref_direct vss 2f",
         "",
         "* NEXT STAGE",
         "Vdiv div vss {vdd}",
         "Rref_top vdd vref {20k*rscale}",
         "Rref_bottom vref vss {20k*rscale}",
+        "Cref vref vss {50f*cscale}",
         "Cw_vref vref vss {0.15f*wire}",
         "xlatch ref_clk div vref pd_q pd_qb vdd vss latch",
         "Cw_pd_q pd_q vss {0.15f*wire}",
         "Cw_pd_qb pd_qb vss {0.15f*wire}",
-        "* logic bridge on ref_clk, estimated",
-        "Cbridge ref_clk vss 0.5f",
+        "* The hold latch is symmetric, and an operating point left in its middle",
+        "* resolves in the first steps with a step too small.",
+        ".nodeset v(pd_q)=0 v(pd_qb)={vdd}",
         "",
         OPTIONS,
-        # A 1 ps step keeps edge times within 0.01 ps (0.1 ps at 2 ps). At 2 ps
-        # ngspice also stopped once at the fast corner with its step too small.
-        f".tran 1p {stop_time(len(codes)):.6g} 0 1p",
+        STEP,
+        f".tran 20p {stop:.6g} 0 20p",
         ".end",
     ])
 
 
-def dtc_delays(corner):
-    order = list(np.random.default_rng(SEED).permutation(CODES))
-    codes = WARM_UP + order
-    path = corner.folder / "refbuf_dtc.sp"
-    values = sim.run(refbuf_deck(corner, codes), path, stop_time(len(codes)), ["v(ref_in)", "v(ref_clk)"])
-    time = values["time"]
-    level = corner.vdd / 2
-    pad = measure.crossing_times(time, values["v(ref_in)"], level, "rising")
-    clock = measure.crossing_times(time, values["v(ref_clk)"], level, "rising")
-    if pad.size < len(codes):
-        raise sim.SimulationError(f"{path.name}: {pad.size} reference edges, expected {len(codes)}")
+def changing_sources(codes, change, vdd):
+    """Code bits from the logic's bridges, code k taking over at time change of cycle k - 1."""
+    lines = []
+    for bit in range(BITS - 1, -1, -1):
+        level = codes[0] >> bit & 1
+        points = [(0.0, level)]
+        for cycle in range(1, len(codes)):
+            new = codes[cycle] >> bit & 1
+            if new != level:
+                # Bits are staggered by 1 ps, because breakpoints of several
+                # sources at one instant drive ngspice's step below 1e-22 s.
+                start = (cycle - 1) * REFERENCE_PERIOD + change - CODE_EDGE / 2 + bit * 1e-12
+                points += [(start, level), (start + CODE_EDGE, new)]
+                level = new
+        wave = " ".join(f"{time:.6g} {value * vdd:.4g}" for time, value in points)
+        lines += [f"Vdtc{bit} bridge{bit} 0 pwl({wave})", f"Rdtc{bit} bridge{bit} dtc{bit} {CODE_SOURCE}"]
+    return lines
 
-    delay = np.full(CODES, np.nan)
-    for cycle in range(len(WARM_UP), len(codes)):
-        start = pad[cycle]
-        delay[codes[cycle]] = rising_after(clock, start, start + REFERENCE_PERIOD, "ref_clk") - start
+
+# EDGES
+
+def edge_delays(time, reference, clock, level, count):
+    """Delay from each of the first count rising reference edges to the next rising clock edge."""
+    pad = measure.crossing_times(time, reference, level, "rising")
+    clk = measure.crossing_times(time, clock, level, "rising")
+    if pad.size < count:
+        raise ValueError(f"{pad.size} reference edges, expected {count}")
+    delay = np.empty(count)
+    for cycle in range(count):
+        found = clk[(clk > pad[cycle]) & (clk < pad[cycle] + REFERENCE_PERIOD)]
+        if found.size == 0:
+            raise ValueError(f"no clock edge within a period of reference edge {cycle}")
+        delay[cycle] = found[0] - pad[cycle]
     return delay
 
 
-def dtc_figures(delay):
-    """Span, endpoint-fit INL in percent of OUTPUT_PERIOD, and monotonicity of delays indexed by code."""
+def high_times(time, clock, level, starts):
+    """High time of the first clock pulse that rises in each window starting at starts."""
+    rise = measure.crossing_times(time, clock, level, "rising")
+    fall = measure.crossing_times(time, clock, level, "falling")
+    high = np.empty(len(starts))
+    for cycle, start in enumerate(starts):
+        up = rise[(rise > start) & (rise < start + REFERENCE_PERIOD)]
+        if up.size == 0:
+            raise ValueError(f"no clock edge in window {cycle}")
+        down = fall[fall > up[0]]
+        if down.size == 0:
+            raise ValueError(f"clock never falls after its edge in window {cycle}")
+        high[cycle] = down[0] - up[0]
+    return high
+
+
+def unclean_windows(time, clock, low, high, starts):
+    """Windows in which the clock does not rise exactly once from below low to above high.
+
+    An excursion above low belongs to the window it starts in, and one that
+    peaks below high is a runt.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.size != clock.size or time.size < 2 or not np.all(np.isfinite(clock)):
+        raise ValueError("clock must be a finite waveform of the same length as time")
+    above = clock > low
+    change = np.flatnonzero(np.diff(above.astype(np.int8))) + 1
+    begins = change[above[change]]
+    ends = change[~above[change]]
+    pulses = []
+    for begin in begins:
+        end = ends[ends > begin]
+        if end.size:
+            pulses.append((time[begin], clock[begin:end[0]].max()))
+    bad = 0
+    for start in starts:
+        inside = [peak for moment, peak in pulses if start <= moment < start + REFERENCE_PERIOD]
+        if len(inside) != 1 or inside[0] < high:
+            bad += 1
+    return bad
+
+
+# FIGURES
+
+def _delays(delay):
     delay = np.asarray(delay, dtype=float)
-    if delay.size != CODES or not np.all(np.isfinite(delay)):
+    if delay.shape != (CODES,) or not np.all(np.isfinite(delay)):
         raise ValueError(f"need {CODES} finite delays")
+    return delay
+
+
+def _chord_error(segment):
+    line = np.linspace(segment[0], segment[-1], segment.size)
+    return np.max(np.abs(segment - line))
+
+
+def window_inl(delay, window=LONGEST_PERIOD):
+    """Worst endpoint-fit INL over every run of codes whose delays span one window."""
+    delay = _delays(delay)
+    worst = None
+    for start in range(CODES - 1):
+        reach = np.flatnonzero(delay[start + 1:] - delay[start] >= window)
+        if reach.size:
+            error = _chord_error(delay[start:start + 2 + reach[0]])
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise ValueError("no run of codes spans one window")
+    return worst
+
+
+def dtc_figures(delay):
+    """Span, LSB, window INL (% of the shortest period), span INL (% of span) and monotonicity."""
+    delay = _delays(delay)
     span = delay[-1] - delay[0]
-    line = delay[0] + span * np.arange(CODES) / (CODES - 1)
-    inl = np.max(np.abs(delay - line)) / OUTPUT_PERIOD * 100
-    monotonic = bool(np.all(np.diff(delay) > 0))
-    return span, inl, monotonic
+    if span <= 0:
+        raise ValueError("the top code is not later than code 0")
+    return {
+        "span": span,
+        "lsb": span / (CODES - 1),
+        "inl_pct": window_inl(delay) / SHORTEST_PERIOD * 100,
+        "inl_span_pct": _chord_error(delay) / span * 100,
+        "monotonic": bool(np.all(np.diff(delay) > 0)),
+    }
 
 
-def refbuf(corner):
-    delay = dtc_delays(corner)
-    span, inl, monotonic = dtc_figures(delay)
-    print(f"dtc_span_ps = {span * 1e12:.2f}")
-    print(f"dtc_lsb_ps = {span / (CODES - 1) * 1e12:.4f}")
-    print(f"dtc_inl_pct = {inl:.3f}")
-    print(f"dtc_monotonic = {int(monotonic)}")
+def longest_in_use(delay, reach=IN_USE):
+    """Lowest code reaching reach above code 0, or the top code if none does."""
+    delay = _delays(delay)
+    found = np.flatnonzero(delay - delay[0] >= reach)
+    return int(found[0]) if found.size else CODES - 1
+
+
+def worst_difference(dynamic, held):
+    """Largest difference between the delays of one code with the code changing and held."""
+    dynamic, held = _delays(dynamic), _delays(held)
+    return float(np.max(np.abs(dynamic - held)))
+
+
+# RUNS
+
+def changing_run(corner, codes, change, name):
+    stop = len(codes) * REFERENCE_PERIOD + 0.5e-9
+    deck = bench_deck(corner, changing_sources(codes, change, corner.vdd), stop)
+    return sim.run(deck, corner.folder / name, stop, VECTORS)
+
+
+def visits(code, delay_bottom, delay_top, crossing, change):
+    """Visits of a code in the sweep: three if its edge may come after the next code change, else two."""
+    span = delay_top - delay_bottom
+    edge = crossing + delay_bottom + span * code / (CODES - 1)
+    return 3 if edge > change - 50e-12 - 0.03 * abs(span) else 2
+
+
+def end_codes(values, vdd):
+    """Held delays of code 0 and the top code, the phase of ref_in's edge and of out_direct's fall."""
+    level = vdd / 2
+    time = values["time"]
+    delay = edge_delays(time, values["v(ref_in)"], values["v(ref_clk)"], level, len(END_CODES))
+    crossing = measure.crossing_times(time, values["v(ref_in)"], level, "rising")
+    fall = measure.crossing_times(time, values["v(ref_direct)"], level, "falling")
+    if fall.size < len(END_CODES):
+        raise sim.SimulationError(f"{fall.size} falls of out_direct in {len(END_CODES)} periods")
+    # The first period starts from the operating point, so the second is taken
+    return delay[1], delay[3], crossing[1] - REFERENCE_PERIOD, fall[1] - REFERENCE_PERIOD
+
+
+def plan(delay_bottom, delay_top, crossing, change):
+    """Codes in a seeded random order, each with its number of visits."""
+    order = [int(code) for code in np.random.default_rng(SEED).permutation(CODES)]
+    return order, [visits(code, delay_bottom, delay_top, crossing, change) for code in order]
+
+
+def analyse(values, order, count, vdd, change):
+    """Figures of the sweep: held delays, worst change against held, high times, unclean cycles, power."""
+    level = vdd / 2
+    time = values["time"]
+    cycles = 1 + sum(count)
+
+    fall = measure.crossing_times(time, values["v(ref_direct)"], level, "falling")[:cycles]
+    lag = change + np.arange(cycles) * REFERENCE_PERIOD - fall
+    if fall.size < cycles or np.max(np.abs(lag - BRIDGE_DELAY)) > 10e-12:
+        raise sim.SimulationError("code changes do not follow the falls of out_direct by the bridge delay")
+
+    delay = edge_delays(time, values["v(ref_in)"], values["v(ref_clk)"], level, cycles)
+    starts = measure.crossing_times(time, values["v(ref_in)"], level, "rising")[:cycles]
+    high = high_times(time, values["v(ref_clk)"], level, starts[1:])
+    held = np.full(CODES, np.nan)
+    changing = []
+    high_by_code = {}
+    cycle = 1
+    for code, repeat in zip(order, count):
+        held[code] = delay[cycle + 1]
+        changing.append((code, delay[cycle]))
+        if repeat == 3:
+            changing.append((code, delay[cycle + 2]))
+        high_by_code[code] = high[cycle - 1:cycle - 1 + repeat].min()
+        cycle += repeat
+
+    window = (time >= starts[1]) & (time <= starts[-1])
+    used = time[window]
+    power = -np.trapezoid(values["i(vbuffer)"][window], used) / (used[-1] - used[0]) * vdd
+    return {
+        "held": held,
+        "settle": max(abs(value - held[code]) for code, value in changing),
+        "high": high_by_code,
+        "unclean": unclean_windows(time, values["v(ref_clk)"], LOW * vdd, HIGH * vdd, starts[1:]),
+        "power": power,
+    }
+
+
+def sweep(corner):
+    """Delays of every code held and just after a change, and the clock pulses."""
+    # End codes, each held for a period, give the phase of out_direct's fall
+    # and the line that tells which codes fire after the next code change.
+    values = changing_run(corner, END_CODES, PAD_START + REFERENCE_PERIOD / 2 + 0.2e-9, "dtc_end_codes.sp")
+    delay_bottom, delay_top, crossing, direct_fall = end_codes(values, corner.vdd)
+    change = direct_fall + BRIDGE_DELAY
+
+    # Each code follows a change at the logic's instant (first visit) and is
+    # then held for a whole period (second visit). A code whose edge may come
+    # after the change instant sees the next change in its own period, so it
+    # gets a third visit and the held delay comes from the second.
+    order, count = plan(delay_bottom, delay_top, crossing, change)
+    codes = [0]
+    for code, repeat in zip(order, count):
+        codes += [code] * repeat
+    values = changing_run(corner, codes, change, "dtc_sweep.sp")
+    return analyse(values, order, count, corner.vdd, change)
+
+
+def dtc_delays(corner):
+    """Held delay of every code from ref_in to ref_clk, in seconds, indexed by code."""
+    return sweep(corner)["held"]
+
+
+def dtc(corner):
+    result = sweep(corner)
+    figures = dtc_figures(result["held"])
+    longest = longest_in_use(result["held"])
+    print(f"dtc_span_ps = {figures['span'] * 1e12:.2f}")
+    print(f"dtc_lsb_ps = {figures['lsb'] * 1e12:.4f}")
+    print(f"dtc_inl_pct = {figures['inl_pct']:.3f}")
+    print(f"dtc_inl_span_pct = {figures['inl_span_pct']:.3f}")
+    print(f"dtc_monotonic = {int(figures['monotonic'])}")
+    print(f"dtc_settle_ps = {result['settle'] * 1e12:.3f}")
+    print(f"dtc_high_ps = {result['high'][longest] * 1e12:.1f}")
+    print(f"dtc_unclean_cycles = {result['unclean']}")
+    print(f"dtc_power_uw = {result['power'] * 1e6:.1f}")
 
 
 if __name__ == "__main__":
-    run_bench("dtc", refbuf)
+    run_bench("dtc", dtc)

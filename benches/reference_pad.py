@@ -11,8 +11,10 @@ REFERENCE_PERIOD = 4e-9
 # fast, cold corner. 10 Gohm from every node to ground draws at most 74 pA.
 OPTIONS = ".option method=trap rshunt=1e10"
 
-# Reference pad: 50 ohm, 100 ps edges, and an estimated 0.5 pF of pad and ESD
-# capacitance
+# Reference pad: 50 ohm source with 100 ps edges, first rising edge at 0.2 ns.
+# A reference input pad with its ESD diodes presents about 0.3 to 0.5 pF. We
+# take 0.5 pF, because the slower edge at ref_in is the harder case for the
+# input inverter of the reference buffer.
 PAD = """Vpad pad 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
 Rpad pad ref_in 50
 Cpad ref_in 0 500f"""

@@ -13,31 +13,31 @@ import loop  # noqa: E402
 
 
 def test_dtc_straight_line_has_no_inl():
-    delay = 100e-12 + 4e-12 * np.arange(dtc.CODES)
-    span, inl, monotonic = dtc.dtc_figures(delay)
-    assert span == pytest.approx(127 * 4e-12)
-    assert inl == pytest.approx(0, abs=1e-9)
-    assert monotonic
+    delay = 100e-12 + 6e-12 * np.arange(dtc.CODES)
+    figures = dtc.dtc_figures(delay)
+    assert figures["span"] == pytest.approx(255 * 6e-12)
+    assert figures["inl_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["monotonic"]
 
 
 def test_dtc_bow_reads_its_size():
     codes = np.arange(dtc.CODES)
-    bow = 2.0833e-12 * np.sin(np.pi * codes / 127)          # 1% of a 4.8 GHz period at mid-code
-    span, inl, monotonic = dtc.dtc_figures(4e-12 * codes + bow)
-    assert inl == pytest.approx(1.0, rel=0.01)
-    assert monotonic
+    bow = 15.3e-12 * np.sin(np.pi * codes / 255)             # 1% of the 1530 ps span at mid-code
+    figures = dtc.dtc_figures(6e-12 * codes + bow)
+    assert figures["inl_span_pct"] == pytest.approx(1.0, rel=0.01)
+    assert figures["monotonic"]
 
 
 def test_dtc_step_back_is_not_monotonic():
-    delay = 4e-12 * np.arange(dtc.CODES)
+    delay = 6e-12 * np.arange(dtc.CODES)
     delay[64] = delay[62]
-    assert not dtc.dtc_figures(delay)[2]
+    assert not dtc.dtc_figures(delay)["monotonic"]
 
 
 def test_dtc_needs_every_code():
     with pytest.raises(ValueError):
         dtc.dtc_figures(np.arange(100) * 1e-12)
-    delay = np.arange(dtc.CODES) * 1e-12
+    delay = np.arange(dtc.CODES) * 6e-12
     delay[3] = np.nan
     with pytest.raises(ValueError):
         dtc.dtc_figures(delay)
