@@ -14,7 +14,16 @@ STARTS = np.array([-0.5, -0.4, -0.3, -0.2, 0.2, 0.3, 0.4, 0.5])   # first latch 
 
 @pytest.fixture(scope="module")
 def plant():
-    return plant_module.load(CASE)
+    return eight_bit(plant_module.load(CASE))
+
+
+def eight_bit(plant):
+    """The case's DTC stretched to 256 codes over 5.5 periods at 3.6 GHz, its INL kept in shape."""
+    delay = plant.dtc_delay_s
+    line = np.linspace(delay[0], delay[-1], delay.size)
+    shape = np.interp(np.linspace(0, 1, 256), np.linspace(0, 1, delay.size), (delay - line) / (delay[-1] - delay[0]))
+    span = 5.5 / 3.6e9
+    return plant.replace(dtc_delay_s=delay[0] + span * (np.linspace(0, 1, 256) + shape))
 
 
 @pytest.fixture(scope="module")
@@ -102,13 +111,7 @@ def test_latch_offset_scores_under_5_pct_in_24_cycles(plant, step_settings):
     assert scores(plant, offset, step_settings, 24).max() < 5
 
 
-# With the landed logic, phi carries the modulator's error M as well as the dither, and over
-# 24 cycles a 30% gain error changes few decisions. The high side then scores a median of
-# about 15%, so the 24-cycle window cannot tell it.
-@pytest.mark.parametrize("factor", [
-    pytest.param(1.3, marks=pytest.mark.xfail(strict=True, reason="scores under 20% in 24 cycles on the landed logic")),
-    0.7,
-])
+@pytest.mark.parametrize("factor", [1.3, 0.7])
 def test_kdco_error_scores_over_20_pct_in_24_cycles(plant, step_settings, factor):
     found = scores(plant, scaled_gain(plant, factor), step_settings, 24)
     assert np.median(found) > 20

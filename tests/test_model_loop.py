@@ -35,7 +35,16 @@ class OpenLogic:
 
 @pytest.fixture(scope="module")
 def plant():
-    return plant_module.load(CASE)
+    return eight_bit(plant_module.load(CASE))
+
+
+def eight_bit(plant):
+    """The case's DTC stretched to 256 codes over 5.5 periods at 3.6 GHz, its INL kept in shape."""
+    delay = plant.dtc_delay_s
+    line = np.linspace(delay[0], delay[-1], delay.size)
+    shape = np.interp(np.linspace(0, 1, 256), np.linspace(0, 1, delay.size), (delay - line) / (delay[-1] - delay[0]))
+    span = 5.5 / 3.6e9
+    return plant.replace(dtc_delay_s=delay[0] + span * (np.linspace(0, 1, 256) + shape))
 
 
 def word(cycles_per_period):

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rhifrac.model import jitter, plant as plant_module, sweeps
@@ -9,7 +10,16 @@ CASE = Path(__file__).parent / "cases" / "model_plant.json"
 
 @pytest.fixture(scope="module")
 def plant():
-    return plant_module.load(CASE)
+    return eight_bit(plant_module.load(CASE))
+
+
+def eight_bit(plant):
+    """The case's DTC stretched to 256 codes over 5.5 periods at 3.6 GHz, its INL kept in shape."""
+    delay = plant.dtc_delay_s
+    line = np.linspace(delay[0], delay[-1], delay.size)
+    shape = np.interp(np.linspace(0, 1, 256), np.linspace(0, 1, delay.size), (delay - line) / (delay[-1] - delay[0]))
+    span = 5.5 / 3.6e9
+    return plant.replace(dtc_delay_s=delay[0] + span * (np.linspace(0, 1, 256) + shape))
 
 
 def test_lock_check_passes_the_case(plant):
@@ -19,12 +29,12 @@ def test_lock_check_passes_the_case(plant):
     assert lock.error_ppm < 10
 
 
-def test_swapped_latch_fails_on_slips(plant):
-    # The loop holds its frequency on div's falling edge, so only the slips show the fault.
+def test_swapped_latch_fails_on_slips_and_frequency(plant):
     lock = sweeps.lock_check(plant.replace(latch_sense=-1))
     assert not lock.locked
-    assert lock.error_ppm < 10
+    assert lock.error_ppm > 1000
     assert lock.slips > 500
+    assert lock.jitter_ps > 1000
 
 
 def test_short_high_time_fails(plant):
@@ -33,7 +43,7 @@ def test_short_high_time_fails(plant):
 
 
 def choice(bandwidth, total):
-    return sweeps.Choice(stage_shifts={}, gains=jitter.Gains(kp=0, ki=0), bandwidth_hz=bandwidth,
+    return sweeps.Choice(tracking={}, gains=jitter.Gains(kp=0, ki=0), bandwidth_hz=bandwidth,
                          figures={"total": total}, sources={})
 
 

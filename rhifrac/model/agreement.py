@@ -9,6 +9,7 @@ LEAST_CYCLES = 24
 RUNS = 32
 LATCH_NOISE = 0.02            # cycles rms, to spread the ensemble's decisions
 START_SPREAD = 0.05           # cycles either side, the uncertainty of a measured start
+LEAD_LIMIT = 32               # edges allowed before the load
 LOG_COLUMNS = ("cycle", "d", "s", "m", "phi", "integrator", "code", "ratio", "dtc", "gear")
 
 
@@ -41,17 +42,19 @@ def ensemble(plant, settings, fcw, cycles, start_input, runs=RUNS, latch_noise=L
     """phi and integrator of runs model runs from one start, rows from the first running falling edge."""
     if logic_class is None:
         from rhifrac.model.logic import LoopLogic as logic_class
-    logic = logic_class(settings, runs)
-    # Falls up to and with the load edge are not logged by the co-simulation.
-    lead = 0
-    probe = logic_class(settings, runs)
-    while not getattr(probe, "running", True):
-        probe.fall(np.zeros(runs, dtype=bool))
-        lead += 1
+    # The logic loads on the first decision that differs from the one before, so each run
+    # has its own lead. Falls up to and with the load edge are not logged by the co-simulation.
     starts = start_input + start_spread * np.random.default_rng(seed).uniform(-1, 1, runs)
-    record = loop.simulate(plant, logic, np.full(runs, fcw), lead + cycles, start_input=starts,
-                           record=("phi", "integrator"), record_from=lead, latch_noise=latch_noise, seed=seed + 1)
-    return record["phi"], record["integrator"]
+    record = loop.simulate(plant, logic_class(settings, runs), np.full(runs, fcw), LEAD_LIMIT + cycles,
+                           start_input=starts, record=("phi", "integrator", "running"), latch_noise=latch_noise,
+                           seed=seed + 1)
+    running = record["running"].astype(bool)
+    if not running[:LEAD_LIMIT].any(axis=0).all():
+        raise ValueError(f"a run did not load within {LEAD_LIMIT} edges")
+    first = running.argmax(axis=0) + 1
+    rows = first[None, :] + np.arange(cycles)[:, None]
+    lanes = np.arange(runs)[None, :]
+    return record["phi"][rows, lanes], record["integrator"][rows, lanes]
 
 
 def relative_error_pct(reference, members):

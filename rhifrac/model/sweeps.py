@@ -10,7 +10,7 @@ CHANNEL_42 = round(16.8 * 2**19)
 LOCK_CYCLES = 4096
 LOCK_PPM = 100
 LOCK_SPAN_CYCLES = 8
-FLOOR_SETTLE = 2**12
+FLOOR_SETTLE = 2**13
 FLOOR_CYCLES = 2**15
 SPUR_SETTLE = 2**15
 BANDWIDTH_RANGE = (10e3, 1e6)
@@ -31,6 +31,7 @@ class Lock:
     span_cycles: float
     slips: int
     code: float
+    jitter_ps: float             # rms output phase against the ideal over the judged half
 
 
 def lock_check(plant, logic_class=None):
@@ -48,8 +49,10 @@ def lock_check(plant, logic_class=None):
     # A loop that holds its frequency while every decision is misread has locked on the
     # wrong edge of div (a swapped latch does this), so slips count against lock too.
     locked = bool(error < LOCK_PPM and span < LOCK_SPAN_CYCLES and slips == 0)
+    rms = float(np.sqrt(np.mean((late - late.mean()) ** 2)))
     return Lock(locked=locked, error_ppm=float(error), span_cycles=span, slips=slips,
-                code=float(record["code"][LOCK_CYCLES // 2:, 0].mean()))
+                code=float(record["code"][LOCK_CYCLES // 2:, 0].mean()),
+                jitter_ps=rms / loop.output_frequency_hz(CHANNEL_42) * 1e12)
 
 
 # QUANTIZER FLOOR
@@ -61,16 +64,16 @@ class Floor:
     phi_error: tuple             # (frequency, one-sided rad^2/Hz) of phi against the true phase
     code_error: tuple            # (frequency, one-sided codes^2/Hz) of the DAC's sigma-delta
     slips: int
+    fine_share: float            # share of the recorded edges in fine steps
 
 
-def floor_run(plant, step="whole", logic_class=None, cycles=FLOOR_CYCLES):
-    """The 4.2 GHz channel in the tracking gear of the logic's own stage shifts, sample by sample."""
+def floor_run(plant, step="whole", logic_class=None, cycles=FLOOR_CYCLES, tracking=None):
+    """The 4.2 GHz channel in a tracking gear, whole or fine PML steps, sample by sample."""
     logic_class = logic_class or _logic_class()
     fcw = np.array([CHANNEL_42])
-    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False)
-    if step == "fine":
-        values["fine_steps"] = 1
-    names = ("phase", "phi", "latch_input", "decision", "code", "integrator")
+    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, tracking=tracking,
+                                           fine_steps=int(step == "fine"))
+    names = ("phase", "phi", "latch_input", "decision", "code", "integrator", "fine")
     record = loop.simulate(plant, logic_class(values, 1), fcw, FLOOR_SETTLE + cycles, record=names,
                            record_from=FLOOR_SETTLE)
     column = {name: record[name][:, 0].astype(float) for name in names}
@@ -80,14 +83,14 @@ def floor_run(plant, step="whole", logic_class=None, cycles=FLOOR_CYCLES):
     residue = column["code"] - (column["integrator"] - gains.kp * column["phi"])
     frequency, density = signal.welch(residue - residue.mean(), fs=REFERENCE_HZ, nperseg=4096)
     return Floor(step=step, quantizer=found, phi_error=phi_error, code_error=(frequency[1:], density[1:]),
-                 slips=int(record.slips[0]))
+                 slips=int(record.slips[0]), fine_share=float(record["fine"][:, 0].mean()))
 
 
 # JITTER AGAINST THE TRACKING BANDWIDTH
 
 @dataclasses.dataclass(frozen=True)
 class Choice:
-    stage_shifts: dict
+    tracking: dict               # the tracking gear's words
     gains: jitter.Gains
     bandwidth_hz: float
     figures: dict                # ps by source and total
@@ -95,12 +98,11 @@ class Choice:
 
 
 def jitter_sweep(plant, floor, frequency=None):
-    """Jitter by source for every stable tracking gear that the logic's stage shifts give."""
+    """Jitter by source for every stable tracking gear of the choices."""
     frequency = jitter.frequency_grid() if frequency is None else frequency
     wide = jitter.frequency_grid(1e3, 120e6)
-    base = settings_module.loop_settings(plant, np.array([CHANNEL_42]), hold_acquisition=False)
     choices = []
-    for shifts, gains in settings_module.tracking_choices(base):
+    for tracking, gains in settings_module.tracking_choices(plant):
         if not jitter.stable(gains, plant.k_dco_hz_per_lsb, floor.quantizer.gain):
             continue
         closed, _, _ = jitter.transfers(wide, gains, plant.k_dco_hz_per_lsb, floor.quantizer.gain)
@@ -109,17 +111,15 @@ def jitter_sweep(plant, floor, frequency=None):
         except ValueError:
             continue
         sources = jitter.output_noise(frequency, gains, plant, floor.quantizer.gain, floor.phi_error, floor.code_error)
-        choices.append(Choice(stage_shifts=shifts, gains=gains, bandwidth_hz=width,
+        choices.append(Choice(tracking=tracking, gains=gains, bandwidth_hz=width,
                               figures=jitter.jitter_by_source(frequency, sources), sources=sources))
     return sorted(choices, key=lambda choice: choice.bandwidth_hz)
 
 
-def tracking_bandwidth(plant, floor, stage_shifts):
-    """-3 dB bandwidth of the tracking gear of some stage shifts, from the linear loop."""
-    base = settings_module.loop_settings(plant, np.array([CHANNEL_42]), hold_acquisition=False,
-                                         stage_shifts=stage_shifts)
+def tracking_bandwidth(plant, floor, tracking):
+    """-3 dB bandwidth of a tracking gear, from the linear loop."""
     wide = jitter.frequency_grid(1e3, 120e6)
-    closed, _, _ = jitter.transfers(wide, settings_module.gains(base, TRACKING_GEAR), plant.k_dco_hz_per_lsb,
+    closed, _, _ = jitter.transfers(wide, settings_module.gains(tracking, TRACKING_GEAR), plant.k_dco_hz_per_lsb,
                                     floor.quantizer.gain)
     return jitter.bandwidth(wide, closed)
 
@@ -139,29 +139,34 @@ class SpurLane:
     offset_words: int
     fcw: int
     gear: str
+    step: str
     lines: list
     slips: int
 
 
-def spur_sweep(plant, stage_shifts, logic_class=None, cycles=spur.RUN_CYCLES, settle=SPUR_SETTLE, channels=None):
-    """Every channel of the sweep in the acquisition gear and in the tracking gear, lines at their bins."""
+def spur_sweep(plant, tracking, logic_class=None, cycles=spur.RUN_CYCLES, settle=SPUR_SETTLE, channels=None,
+               steps=("whole",)):
+    """Every channel of the sweep in the acquisition gear and in the tracking gear of each step size."""
     logic_class = logic_class or _logic_class()
     channels = spur.channels() if channels is None else channels
-    lanes = [(base, offset, word, gear) for gear in ("acquisition", "tracking") for base, offset, word in channels]
+    gears = [("acquisition", "whole")] + [("tracking", step) for step in steps]
+    lanes = [(base, offset, word, gear, step) for gear, step in gears for base, offset, word in channels]
     fcw = np.array([lane[2] for lane in lanes], dtype=np.int64)
-    hold = np.array([lane[3] == "acquisition" for lane in lanes])
-    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, stage_shifts=stage_shifts)
-    values["hold_acq"] = hold.astype(np.int64)
+    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, tracking=tracking)
+    values["hold_acq"] = np.array([lane[3] == "acquisition" for lane in lanes], dtype=np.int64)
+    values["fine_steps"] = np.array([lane[4] == "fine" for lane in lanes], dtype=np.int64)
     record = loop.simulate(plant, logic_class(values, len(lanes)), fcw, settle + cycles, record=("phase",),
                            record_from=settle, dtype=np.float32)
     results = []
-    for index, (base, offset, word, gear) in enumerate(lanes):
+    for index, (base, offset, word, gear, step) in enumerate(lanes):
         lines = spur.measure_lines(record["phase"][:, index].astype(float), word)
-        results.append(SpurLane(base=base, offset_words=offset, fcw=int(word), gear=gear, lines=lines,
+        results.append(SpurLane(base=base, offset_words=offset, fcw=int(word), gear=gear, step=step, lines=lines,
                                 slips=int(record.slips[index])))
     return results
 
 
-def worst_spur(lanes):
-    found = spur.worst({index: lane.lines for index, lane in enumerate(lanes)})
-    return lanes[found[0]], found[1]
+def worst_spur(lanes, step=None):
+    """Worst line over the acquisition lanes and the tracking lanes of one step size (all when None)."""
+    kept = [lane for lane in lanes if step is None or lane.gear == "acquisition" or lane.step == step]
+    found = spur.worst({index: lane.lines for index, lane in enumerate(kept)})
+    return kept[found[0]], found[1]
