@@ -30,26 +30,32 @@ def note(text):
 
 # BLOCK RUNS
 
-def block_runs(corner):
+def block_runs(corner, clock):
     """The plant without its ring noise, and the lock check made before the long runs."""
     latch = model_blocks.latch(corner)
     grid = model_blocks.tuning_grid(corner)
     channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
     model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
     divider = model_blocks.divider(corner)
+    ends = model_blocks.dtc_ends(corner)
+    clock.lap("blocks")
 
     # A quick check on a straight-line DTC catches a loop that cannot lock before the DTC sweep.
-    straight = model_blocks.straight_dtc(corner)
+    straight = model_blocks.straight_dtc(ends)
     quick = plant_module.from_dict(model_blocks.assemble(corner, grid, straight, latch, divider, None), noise=False)
     lock = sweeps.lock_check(quick)
+    clock.lap("lock")
     if not lock.locked:
         return quick, lock, None
 
-    delay = model_blocks.dtc.dtc_delays(corner)
+    delay = model_blocks.dtc_table(corner, ends)
+    clock.lap("dtc")
     blocks = model_blocks.assemble(corner, grid, delay, latch, divider, None)
     (corner.folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     plant = plant_module.from_dict(blocks, noise=False)
-    return plant, sweeps.lock_check(plant), blocks
+    lock = sweeps.lock_check(plant)
+    clock.lap("lock")
+    return plant, lock, blocks
 
 
 def with_ring_noise(corner, blocks):
@@ -57,6 +63,23 @@ def with_ring_noise(corner, blocks):
     plant = plant_module.from_dict(dict(blocks, ring_noise=noise))
     plant_module.dump(plant, corner.folder / "plant.json")
     return plant
+
+
+class Clock:
+    """CPU seconds of each part of the bench, children included."""
+
+    def __init__(self):
+        self.started = self.last = cpu_seconds()
+        self.parts = {}
+
+    def lap(self, name):
+        now = cpu_seconds()
+        self.parts[name] = self.parts.get(name, 0.0) + now - self.last
+        self.last = now
+
+    @property
+    def total(self):
+        return self.last - self.started
 
 
 # PLOT
@@ -84,102 +107,128 @@ def draw(path, choice, floor, plant):
 
 # BENCH
 
+STEPS = ("whole", "fine")
+TRACKING_STEP = "fine" if settings_module.FINE_STEPS else "whole"
+
+
+def unlocked(corner, plant, lock, clock):
+    """Figures of a loop that does not lock, from its lock run alone."""
+    print(f"lock_span_cycles = {lock.span_cycles:.2f}")
+    print(f"jitter_ps = {lock.jitter_ps:.3f}")
+    print(f"cpu_minutes = {clock.total / 60:.2f}")
+    note(f"the loop does not lock ({lock.error_ppm:.1f} ppm, span {lock.span_cycles:.2f} cycles, {lock.slips} slips "
+         f"in {sweeps.LOCK_CYCLES // 2} cycles, latch sense {plant.latch_sense:+d}), so the DTC sweep, the ring "
+         "noise, the jitter and the spur sweep were not run; jitter_ps is the rms output phase of the lock run")
+    summary = {"corner": corner.name, "lock": lock.__dict__, "cpu_s": clock.parts}
+    (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+
+
 def main():
     corner = sim.corner()
-    started = cpu_seconds()
+    clock = Clock()
 
-    plant, lock, blocks = block_runs(corner)
+    plant, lock, blocks = block_runs(corner, clock)
     print(f"lock_error_ppm = {lock.error_ppm:.2f}")
     print(f"lock_slips = {lock.slips}")
     if not lock.locked:
-        print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
-        raise sim.SimulationError(f"the model loop does not lock: {lock.error_ppm:.1f} ppm, span "
-                                  f"{lock.span_cycles:.2f} cycles, {lock.slips} slips in {sweeps.LOCK_CYCLES // 2} "
-                                  f"cycles (latch sense {plant.latch_sense:+d})")
+        unlocked(corner, plant, lock, clock)
+        return
 
     # QUANTIZER FLOOR
-    steps = ["whole"] + (["fine"] if fine_steps_offered() else [])
-    floors = {step: sweeps.floor_run(plant, step) for step in steps}
-    tracking_step = steps[-1]
-    floor = floors[tracking_step]
+    floors = {step: sweeps.floor_run(plant, step) for step in STEPS}
+    clock.lap("floor")
 
     # JITTER
-    # The spur sweep runs the chosen tracking gear; without the ring noise it runs the
-    # logic's own stage shifts, and the bench still fails after printing the spurs.
+    # Without the ring noise the spur sweep runs the default tracking gear, and the bench
+    # still fails after printing the spurs.
     missing = None
     try:
         plant = with_ring_noise(corner, blocks)
     except (sim.SimulationError, plant_module.PlantError, ValueError) as error:
         missing = error
         note(f"ring noise failed, so no jitter: {error}")
+    clock.lap("ring noise")
     if missing is None:
-        sweeps_by_step = {step: sweeps.jitter_sweep(plant, floors[step]) for step in steps}
-        chosen = {step: sweeps.best(sweeps_by_step[step]) for step in steps}
-        choice = chosen[tracking_step]
-        for step in steps:
-            for option in sweeps_by_step[step]:
-                note(f"{step} steps, tracking {option.bandwidth_hz / 1e3:8.1f} kHz "
-                     f"(kp_stage_shift {option.stage_shifts['kp_stage_shift']}, ki_stage_shift "
-                     f"{option.stage_shifts['ki_stage_shift']}): "
+        options, chosen = {}, {}
+        for step in STEPS:
+            # The floor moves a little with the tracking gear, so it is measured again in the
+            # gear chosen on the first floor.
+            first = sweeps.best(sweeps.jitter_sweep(plant, floors[step]))
+            floors[step] = sweeps.floor_run(plant, step, tracking=first.tracking)
+            options[step] = sweeps.jitter_sweep(plant, floors[step])
+            chosen[step] = sweeps.best(options[step])
+            for option in options[step]:
+                note(f"{step} steps, tracking {option.bandwidth_hz / 1e3:8.1f} kHz (Kp {option.gains.kp:.4g}, "
+                     f"Ki {option.gains.ki:.4g}): "
                      + ", ".join(f"{name} {value:.2f}" for name, value in option.figures.items()) + " ps")
-        draw(corner.folder / "phase_noise.png", choice, floor, plant)
-        stage_shifts, tracking_hz = choice.stage_shifts, choice.bandwidth_hz
+        clock.lap("jitter")
+        draw(corner.folder / "phase_noise.png", chosen[TRACKING_STEP], floors[TRACKING_STEP], plant)
+        tracking = {step: chosen[step].tracking for step in STEPS}
+        tracking_hz = {step: chosen[step].bandwidth_hz for step in STEPS}
     else:
-        stage_shifts = dict(settings_module.STAGE_SHIFTS)
-        tracking_hz = sweeps.tracking_bandwidth(plant, floor, stage_shifts)
+        default = settings_module.tracking_gains(plant, settings_module.TRACKING_HZ)
+        tracking = {step: default for step in STEPS}
+        tracking_hz = {step: sweeps.tracking_bandwidth(plant, floors[step], default) for step in STEPS}
 
     # SPURS
-    lanes = sweeps.spur_sweep(plant, stage_shifts)
-    worst_lane, worst_line = sweeps.worst_spur(lanes)
-    note(f"spur sweep in the tracking gear of kp_stage_shift {stage_shifts['kp_stage_shift']}, "
-         f"ki_stage_shift {stage_shifts['ki_stage_shift']} ({tracking_hz / 1e3:.1f} kHz)")
+    lanes = sweeps.spur_sweep(plant, tracking, steps=STEPS)
+    clock.lap("spurs")
+    worst = {step: sweeps.worst_spur(lanes, step) for step in STEPS}
+    for step in STEPS:
+        note(f"spur sweep, {step} steps in the tracking gear of {tracking_hz[step] / 1e3:.1f} kHz ({tracking[step]})")
     for lane in lanes:
         line = max(lane.lines, key=lambda found: found.dbc)
-        note(f"spur {lane.gear:11s} {lane.base:7s} +{lane.offset_words:4d} words (fcw {lane.fcw}): "
+        note(f"spur {lane.gear:11s} {lane.step:5s} {lane.base:7s} +{lane.offset_words:4d} words (fcw {lane.fcw}): "
              f"{line.dbc:7.2f} dBc at {line.frequency_hz / 1e3:9.2f} kHz (k = {line.harmonic}), "
              f"floor {line.floor_dbc:7.2f} dBc, {lane.slips} slips")
-    spent = cpu_seconds() - started
+    for name, seconds in clock.parts.items():
+        note(f"cpu {name}: {seconds / 60:.2f} min")
 
     summary = {
-        "corner": corner.name, "lock": lock.__dict__,
-        "quantizer": {step: floors[step].quantizer.__dict__ for step in steps},
+        "corner": corner.name, "lock": lock.__dict__, "tracking_step": TRACKING_STEP,
+        "quantizer": {step: dict(floors[step].quantizer.__dict__, fine_share=floors[step].fine_share,
+                                 slips=floors[step].slips) for step in STEPS},
         "spurs": [{"base": lane.base, "offset_words": lane.offset_words, "fcw": lane.fcw, "gear": lane.gear,
-                   "slips": lane.slips, "lines": [line.__dict__ for line in lane.lines]} for lane in lanes],
-        "spur_stage_shifts": stage_shifts, "cpu_s": spent,
+                   "step": lane.step, "slips": lane.slips, "lines": [line.__dict__ for line in lane.lines]}
+                  for lane in lanes],
+        "tracking": {step: {"words": tracking[step], "bandwidth_hz": tracking_hz[step]} for step in STEPS},
+        "cpu_s": clock.parts,
     }
     if missing is None:
-        summary["jitter"] = {step: [{"stage_shifts": option.stage_shifts, "bandwidth_hz": option.bandwidth_hz,
+        summary["jitter"] = {step: [{"tracking": option.tracking, "bandwidth_hz": option.bandwidth_hz,
                                      "kp": option.gains.kp, "ki": option.gains.ki, "ps": option.figures}
-                                    for option in sweeps_by_step[step]] for step in steps}
-        summary["chosen"] = {step: {"stage_shifts": chosen[step].stage_shifts,
-                                    "bandwidth_hz": chosen[step].bandwidth_hz, "ps": chosen[step].figures}
-                             for step in steps}
+                                    for option in options[step]] for step in STEPS}
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
+    floor = floors[TRACKING_STEP]
+    worst_lane, worst_line = worst[TRACKING_STEP]
     if missing is None:
+        choice = chosen[TRACKING_STEP]
         print(f"jitter_ps = {choice.figures['total']:.3f}")
         for name, value in choice.figures.items():
             if name != "total":
                 print(f"jitter_{name}_ps = {value:.3f}")
-        if len(steps) > 1:
-            print(f"jitter_whole_steps_ps = {chosen['whole'].figures['total']:.3f}")
-    print(f"tracking_khz = {tracking_hz / 1e3:.1f}")
+        for step in STEPS:
+            print(f"jitter_{step}_steps_ps = {chosen[step].figures['total']:.3f}")
+    print(f"tracking_khz = {tracking_hz[TRACKING_STEP] / 1e3:.1f}")
+    for step in STEPS:
+        print(f"tracking_{step}_steps_khz = {tracking_hz[step] / 1e3:.1f}")
     print(f"quantizer_gain = {floor.quantizer.gain:.4f}")
     print(f"latch_sigma_cycles = {floor.quantizer.sigma:.4f}")
+    print(f"fine_share = {floors['fine'].fine_share:.4f}")
     print(f"spur_dbc = {worst_line.dbc:.2f}")
     print(f"spur_floor_dbc = {worst_line.floor_dbc:.2f}")
     print(f"worst_channel_fcw = {worst_lane.fcw}")
     print(f"worst_line_khz = {worst_line.frequency_hz / 1e3:.3f}")
     print(f"worst_gear = {sweeps.TRACKING_GEAR if worst_lane.gear == 'tracking' else 0}")
+    for step in STEPS:
+        print(f"spur_{step}_steps_dbc = {worst[step][1].dbc:.2f}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
-    print(f"cpu_minutes = {spent / 60:.2f}")
+    for name, seconds in clock.parts.items():
+        print(f"cpu_{name.replace(' ', '_')}_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {clock.total / 60:.2f}")
     if missing is not None:
         raise sim.SimulationError(f"no jitter, the ring noise failed: {missing}")
-
-
-def fine_steps_offered():
-    from rhifrac.model import logic
-    return "fine_steps" in getattr(logic, "DEFAULTS", {})
 
 
 if __name__ == "__main__":

@@ -261,11 +261,35 @@ def reach(corner, grid, frequencies_hz):
             add_band(corner, grid, band - 1)
 
 
-def straight_dtc(corner):
-    """DTC delays on a straight line through two codes, for a quick lock check before the full sweep."""
-    import loop
-    start, step = loop.dtc_delays(corner)
-    return start + step * np.arange(dtc.CODES)
+def dtc_ends(corner):
+    """Held delays of code 0 and the top code, and the instant of the logic's code change."""
+    values = dtc.changing_run(corner, dtc.END_CODES, dtc.PAD_START + dtc.REFERENCE_PERIOD / 2 + 0.2e-9,
+                              "model_dtc_ends.sp")
+    bottom, top, _, fall = dtc.end_codes(values, corner.vdd)
+    if not top > bottom:
+        raise sim.SimulationError("the DTC's top code is not later than code 0")
+    return bottom, top, fall + dtc.BRIDGE_DELAY
+
+
+def straight_dtc(ends):
+    """DTC delays on a straight line through the end codes, for a quick lock check before the sweep."""
+    bottom, top, _ = ends
+    return np.linspace(bottom, top, dtc.CODES)
+
+
+def dtc_table(corner, ends):
+    """Delay of every code in the period after its change at the logic's instant, one visit a code.
+
+    The loop changes its code every period, so this is the delay that it meets; the DTC bench's
+    settle figure bounds its difference from the held delay.
+    """
+    order = [int(code) for code in np.random.default_rng(dtc.SEED).permutation(dtc.CODES)]
+    codes = [0] + order
+    values = dtc.changing_run(corner, codes, ends[2], "model_dtc_sweep.sp")
+    delay = dtc.edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], corner.vdd / 2, len(codes))
+    table = np.empty(dtc.CODES)
+    table[order] = delay[1:]
+    return table
 
 
 def lock_code(grid):

@@ -7,7 +7,7 @@ from rhifrac.model.plant import REFERENCE_HZ
 FRACTION_BITS = 19
 HARMONICS = 24
 NEIGHBOURS = 256         # bins each side of a line for its floor
-RUN_CYCLES = 2**20
+RUN_CYCLES = 2**19           # every line of a 19-bit fraction falls on a bin
 
 # CHANNELS
 # Offsets in whole words of 250 MHz / 2^19 (476.8 Hz): 10.01, 30.04, 100.1, 299.9, 999.9 and
@@ -40,8 +40,8 @@ class Line:
 def line_bins(fcw, cycles, harmonics=HARMONICS):
     """Bins of the fractional lines k * frac mod 1, folded into 0 to f_ref / 2, first harmonic first.
 
-    With a run of 2^20 cycles and a 19-bit fraction every line falls exactly on a bin, and
-    a word for which this does not hold is refused.
+    With a run of a multiple of 2^19 cycles every line of a 19-bit fraction falls exactly on a
+    bin, and a word for which this does not hold is refused.
     """
     frac = int(fcw) % 2**FRACTION_BITS
     if (cycles * frac) % 2**FRACTION_BITS:

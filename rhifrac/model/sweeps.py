@@ -12,7 +12,7 @@ LOCK_PPM = 100
 LOCK_SPAN_CYCLES = 8
 FLOOR_SETTLE = 2**13
 FLOOR_CYCLES = 2**15
-SPUR_SETTLE = 2**15
+SPUR_SETTLE = 2**14
 BANDWIDTH_RANGE = (10e3, 1e6)
 TRACKING_GEAR = settings_module.STAGES
 
@@ -146,13 +146,20 @@ class SpurLane:
 
 def spur_sweep(plant, tracking, logic_class=None, cycles=spur.RUN_CYCLES, settle=SPUR_SETTLE, channels=None,
                steps=("whole",)):
-    """Every channel of the sweep in the acquisition gear and in the tracking gear of each step size."""
+    """Every channel of the sweep in the acquisition gear and in the tracking gear of each step size.
+
+    tracking holds the tracking gear's words, or words by step size.
+    """
     logic_class = logic_class or _logic_class()
     channels = spur.channels() if channels is None else channels
+    by_step = tracking if set(tracking) <= {"whole", "fine"} else {step: tracking for step in steps}
     gears = [("acquisition", "whole")] + [("tracking", step) for step in steps]
     lanes = [(base, offset, word, gear, step) for gear, step in gears for base, offset, word in channels]
     fcw = np.array([lane[2] for lane in lanes], dtype=np.int64)
-    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, tracking=tracking)
+    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False)
+    for name in settings_module.TRACKING_KEYS:
+        values[name] = np.array([by_step[lane[4]][name] if lane[4] in by_step else by_step[steps[0]][name]
+                                 for lane in lanes], dtype=np.int64)
     values["hold_acq"] = np.array([lane[3] == "acquisition" for lane in lanes], dtype=np.int64)
     values["fine_steps"] = np.array([lane[4] == "fine" for lane in lanes], dtype=np.int64)
     record = loop.simulate(plant, logic_class(values, len(lanes)), fcw, settle + cycles, record=("phase",),
