@@ -214,6 +214,7 @@ def main():
     for step in STEPS:
         print(f"tracking_{step}_steps_khz = {tracking_hz[step] / 1e3:.1f}")
     print(f"quantizer_gain = {floor.quantizer.gain:.4f}")
+    print(f"pml_gain = {floor.pml_gain:.4f}")
     print(f"latch_sigma_cycles = {floor.quantizer.sigma:.4f}")
     print(f"fine_share = {floors['fine'].fine_share:.4f}")
     print(f"spur_dbc = {worst_line.dbc:.2f}")

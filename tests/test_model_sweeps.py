@@ -53,3 +53,13 @@ def test_best_takes_the_least_jitter_in_range_in_either_order():
     assert sweeps.best([outside, inside_high, inside_low]) is inside_high
     with pytest.raises(ValueError):
         sweeps.best([outside])
+
+
+def test_fine_steps_scale_the_pml_gain():
+    quantizer = jitter.Quantizer(sigma=0.05, gain=16.0, regression_gain=16.0, decision_noise=0.4, floor=0.4 / 256)
+    whole = sweeps.Floor(step="whole", quantizer=quantizer, phi_error=(), code_error=(), slips=0, fine_share=0.0)
+    fine = sweeps.Floor(step="fine", quantizer=quantizer, phi_error=(), code_error=(), slips=0, fine_share=1.0)
+    half = sweeps.Floor(step="fine", quantizer=quantizer, phi_error=(), code_error=(), slips=0, fine_share=0.5)
+    assert whole.pml_gain == 16.0
+    assert fine.pml_gain == 1.0
+    assert half.pml_gain == pytest.approx(16 * (0.5 + 0.5 / 16))

@@ -15,6 +15,7 @@ FLOOR_CYCLES = 2**15
 SPUR_SETTLE = 2**14
 BANDWIDTH_RANGE = (10e3, 1e6)
 TRACKING_GEAR = settings_module.STAGES
+FINE_STEP = 1 / 16
 
 
 def _logic_class():
@@ -66,6 +67,16 @@ class Floor:
     slips: int
     fine_share: float            # share of the recorded edges in fine steps
 
+    @property
+    def step_cycles(self):
+        """Mean PML step over the recorded edges, cycles."""
+        return 1 - self.fine_share * (1 - FINE_STEP)
+
+    @property
+    def pml_gain(self):
+        """Loop gain of the PML, the quantizer's gain times its step."""
+        return self.quantizer.gain * self.step_cycles
+
 
 def floor_run(plant, step="whole", logic_class=None, cycles=FLOOR_CYCLES, tracking=None):
     """The 4.2 GHz channel in a tracking gear, whole or fine PML steps, sample by sample."""
@@ -103,14 +114,14 @@ def jitter_sweep(plant, floor, frequency=None):
     wide = jitter.frequency_grid(1e3, 120e6)
     choices = []
     for tracking, gains in settings_module.tracking_choices(plant):
-        if not jitter.stable(gains, plant.k_dco_hz_per_lsb, floor.quantizer.gain):
+        if not jitter.stable(gains, plant.k_dco_hz_per_lsb, floor.pml_gain):
             continue
-        closed, _, _ = jitter.transfers(wide, gains, plant.k_dco_hz_per_lsb, floor.quantizer.gain)
+        closed, _, _ = jitter.transfers(wide, gains, plant.k_dco_hz_per_lsb, floor.pml_gain)
         try:
             width = jitter.bandwidth(wide, closed)
         except ValueError:
             continue
-        sources = jitter.output_noise(frequency, gains, plant, floor.quantizer.gain, floor.phi_error, floor.code_error)
+        sources = jitter.output_noise(frequency, gains, plant, floor.pml_gain, floor.phi_error, floor.code_error)
         choices.append(Choice(tracking=tracking, gains=gains, bandwidth_hz=width,
                               figures=jitter.jitter_by_source(frequency, sources), sources=sources))
     return sorted(choices, key=lambda choice: choice.bandwidth_hz)
@@ -120,7 +131,7 @@ def tracking_bandwidth(plant, floor, tracking):
     """-3 dB bandwidth of a tracking gear, from the linear loop."""
     wide = jitter.frequency_grid(1e3, 120e6)
     closed, _, _ = jitter.transfers(wide, settings_module.gains(tracking, TRACKING_GEAR), plant.k_dco_hz_per_lsb,
-                                    floor.quantizer.gain)
+                                    floor.pml_gain)
     return jitter.bandwidth(wide, closed)
 
 

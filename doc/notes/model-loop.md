@@ -16,7 +16,7 @@ The model bench measures the plant at its corner and writes it to `plant.json` i
 | corner, vdd, temp | name, V, °C | the corner |
 | bands, codes, frequency_hz[band][code] | Hz | tuning runs: the band of 4.2 GHz by binary search at code 128, then codes 0, 64, 128, 192, 255 and two codes 8 either side of 4.2 GHz; a neighbouring band is added for channels within 8 codes of an end |
 | band_42, k_dco_hz_per_lsb | Hz per code | slope over the 16 codes about 4.2 GHz, must be positive |
-| dtc_delay_s | s, every code | the DTC bench's sweep, monotonic, 128 or 256 codes, under half a reference period |
+| dtc_delay_s | s, every code | one visit a code, each just after its change at the logic's instant (see the DTC table note), monotonic, 256 codes for the loop, under half a reference period |
 | latch_offset_s | s | the top's latch instance with the 32 mV (3 sigma) pair offset: reference edge after div edge at which pd_q turns, to 0.5 ps |
 | latch_sense | +1 or −1 | +1 when div high at the clock edge gives pd_q = 1 |
 | latch_delay_s | s | clock to pd_q, worst of the runs |
@@ -54,11 +54,19 @@ output noise is:
   sample by sample;
 - the DAC's sigma-delta error (code less the PI's value) through the code-to-phase transfer.
 
-Jitter is integrated from 10 kHz to 100 MHz at 4.2 GHz. The tracking gear is chosen among the stage
-shifts that the logic takes (kp_stage_shift 0 to 3, ki_stage_shift 0 to 7 on the 5 MHz gear), keeping
-the stable ones with a bandwidth of 10 kHz to 1 MHz, and the best is printed. With the landed logic the
-realizable bandwidths are coarse (about 14, 17, 43, 160, 220 and 270 kHz at the typical plant), because
-each stage shift is a factor of 16 over four stages.
+Jitter is integrated from 10 kHz to 100 MHz at 4.2 GHz. The tracking gear has its own words
+(kp_track_mantissa and kp_track_shift, ki_track_mantissa and ki_track_shift). The bench tries 17
+bandwidths from 10 kHz to 1 MHz, with Kp scaled from the 5 MHz acquisition gear in proportion to the
+bandwidth and Ki in proportion to its square, at one, a half and a quarter of the acquisition gear's
+Ki to Kp² ratio. Each gain is rounded to the largest 8-bit mantissa that fits. The stable ones with a
+bandwidth of 10 kHz to 1 MHz are kept, and the one of least total jitter is printed. The floor is
+measured at 100 kHz first and then again in the chosen gear, and the choice is made a second time on
+the new floor.
+
+Both PML step sizes are run: whole cycles, and 1/16 cycle in tracking (fine_steps). jitter_ps is the
+step size that the model's settings run in tracking (fine), and jitter_whole_steps_ps and
+jitter_fine_steps_ps give both. fine_share is the share of the fine floor run's edges that were in fine
+steps.
 
 The DTC, reference buffer, latch and divider add no random jitter in the model: the plant has no noise
 data for them. Their deterministic parts (DTC INL, latch offset, window and read timing) are in the time
@@ -72,7 +80,9 @@ time step follows |1 − H|² within 1 dB over 100 kHz to 100 MHz.
 
 The sweep runs 30 channels (FCW 17 and 16 + 1/2, 1/3, 1/4, 1/5, each nearest word plus 21, 63, 210,
 629, 2097 and 4194 words, that is 10.01, 30.04, 100.1, 299.9, 999.9 and 1999.9 kHz) in the acquisition
-gear and in the chosen tracking gear, 60 lanes in one run, 2^15 cycles to settle and 2^20 recorded. The
+gear and in the chosen tracking gear of both step sizes, 90 lanes in one run, 2^14 cycles to settle
+and 2^19 recorded. The time step costs about 0.4 ms of CPU a reference period whatever the number of
+lanes, so both step sizes share the run. The
 nearest words of 1/3 and 1/5 are 1 and 2 words above them, so their q-th lines sit at q × offset plus
 that (30.52 kHz for 1/3 + 21 words). Every line k × frac mod 1 for k = 1 to 24 lies exactly on a bin and
 is read there with a rectangular window (a phase line of peak A reads 20 log10(A/2) dBc). The floor
@@ -83,14 +93,18 @@ bin. The integer + 10 kHz channel is kept in the test cases.
 
 Before the long runs the bench runs the 4.2 GHz channel in the acquisition gear for 4096 cycles and
 judges the second half: under 100 ppm, a phase span under 8 cycles and no slip. The first check uses a
-straight-line DTC through two measured codes so that it comes before the DTC sweep, and the check is
+straight-line DTC through the end codes so that it comes before the DTC sweep, and the check is
 repeated on the whole plant.
 
-A swapped latch does not make the model lose frequency lock. The PML runs the other way until the latch
-input passes div's falling edge, 5 cycles on, and then holds there, with every decision a misread of the
-rising edge and the decision still reaching the divider 0.2 cycle before its read. So the check counts
-slips as well as frequency error, and a swapped latch fails it on slips (1025 of 2048 cycles in the
-test plant).
+A loop that fails the check is reported, not stopped with an error. The bench prints the lock figures
+and a jitter_ps of that run, the rms of the output phase against the ideal over the judged half in ps
+at 4.2 GHz, notes on stderr that the long runs were not run, and exits 0. The DTC sweep, the ring noise,
+the floor and the spur sweep are skipped, so a failed lock costs the block runs and one lock run.
+
+On the landed logic a swapped latch held its frequency on div's falling edge, every decision a misread,
+so the check counts slips as well as frequency error. On the repaired logic a swapped latch also loses
+frequency: in the test plant it gave 21,000 ppm, 1024 slips in 2048 cycles and a lock-run jitter_ps of
+about 51,000 ps.
 
 ## Agreement with the transistors
 
@@ -100,13 +114,14 @@ and dither sequences). The runs differ by a start spread of ±0.05 cycle and 0.0
 noise. The figure is the rms difference of the integrator less the ensemble's own spread, over the rms
 departure of the logged integrator from its first value; φ's figure is printed beside it.
 
-| Case (test plant, slow gear of two stages, starts ±0.2 to ±0.5 cycle) | 24 cycles | 48 cycles |
+| Case (test plant with an 8-bit DTC, slow gear of two stages, starts ±0.2 to ±0.5 cycle) | 24 cycles | 48 cycles |
 |---|---|---|
-| K_dco 30% high, median | 14.6% | 24.7% |
-| K_dco 30% low, median | 27.9% | 26.6% |
-| latch offset 0.05 cycle, worst | 4.8% | 2.0% |
+| K_dco 30% high, median | 33.4% | 28.3% |
+| K_dco 30% low, median | 22.7% | 17.2% |
+| latch offset 0.05 cycle, worst | 5.32% | 1.66% |
 
-With the landed logic, φ carries the modulator's accumulated error as well as one period of dither, so
-a 30% gain error changes few decisions in 24 cycles and the high side scores under 20%. The comparison
-needs 48 cycles on the landed logic, and a start whose first latch input is clear of the threshold by
-more than the start spread: a start within 0.05 cycle of it scored 47 to 88% for the offset case.
+On the repaired logic φ is S less the offset and the dither, so a gain error shows within 24 cycles on
+both sides. Two self-tests fail and are kept: the low gain scores a median of 17.2% over 48 cycles,
+under the 20% that a model error of 30% must reach, and the offset case scores 5.32% at worst over 24
+cycles, above 5%. The runs of the ensemble load on their own first change of decision, so each is
+aligned on its own load edge.
