@@ -28,6 +28,9 @@ LATCH_COARSE = np.arange(-100e-12, 101e-12, 12.5e-12)    # div source edge from 
 LATCH_FINE = np.arange(-10e-12, 10.1e-12, 1e-12)         # about the coarse threshold
 LATCH_HIGH = 0.3e-9                          # div pulse width
 
+# DTC RUN
+DTC_CHECK_CODES = (37, 90, 127, 128, 181, 222)    # 127 and 128 straddle the top carry
+
 # DIVIDER RUN
 DIVIDER_HZ = 4.2e9
 READ_WORD = 12
@@ -278,18 +281,24 @@ def straight_dtc(ends):
 
 
 def dtc_table(corner, ends):
-    """Delay of every code in the period after its change at the logic's instant, one visit a code.
+    """Delay of every code from code 0 and its eight one-bit codes, and the worst miss on check codes.
 
-    The loop changes its code every period, so this is the delay that it meets; the DTC bench's
-    settle figure bounds its difference from the held delay.
+    The ramp's switched capacitors add, so each bit's delay is taken as its own step over code 0.
+    Every code is measured in the period after its change at the logic's instant, as the loop
+    meets it; the DTC bench's settle figure bounds its difference from the held delay.
     """
-    order = [int(code) for code in np.random.default_rng(dtc.SEED).permutation(dtc.CODES)]
-    codes = [0] + order
-    values = dtc.changing_run(corner, codes, ends[2], "model_dtc_sweep.sp")
+    bits = [1 << bit for bit in range(dtc.BITS)]
+    codes = [0, 0, *bits, dtc.CODES - 1, *DTC_CHECK_CODES]
+    values = dtc.changing_run(corner, codes, ends[2], "model_dtc_bits.sp")
     delay = dtc.edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], corner.vdd / 2, len(codes))
-    table = np.empty(dtc.CODES)
-    table[order] = delay[1:]
-    return table
+    measured = dict(zip(codes[1:], delay[1:]))
+    weights = np.array([measured[code] - measured[0] for code in bits])
+    if np.any(weights <= 0):
+        raise sim.SimulationError(f"a DTC bit does not add delay: {weights * 1e12} ps")
+    every = np.arange(dtc.CODES)
+    table = measured[0] + ((every[:, None] >> np.arange(dtc.BITS)) & 1) @ weights
+    miss = max(abs(table[code] - measured[code]) for code in [dtc.CODES - 1, *DTC_CHECK_CODES])
+    return table, miss
 
 
 def lock_code(grid):
