@@ -49,7 +49,7 @@ def block_runs(corner, clock):
         return quick, lock, None
 
     delay, miss = model_blocks.dtc_table(corner, ends)
-    print(f"dtc_superposition_ps = {miss * 1e12:.3f}")
+    print(f"dtc_fit_ps = {miss * 1e12:.3f}")
     clock.lap("dtc")
     blocks = model_blocks.assemble(corner, grid, delay, latch, divider, None)
     (corner.folder / "blocks.json").write_text(json.dumps(blocks, indent=1))

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -281,24 +282,39 @@ def straight_dtc(ends):
 
 
 def dtc_table(corner, ends):
-    """Delay of every code from code 0 and its eight one-bit codes, and the worst miss on check codes.
+    """Delay of every code from its one-bit codes, compressed to fit the top and the check codes.
 
-    The ramp's switched capacitors add, so each bit's delay is taken as its own step over code 0.
-    Every code is measured in the period after its change at the logic's instant, as the loop
-    meets it; the DTC bench's settle figure bounds its difference from the held delay.
+    Returns the table and the worst miss at the top and check codes. The ramp's switched
+    capacitors add, but the delay grows slower than their sum (27 ps short at the top code at
+    the typical corner), so the delay is taken as x - beta x^2 of the bits' summed share x,
+    each bit's share solved from its own step and beta fitted on the other measured codes.
+    Each code is measured in the period after its change at the logic's instant, as the loop
+    meets it.
     """
     bits = [1 << bit for bit in range(dtc.BITS)]
-    codes = [0, 0, *bits, dtc.CODES - 1, *DTC_CHECK_CODES]
+    checks = [dtc.CODES - 1, *DTC_CHECK_CODES]
+    codes = [0, 0, *bits, *checks]
     values = dtc.changing_run(corner, codes, ends[2], "model_dtc_bits.sp")
     delay = dtc.edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], corner.vdd / 2, len(codes))
     measured = dict(zip(codes[1:], delay[1:]))
-    weights = np.array([measured[code] - measured[0] for code in bits])
-    if np.any(weights <= 0):
-        raise sim.SimulationError(f"a DTC bit does not add delay: {weights * 1e12} ps")
-    every = np.arange(dtc.CODES)
-    table = measured[0] + ((every[:, None] >> np.arange(dtc.BITS)) & 1) @ weights
-    miss = max(abs(table[code] - measured[code]) for code in [dtc.CODES - 1, *DTC_CHECK_CODES])
-    return table, miss
+    steps = np.array([measured[code] - measured[0] for code in bits])
+    if np.any(steps <= 0):
+        raise sim.SimulationError(f"a DTC bit does not add delay: {steps * 1e12} ps")
+    chosen = (np.arange(dtc.CODES)[:, None] >> np.arange(dtc.BITS)) & 1
+
+    def table(beta):
+        shares = steps if beta == 0 else (1 - np.sqrt(1 - 4 * beta * steps)) / (2 * beta)
+        summed = chosen @ shares
+        return measured[0] + summed - beta * summed**2
+
+    target = np.array([measured[code] for code in checks])
+    span = measured[dtc.CODES - 1] - measured[0]
+    found = optimize.minimize_scalar(lambda beta: np.sum((table(beta)[checks] - target) ** 2),
+                                     bounds=(0, 0.2 / span), method="bounded")
+    result = table(found.x)
+    if np.any(np.diff(result) <= 0):
+        raise sim.SimulationError("the fitted DTC table is not monotonic")
+    return result, float(np.max(np.abs(result[checks] - target)))
 
 
 def lock_code(grid):
