@@ -65,3 +65,56 @@ def test_swapped_latch_reports_a_failing_jitter_without_the_long_runs(bench_on, 
 def test_a_locked_loop_goes_on_to_the_long_runs(bench_on):
     with pytest.raises(AssertionError, match="long run"):
         bench_on(eight_bit(plant_module.load(CASE)))
+
+
+# DTC TABLE
+
+@pytest.fixture
+def dtc_runs(monkeypatch):
+    """The DTC runs replaced by a table of delays, one a code."""
+    import dtc
+    import model_blocks
+
+    def install(delays):
+        seen = {}
+
+        def changing_run(corner, codes, change, name):
+            seen["codes"] = codes
+            return {"time": None, "v(ref_in)": None, "v(ref_clk)": None}
+        monkeypatch.setattr(dtc, "changing_run", changing_run)
+        monkeypatch.setattr(dtc, "edge_delays", lambda *args: np.array([delays[code] for code in seen["codes"]]))
+        return model_blocks.dtc_table(types.SimpleNamespace(vdd=0.7), (0.0, 0.0, 0.0))
+    return install
+
+
+def compressed(beta, start=80e-12, lsb=9e-12):
+    summed = lsb * np.arange(256) * (1 + 0.01 * np.sin(np.arange(256)))
+    return start + summed - beta * summed**2
+
+
+def test_dtc_table_follows_a_compressed_ramp(dtc_runs):
+    # On exactly binary shares the fit has a known answer, and the plain sum of steps misses by far.
+    shares = 9e-12 * 2.0 ** np.arange(8)
+    beta = 0.02 / 2.3e-9
+    chosen = (np.arange(256)[:, None] >> np.arange(8)) & 1
+    summed = chosen @ shares
+    truth = 80e-12 + summed - beta * summed**2
+    table, miss = dtc_runs(truth)
+    assert np.max(np.abs(table - truth)) < 0.01e-12
+    assert miss < 0.01e-12
+    steps = truth[1 << np.arange(8)] - truth[0]
+    assert np.max(np.abs(80e-12 + chosen @ steps - truth)) > 20e-12
+
+
+def test_dtc_table_reports_its_miss(dtc_runs):
+    truth = compressed(0.02 / 2.3e-9)
+    truth[222] += 5e-12
+    _, miss = dtc_runs(truth)
+    assert miss > 2e-12
+
+
+def test_dtc_bit_without_delay_fails(dtc_runs):
+    truth = compressed(0.0)
+    truth[4] = truth[0]
+    with pytest.raises(bench.sim.SimulationError):
+        dtc_runs(truth)
