@@ -156,3 +156,11 @@ def test_landed_logic_locks_at_4p2_ghz(plant):
     assert abs(np.polyfit(np.arange(late.size), late, 1)[0]) < 1e-4
     assert np.ptp(late) < 4
     assert record.slips[0] == 0
+
+
+def test_code_firing_after_the_falling_edge_fails(plant):
+    late = plant.replace(dtc_delay_s=np.linspace(0.1e-9, 2.5e-9, 256))
+    record = loop.simulate(late, OpenLogic(1, dtc=100), np.array([word(17.0)]), 4)
+    assert record.slips.shape == (1,)
+    with pytest.raises(loop.LoopError):
+        loop.simulate(late, OpenLogic(1, dtc=220), np.array([word(17.0)]), 4)

@@ -70,13 +70,16 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     previous_ratio = np.full(lanes, 16.0)
     previous_decision = np.zeros(lanes, dtype=bool)
     noise = None
+    latest = np.zeros(lanes)
 
     for k in range(cycles):
         logic.rise()
 
         # LATCH
         # The code in force at the reference edge is the one set half a period before it.
-        latch_input = phase + rate * dtc_delay[logic.dtc] - div
+        delay = dtc_delay[logic.dtc]
+        latest = np.maximum(latest, delay)
+        latch_input = phase + rate * delay - div
         seen = latch_input - rate * offset
         if random is not None:
             seen += latch_noise * random.standard_normal(lanes)
@@ -115,6 +118,9 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
 
     if not np.all(np.isfinite(phase)):
         raise LoopError("the logic left the bands of the plant's grid")
+    if np.any(latest >= 0.5):
+        raise LoopError(f"a DTC code in use fires {latest.max() * REFERENCE_PERIOD * 1e9:.2f} ns after the "
+                        "reference edge, after the logic's falling edge that takes its decision")
     return Record(start=record_from, values=values, slips=slips, late=late_reads)
 
 

@@ -224,8 +224,10 @@ def from_dict(data, dtc_codes=None, noise=True):
         raise PlantError(f"dtc_delay_s holds {delay.size} codes, expected {expected}")
     if np.any(np.diff(delay) <= 0):
         raise PlantError("dtc_delay_s is not monotonic")
-    if delay[0] < 0 or delay[-1] >= REFERENCE_PERIOD / 2:
-        raise PlantError("dtc_delay_s must lie within the first half of a reference period")
+    # Codes above the loop's reach may fire after the logic's falling edge; the time step
+    # refuses a code in use that does.
+    if delay[0] < 0 or delay[0] >= REFERENCE_PERIOD / 2 or delay[-1] >= REFERENCE_PERIOD:
+        raise PlantError("dtc_delay_s must start within the first half of a reference period and end within it")
 
     # latch and divider
     offset = _number(data, "latch_offset_s", -100e-12, 100e-12)

@@ -16,7 +16,7 @@ The model bench measures the plant at its corner and writes it to `plant.json` i
 | corner, vdd, temp | name, V, °C | the corner |
 | bands, codes, frequency_hz[band][code] | Hz | tuning runs: the band of 4.2 GHz by binary search at code 128, then codes 0, 64, 128, 192, 255 and two codes 8 either side of 4.2 GHz; a neighbouring band is added for channels within 8 codes of an end |
 | band_42, k_dco_hz_per_lsb | Hz per code | slope over the 16 codes about 4.2 GHz, must be positive |
-| dtc_delay_s | s, every code | one visit a code, each just after its change at the logic's instant (see the DTC table note), monotonic, 256 codes for the loop, under half a reference period |
+| dtc_delay_s | s, every code | one visit a code, each just after its change at the logic's instant (see the DTC table note), monotonic, 256 codes for the loop, code 0 under half a reference period; a run fails when a code in use fires after half a period |
 | latch_offset_s | s | the top's latch instance with the 32 mV (3 sigma) pair offset: reference edge after div edge at which pd_q turns, to 0.5 ps |
 | latch_sense | +1 or −1 | +1 when div high at the clock edge gives pd_q = 1 |
 | latch_delay_s | s | clock to pd_q, worst of the runs |
