@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -27,6 +28,9 @@ LATCH_CLOCK_PERIOD = 2e-9
 LATCH_COARSE = np.arange(-100e-12, 101e-12, 12.5e-12)    # div source edge from the clock source edge
 LATCH_FINE = np.arange(-10e-12, 10.1e-12, 1e-12)         # about the coarse threshold
 LATCH_HIGH = 0.3e-9                          # div pulse width
+
+# DTC RUN
+DTC_CHECK_CODES = (37, 90, 127, 128, 181, 222)    # 127 and 128 straddle the top carry
 
 # DIVIDER RUN
 DIVIDER_HZ = 4.2e9
@@ -261,11 +265,56 @@ def reach(corner, grid, frequencies_hz):
             add_band(corner, grid, band - 1)
 
 
-def straight_dtc(corner):
-    """DTC delays on a straight line through two codes, for a quick lock check before the full sweep."""
-    import loop
-    start, step = loop.dtc_delays(corner)
-    return start + step * np.arange(dtc.CODES)
+def dtc_ends(corner):
+    """Held delays of code 0 and the top code, and the instant of the logic's code change."""
+    values = dtc.changing_run(corner, dtc.END_CODES, dtc.PAD_START + dtc.REFERENCE_PERIOD / 2 + 0.2e-9,
+                              "model_dtc_ends.sp")
+    bottom, top, _, fall = dtc.end_codes(values, corner.vdd)
+    if not top > bottom:
+        raise sim.SimulationError("the DTC's top code is not later than code 0")
+    return bottom, top, fall + dtc.BRIDGE_DELAY
+
+
+def straight_dtc(ends):
+    """DTC delays on a straight line through the end codes, for a quick lock check before the sweep."""
+    bottom, top, _ = ends
+    return np.linspace(bottom, top, dtc.CODES)
+
+
+def dtc_table(corner, ends):
+    """Delay of every code from its one-bit codes, compressed to fit the top and the check codes.
+
+    Returns the table and the worst miss at the top and check codes. The ramp's switched
+    capacitors add, but the delay grows slower than their sum (27 ps short at the top code at
+    the typical corner), so the delay is taken as x - beta x^2 of the bits' summed share x,
+    each bit's share solved from its own step and beta fitted on the other measured codes.
+    Each code is measured in the period after its change at the logic's instant, as the loop
+    meets it.
+    """
+    bits = [1 << bit for bit in range(dtc.BITS)]
+    checks = [dtc.CODES - 1, *DTC_CHECK_CODES]
+    codes = [0, 0, *bits, *checks]
+    values = dtc.changing_run(corner, codes, ends[2], "model_dtc_bits.sp")
+    delay = dtc.edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], corner.vdd / 2, len(codes))
+    measured = dict(zip(codes[1:], delay[1:]))
+    steps = np.array([measured[code] - measured[0] for code in bits])
+    if np.any(steps <= 0):
+        raise sim.SimulationError(f"a DTC bit does not add delay: {steps * 1e12} ps")
+    chosen = (np.arange(dtc.CODES)[:, None] >> np.arange(dtc.BITS)) & 1
+
+    def table(beta):
+        shares = steps if beta == 0 else (1 - np.sqrt(1 - 4 * beta * steps)) / (2 * beta)
+        summed = chosen @ shares
+        return measured[0] + summed - beta * summed**2
+
+    target = np.array([measured[code] for code in checks])
+    span = measured[dtc.CODES - 1] - measured[0]
+    found = optimize.minimize_scalar(lambda beta: np.sum((table(beta)[checks] - target) ** 2),
+                                     bounds=(0, 0.2 / span), method="bounded")
+    result = table(found.x)
+    if np.any(np.diff(result) <= 0):
+        raise sim.SimulationError("the fitted DTC table is not monotonic")
+    return result, float(np.max(np.abs(result[checks] - target)))
 
 
 def lock_code(grid):
