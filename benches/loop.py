@@ -1,71 +1,98 @@
 #!/usr/bin/env python3
+import functools
 import json
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rhifrac import measure, sim  # noqa: E402
+from rhifrac.model import agreement, logic, plant as plant_module  # noqa: E402
 from oscillator import bias_point, ring_start  # noqa: E402
+from reference_pad import OPTIONS, PAD  # noqa: E402
+import model_blocks  # noqa: E402
 import tuning  # noqa: E402
 
-# The whole loop on transistors would take hours a corner for 2 us, and stalls
-# on "timestep too small" with steps of 2 ps and more, so the loop is judged
-# by two runs: the settling run with the oscillator, divider and latch as
-# stand-ins fitted at the corner, and ten reference cycles on transistors
-# alone, started in lock.
+# The whole loop on transistors would take hours a corner for 2 us, so the loop is judged by
+# two runs: the settling run with the oscillator, divider and latch as stand-ins fitted at the
+# corner, and reference cycles on transistors alone, started in lock, which the model then
+# repeats from the same start.
 
-# CHANNEL
+# CHANNELS
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
-FCW = round(16.8 * 2**19)            # 0.2 from the nearest integer
-TARGET_HZ = FCW / 2**19 * REFERENCE_HZ
+FRACTION_BITS = 19
+FCW = round(16.8 * 2**FRACTION_BITS)         # 0.2 from the nearest integer
+TOP_FCW = round(19.2 * 2**FRACTION_BITS)     # top of the integer range, where a ratio reset to 16 misread
 
 # SETTLING RUN
 SETTLE = 1e-6
 JUDGED = 1e-6
 STOP = SETTLE + JUDGED
-STAND_IN_STEP = 2e-12
+STAND_IN_STEP = 4e-12                 # the logic's trajectory stays bit for bit that of a 2 ps step
 CODE_OFFSET = 16
 PML_PRESET = 4
+FIRST_EDGE = 2e-9
 
 # TRANSISTOR RUN
-CYCLES = 10
-TRANSISTOR_STEP = 1e-12
+STEP_CODES = 16
+SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
+LEAD_CYCLES = 5                       # reset, the first decision and the load, with one to spare
+TRANSISTOR_STEP = 2e-12               # the longest step at which the whole top runs reliably
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
-READ_COUNT = 5.5                      # divider takes its word this many cycles after its edge
 START = 2e-9                          # ring and divider settled from their initial conditions
+PROBE_STOP = 7.5e-9                   # a whole divider period at 3.6 GHz after START
+PROBE_SETTLED = 3e-9                  # the ring's frequency is taken from here on
+READ_CYCLES = 5.4                     # the divider takes its word this many cycles after its edge
+ALIGN = 50e-12                        # first ref_clk edge ahead of the divided edge
 DECISION_MARGIN = 0.1                 # cycles; closer edges may go either way
+CORRECTION_PERIODS = 4
 
 # GAINS
-# Kp 12 and Ki 1/4 give the 5 MHz acquisition gear at 1.8 MHz per LSB; both
-# scale inversely with the oscillator gain measured at the corner.
+# Kp 12 and Ki 1/4 give the 5 MHz acquisition gear at 1.8 MHz per LSB, and the tracking
+# gear is the logic's own default; all scale inversely with the oscillator gain measured
+# at the corner.
 KP = (96, 3)
 KI = (128, 9)
+TRACK_KP = (96, 11)
+TRACK_KI = (128, 25)
 NOMINAL_KDCO = 1.8e6
+GUESS_KDCO = 2.9e6                    # places the slope codes before the band's own is known
 
-SLOPE_CODES = 16
-DTC_CODES = (0, 64)
+# FITS
+MID_CODE = 128
+SLOPE_MARGIN = 8
+DTC_CODES = (0, 64, 128, 192, 255)
+DTC_BITS = 8
+DAC_BITS = 8
 
-LOGIC_PORTS = ("dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ratio4 ratio3 ratio2 ratio1 ratio0 "
-               "band3 band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0 "
-               "bias_en bias_fast gate_en")
-TOP = (f"xdut ref_in {LOGIC_PORTS} ref_clk pd_q div clk_outp clk_outn mon_clk vdd vss rhifrac "
+BITS = ([f"dtc{bit}" for bit in range(DTC_BITS - 1, -1, -1)] + [f"ratio{bit}" for bit in range(4, -1, -1)]
+        + [f"band{bit}" for bit in range(3, -1, -1)] + [f"code{bit}" for bit in range(DAC_BITS - 1, -1, -1)]
+        + ["bias_en", "bias_fast", "gate_en"])
+LOGIC_PORTS = " ".join(BITS)
+TOP = (f"xdut ref_in {LOGIC_PORTS} ref_direct ref_clk pd_q div clk_outp clk_outn mon_clk vdd vss rhifrac "
        f"latch_offset={LATCH_OFFSET}")
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def reference(delay):
-    return "\n".join([
-        f"Vreference reference 0 PULSE(0 {{vdd}} {delay:.6g} 100p 100p 1.9n {REFERENCE_PERIOD:g})",
-        "Rpad reference ref_in 50",
-        "Cw_ref_in ref_in vss {0.15f*wire}",
-    ])
+    """The benches' reference pad, its first edge starting at delay."""
+    pad = PAD.format(vdd="{vdd}")
+    start = "pulse(0 {vdd} 0.2n "
+    if pad.count(start) != 1:
+        raise sim.SimulationError("the reference pad model has changed its pulse")
+    return pad.replace(start, f"pulse(0 {{vdd}} {delay:.6g} ")
 
 
 def cosim_library(corner, name):
@@ -79,122 +106,224 @@ def cosim_library(corner, name):
     return f"./{name}.so"
 
 
-def logic_model(corner, settings):
+def logic_model(corner, settings, log_name):
     arguments = " ".join(f'"+{name}={value}"' for name, value in settings.items())
     return "\n".join([
         f'.include "{ROOT / "benches" / "cosim" / "loop_logic.sp"}"',
         f".model loop_logic_model d_cosim simulation=\"{cosim_library(corner, 'loop_logic')}\" delay=20p",
-        f'+ sim_args=[{arguments} "+log:cycles.log"]',
+        f'+ sim_args=[{arguments} "+log:{log_name}"]',
         f"Vreset rst_n 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 20e-12:g} {{vdd}})",
-        f"xlogic rst_n ref_clk pd_q {LOGIC_PORTS} vdd vss loop_logic",
     ])
 
 
-def cycle_log(corner):
-    path = corner.folder / "cycles.log"
+def cycle_log(corner, name):
+    path = corner.folder / name
     if not path.is_file():
-        raise sim.SimulationError("the logic wrote no cycle log")
-    rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    if rows.shape[0] < 2 or rows.shape[1] != 10:
-        raise sim.SimulationError(f"cycles.log holds {rows.shape[0]} rows of {rows.shape[1]} columns")
-    return rows
+        raise sim.SimulationError(f"the logic wrote no {name}")
+    return measure.read_cycle_log(path, ("d", "phi", "integrator", "code", "ratio", "dtc", "gear"))
+
+
+def table_source(name, node, bus, codes, values):
+    """A behavioural source giving values against the code on a bus, straight between the codes given."""
+    code = " + ".join(f"{1 << bit}*v({bus}{bit})" for bit in range(DTC_BITS - 1, -1, -1))
+    pairs = [f"{code:g}, {value:.9g}" for code, value in zip(codes, values)]
+    lines = [f"{name} {node} vss V = pwl(({code}) / {{vdd}},"]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + ", ".join(pairs[start:start + 6]) + ("," if start + 6 < len(pairs) else ")"))
+    return "\n".join(lines)
 
 
 # FIT AT THE CORNER
 
-def lock_point(corner):
-    """Band by binary search at mid-code, as the band search does, then the code by interpolation."""
-    frequency = {}
-    low, high = 0, 15
-    while low < high:
-        band = (low + high) // 2
-        frequency[band] = tuning.frequency(corner, band, 128)
-        if frequency[band] < TARGET_HZ:
-            low = band + 1
-        else:
-            high = band
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
-    for band in candidates:
-        if band not in frequency:
-            frequency[band] = tuning.frequency(corner, band, 128)
-    band = min(candidates, key=lambda band: abs(frequency[band] - TARGET_HZ))
+class Tuning:
+    """Frequencies of the transistor ring by band and code, each simulated once."""
 
-    below, above = 128 - SLOPE_CODES, 128 + SLOPE_CODES
-    f_below, f_above = tuning.frequency(corner, band, below), tuning.frequency(corner, band, above)
-    kdco = (f_above - f_below) / (above - below)
-    if kdco <= 0:
-        raise sim.SimulationError(f"band {band}: frequency falls with code")
-    code = 128 + (TARGET_HZ - frequency[band]) / kdco
-    if not 0 <= code <= 255:
-        raise sim.SimulationError(f"band {band}: 4.2 GHz needs code {code:.0f}, off the DAC")
-    return band, code, kdco, frequency[band]
+    def __init__(self, corner):
+        self.corner = corner
+        self.found = {}
+
+    def __call__(self, band, code):
+        if (band, code) not in self.found:
+            self.found[band, code] = tuning.frequency(self.corner, band, code)
+        return self.found[band, code]
+
+    def band_for(self, target_hz):
+        """Band by binary search at mid-code, as the band search does, then the nearer of the two."""
+        low, high = 0, 15
+        while low < high:
+            band = (low + high) // 2
+            if self(band, MID_CODE) < target_hz:
+                low = band + 1
+            else:
+                high = band
+        candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
+        return min(candidates, key=lambda band: abs(self(band, MID_CODE) - target_hz))
+
+    def fit(self, target_hz, offset):
+        """Band, codes and frequencies about the lock code, and K_dco between the outer two.
+
+        The outer codes are placed SLOPE_MARGIN beyond both the lock code and the lock code
+        plus offset, so the grid covers a run that starts offset codes away.
+        """
+        band = self.band_for(target_hz)
+        guess = MID_CODE + (target_hz - self(band, MID_CODE)) / GUESS_KDCO
+        low = int(np.clip(round(guess + min(offset, 0)) - SLOPE_MARGIN, 0, 254))
+        high = int(np.clip(round(guess + max(offset, 0)) + SLOPE_MARGIN, low + 1, 255))
+        codes = sorted({low, MID_CODE, high})
+        frequency = [self(band, code) for code in codes]
+        if np.any(np.diff(frequency) <= 0):
+            raise sim.SimulationError(f"band {band}: frequency does not rise with code over {codes}")
+        kdco = (self(band, high) - self(band, low)) / (high - low)
+        lock = float(plant_module.code_for(codes, frequency, target_hz))
+        if not 0 <= lock <= 255 or lock in (0.0, 255.0):
+            raise sim.SimulationError(f"band {band}: {target_hz / 1e9:.2f} GHz lies off the DAC")
+        return {"band": band, "codes": codes, "frequency_hz": frequency, "kdco": kdco, "lock_code": lock}
+
+
+def reference_buffer_deck(corner, codes):
+    """The reference buffer behind the pad with its latch and logic loads, one code a cycle."""
+    lines = []
+    for bit in range(DTC_BITS - 1, -1, -1):
+        points, level = [(0.0, codes[0] >> bit & 1)], codes[0] >> bit & 1
+        for cycle in range(1, len(codes)):
+            new = codes[cycle] >> bit & 1
+            if new != level:
+                # The code moves in the low half of the reference, as the logic moves it;
+                # bits are staggered by 2 ps to keep source breakpoints apart.
+                start = 0.2e-9 + (cycle - 1) * REFERENCE_PERIOD + 2.2e-9 + bit * 2e-12
+                points += [(start, level), (start + 20e-12, new)]
+                level = new
+        wave = " ".join(f"{time:.6g} {value * corner.vdd:.4g}" for time, value in points)
+        lines += [f"Vdtc{bit} source{bit} 0 pwl({wave})", f"Rdtc{bit} source{bit} dtc{bit} 1k"]
+    stop = 0.2e-9 + (len(codes) - 0.25) * REFERENCE_PERIOD
+    deck = "\n".join([
+        "* reference buffer at the DTC codes of the stand-in's table",
+        corner.includes(),
+        "Vsupply vdd 0 {vdd}",
+        "Vground vss 0 0",
+        reference(0.2e-9),
+        *lines,
+        "xrefbuf ref_in dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ref_clk ref_direct vdd vss refbuf",
+        "Vdiv div vss {vdd}",
+        "Rref_top vdd vref {20k*rscale}",
+        "Rref_bottom vref vss {20k*rscale}",
+        "Cref vref vss {50f*cscale}",
+        "xlatch ref_clk div vref pd_q pd_qb vdd vss latch",
+        "* logic inputs on ref_direct and pd_q, estimated",
+        "Cbridge_direct ref_direct vss 0.5f",
+        "Cbridge_q pd_q vss 0.5f",
+        *(f"Cw_{node} {node} vss {{0.15f*wire}}" for node in ("ref_clk", "ref_direct", "vref", "pd_q", "pd_qb")),
+        OPTIONS,
+        f".tran 1p {stop:.6g} 0 1p",
+    ])
+    return deck, stop
+
+
+def reference_buffer(corner):
+    """Delays of the reference buffer from ref_in's crossing: ref_clk at each code of DTC_CODES,
+    ref_direct, and the falls of both."""
+    codes = [DTC_CODES[0], *DTC_CODES]
+    deck, stop = reference_buffer_deck(corner, codes)
+    path = corner.folder / "reference_buffer.sp"
+    values = sim.run(deck, path, stop, ["v(ref_in)", "v(ref_clk)", "v(ref_direct)"])
+    time, level = values["time"], corner.vdd / 2
+    edges = {name: {edge: measure.crossing_times(time, values[f"v({name})"], level, edge)
+                    for edge in measure.EDGES} for name in ("ref_in", "ref_clk", "ref_direct")}
+    pads = edges["ref_in"]["rising"]
+    if pads.size != len(codes):
+        raise sim.SimulationError(f"{path.name}: {pads.size} reference edges, expected {len(codes)}")
+
+    def after(name, edge, start):
+        found = edges[name][edge][edges[name][edge] > start]
+        if found.size == 0 or found[0] > start + REFERENCE_PERIOD:
+            raise sim.SimulationError(f"{path.name}: no {edge} {name} edge within a period of {start:.4g} s")
+        return found[0] - start
+
+    delays = np.array([after("ref_clk", "rising", pad) for pad in pads[1:]])
+    if np.any(np.diff(delays) <= 0):
+        raise sim.SimulationError(f"{path.name}: the DTC delay does not rise with code: {delays}")
+    return {"codes": list(DTC_CODES), "delays_s": delays, "pad_s": pads[0] - 0.2e-9,
+            "direct_s": after("ref_direct", "rising", pads[1]),
+            "direct_high_s": after("ref_direct", "falling", pads[1]) - after("ref_direct", "rising", pads[1]),
+            "fall_s": after("ref_clk", "falling", pads[1])}
+
+
+def delay_table(buffer):
+    """The DTC delay at every code, straight between the measured codes."""
+    return np.interp(np.arange(2**DTC_BITS), buffer["codes"], buffer["delays_s"])
 
 
 def dtc_delays(corner):
-    """Reference buffer delay at two DTC codes, pad to ref_clk, into the latch's clock."""
-    delays = []
-    for code in DTC_CODES:
-        path = corner.folder / f"dtc_c{code:03d}.sp"
-        deck = "\n".join([
-            f"* reference buffer, DTC code {code}",
-            corner.includes(),
-            "Vsupply vdd 0 {vdd}",
-            "Vground vss 0 0",
-            reference(1e-9),
-            *[f"Vdtc{bit} dtc{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(7)],
-            "xrefbuf ref_in dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ref_clk vdd vss refbuf",
-            "xlatch ref_clk vss vdd pd_q pd_qb vdd vss latch",
-            "Cw_ref_clk ref_clk vss {0.15f*wire}",
-            ".option method=trap",
-            ".tran 1p 10n 0 1p",
-        ])
-        values = sim.run(deck, path, 10e-9, ["v(ref_in)", "v(ref_clk)"])
-        pad = measure.crossing_times(values["time"], values["v(ref_in)"], corner.vdd / 2)
-        out = measure.crossing_times(values["time"], values["v(ref_clk)"], corner.vdd / 2)
-        if pad.size < 2 or out.size < 2:
-            raise sim.SimulationError(f"{path.name}: reference edges missing")
-        delays.append(out[1] - pad[1])
-    step = (delays[1] - delays[0]) / (DTC_CODES[1] - DTC_CODES[0])
-    if step <= 0:
-        raise sim.SimulationError("DTC delay does not grow with code")
-    return delays[0], step
+    """Delay at code 0 and the mean step, for a straight-line DTC."""
+    delays = reference_buffer(corner)["delays_s"]
+    return delays[0], (delays[-1] - delays[0]) / (DTC_CODES[-1] - DTC_CODES[0])
 
 
-def settings_at(band, code, kdco, dtc_step, pml_preset):
-    scale = NOMINAL_KDCO / kdco
+def settings_at(fcw, fit, code, dtc_step, pml_preset, slow_stages=0):
+    scale = NOMINAL_KDCO / fit["kdco"]
+    output_hz = fcw / 2**FRACTION_BITS * REFERENCE_HZ
+    stage = {name: logic.DEFAULTS[name] for name in ("kp_stage_shift", "ki_stage_shift")}
     return {
-        "fcw": FCW, "band": band, "preset_code": int(round(code)), "pml_preset": pml_preset,
-        "dtc_gain": int(dtc_step * TARGET_HZ * 2**19),
-        "kp_mantissa": min(255, round(KP[0] * scale)), "kp_shift": KP[1],
-        "ki_mantissa": min(255, round(KI[0] * scale)), "ki_shift": KI[1],
+        "fcw": fcw, "band": fit["band"], "preset_code": int(round(code)), "pml_preset": pml_preset,
+        "dtc_gain": int(round(2**16 / (dtc_step * output_hz))),
+        "kp_mantissa": min(255, round(KP[0] * scale)), "kp_shift": KP[1] + slow_stages * stage["kp_stage_shift"],
+        "ki_mantissa": min(255, round(KI[0] * scale)), "ki_shift": KI[1] + slow_stages * stage["ki_stage_shift"],
+        **stage,
+        "kp_track_mantissa": min(255, round(TRACK_KP[0] * scale)), "kp_track_shift": TRACK_KP[1],
+        "ki_track_mantissa": min(255, round(TRACK_KI[0] * scale)), "ki_track_shift": TRACK_KI[1],
         "hold_acq": 1,
     }
 
 
+def start_offset(lock_code, offset):
+    """offset codes from lock, or the other way where that would leave the DAC's range."""
+    return offset if 0 <= lock_code + offset <= 255 - SLOPE_MARGIN else -offset
+
+
 # SETTLING RUN
 
-def settling_run(corner, settings, f_center, kdco, dtc_step):
+def divider_timing(high_cycles, read_cycles):
+    """Whole counts of the divider stand-in, and the duty of its clock that places the read."""
+    high = int(round(high_cycles))
+    count = int(np.floor(read_cycles))
+    duty = float(np.clip(read_cycles - count, 0.2, 0.8))
+    if not 3 <= high <= count:
+        raise sim.SimulationError(f"divider timing high {high_cycles:.2f}, read {read_cycles:.2f} cycles")
+    return high, count, duty
+
+
+def settling_run(corner, name, settings, fit, buffer, divider):
     """2 us of the logic around stand-ins of the oscillator, divider and latch fitted at the corner."""
-    path = corner.folder / "settling.sp"
-    stand_ins = ROOT / "benches" / "stand_ins" / "stand_ins.sp"
+    path = corner.folder / f"{name}.sp"
+    high, count, duty = divider_timing(*divider)
+    gigahertz = np.asarray(fit["frequency_hz"]) / 1e9
     deck = "\n".join([
-        "* rhifrac settling run, stand-ins fitted at the corner",
+        f"* rhifrac settling run at fcw {settings['fcw']}, stand-ins fitted at the corner",
         f".param vdd={corner.vdd}",
-        f'.include "{stand_ins}"',
+        f'.include "{ROOT / "benches" / "stand_ins" / "stand_ins.sp"}"',
         "Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
-        logic_model(corner, settings),
-        f"xref dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ref_clk vdd vss refbuf_stand_in dtc_step={dtc_step:.6g}",
-        "xring band3 band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0 osc_p osc_n phase vdd vss",
-        f"+ ring_dac_stand_in f_center={f_center:.8g} k_dco={kdco:.6g} code_center=128 band_center={settings['band']}",
-        "xmmd rst_n osc_p ref_clk ratio4 ratio3 ratio2 ratio1 ratio0 div pd_q vdd vss mmd_latch_stand_in",
+        logic_model(corner, settings, f"{name}_cycles.log"),
+        f"xlogic rst_n ref_direct pd_q {LOGIC_PORTS} vdd vss loop_logic_bridges high={{vdd}}",
+        table_source("Bdtc", "delay", "dtc", buffer["codes"], np.asarray(buffer["delays_s"]) * 1e12),
+        f"xref delay ref_clk ref_direct vdd vss refbuf_stand_in first={FIRST_EDGE:g} "
+        f"direct={buffer['direct_s']:.6g} fall={buffer['fall_s']:.6g} high={buffer['direct_high_s']:.6g}",
+        table_source("Btuning", "frequency", "code", fit["codes"], gigahertz),
+        f"xring frequency osc phase vdd vss ring_stand_in duty={duty:.4f}",
+        "xmmd rst_n osc ref_clk ratio4 ratio3 ratio2 ratio1 ratio0 div pd_q vdd vss mmd_latch_stand_in",
         f".model mmd_latch_model d_cosim simulation=\"{cosim_library(corner, 'mmd_latch_stand_in')}\" "
         "delay=40p irreversible=2",
+        f'+ sim_args=["+high_cycles={high}" "+read_count={count}"]',
         ".option method=trap",
         f".tran 1p {STOP:g} 0 {STAND_IN_STEP:g}",
     ])
     values = sim.run(deck, path, STOP, ["v(phase)"], minutes=30)
-    return phase_edges(values["time"], values["v(phase)"])
+    edges = phase_edges(values["time"], values["v(phase)"])
+    target = settings["fcw"] / 2**FRACTION_BITS * REFERENCE_HZ
+    judged = edges[edges >= STOP - JUDGED]
+    if judged.size < 0.9 * JUDGED * target:
+        raise sim.SimulationError(f"{path.name}: only {judged.size} output edges in the judged microsecond")
+    return edges, measure.frequency_error_ppm(judged, target), measure.phase_span_cycles(judged, target)
 
 
 def phase_edges(time, phase):
@@ -205,12 +334,12 @@ def phase_edges(time, phase):
     return time[index - 1] + (whole - before) / (after - before) * (time[index] - time[index - 1])
 
 
-# TEN CYCLES ON TRANSISTORS
+# CYCLES ON TRANSISTORS
 
 def transistor_run(corner, settings, ibias, reference_delay, stop, name):
     path = corner.folder / f"{name}.sp"
     deck = "\n".join([
-        "* rhifrac, ten reference cycles on transistors with the logic co-simulated",
+        "* rhifrac on transistors with the logic co-simulated",
         corner.includes(),
         f'.include "{ROOT / "spice" / "rhifrac.sp"}"',
         "Vsupply vdd 0 {vdd}",
@@ -218,115 +347,303 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
         "Cload_p clk_outp vss 50f",
         "Cload_n clk_outn vss 50f",
         reference(reference_delay),
-        logic_model(corner, settings),
+        logic_model(corner, settings, f"{name}_cycles.log"),
+        f"xlogic rst_n ref_direct pd_q {LOGIC_PORTS} vdd vss loop_logic",
         TOP,
+        *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
         ".option method=trap",
         f".tran 1p {stop:g} 0 {TRANSISTOR_STEP:g} uic",
     ])
-    names = ["v(xdut.osc_p)", "v(div)", "v(ref_clk)", "v(pd_q)"] + [f"v(ratio{bit})" for bit in range(5)]
+    names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
+             + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])
     return sim.run(deck, path, stop, names, minutes=30)
 
 
-def transistor_checks(corner, values):
+def bus_value(values, bus, bits, times, level):
+    """The word on a bus of waveforms at each of times."""
+    time = values["time"]
+    return sum((np.interp(times, time, values[f"v({bus}{bit})"]) > level).astype(int) << bit for bit in range(bits))
+
+
+def count_errors(divider, oscillator, word):
+    """Divider periods whose count of oscillator edges differs from the word it took."""
+    counts = measure.periods_in_cycles(divider, oscillator)
+    word = np.asarray(word)
+    if word.size != counts.size:
+        raise ValueError(f"{counts.size} divider periods but {word.size} words")
+    return int(np.sum(counts != word))
+
+
+def decision_errors(reference_edges, divider, decisions, period, margin=DECISION_MARGIN, window=4.5):
+    """Latch decisions against the order of the edges, for edges clear of the metastable margin.
+
+    A decision is True when the divided edge came first (early). Returns the errors and the
+    number of decisions judged.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.size != reference_edges.size or divider.size == 0:
+        raise ValueError(f"{reference_edges.size} reference edges, {decisions.size} decisions, {divider.size} divided edges")
+    nearest = divider[np.argmin(np.abs(divider[None, :] - reference_edges[:, None]), axis=1)]
+    offset = (reference_edges - nearest) / period
+    judged = (np.abs(offset) >= margin) & (np.abs(offset) <= window)
+    return int(np.sum(decisions[judged] != (offset[judged] > 0))), int(np.sum(judged))
+
+
+def latch_input(reference_edge, divider, period):
+    """Cycles by which the divided edge nearest a reference edge leads it (positive: early)."""
+    divider = np.asarray(divider, dtype=float)
+    nearest = divider[np.argmin(np.abs(divider - reference_edge))]
+    return (reference_edge - nearest) / period
+
+
+def correction_ok(codes, preset, step, early_hz, late_hz):
+    """A step above the lock code must lower the code and slow the oscillator, and one below raise both."""
+    direction = -np.sign(step)
+    return int(np.sign(np.mean(codes[-CORRECTION_PERIODS:]) - preset) == direction
+               and np.sign(late_hz - early_hz) == direction)
+
+
+def transistor_checks(corner, values, read_cycles):
     time, level = values["time"], corner.vdd / 2
     oscillator = measure.crossing_times(time, values["v(xdut.osc_p)"], level)
     # The divider's output rises from its 0 V start, which is not an edge of the count
     divider = measure.crossing_times(time, values["v(div)"], level)
     divider = divider[divider > START]
     reference_edges = measure.crossing_times(time, values["v(ref_clk)"], level)
-    if divider.size < CYCLES or reference_edges.size < CYCLES:
-        raise sim.SimulationError(f"transistors.sp: {divider.size} divider and {reference_edges.size} reference edges")
+    pads = measure.crossing_times(time, values["v(ref_in)"], level)
+    if divider.size < 3 or reference_edges.size < 3 or pads.size != reference_edges.size:
+        raise sim.SimulationError(f"transistors.sp: {divider.size} divider, {reference_edges.size} ref_clk and "
+                                  f"{pads.size} ref_in edges")
 
-    # Count: oscillator edges in each divider period against the word taken in that period
-    counts = measure.periods_in_cycles(divider, oscillator)
     period = np.median(np.diff(oscillator))
-    taken = divider[:-1] + (READ_COUNT + 0.25) * period
-    word = sum((np.interp(taken, time, values[f"v(ratio{bit})"]) > level).astype(int) << bit for bit in range(5))
-    count_errors = int(np.sum(counts != word))
-
-    # Decisions: the latch against the order of the edges, clear of the metastable margin
-    decision_errors, judged = 0, 0
-    for edge in reference_edges:
-        nearest = divider[np.argmin(np.abs(divider - edge))]
-        offset = (nearest - edge) / period
-        if abs(offset) < DECISION_MARGIN or abs(offset) > 4.5:
-            continue
-        early = offset < 0
-        decision = np.interp(edge + 0.5 * REFERENCE_PERIOD, time, values["v(pd_q)"]) > level
-        judged += 1
-        decision_errors += int(decision != early)
+    word = bus_value(values, "ratio", 5, divider[:-1] + read_cycles * period, level)
+    counts = count_errors(divider, oscillator, word)
+    decisions = np.interp(reference_edges + 0.5e-9, time, values["v(pd_q)"]) > level
+    wrong, judged = decision_errors(reference_edges, divider, decisions, period)
     if judged == 0:
-        raise sim.SimulationError("transistors.sp: no reference edge was clear of the divider edge")
-    return count_errors, decision_errors, judged, oscillator, reference_edges
+        raise sim.SimulationError("transistors.sp: no reference edge was clear of the divided edge")
+    codes = bus_value(values, "dtc", DTC_BITS, pads, level)
+    return {"count_errors": counts, "decision_errors": wrong, "decisions": judged, "oscillator": oscillator,
+            "reference_edges": reference_edges, "pads": pads, "divider": divider, "period": period,
+            "dtc_codes": codes, "dtc_delays_s": reference_edges - pads,
+            "falls": measure.crossing_times(time, values["v(ref_direct)"], level, "falling")}
+
+
+def probe_figures(corner, values, start=START, settled=PROBE_SETTLED):
+    """First divided edge after start, the ring's frequency once settled, and div's least high time in cycles."""
+    time, level = values["time"], corner.vdd / 2
+    oscillator = measure.crossing_times(time, values["v(xdut.osc_p)"], level)
+    rising = measure.crossing_times(time, values["v(div)"], level)
+    falling = measure.crossing_times(time, values["v(div)"], level, "falling")
+    rising = rising[rising > start]
+    steady = oscillator[oscillator > settled]
+    if rising.size == 0 or steady.size < 8:
+        raise sim.SimulationError(f"align.sp: {rising.size} divided edges after {start:g} s and "
+                                  f"{steady.size} oscillator edges after {settled:g} s")
+    frequency = measure.frequency_by_slope(steady)
+    highs = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+    if not highs:
+        raise sim.SimulationError("align.sp: div never fell after its edge")
+    return rising[0], frequency, min(highs) * frequency
+
+
+def fit_frequency(fit, code):
+    return float(PchipInterpolator(fit["codes"], fit["frequency_hz"])(code))
+
+
+def scaled(fit, ratio, target_hz):
+    """The fit with every frequency times ratio, and its lock code again."""
+    frequency = [value * ratio for value in fit["frequency_hz"]]
+    lock = float(plant_module.code_for(fit["codes"], frequency, target_hz))
+    if lock in (0.0, 255.0):
+        raise sim.SimulationError(f"band {fit['band']}: {target_hz / 1e9:.2f} GHz lies off the DAC in the whole top")
+    return dict(fit, frequency_hz=frequency, kdco=fit["kdco"] * ratio, lock_code=lock, scale=ratio)
+
+
+# MODEL FROM THE SAME START
+
+class LoggedFrom:
+    """The logic's mirror, shown running from the fall at which the run's cycle log starts.
+
+    The model's ensemble starts its rows at the first fall on which its logic reports running.
+    The mirror loads only once decisions alternate, so each lane would start its rows at its own
+    load. Rows are compared edge by edge with the log instead.
+    """
+
+    def __init__(self, settings, lanes, first):
+        self.logic = logic.LoopLogic(settings, lanes)
+        self.first = first
+        self.falls = 0
+
+    @property
+    def running(self):
+        return self.falls >= self.first
+
+    def fall(self, decision):
+        self.falls += 1
+        self.logic.fall(decision)
+
+    def __getattr__(self, name):
+        return getattr(self.logic, name)
+
+
+def model_plant(corner, fit, table, latch, divider):
+    grid = {"bands": [fit["band"]], "codes": fit["codes"], "frequency_hz": [[float(value) for value in fit["frequency_hz"]]],
+            "band_42": fit["band"], "k_dco_hz_per_lsb": float(fit["kdco"])}
+    data = model_blocks.assemble(corner, grid, table, latch, divider, None)
+    return plant_module.from_dict(data, dtc_codes=2**DTC_BITS, noise=False), data
 
 
 def main():
     corner = sim.corner()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = cpu_seconds()
+    spent = {}
 
-    band, lock_code, kdco, f_center = lock_point(corner)
-    dtc_zero, dtc_step = dtc_delays(corner)
+    def lap(name, since):
+        spent[name] = cpu_seconds() - since
+        return cpu_seconds()
 
-    # Settling: the DAC 16 codes off its lock code and S 4 cycles off
-    preset = lock_code + CODE_OFFSET if lock_code + CODE_OFFSET <= 255 else lock_code - CODE_OFFSET
-    settle = settings_at(band, preset, kdco, dtc_step, PML_PRESET)
-    edges = settling_run(corner, settle, f_center, kdco, dtc_step)
-    judged = edges[edges >= STOP - JUDGED]
-    if judged.size < 0.9 * JUDGED * TARGET_HZ:
-        raise sim.SimulationError(f"settling.sp: only {judged.size} output edges in the judged microsecond")
-    error_ppm = measure.frequency_error_ppm(judged, TARGET_HZ)
-    span = measure.phase_span_cycles(judged, TARGET_HZ)
-    settle_log = cycle_log(corner)
-    (corner.folder / "settling_cycles.log").write_bytes((corner.folder / "cycles.log").read_bytes())
+    # FITS
+    clock = started
+    target = FCW / 2**FRACTION_BITS * REFERENCE_HZ
+    top_target = TOP_FCW / 2**FRACTION_BITS * REFERENCE_HZ
+    rings = Tuning(corner)
+    bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
+    buffer = reference_buffer(corner)
+    table = delay_table(buffer)
+    dtc_step = (table[-1] - table[0]) / (table.size - 1)
+    latch = model_blocks.latch(corner)
+    clock = lap("fits", clock)
 
-    # Transistors: started at the lock code with S 4 cycles off, so the correction is seen.
-    # A short run with the reference held back finds the first divided edge, and the
-    # reference is then placed so that ref_clk meets it: the latch starts in its window.
-    locked = settings_at(band, lock_code, kdco, dtc_step, PML_PRESET)
-    ibias = bias_point(corner, locked["preset_code"])
-    probe = transistor_run(corner, locked, ibias, 20e-9, 10e-9, "align")
-    first_divider = measure.crossing_times(probe["time"], probe["v(div)"], corner.vdd / 2)
-    first_divider = first_divider[first_divider > START]
-    if first_divider.size == 0:
-        raise sim.SimulationError("align.sp: the divider gave no edge")
-    delay = first_divider[0] - dtc_zero - 50e-12
-    values = transistor_run(corner, locked, ibias, delay, delay + (CYCLES + 0.75) * REFERENCE_PERIOD, "transistors")
-    count_errors, decision_errors, decisions, oscillator, reference_edges = transistor_checks(corner, values)
-    codes = cycle_log(corner)[:, 6]
-    early = oscillator[(oscillator > reference_edges[0]) & (oscillator < reference_edges[2])]
-    late = oscillator[(oscillator > reference_edges[-3]) & (oscillator < reference_edges[-1])]
-    slowed = measure.frequency_by_slope(late) < measure.frequency_by_slope(early)
-    correction_ok = int(codes[-1] < locked["preset_code"] and slowed)
+    # WHOLE TOP
+    # The tuning bench loads the ring with estimates, so the whole top at the step's code gives
+    # the scale of every fitted frequency, the divider's high time and its first edge. The
+    # reference is held back in this run.
+    step = start_offset(bench_fit["lock_code"], STEP_CODES)
+    probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
+    ibias = bias_point(corner, probe_settings["preset_code"])
+    probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align")
+    first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
+    ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
+    fit = scaled(bench_fit, ratio, target)
+    divider = (high_cycles, READ_CYCLES)
+    print(f"band = {fit['band']}")
+    print(f"lock_code = {fit['lock_code']:.2f}")
+    print(f"kdco_mhz_per_lsb = {fit['kdco'] / 1e6:.4f}")
+    print(f"top_frequency_scale = {ratio:.5f}")
+    print(f"div_high_cycles = {high_cycles:.3f}")
+    print(f"dtc_step_ps = {dtc_step * 1e12:.4f}")
+    clock = lap("align", clock)
 
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
-    summary = {"corner": corner.name, "band": band, "lock_code": lock_code, "kdco_hz_per_lsb": kdco,
-               "f_center_hz": f_center, "dtc_step_s": dtc_step, "settling_settings": settle,
-               "freq_error_ppm": error_ppm, "phase_span_cycles": span,
-               "transistor_count_errors": count_errors, "transistor_decision_errors": decision_errors,
-               "transistor_decisions": decisions, "transistor_codes": codes.tolist(), "cpu_s": cpu}
-    (corner.folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+    # SETTLING RUNS
+    offset = start_offset(fit["lock_code"], CODE_OFFSET)
+    settle = settings_at(FCW, fit, fit["lock_code"] + offset, dtc_step, PML_PRESET)
+    edges, error_ppm, span = settling_run(corner, "settling", settle, fit, buffer, divider)
+    cycle_log(corner, "settling_cycles.log")
     np.save(corner.folder / "settling_edges.npy", edges)
-    np.save(corner.folder / "settling_integrator.npy", settle_log[:, 5])
-
-    # Settling run (stand-ins fitted at this corner)
+    summary = {"corner": corner.name, "bench_fit": bench_fit, "fit": fit, "reference_buffer": buffer,
+               "dtc_step_s": dtc_step, "latch": latch, "divider": divider, "settling_settings": settle,
+               "freq_error_ppm": error_ppm, "phase_span_cycles": span}
+    write_summary(corner, summary)
     print(f"freq_error_ppm = {abs(error_ppm):.2f}")
     print(f"phase_span_cycles = {span:.3f}")
-    # Ten cycles on transistors
-    print(f"transistor_count_errors = {count_errors}")
-    print(f"transistor_decision_errors = {decision_errors}")
-    print(f"transistor_correction_ok = {correction_ok}")
-    print(f"band = {band}")
-    print(f"lock_code = {lock_code:.2f}")
-    print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
-    print(f"dtc_step_ps = {dtc_step * 1e12:.4f}")
-    print(f"cpu_minutes = {cpu / 60:.1f}")
+    clock = lap("settling", clock)
+
+    top_fit = scaled(rings.fit(top_target, CODE_OFFSET), ratio, top_target)
+    top_offset = start_offset(top_fit["lock_code"], CODE_OFFSET)
+    top = settings_at(TOP_FCW, top_fit, top_fit["lock_code"] + top_offset, dtc_step, PML_PRESET)
+    _, top_error_ppm, top_span = settling_run(corner, "settling_top", top, top_fit, buffer, divider)
+    summary.update({"top_fit": top_fit, "top_settings": top, "top_freq_error_ppm": top_error_ppm,
+                    "top_phase_span_cycles": top_span})
+    write_summary(corner, summary)
+    print(f"top_freq_error_ppm = {abs(top_error_ppm):.2f}")
+    print(f"top_phase_span_cycles = {top_span:.3f}")
+    clock = lap("settling_top", clock)
+
+    # TRANSISTORS
+    # Started at the lock code plus the step, with S at zero, and ref_clk placed just ahead of
+    # the divided edge, so the latch starts inside its window.
+    locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
+    if locked["preset_code"] != probe_settings["preset_code"]:
+        ibias = bias_point(corner, locked["preset_code"])
+    delay = first_divider - ALIGN - table[0] - buffer["pad_s"]
+    cycles = LEAD_CYCLES + agreement.LEAST_CYCLES
+    values = transistor_run(corner, locked, ibias, delay, delay + (cycles + 0.6) * REFERENCE_PERIOD, "transistors")
+    clock = lap("transistors", clock)
+    checks = transistor_checks(corner, values, READ_CYCLES)
+    log = cycle_log(corner, "transistors_cycles.log")
+    if log["code"].size < agreement.LEAST_CYCLES:
+        raise sim.SimulationError(f"transistors.sp: {log['code'].size} cycles after the load, "
+                                  f"fewer than {agreement.LEAST_CYCLES}")
+
+    # The code holds its preset until the load, and the step's correction follows it.
+    oscillator, pads, lead = checks["oscillator"], checks["pads"], checks["falls"].size - log["code"].size
+    if lead < 1:
+        raise sim.SimulationError(f"transistors.sp: {log['code'].size} logged cycles for {checks['falls'].size} edges")
+    early = oscillator[(oscillator > pads[0]) & (oscillator < checks["falls"][lead - 1])]
+    late = oscillator[(oscillator > pads[-1 - CORRECTION_PERIODS]) & (oscillator < pads[-1])]
+    correction = correction_ok(log["code"], locked["preset_code"], step, measure.frequency_by_slope(early),
+                               measure.frequency_by_slope(late))
+    table_error = np.max(np.abs(checks["dtc_delays_s"] - table[checks["dtc_codes"]]))
+    start_input = latch_input(checks["reference_edges"][0], checks["divider"], checks["period"])
+    summary.update({"transistor_settings": locked, "transistor_count_errors": checks["count_errors"],
+                    "transistor_decision_errors": checks["decision_errors"],
+                    "transistor_decisions": checks["decisions"], "transistor_correction_ok": correction,
+                    "transistor_dtc_codes": checks["dtc_codes"], "transistor_codes": log["code"],
+                    "transistor_load_edge": lead - 1, "start_input_cycles": start_input})
+    write_summary(corner, summary)
+    print(f"transistor_count_errors = {checks['count_errors']}")
+    print(f"transistor_decision_errors = {checks['decision_errors']}")
+    print(f"transistor_decisions = {checks['decisions']}")
+    print(f"transistor_correction_ok = {correction}")
+    print(f"transistor_cycles = {log['code'].size}")
+    print(f"transistor_load_edge = {lead - 1}")
+    print(f"transistor_start_input_cycles = {start_input:.3f}")
+    print(f"transistor_dtc_min = {checks['dtc_codes'].min()}")
+    print(f"transistor_dtc_max = {checks['dtc_codes'].max()}")
+    print(f"transistor_dtc_table_error_ps = {table_error * 1e12:.2f}")
+    print(f"dtc_gain = {locked['dtc_gain']}")
+
+    # MODEL
+    plant, plant_data = model_plant(corner, fit, table, latch, divider)
+    (corner.folder / "plant.json").write_text(json.dumps(plant_data, indent=1))
+    # The figures of both runs stand whatever the model does, so they are printed before its
+    # failure ends the bench.
+    try:
+        found = agreement.model_error_pct(plant, locked, {"phi": log["phi"], "integrator": log["integrator"]},
+                                          start_input, logic_class=functools.partial(LoggedFrom, first=lead))
+        model_failure = None
+    except (ValueError, RuntimeError) as error:
+        found, model_failure = None, f"the model run failed: {type(error).__name__}: {error}"
+    lap("model", clock)
+    summary.update({"model": found.__dict__ if found else model_failure, "cpu_s": spent})
+    write_summary(corner, summary)
+    if found:
+        print(f"model_error_pct = {found.model_error_pct:.2f}")
+        print(f"model_phi_error_pct = {found.phi_pct:.2f}")
+    print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
+    if model_failure:
+        raise sim.SimulationError(model_failure)
+
+
+def write_summary(corner, summary):
+    (corner.folder / "loop_summary.json").write_text(json.dumps(summary, indent=1, default=plain))
+
+
+def plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not JSON")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, ValueError, OSError) as error:
+    except (sim.SimulationError, plant_module.PlantError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

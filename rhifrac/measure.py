@@ -245,3 +245,45 @@ def read_wrdata(path, names):
     for name in names:
         values[name] = column(name)
     return values
+
+
+# CYCLE LOGS
+
+def read_cycle_log(path, names):
+    """Named columns of a cycle log: a header line of column names, then one row of numbers a cycle."""
+    path = Path(path)
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = lines[0][1]
+    if any(_is_number(name) for name in header):
+        raise ValueError(f"{path}: first line holds numbers, not column names")
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: a column name repeats in {header}")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} among {header}")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no rows after the header")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: NaN or inf")
+        rows.append(row)
+    table = np.array(rows)
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

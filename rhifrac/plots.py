@@ -19,7 +19,7 @@ def lock_transient(folder, output):
     folder = Path(folder)
     summary = json.loads((folder / "loop_summary.json").read_text())
     edges = np.load(folder / "settling_edges.npy")
-    integrator = np.load(folder / "settling_integrator.npy")
+    integrator = measure.read_cycle_log(folder / "settling_cycles.log", ("integrator",))["integrator"]
     target = summary["settling_settings"]["fcw"] / 2**19 / REFERENCE_PERIOD
     if edges.size < 100 or integrator.size < 16:
         raise ValueError(f"{folder}: too little data for a lock transient")
@@ -27,7 +27,8 @@ def lock_transient(folder, output):
     phase = np.arange(edges.size) - (edges - edges[0]) * target
     judged = edges >= edges[-1] - 1e-6
     phase -= phase[judged].mean()
-    cycles = np.arange(integrator.size) * REFERENCE_PERIOD + REFERENCE_PERIOD
+    # The log starts at the load, so its rows are placed back from the end of the run.
+    cycles = edges[-1] - np.arange(integrator.size, 0, -1) * REFERENCE_PERIOD
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
     top.plot(cycles * 1e6, integrator, color="tab:blue", linewidth=0.8)

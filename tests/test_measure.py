@@ -11,6 +11,7 @@ from rhifrac.measure import (
     high_low_times,
     periods_in_cycles,
     phase_span_cycles,
+    read_cycle_log,
     read_wrdata,
 )
 
@@ -409,3 +410,54 @@ def test_read_wrdata_missing_name():
 def test_read_wrdata_refuses_garbled_files(tmp_path, edit, problem):
     with pytest.raises(ValueError, match=problem):
         read_wrdata(copy_case(tmp_path, edit), ["v(in)", "v(out)"])
+
+
+# CYCLE LOGS
+
+LOG = """cycle d s m phi integrator code ratio dtc gear gain
+0 1 3.0000 0.400000 0.612305 140.000000 140 17 101 0 40.50000
+1 -1 2.0000 -0.200000 -0.287109 139.987500 139 15 77 0 40.42090
+2 1 3.0000 0.600000 0.805664 140.003906 141 18 118 0 40.50000
+"""
+
+
+def test_read_cycle_log_by_name(tmp_path):
+    path = tmp_path / "cycles.log"
+    path.write_text(LOG)
+    log = read_cycle_log(path, ("integrator", "phi", "dtc"))
+    assert log["integrator"].tolist() == [140.0, 139.9875, 140.003906]
+    assert log["phi"].tolist() == [0.612305, -0.287109, 0.805664]
+    assert log["dtc"].tolist() == [101, 77, 118]
+
+
+def test_read_cycle_log_follows_the_header(tmp_path):
+    path = tmp_path / "cycles.log"
+    lines = [line.split() for line in LOG.splitlines()]
+    order = [10, 5, 0, 8, 4, 1, 2, 3, 6, 7, 9]
+    path.write_text("\n".join(" ".join(line[index] for index in order) for line in lines) + "\n")
+    log = read_cycle_log(path, ("integrator", "dtc", "gain"))
+    assert log["integrator"].tolist() == [140.0, 139.9875, 140.003906]
+    assert log["dtc"].tolist() == [101, 77, 118]
+    assert log["gain"].tolist() == [40.5, 40.4209, 40.5]
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "empty"),
+    (LOG.splitlines()[0] + "\n", "no rows"),
+    (LOG.replace("integrator", "integral"), "no column integrator"),
+    (LOG.replace("gear gain", "gear phi"), "repeats"),
+    (LOG.replace("139.987500", "139.98x"), ":3: a field is not a number"),
+    (LOG.replace(" 77 0 40.42090", " 77 0"), ":3: 10 columns"),
+    (LOG.replace("0.805664", "nan"), ":4: NaN"),
+    ("\n".join(LOG.splitlines()[1:]) + "\n", "not column names"),
+])
+def test_read_cycle_log_refuses_garbled_logs(tmp_path, text, problem):
+    path = tmp_path / "cycles.log"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=problem):
+        read_cycle_log(path, ("phi", "integrator"))
+
+
+def test_read_cycle_log_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_cycle_log(tmp_path / "absent.log", ("phi",))

@@ -4,12 +4,22 @@ module mmd_latch_stand_in (
     output logic [1:0] port_out     // div pd_q
 );
 
-    localparam int RATIO_LOAD = 6;  // oscillator cycles after the divider's own edge
-
     logic       rst_n, osc, ref_clk;
     logic [4:0] ratio;
 
     assign {rst_n, osc, ref_clk, ratio} = port_in;
+
+    // TIMING
+    // Counted in oscillator cycles from the divider's own edge, as the divider bench measures
+    // them on transistors. The word is taken on the falling edge of osc after read_count, and
+    // the ring stand-in places that edge at the fraction of the read instant.
+    int high_cycles = 5;
+    int read_count  = 5;
+
+    initial begin
+        void'($value$plusargs("high_cycles=%d", high_cycles));
+        void'($value$plusargs("read_count=%d", read_count));
+    end
 
     // ALIGNMENT
     // The first reference edge after reset arms the divider, whose first edge then falls
@@ -24,8 +34,6 @@ module mmd_latch_stand_in (
     end
 
     // DIVIDER
-    // The ratio is taken for the cycle in progress. The output stays high for half the
-    // ratio, and never less than the load count, so it has no glitch when the ratio changes.
     logic       counting, div;
     logic [4:0] count, count_next, length;
 
@@ -35,7 +43,6 @@ module mmd_latch_stand_in (
         if (!rst_n) begin
             counting <= 1'b0;
             count    <= '0;
-            length   <= 5'd16;
             div      <= 1'b0;
         end else if (!counting) begin
             if (armed) begin
@@ -45,13 +52,16 @@ module mmd_latch_stand_in (
             end
         end else begin
             count <= count_next;
-            if (count_next == 5'(RATIO_LOAD)) begin
-                length <= ratio;
-                div    <= 5'(RATIO_LOAD) < (ratio >> 1);
-            end else begin
-                div <= count_next < 5'(RATIO_LOAD) || count_next < (length >> 1);
-            end
+            div   <= int'(count_next) < high_cycles;
         end
+    end
+
+    // The longest word stands until the first read, so the first cycle cannot end early.
+    always_ff @(negedge osc or negedge rst_n) begin
+        if (!rst_n)
+            length <= 5'd31;
+        else if (counting && int'(count) == read_count)
+            length <= ratio;
     end
 
     // LATCH
