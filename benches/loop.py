@@ -42,7 +42,7 @@ FIRST_EDGE = 2e-9
 # TRANSISTOR RUN
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
-LEAD_CYCLES = 5                       # reset, the first decision and the load, with one to spare
+LEAD_CYCLES = 9                       # the load on the eighth fall, with one to spare
 TRANSISTOR_STEP = 2e-12               # the longest step at which the whole top runs reliably
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
@@ -50,7 +50,7 @@ START = 2e-9                          # ring and divider settled from their init
 PROBE_STOP = 7.5e-9                   # a whole divider period at 3.6 GHz after START
 PROBE_SETTLED = 3e-9                  # the ring's frequency is taken from here on
 READ_CYCLES = 5.4                     # the divider takes its word this many cycles after its edge
-ALIGN = 50e-12                        # first ref_clk edge ahead of the divided edge
+ALIGN_CYCLES = 0.75                   # first divided edge ahead of ref_clk
 DECISION_MARGIN = 0.1                 # cycles; closer edges may go either way
 CORRECTION_PERIODS = 4
 
@@ -357,7 +357,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
     ])
     names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
              + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])
-    return sim.run(deck, path, stop, names, minutes=30)
+    return sim.run(deck, path, stop, names, minutes=90)
 
 
 def bus_value(values, bus, bits, times, level):
@@ -406,17 +406,30 @@ def correction_ok(codes, preset, step, early_hz, late_hz):
                and np.sign(late_hz - early_hz) == direction)
 
 
+def delayed_edges(pads, clock):
+    """The first ref_clk edge after each reference edge at the pad, and the count of any others.
+
+    Edges before the first pad edge come from the start of the run and are not counted.
+    """
+    pads = np.asarray(pads, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    clock = clock[clock > pads[0]]
+    index = np.searchsorted(clock, pads)
+    if np.any(index >= clock.size) or np.any(clock[np.minimum(index, clock.size - 1)] > pads + REFERENCE_PERIOD):
+        raise sim.SimulationError("a reference edge has no ref_clk edge within a period")
+    return clock[index], clock.size - np.unique(index).size
+
+
 def transistor_checks(corner, values, read_cycles):
     time, level = values["time"], corner.vdd / 2
     oscillator = measure.crossing_times(time, values["v(xdut.osc_p)"], level)
     # The divider's output rises from its 0 V start, which is not an edge of the count
     divider = measure.crossing_times(time, values["v(div)"], level)
     divider = divider[divider > START]
-    reference_edges = measure.crossing_times(time, values["v(ref_clk)"], level)
     pads = measure.crossing_times(time, values["v(ref_in)"], level)
-    if divider.size < 3 or reference_edges.size < 3 or pads.size != reference_edges.size:
-        raise sim.SimulationError(f"transistors.sp: {divider.size} divider, {reference_edges.size} ref_clk and "
-                                  f"{pads.size} ref_in edges")
+    if divider.size < 3 or pads.size < 3:
+        raise sim.SimulationError(f"transistors.sp: {divider.size} divider and {pads.size} ref_in edges")
+    reference_edges, extra = delayed_edges(pads, measure.crossing_times(time, values["v(ref_clk)"], level))
 
     period = np.median(np.diff(oscillator))
     word = bus_value(values, "ratio", 5, divider[:-1] + read_cycles * period, level)
@@ -426,7 +439,8 @@ def transistor_checks(corner, values, read_cycles):
     if judged == 0:
         raise sim.SimulationError("transistors.sp: no reference edge was clear of the divided edge")
     codes = bus_value(values, "dtc", DTC_BITS, pads, level)
-    return {"count_errors": counts, "decision_errors": wrong, "decisions": judged, "oscillator": oscillator,
+    return {"count_errors": counts, "decision_errors": wrong, "decisions": judged, "extra_edges": extra,
+            "oscillator": oscillator,
             "reference_edges": reference_edges, "pads": pads, "divider": divider, "period": period,
             "dtc_codes": codes, "dtc_delays_s": reference_edges - pads,
             "falls": measure.crossing_times(time, values["v(ref_direct)"], level, "falling")}
@@ -564,12 +578,14 @@ def main():
     clock = lap("settling_top", clock)
 
     # TRANSISTORS
-    # Started at the lock code plus the step, with S at zero, and ref_clk placed just ahead of
-    # the divided edge, so the latch starts inside its window.
+    # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
+    # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
+    # cycles, so the decisions first alternate some edges on. The model loads on the eighth fall
+    # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
     locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     if locked["preset_code"] != probe_settings["preset_code"]:
         ibias = bias_point(corner, locked["preset_code"])
-    delay = first_divider - ALIGN - table[0] - buffer["pad_s"]
+    delay = first_divider + ALIGN_CYCLES / probe_hz - table[0] - buffer["pad_s"]
     cycles = LEAD_CYCLES + agreement.LEAST_CYCLES
     values = transistor_run(corner, locked, ibias, delay, delay + (cycles + 0.6) * REFERENCE_PERIOD, "transistors")
     clock = lap("transistors", clock)
@@ -591,13 +607,15 @@ def main():
     start_input = latch_input(checks["reference_edges"][0], checks["divider"], checks["period"])
     summary.update({"transistor_settings": locked, "transistor_count_errors": checks["count_errors"],
                     "transistor_decision_errors": checks["decision_errors"],
-                    "transistor_decisions": checks["decisions"], "transistor_correction_ok": correction,
+                    "transistor_decisions": checks["decisions"], "transistor_extra_ref_clk_edges": checks["extra_edges"],
+                    "transistor_correction_ok": correction,
                     "transistor_dtc_codes": checks["dtc_codes"], "transistor_codes": log["code"],
                     "transistor_load_edge": lead - 1, "start_input_cycles": start_input})
     write_summary(corner, summary)
     print(f"transistor_count_errors = {checks['count_errors']}")
     print(f"transistor_decision_errors = {checks['decision_errors']}")
     print(f"transistor_decisions = {checks['decisions']}")
+    print(f"transistor_extra_ref_clk_edges = {checks['extra_edges']}")
     print(f"transistor_correction_ok = {correction}")
     print(f"transistor_cycles = {log['code'].size}")
     print(f"transistor_load_edge = {lead - 1}")

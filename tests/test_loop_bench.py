@@ -174,3 +174,29 @@ def test_mirror_runs_from_the_logged_fall():
     assert seen == [False] * 5 + [True] * 2
     assert mirror.code.tolist() == [150, 150, 150]
     assert mirror.dtc.shape == (3,)
+
+
+# DELAYED REFERENCE
+
+def test_delayed_edges_pair_each_pad_edge():
+    pads = 2e-9 + np.arange(5) * 4e-9
+    delays = np.array([0.4, 1.6, 0.9, 0.05, 1.2]) * 1e-9
+    clock = np.concatenate([[3e-12], pads + delays])
+    edges, extra = loop.delayed_edges(pads, clock)
+    assert edges == pytest.approx(pads + delays)
+    assert extra == 0
+
+
+def test_delayed_edges_count_a_second_pulse():
+    pads = 2e-9 + np.arange(4) * 4e-9
+    clock = np.sort(np.concatenate([pads + 0.8e-9, [pads[1] + 2.1e-9]]))
+    edges, extra = loop.delayed_edges(pads, clock)
+    assert edges == pytest.approx(pads + 0.8e-9)
+    assert extra == 1
+
+
+def test_delayed_edges_missing_edge_fails():
+    pads = 2e-9 + np.arange(4) * 4e-9
+    clock = np.delete(pads + 0.8e-9, 2)
+    with pytest.raises(sim.SimulationError):
+        loop.delayed_edges(pads, clock)
