@@ -5,6 +5,11 @@
 * The including deck defines the d_cosim model loop_logic_model (library from build/cosim,
 * delay=20p, the run's settings as sim_args). rst_n must start low to reset the model.
 
+* INPUT LOADS
+* Estimates of the logic's clock tree and of one flip-flop's data input
+Clogic ref_direct vss 2f
+Cflop pd_q vss 0.5f
+
 * BRIDGES
 * Inverted levels, so that each logic-cell inverter below drives its block input true.
 xbridges rst_n ref_direct pd_q

@@ -1,8 +1,9 @@
 * REFERENCE BUFFER WITH DTC
 * delay is the DTC's delay at the code in use, 1 V a picosecond, from the deck's table of the
 * transistor DTC. out rises at first + k*period + delay and falls at a fixed point of the
-* period, so a code written after ref_direct falls cannot make a second pulse. out_direct
-* is the reference ahead of the DTC.
+* period, so a code written after ref_direct falls cannot make a second pulse while its delay
+* ends before the write (every code that the loop uses). out_direct is the reference ahead of
+* the DTC.
 .subckt refbuf_stand_in delay out out_direct vdd vss
 + period=4n first=2n direct=20p fall=2.1n high=2n edge=3p
 .param period_ps={period*1e12} first_ps={first*1e12} direct_ps={direct*1e12} fall_ps={fall*1e12}
