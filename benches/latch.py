@@ -21,15 +21,20 @@ REFERENCE_HIGH = 0.5e-9       # shortest high time of the delayed reference
 OSCILLATOR = 4.2e9
 PERIOD = 1 / OSCILLATOR
 RATIO = 16
-DIVIDER_STEP = 2e-12
+# At a 2 ps step the fast corner stopped with 'timestep too small' at the
+# oscillator clock's driver, 8 ns into the run.
+DIVIDER_STEP = 1.5e-12
 # Clock edges of one latch in one divider cycle, as (anchor, cycles, seconds)
-# from that cycle's div rise or fall. The two latches take turns by cycle, so
-# a kick is always from one latch.
+# from that cycle's div rise or fall. The latches take turns by cycle, so a
+# kick is always from one latch. Each edge falls REFERENCE_HIGH later, which
+# gives kicks at 1.0, 1.9, 2.0, 2.2, 3.1 and 4.0 cycles into the high phase.
 PATTERNS = (
-    (("rise", 0, -20e-12), ("fall", 0, -20e-12), ("rise", 11.0, 0)),
-    (("rise", 0, 20e-12), ("fall", 0, 20e-12), ("rise", 10.5, 0)),
-    (("rise", 1.0, 0), ("rise", 8.0, 0), ("rise", 12.5, 0)),
-    (("rise", 2.0, 0), ("rise", 9.0, 0)),
+    {"plus": (("rise", 0, -20e-12), ("fall", 0, -20e-12), ("rise", 11.0, 0)),
+     "minus": (("rise", 0, -20e-12), ("fall", 0, -20e-12), ("rise", 11.0, 0))},
+    {"plus": (("rise", 0, 20e-12), ("fall", 0, 20e-12), ("rise", 10.5, 0)),
+     "minus": (("rise", 0, 20e-12), ("fall", 0, 20e-12), ("rise", 10.5, 0))},
+    {"plus": (("rise", 1.0, 0), ("rise", 8.0, 0), ("rise", 12.5, 0)),
+     "minus": (("rise", 1.9, 0), ("rise", 8.5, 0), ("rise", 13.0, 0))},
 )
 NEAR_EDGE = 15e-12            # a judged decision keeps this far from a div edge
 
@@ -39,19 +44,21 @@ KICK_AFTER = 150e-12
 KICK_QUIET = 100e-12          # no div edge this close before a judged clock edge
 
 # OFFSET SWEEP
-SWEEP_PERIOD = 1e-9
-SWEEP_STEP = 2e-12
-SWEEP_OFFSETS = np.arange(-22, 5, 2) * 1e-12
+# The clock is only high long enough to show a decision that hangs.
+SWEEP_PERIOD = 0.6e-9
+SWEEP_HIGH = 0.3e-9
+SWEEP_STEP = 1e-12
+SWEEP_OFFSETS = np.arange(-18, 1, 2) * 1e-12
 SWEEP_CASES = (("rising", 0), ("rising", 1), ("falling", 1), ("falling", 0))
 
 
 # STIMULUS
 
-def reference_driver(name, node, edges):
+def reference_driver(name, node, edges, high=REFERENCE_HIGH):
     """Latch clock: PWL edges through 100 ohm into an inverter pair sized like the reference buffer's output."""
     return [
         *pwl_source(f"V{name}", f"{name}_source", [(time, level) for edge in edges
-                                                   for time, level in ((edge, 1), (edge + REFERENCE_HIGH, 0))]),
+                                                   for time, level in ((edge, 1), (edge + high, 0))]),
         f"R{name} {name}_source {name}_in 100",
         f"N{name}_n1 {name}_mid {name}_in vss vss nmos_lvt nfin=2 l=21n",
         f"N{name}_p1 {name}_mid {name}_in vdd vdd pmos_lvt nfin=3 l=21n",
@@ -124,7 +131,7 @@ def sweep_deck(corner, clock_edges, div_moves, stop, title):
         corner.includes(),
         "Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
-        *reference_driver("reference", "clock", clock_edges),
+        *reference_driver("reference", "clock", clock_edges, SWEEP_HIGH),
         *pwl_source("Vdiv", "div_source", div_moves),
         "Rdiv div_source div_in 100",
         "Ndiv_n1 div_bar div_in vss vss nmos_lvt nfin=2 l=21n",
@@ -271,22 +278,22 @@ def divider_edges(corner, edges, stop, name, extra=()):
 
 
 def divider_phase(corner):
-    """Times of a div rise that starts a whole cycle, of its fall, and the delay of the latch clock driver."""
+    """Times of the first div rise after start-up, of its fall, and the delay of the latch clock driver."""
     probe = 2e-9
-    stop = 0.1e-9 + (2 * RATIO + 8) * PERIOD
+    stop = 0.1e-9 + (RATIO + 8) * PERIOD
     values = divider_edges(corner, {name: [probe] for name in LATCHES}, stop, "phase")
     time, level = values["time"], corner.vdd / 2
+    # the divider starts from zero, which gives a first rise near time 0
     rises = measure.crossing_times(time, values["v(div)"], level, "rising")
+    rises = rises[rises > 2 * PERIOD]
     falls = measure.crossing_times(time, values["v(div)"], level, "falling")
-    whole = np.flatnonzero(np.abs(np.diff(rises) / PERIOD - RATIO) < 0.25)
-    if whole.size == 0:
-        raise sim.SimulationError(f"no whole div cycle of {RATIO}: rises at {rises}")
-    rise = rises[whole[0]]
-    fall = falls[falls > rise][0]
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise sim.SimulationError(f"no div cycle after start-up: rises {rises}, falls {falls}")
+    fall = falls[falls > rises[0]][0]
     clock = measure.crossing_times(time, values["v(clock_plus)"], level, "rising")
     if clock.size != 1:
         raise sim.SimulationError(f"the latch clock driver gave {clock.size} edges, expected 1")
-    return rise, fall - rise, clock[0] - probe
+    return rises[0], fall - rises[0], clock[0] - probe
 
 
 def schedule(rise, high, delay):
@@ -296,7 +303,7 @@ def schedule(rise, high, delay):
     for pattern in PATTERNS:
         for name in LATCHES:
             start = rise + cycle * RATIO * PERIOD
-            for anchor, cycles, seconds in pattern:
+            for anchor, cycles, seconds in pattern[name]:
                 target = start + (high if anchor == "fall" else 0) + cycles * PERIOD + seconds
                 edges[name].append(target - delay)
             cycle += 1
@@ -310,6 +317,11 @@ def divider_figures(corner):
     values = divider_edges(corner, edges, stop, "divider")
     time, div, level = values["time"], values["v(div)"], corner.vdd / 2
 
+    rises = measure.crossing_times(time, div, level, "rising")
+    expected = rise + RATIO * PERIOD * np.arange(cycles + 1)
+    found = [np.min(np.abs(rises - edge)) < 0.25 * PERIOD for edge in expected]
+    if not all(found) or np.sum(rises > rise - PERIOD) != expected.size:
+        raise sim.SimulationError(f"div did not divide by {RATIO} through the run: rises at {rises}")
     div_edges = np.concatenate([measure.crossing_times(time, div, level, edge) for edge in measure.EDGES])
     clock_edges, worst, correct = [], 0.0, True
     for name in LATCHES:
@@ -397,7 +409,7 @@ def sweep_outcomes(values, level, cases, count):
             div_edges = div_rises if direction == "rising" else div_falls
             offset = div_edges[np.argmin(np.abs(div_edges - edge))] - edge
             inside = q_moves[(q_moves > edge) & (q_moves < following)]
-            settled = inside.size <= 1 and (inside.size == 0 or inside[0] - edge < REFERENCE_HIGH)
+            settled = inside.size <= 1 and (inside.size == 0 or inside[0] - edge < SWEEP_HIGH)
             outcome = int(np.interp(following - 20e-12, time, q) > level) if settled else None
             offsets, outcomes = results.setdefault((name, direction, previous), ([], []))
             offsets.append(offset)

@@ -43,10 +43,10 @@ Cw_hold hold vss {0.15f*wire}
 * - div is high for counts 0 to 4 (5 cycles) and low for the other N - 5
 *   cycles. At N = 10 no other split gives 5 and 5.
 * - The word is taken at the clk fall between counts 5 and 6 (m = 5.5), and
-*   that same cycle lasts N. Measured from div, which rises about 0.2 cycle
-*   after its clk edge, the read lands 5.3 to 5.4 cycles after the edge. At
-*   N = 10 the next word may arrive at count 6, so a read on the count 6 edge
-*   would race it.
+*   that same cycle lasts N. Measured from div, which rises about 45 ps after
+*   its clk edge (60 ps at the slow corner), the read lands about 5.3 cycles
+*   after the edge at 4.8 GHz. At N = 10 the next word may arrive at count 6,
+*   so a read on the count 6 edge would race it.
 * - The match node is released at m and fires at count N - 1. clk edge N then
 *   raises div and restarts the counter.
 
@@ -113,25 +113,46 @@ Nskip4 link3 skip4 vss vss nmos_lvt nfin=5 l=21n
 
 * HIT
 * Follows the match node only while clk is low, so a hit is held through the
-* clk edge that raises div.
-Nhit_pull pull_hit match vdd vdd pmos_lvt nfin=4 l=21n         $ drives six gates before the clk edge
-Nhit_gate hit clk pull_hit vdd pmos_lvt nfin=4 l=21n
+* clk edge that raises div. At 7 GHz and the slow corner the 15 to 16 ripple
+* leaves the match node about 40 ps before that edge, and with 4 fins hit
+* reached only 0.4 V by then, so the div rise came 15 ps late.
+Nhit_pull pull_hit match vdd vdd pmos_lvt nfin=8 l=21n         $ drives six gates before the clk edge
+Nhit_gate hit clk pull_hit vdd pmos_lvt nfin=8 l=21n
 Nhit_sink hit match vss vss nmos_lvt nfin=1 l=21n              $ weak, hit rises early in the match fall
 
 * DIV
 * hit sits next to div_bar in the release path, so nothing else is connected
 * to div_bar while it is set. The release comes from bit 2's sample node (bits
-* 2 and 1 set, count 6), and div then holds div_bar high until the next hit.
+* 2 and 1 set, count 6), and level then holds div_bar high until the next hit.
 * Left floating, the level of div_bar at the set varied with the word and moved
-* the div rise by 2.5 ps. The fall comes through three more gates than the
-* rise, so the rise is made weak to keep the high time near 5 cycles.
+* the div rise by 2.5 ps.
 Ndiv_set div_bar hit div_foot vss nmos_lvt nfin=2 l=21n
 Ndiv_foot div_foot clk vss vss nmos_lvt nfin=1 l=21n            $ own foot, bit 0's load varies with the word
 Ndiv_release_a div_pull sample2 vdd vdd pmos_lvt nfin=3 l=21n
-Ndiv_keep div_pull div vdd vdd pmos_lvt nfin=1 l=21n            $ holds div_bar while div is low
+Ndiv_keep div_pull level vdd vdd pmos_lvt nfin=1 l=21n          $ holds div_bar while div is low
 Ndiv_release_b div_bar hit div_pull vdd pmos_lvt nfin=3 l=21n
-Ndiv_n div div_bar vss vss nmos_lvt nfin=3 l=21n                $ 1 fF latch input and wire
-Ndiv_p div div_bar vdd vdd pmos_lvt nfin=1 l=21n               $ weak, delays the rise toward the fall
+* div_bar is also held low from the set until sample2 falls. Left floating,
+* it leaked up at 105 C, and the fall came 0.9 ps later at 7 GHz than at 3 GHz.
+Ndiv_hold div_bar level hold_foot vss nmos_lvt nfin=1 l=21n
+Ndiv_hold_foot hold_foot sample2 vss vss nmos_lvt nfin=1 l=21n
+
+* OUTPUT
+* The fall comes through four more gates than the rise, so the rise waits for
+* late_bar, a copy of div_bar four inverters later. At N = 10 the high and low
+* times are both 5 cycles only if the two edges trail their clk edges equally,
+* and the chain sets that difference to about 0.5 to 1 ps at every corner.
+Nchain0_n level div_bar vss vss nmos_lvt nfin=1 l=21n
+Nchain0_p level div_bar vdd vdd pmos_lvt nfin=1 l=21n
+Nchain1_n delay1 level vss vss nmos_lvt nfin=1 l=21n
+Nchain1_p delay1 level vdd vdd pmos_lvt nfin=1 l=21n
+Nchain2_n delay2 delay1 vss vss nmos_lvt nfin=1 l=21n
+Nchain2_p delay2 delay1 vdd vdd pmos_lvt nfin=1 l=21n
+Nchain3_n late_bar delay2 vss vss nmos_lvt nfin=1 l=21n
+Nchain3_p late_bar delay2 vdd vdd pmos_lvt nfin=1 l=21n
+Ndiv_pa div_stack div_bar vdd vdd pmos_lvt nfin=3 l=21n
+Ndiv_pb div late_bar div_stack vdd pmos_lvt nfin=3 l=21n
+Ndiv_na div div_bar vss vss nmos_lvt nfin=2 l=21n              $ sized against the pull-up for equal edges
+Ndiv_nb div late_bar vss vss nmos_lvt nfin=1 l=21n
 
 * INPUT WINDOW
 * open rises with div and falls at the clk fall after count 5, when sample0
@@ -179,4 +200,10 @@ Cw_hit hit vss {0.15f*wire}
 Cw_div_bar div_bar vss {0.15f*wire}
 Cw_div_foot div_foot vss {0.15f*wire}
 Cw_div_pull div_pull vss {0.15f*wire}
+Cw_hold_foot hold_foot vss {0.15f*wire}
+Cw_level level vss {0.15f*wire}
+Cw_delay1 delay1 vss {0.15f*wire}
+Cw_delay2 delay2 vss {0.15f*wire}
+Cw_late_bar late_bar vss {0.15f*wire}
+Cw_div_stack div_stack vss {0.15f*wire}
 .ends mmd
