@@ -22,9 +22,9 @@ END_CODES = [0, 0, CODES - 1, CODES - 1]
 SEED = 7
 LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 
-# With a 20 ps ceiling and these tolerances, edge times hold to 0.03 ps
-# against a run with a 0.5 ps ceiling and tenfold tighter tolerances, once
-# the endpoint fit takes out a common gain error of 70 ppm.
+# With a 20 ps ceiling and these tolerances, delays hold to 0.09 ps against a
+# run with a 0.5 ps ceiling and tighter tolerances (two visits of one code to
+# 0.06 ps), once the endpoint fit takes out a common gain error of 40 ppm.
 # The tight charge tolerance keeps the steps short through fast edges, where
 # longer steps fail Newton and ngspice then stops with "timestep too small".
 STEP = ".option chgtol=1e-17 trtol=1"
@@ -238,6 +238,28 @@ def plan(delay_bottom, delay_top, crossing, change):
     return order, [visits(code, delay_bottom, delay_top, crossing, change) for code in order]
 
 
+def split_visits(values, order, count, combine=None):
+    """Per-code values of a sweep that opens with one warm-up period.
+
+    Returns the first, second and last visit of each code, indexed by code,
+    or combine over all of its visits if combine is given.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(order) != CODES or sorted(order) != list(range(CODES)) or len(count) != CODES:
+        raise ValueError(f"the order must hold each of the {CODES} codes once, with a count each")
+    if any(repeat not in (2, 3) for repeat in count) or values.size != 1 + sum(count):
+        raise ValueError("each code needs two or three visits, and one value a period")
+    first, second, last = (np.empty(CODES) for _ in range(3))
+    combined = np.empty(CODES)
+    cycle = 1
+    for code, repeat in zip(order, count):
+        first[code], second[code], last[code] = values[cycle], values[cycle + 1], values[cycle + repeat - 1]
+        if combine is not None:
+            combined[code] = combine(values[cycle:cycle + repeat])
+        cycle += repeat
+    return combined if combine is not None else (first, second, last)
+
+
 def analyse(values, order, count, vdd, change):
     """Figures of the sweep: held delays, worst change against held, high times, unclean cycles, power."""
     level = vdd / 2
@@ -245,32 +267,25 @@ def analyse(values, order, count, vdd, change):
     cycles = 1 + sum(count)
 
     fall = measure.crossing_times(time, values["v(ref_direct)"], level, "falling")[:cycles]
+    if fall.size < cycles:
+        raise sim.SimulationError(f"{fall.size} falls of out_direct in {cycles} periods")
     lag = change + np.arange(cycles) * REFERENCE_PERIOD - fall
-    if fall.size < cycles or np.max(np.abs(lag - BRIDGE_DELAY)) > 10e-12:
+    if np.max(np.abs(lag - BRIDGE_DELAY)) > 10e-12:
         raise sim.SimulationError("code changes do not follow the falls of out_direct by the bridge delay")
 
     delay = edge_delays(time, values["v(ref_in)"], values["v(ref_clk)"], level, cycles)
     starts = measure.crossing_times(time, values["v(ref_in)"], level, "rising")[:cycles]
     high = high_times(time, values["v(ref_clk)"], level, starts[1:])
-    held = np.full(CODES, np.nan)
-    changing = []
-    high_by_code = {}
-    cycle = 1
-    for code, repeat in zip(order, count):
-        held[code] = delay[cycle + 1]
-        changing.append((code, delay[cycle]))
-        if repeat == 3:
-            changing.append((code, delay[cycle + 2]))
-        high_by_code[code] = high[cycle - 1:cycle - 1 + repeat].min()
-        cycle += repeat
+    after, held, during = split_visits(delay, order, count)
+    least_high = split_visits(np.append(np.nan, high), order, count, np.min)
 
     window = (time >= starts[1]) & (time <= starts[-1])
     used = time[window]
     power = -np.trapezoid(values["i(vbuffer)"][window], used) / (used[-1] - used[0]) * vdd
     return {
         "held": held,
-        "settle": max(abs(value - held[code]) for code, value in changing),
-        "high": high_by_code,
+        "settle": max(worst_difference(after, held), worst_difference(during, held)),
+        "high": least_high,
         "unclean": unclean_windows(time, values["v(ref_clk)"], LOW * vdd, HIGH * vdd, starts[1:]),
         "power": power,
     }

@@ -154,6 +154,33 @@ def test_clean_pulses_and_runts():
         dtc.unclean_windows(time[:-1], clock, 0.07, 0.63, starts)
 
 
+# VISITS
+
+def test_visits_split_by_code():
+    order = list(range(dtc.CODES - 1, -1, -1))
+    count = [3 if code % 5 == 0 else 2 for code in order]
+    values = [np.nan]                                        # warm-up period
+    for code, repeat in zip(order, count):
+        values += [code + 0.1, code + 0.2, code + 0.3][:repeat]
+    first, second, last = dtc.split_visits(values, order, count)
+    assert first == pytest.approx(CODES + 0.1)
+    assert second == pytest.approx(CODES + 0.2)
+    assert last == pytest.approx(CODES + np.where(CODES % 5 == 0, 0.3, 0.2))
+    assert dtc.split_visits(values, order, count, np.max) == pytest.approx(last)
+
+
+def test_visits_garbled():
+    order = list(range(dtc.CODES))
+    count = [2] * dtc.CODES
+    values = np.zeros(1 + 2 * dtc.CODES)
+    with pytest.raises(ValueError):
+        dtc.split_visits(values[:-1], order, count)
+    with pytest.raises(ValueError):
+        dtc.split_visits(values, order[:-1] + [0], count)
+    with pytest.raises(ValueError):
+        dtc.split_visits(values, order, [1] + count[1:])
+
+
 # STIMULUS
 
 def test_code_changes_at_the_given_instant():
