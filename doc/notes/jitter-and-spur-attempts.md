@@ -112,3 +112,103 @@ take. By the run folders' times at tt: the DTC sweep of the DTC bench about 10.5
 noise about 3, the model's spur sweep about 5.5, the tuning grid 1.7, the divider 2.2, the latch 0.9,
 and the straight-line DTC of the quick lock check 0.6. The DTC sweep and the logic mirror (about
 180 µs a reference cycle for 60 lanes, 60% of the spur sweep) set most of it.
+
+## Attempts 2 and 3: the repaired blocks and logic
+
+Both attempts run the repaired blocks (resistor ring feed, rail-switched resistor DAC, buffered latch
+input, 8-bit DTC over 5.5 periods with out_direct) and the repaired logic (logic on ref_direct, DTC code
+floor((M + 2 + u) c) that cancels the modulator's error, sign-LMS gain estimate, second-order DAC
+sigma-delta, separate tracking gains). Attempt 2 runs whole PML steps in tracking (fine_steps = 0) and
+attempt 3 runs 1/16-cycle steps in tracking (fine_steps = 1), with whole steps in the other gears. One
+bench run a corner gives both, because the bench measures the blocks once and then runs the loop in both
+step sizes: the floor runs separately, and the spur sweep with the tracking lanes of each step size
+side by side with the acquisition lanes.
+
+Run: `signoff sim signoff/rhifrac.toml model --corner CORNER --out build/signoff/model_X`, with the model
+bench added to a local copy of the configuration as in attempt 1, at commit 7cd86f1 of the attempts
+branch for tt and ss and at commit 6962e29 for ff (the same code, with attempt 1's notes merged). The DTC table comes from 17 measured codes with a fitted compression (see the note on the
+model's DTC table), and dtc_fit_ps is its worst miss at the measured codes.
+
+Every figure is a model estimate on schematic block runs.
+
+### Plant
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| band of 4.2 GHz | 8 | 11 | 6 |
+| K_dco (MHz per code) | 2.484 | 1.994 | 2.990 |
+| DTC code 0, span over 255 codes (ps) | 253.7, 2233.5 | 311.7, 2925.0 | 195.0, 1593.3 |
+| DTC table fit, worst miss (ps) | 4.65 | 5.03 | 3.18 |
+| latch offset with 32 mV a device (ps) | 6.93 | 8.46 | 6.00 |
+| latch sense, clock to pd_q (ps) | +1, 30.2 | +1, 38.6 | +1, 22.9 |
+| div high after its edge, read instant (cycles) | 5.070, 5.375 | 5.089, 5.375 | 5.055, 5.375 |
+| lock check, 4.2 GHz in the acquisition gear (ppm, slips) | 0.06, 0 | 2.97, 0 | 2.38, 0 |
+
+### Jitter
+
+No total jitter was obtained. The ring noise bench refuses the repaired ring, because it looks for the
+ring's supply header and the resistor feed has none ("found 32 stage devices and 0 headers, expected
+32 and 1"), so the bench printed no jitter_ps and exited with an error after the spurs. The ring,
+header, DAC and bias sources are therefore missing, and the tracking gear could not be chosen. The
+bench ran its spur sweep in the default tracking gear (scaled to 100 kHz, 85 kHz by the linear loop).
+
+The loop's own sources come from the same blocks: the plant of each run (`blocks.json`) was stepped again
+in the floor run at four tracking gears, and the quantizer and the DAC sigma-delta were taken through the
+closed loop as the bench does. These are ps rms from 10 kHz to 100 MHz at 4.2 GHz:
+
+| Tracking gear (kHz) | Steps | tt quantizer | tt DAC ΣΔ | ss quantizer | ss DAC ΣΔ | ff quantizer | ff DAC ΣΔ |
+|---|---|---|---|---|---|---|---|
+| 25 | whole (attempt 2) | 1.15 | 0.53 | 1.03 | 0.41 | 1.13 | 0.60 |
+| 85 | whole (attempt 2) | 2.25 | 0.48 | 2.28 | 0.39 | 2.29 | 0.58 |
+| 256 | whole (attempt 2) | 4.60 | 0.48 | 4.46 | 0.38 | 1.13 | 0.606 |
+| 861 | whole (attempt 2) | 8.62 | 0.47 | 8.31 | 0.38 | 8.47 | 0.57 |
+| 25 | fine (attempt 3) | 0.34 | 0.49 | 0.38 | 0.41 | 0.35 | 0.63 |
+| 85 | fine (attempt 3) | 0.54 | 0.48 | 0.71 | 0.39 | 0.57 | 0.58 |
+| 257 | fine (attempt 3) | 0.92 | 0.48 | 1.00 | 0.38 | 0.35 | 0.636 |
+| 868 | fine (attempt 3) | 1.33 | 0.47 | 1.65 | 0.38 | 1.36 | 0.57 |
+
+The latch input in tracking spreads to σ = 0.59 to 0.62 cycle in whole steps and 0.060 to 0.062 cycle in
+fine steps (attempt 1: 1.25 cycles), every floor run stayed in fine steps throughout (fine_share 1),
+and no run slipped. With whole steps the quantizer alone passes 5 ps near 280 kHz, so attempt 2 needs
+a gear of 100 kHz or less, where the oscillator's own noise is suppressed less. With fine steps the
+quantizer stays under 1.7 ps up to 870 kHz, so attempt 3 leaves about 4.6 ps of the 5 ps row to the
+oscillator at any gear in the range. Whether either meets the row waits on the oscillator's noise.
+
+### Spurs
+
+2^19 reference cycles after 2^14 to settle, 30 channels in the acquisition gear and in the 85 kHz
+tracking gear of each step size (90 lanes), every line k × frac mod 1 for k = 1 to 24 at its bin, with
+the floor beside it. spur_dbc is the worst over the acquisition lanes and the tracking lanes of fine
+steps (attempt 3). The floor is in a bin of 477 Hz.
+
+| Worst line (dBc), floor in its bin | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| attempt 2, tracking, whole steps | −29.92, −49.87 (1/2 + 21 words, 20.03 kHz, k = 2) | −29.84, −49.73 (1/2 + 21 words, 20.03 kHz, k = 2) | −29.64, −49.62 (1/2 + 21 words, 20.03 kHz, k = 2) |
+| attempt 3, tracking, fine steps | −35.51, −62.40 (integer + 21 words, 10.01 kHz) | −38.39, −60.29 (integer + 21 words, 10.01 kHz) | −32.64, −61.67 (integer + 21 words, 10.01 kHz) |
+| acquisition, both attempts | −34.08, −49.25 (1/3 + 21 words, 30.52 kHz) | −34.23, −48.77 (1/3 + 21 words, 30.52 kHz) | −34.05, −49.17 (1/3 + 21 words, 30.52 kHz) |
+| spur_whole_steps_dbc | −29.92 | −29.84 | −29.64 |
+| spur_fine_steps_dbc (spur_dbc) | −34.08 | −34.23 | −32.64 |
+| slips over the 90 lanes | 0 | 0 | 0 |
+
+The −15 dBc lines of attempt 1 on the integer channels are gone. Attempt 2 misses the −35 dBc row by
+5 dB on the 1/2 channel's second line in tracking at every corner. Attempt 3 meets it in tracking at
+tt and ss but misses it at ff by 2.4 dB on the integer + 10 kHz channel's first line, whose floor lies
+29 dB lower. In the acquisition gear, shared by both attempts, the 1/3 channel's third line near 30 kHz
+misses the row by about 1 dB at every corner. The acquisition gear is part of the sweep, so spur_dbc of
+attempt 3 fails the row at every corner (worst −32.64 dBc at ff).
+
+### Cost
+
+| CPU minutes | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| block runs (latch, tuning grid, divider, DTC end codes) | 4.55 | 4.30 | 4.67 |
+| lock checks | 0.04 | 0.04 | 0.04 |
+| DTC table (16 periods) | 0.57 | 0.51 | 0.67 |
+| floor runs | 0.42 | 0.40 | 0.39 |
+| ring noise | 0.00 (failed at once) | 0.00 (failed at once) | 0.00 (failed at once) |
+| spur sweep (90 lanes) | 3.22 | 3.23 | 3.01 |
+| total | 8.81 | 8.49 | 8.79 |
+
+The ring noise took about 3 minutes in attempt 1, and the jitter sweep with its two floor reruns takes
+about half a minute more, so a complete run will take about 12 minutes a corner, over the 8 it should.
+The spur sweep is set by the logic mirror, about 0.4 ms a reference cycle whatever the number of lanes.
