@@ -153,3 +153,15 @@ The model bench prints these as "name = number" lines, and writes `plant.json`, 
 A loop that fails the lock check prints the lock figures, jitter_ps and cpu_minutes and exits 0 before
 the DTC run or the long runs. A failed ring noise run leaves the jitter unprinted and the bench exits
 non-zero after printing the spurs, which then run in the 100 kHz tracking gear.
+
+## Failures met
+
+- The plant refused the 8-bit DTC at every corner, because its top codes fire 2.5 to 3.2 ns after the
+  reference edge, past the logic's falling edge. Only the codes that the loop reaches (M + 2 + u up to
+  5.06 cycles) must fire before it, so the plant now asks only that code 0 fires in the first half of
+  the period and the top code within it, and the time step fails a run in which a code in use fires
+  after half a period.
+- A sweep of all 256 DTC codes took more than 7 CPU minutes at the typical corner, so the bench builds
+  the table from 17 codes (see the note on the model's DTC table).
+- The ring noise bench refuses the ring with the resistor feed, because it counts the ring's supply
+  header and finds none. The model bench then prints no jitter and exits with an error after the spurs.
