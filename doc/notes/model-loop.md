@@ -125,3 +125,43 @@ both sides. Two self-tests fail and are kept: the low gain scores a median of 17
 under the 20% that a model error of 30% must reach, and the offset case scores 5.32% at worst over 24
 cycles, above 5%. The runs of the ensemble load on their own first change of decision, so each is
 aligned on its own load edge.
+
+## Bench figures
+
+The model bench prints these as "name = number" lines, and writes `plant.json`, `blocks.json`,
+`model_summary.json` (the whole sweep and every line) and `phase_noise.png` into its run folder.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| lock_error_ppm, lock_slips | ppm, decisions | lock check at 4.2 GHz, second half of 4096 cycles |
+| lock_span_cycles | cycles | printed only when the loop does not lock |
+| dtc_fit_ps | ps | worst miss of the DTC table at its measured codes |
+| jitter_ps | ps rms | 10 kHz to 100 MHz at 4.2 GHz, best tracking gear, the step size the logic tracks in (fine); for a loop that does not lock, the rms output phase of the lock run |
+| jitter_ring_ps, jitter_header_ps, jitter_dac_ps, jitter_bias_ps | ps rms | oscillator sources through 1 − H |
+| jitter_quantizer_ps, jitter_dac_sigma_delta_ps | ps rms | the loop's own noise from the time step |
+| jitter_whole_steps_ps, jitter_fine_steps_ps | ps rms | the best tracking gear for each step size |
+| tracking_khz, tracking_whole_steps_khz, tracking_fine_steps_khz | kHz | −3 dB bandwidth of the chosen tracking gear |
+| quantizer_gain, pml_gain, latch_sigma_cycles | 1, 1, cycles | K, K times the mean PML step, and σ of the latch input in tracking |
+| fine_share | 1 | share of the fine floor run's edges in fine steps |
+| spur_dbc, spur_floor_dbc | dBc | worst line over the sweep, acquisition and tracking in the logic's step size, and the floor in its bin |
+| spur_whole_steps_dbc, spur_fine_steps_dbc | dBc | the same worst line for each step size |
+| worst_channel_fcw, worst_line_khz, worst_gear | word, kHz, gear | where the worst line is (gear 0 acquisition, 4 tracking) |
+| spur_slips | decisions | misreads over the whole spur sweep |
+| cpu_blocks_minutes, cpu_lock_minutes, cpu_dtc_minutes, cpu_floor_minutes, cpu_ring_noise_minutes, cpu_jitter_minutes, cpu_spurs_minutes | min | each part's user and system time, ngspice included |
+| cpu_minutes | min | user and system time of the bench and its ngspice runs |
+
+A loop that fails the lock check prints the lock figures, jitter_ps and cpu_minutes and exits 0 before
+the DTC run or the long runs. A failed ring noise run leaves the jitter unprinted and the bench exits
+non-zero after printing the spurs, which then run in the 100 kHz tracking gear.
+
+## Failures met
+
+- The plant refused the 8-bit DTC at every corner, because its top codes fire 2.5 to 3.2 ns after the
+  reference edge, past the logic's falling edge. Only the codes that the loop reaches (M + 2 + u up to
+  5.06 cycles) must fire before it, so the plant now asks only that code 0 fires in the first half of
+  the period and the top code within it, and the time step fails a run in which a code in use fires
+  after half a period.
+- A sweep of all 256 DTC codes took more than 7 CPU minutes at the typical corner, so the bench builds
+  the table from 17 codes (see the note on the model's DTC table).
+- The ring noise bench refuses the ring with the resistor feed, because it counts the ring's supply
+  header and finds none. The model bench then prints no jitter and exits with an error after the spurs.
