@@ -65,10 +65,14 @@ def subcircuit_elements(netlist, name):
 
 
 def ring_sources(netlist):
-    """The ring's noisy channels: the stage devices, and the header from vdd to vring."""
+    """The ring's noisy channels: the stage devices, and the feed from vdd to vring (a device or a resistor)."""
     stage_nodes = {f"{side}{stage}" for stage in "1234" for side in "pn"}
     stages, header = [], []
     for name, nodes, rest in subcircuit_elements(netlist, "ring"):
+        if name[0] in "Rr":
+            if set(nodes) == {SUPPLY, "vdd"}:
+                header.append((name, nodes, rest))
+            continue
         if name[0] not in "Nn":
             continue
         drain, _, source, _ = nodes
@@ -301,10 +305,17 @@ def noise_deck(corner, band, code, points, stages, header):
         lines += [f"V{net} {net} 0 {points[node][j]:.6f}" for node, net in held.items()]
         held.update(vdd="vdd", vss="vss")
         for group, devices in (("ring", stages), ("header", [header])):
-            for name, (drain, gate, source, bulk), rest in devices:
+            for name, nodes, rest in devices:
                 copy = f"{name}_{j}"
-                lines += [f"Vclamp_{copy} clamp_{copy} {held[drain]} 0",
-                          f"{copy} clamp_{copy} {held[gate]} {held[source]} {held[bulk]} {rest}"]
+                if name[0] in "Rr":
+                    # A resistor feed has two terminals, so its copy's far end is held alone.
+                    drain, source = nodes
+                    lines += [f"Vclamp_{copy} clamp_{copy} {held[drain]} 0",
+                              f"{copy} clamp_{copy} {held[source]} {rest}"]
+                else:
+                    drain, gate, source, bulk = nodes
+                    lines += [f"Vclamp_{copy} clamp_{copy} {held[drain]} 0",
+                              f"{copy} clamp_{copy} {held[gate]} {held[source]} {held[bulk]} {rest}"]
                 clamps.append(f"Vclamp_{copy}")
                 copies.append((group, f"onoise_{copy.lower()}", name, drain, source, j))
         if j % SUPPLY_STRIDE:
