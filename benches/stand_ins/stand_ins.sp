@@ -1,16 +1,16 @@
 * REFERENCE BUFFER WITH DTC
 * delay is the DTC's delay at the code in use, 1 V a picosecond, from the deck's table of the
 * transistor DTC. out rises at first + k*period + delay and falls at a fixed point of the
-* period, so a code written after ref_direct falls cannot make a second pulse while its delay
-* ends before the write (every code that the loop uses). out_direct is the reference ahead of
-* the DTC.
+* period, or a pulse after its rise for a longer delay. A code written after ref_direct falls
+* cannot make a second pulse while its delay ends before the write (every code that the loop
+* uses). out_direct is the reference ahead of the DTC.
 .subckt refbuf_stand_in delay out out_direct vdd vss
-+ period=4n first=2n direct=20p fall=2.1n high=2n edge=3p
++ period=4n first=2n direct=20p fall=2.1n high=2n pulse=100p edge=3p
 .param period_ps={period*1e12} first_ps={first*1e12} direct_ps={direct*1e12} fall_ps={fall*1e12}
-+ high_ps={high*1e12} edge_ps={edge*1e12}
++ high_ps={high*1e12} pulse_ps={pulse*1e12} edge_ps={edge*1e12}
 Bslot slot_ps vss V = (time*1e12 - {first_ps}) - {period_ps} * floor((time*1e12 - {first_ps}) / {period_ps})
 Bout out vss V = {vdd} * 0.25 * (1 + tanh((v(slot_ps) - v(delay)) / {edge_ps}))
-+ * (1 + tanh(({fall_ps} - v(slot_ps)) / {edge_ps})) * (time > {first} ? 1 : 0)
++ * (1 + tanh((max({fall_ps}, v(delay) + {pulse_ps}) - v(slot_ps)) / {edge_ps})) * (time > {first} ? 1 : 0)
 Bout_direct out_direct vss V = {vdd} * 0.25 * (1 + tanh((v(slot_ps) - {direct_ps}) / {edge_ps}))
 + * (1 + tanh(({direct_ps + high_ps} - v(slot_ps)) / {edge_ps})) * (time > {first} ? 1 : 0)
 .ends refbuf_stand_in
