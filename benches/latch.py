@@ -137,7 +137,7 @@ def sweep_deck(corner, clock_edges, div_moves, stop, title):
         "Ndiv_n1 div_bar div_in vss vss nmos_lvt nfin=2 l=21n",
         "Ndiv_p1 div_bar div_in vdd vdd pmos_lvt nfin=2 l=21n",
         "Ndiv_n2 div div_bar vss vss nmos_lvt nfin=2 l=21n",
-        "Ndiv_p2 div div_bar vdd vdd pmos_lvt nfin=1 l=21n",
+        "Ndiv_p2 div div_bar vdd vdd pmos_lvt nfin=1 l=21n $ a little weaker than the divider's two 3-fin PMOS in series",
         "Cw_div_bar div_bar vss {0.15f*wire}",
         "Cw_div div vss {0.15f*wire}",
         *latches({name: "clock" for name in LATCHES}),
@@ -201,6 +201,8 @@ def decisions(time, clock, q, level, pattern):
     """
     time, clock = _record(time, clock, "clock")
     _, q = _record(time, q, "q")
+    if len(pattern) < 2:
+        raise ValueError("decisions need at least two clock edges")
     edges = measure.crossing_times(time, clock, level, "rising")
     if edges.size < len(pattern):
         raise ValueError(f"{edges.size} clock edges, expected {len(pattern)}")
@@ -270,10 +272,9 @@ def sweep_figures(results):
 
 # DIVIDER RUNS
 
-def divider_edges(corner, edges, stop, name, extra=()):
+def divider_edges(corner, edges, stop, name):
     path = corner.folder / f"latch_{name}.sp"
-    names = ["v(div)", "v(clk)"] + [f"v(clock_{latch})" for latch in LATCHES] + \
-        [f"v(q_{latch})" for latch in LATCHES] + list(extra)
+    names = ["v(div)", "v(clk)"] + [f"v(clock_{latch})" for latch in LATCHES] + [f"v(q_{latch})" for latch in LATCHES]
     return sim.run(divider_deck(corner, edges, stop, name), path, stop, names)
 
 

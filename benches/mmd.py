@@ -15,8 +15,9 @@ START_WORD = 16
 EDGE = 20e-12
 STEPS_PER_CYCLE = 50
 # With the real latch as load, ngspice stopped with 'timestep too small' at a
-# 3 ps step at the fast corner, so the step is capped below the usual 50 a cycle.
-LONGEST_STEP = 2e-12
+# 3 ps step at the fast corner, and with the buffered latch at a 2 ps step, so
+# the step is capped well below the usual 50 a cycle.
+LONGEST_STEP = 1.5e-12
 
 # Each entry is the word for one divider cycle and the time its new value
 # reaches the ports, in input cycles from that cycle's div rising edge.

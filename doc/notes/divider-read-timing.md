@@ -8,11 +8,12 @@ mixed ratio that neither S nor M knows, and the loop's phase jumps.
 
 Fix: the divider is a five-bit ripple counter with a dynamic match node. Its five input inverters are
 clocked and take the whole word at one instant, on the clock fall between counts 5 and 6 after the div
-edge (5.4 cycles from div's crossing). div is high for counts 0 to 4 and low for the rest, because the
-fall must be placed before the word is known. The window for a new word is therefore about 4.9 to 5.4
+edge. div is high for counts 0 to 4 and low for the rest, because the fall must be placed before the
+word is known. Measured from div's crossing at 4.8 GHz, the read lands 5.31 cycles after the edge at
+the typical corner and 5.25 at the slow corner. The window for a new word is therefore about 4.9 to 5.3
 cycles after the div edge, which fits a decision 0.1 ns after a reference edge that the divided edge
-leads by 4.5 cycles. At ratio 10 the low time is 4.86 to 4.91 cycles, not 5, because div falls about
-11 ps later than it rises.
+leads by 4.5 cycles. How the two edges of div are matched at ratio 10 is in the note "Divider low time
+at ratio 10".
 
 Failures met on the way, all in transistor runs of the divider bench:
 - False hits at 7 GHz from charge sharing in the five-high match stack: bit 0 moved to the top and the
