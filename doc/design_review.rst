@@ -28,15 +28,18 @@ First review
      - High (spur)
      - A 7-bit DTC in the reference buffer delays each edge by a known pseudo-random fraction of one
        period, and the PML subtracts it from φ.
-     - DTC in ``spice/refbuf.sp`` and its subtraction in ``rtl/pml.sv`` are built. The model's spur
-       sweep is not built yet.
+     - The model bench's spur sweep at every corner, 30 channels from an integer and from 1/2, 1/3,
+       1/4 and 1/5 in both gears, with the integer + 10 kHz channel kept in
+       ``tests/cases/spur_integer_10khz.json``. The DTC now cancels the modulator's error (L1).
    * - R2
      - The quantizer floor is −68 to −70 dBc/Hz, not −72, and the ring term through a real type-II
        transfer is 3.6 to 4.0 ps, so the jitter sum reaches 5.3 ps.
      - High (jitter)
      - Budget with closed-loop transfers, take the floor from the model sample by sample, and let the
        model choose the tracking bandwidth and ring power.
-     - Not built yet (the model).
+     - The model bench prints the jitter by source against the tracking bandwidth in both step sizes
+       at every corner, with the floor from the time step sample by sample; unit tests in
+       ``tests/test_model_jitter.py`` compare the two floors.
    * - R3
      - div high for 2 cycles while the latch input spans ±4 cycles: early edges read as late, 123 to
        222 slips per 20,000 cycles.
@@ -44,8 +47,9 @@ First review
      - div high and low for at least 5 oscillator cycles at every ratio 10 to 24 and corner.
      - The mmd bench prints the least high and low time at every corner, held by the project rows
        ``mmd_high_cycles`` and ``mmd_low_cycles``. div is high for 5 cycles and low for N − 5, so at
-       ratio 10 the low time reads 4.86 to 4.91 cycles, just under 5, and both rows stay open. The
-       model's slip case is not built yet.
+       ratio 10 the low time reads 4.99 cycles, just under 5, and ``mmd_low_cycles`` stays open
+       (``doc/notes/divider-low-time.md``). The model's latch reads div's level with the measured high
+       time and counts slips in every run (``spur_slips``).
    * - R4
      - A binary capacitor band gives steps from 9.5% to 4.1%, and a 7.8% DAC leaves holes at the slow
        corner.
@@ -91,8 +95,8 @@ First review
      - The ring is fed from the supply through a header with its gate on vss, and the DAC's bias is
        RC-filtered below 20 kHz. The DAC is about 35% of the header current, not 15%, because 15%
        could not give the band overlap (``doc/notes/dac-share.md``).
-     - Built in ``spice/ring.sp``, ``spice/dac.sp`` and ``spice/bias.sp``. The noise by source from
-       .noise is not built yet (the model bench), and must take the DAC at its real share.
+     - Superseded by L2 and L3: the ring is fed through a resistor and the DAC's units switch between
+       the rails. The model bench prints the ring, feed, DAC and bias shares from .noise and the ISF.
    * - R11
      - In the 5 MHz gear, 1 µs frequency errors by edge count reach 115 ppm rms.
      - High (lock)
@@ -103,7 +107,7 @@ First review
      - A model-error metric on φ averaged over 8 cycles scores a correct model at 22 to 37%.
      - High (model agreement)
      - Compare PI integrator trajectories averaged over 16 cycles, refined by D4.
-     - Not built yet (the model).
+     - ``rhifrac/model/agreement.py`` and the loop bench's ``model_error_pct``, refined by A5.
 
 Review of the amended plan
 --------------------------
@@ -122,8 +126,8 @@ Review of the amended plan
        register is −27% or +41% off over corners.
      - High (spur)
      - Sign-LMS estimate of the DTC gain, codes limited to one period, INL within 1% of a period.
-     - The one-period limit is in ``rtl/pml.sv``. The gain comes from a register for now. The LMS
-       and the span sweep are not built yet.
+     - Superseded by L1: the DTC spans 5.5 periods, and the sign-LMS of A3 estimates its gain. The
+       spur sweep with the span as a parameter is not built yet.
    * - D2
      - With a decision applied one cycle late the latch input reached ±6.7 cycles and the loop never
        held lock.
@@ -144,7 +148,8 @@ Review of the amended plan
      - Two correct model runs differing by a 0.005-cycle offset scored 0 to 23%.
      - Medium (model agreement)
      - Compare with the mean of 32 model runs, less the ensemble's spread.
-     - Not built yet (the model).
+     - ``rhifrac/model/agreement.py``, with self-tests in ``tests/test_model_agreement.py`` (two of
+       them listed misses, see A5).
 
 Second reading of the plan
 --------------------------
@@ -225,24 +230,32 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
      - High (spur)
      - The DTC cancels the modulator's accumulated error M plus one period of dither, with a span of
        at least 5.5 periods at 3.6 GHz.
-     - STATUS_L1
+     - The DTC of ``spice/refbuf.sp`` spans 5.5 periods with 8 bits, and ``rtl/pml.sv`` sets its code to
+       floor((M + 2 + u)·c). The model bench's spur sweep runs both gears at every corner; the lines of
+       −15 dBc are gone, and the worst left is −34.1 dBc (``doc/notes/jitter-and-spur-attempts.md``,
+       the spur row stays open).
    * - L2
      - The bias filter resistor's noise through the DAC's 22 mS gives 2.32 nA/√Hz at 10 kHz, 42 ps
        through a 25 kHz loop.
      - High (jitter)
      - The DAC's gates come from a node that is quiet by construction.
-     - STATUS_L2
+     - The DAC's units switch between the rails through resistors and take no bias
+       (``spice/dac.sp``). The tuning bench prints the DAC's noise current into vring (33 pA/√Hz at
+       10 kHz at tt, from 2311), and the model bench prints its jitter share.
    * - L3
      - The header's flicker (676 pA/√Hz at 10 kHz, corner near 2 MHz) gives 13.5 ps.
      - High (jitter)
      - A much larger gate area or a resistor feed.
-     - STATUS_L3
+     - The ring is fed through a 7.5 Ω resistor (``spice/ring.sp``). The tuning bench prints the feed's
+       noise current (47 pA/√Hz, thermal only), and the model bench its jitter share.
    * - L4
      - At the slow corner the ring draws 9.5 mW, where the thermal bound is −101 to −103 dBc/Hz at
        1 MHz, and whole-cycle steps need −103.
      - High (jitter)
      - More ring power at the slow corner within the power row, and fine PML steps in tracking.
-     - STATUS_L4
+     - Ring and DAC draw 15.6 mW at ss at 4.2 GHz (from 10.6) and 21.8 mW at 4.8 GHz at tt (tuning
+       bench). Fine steps are in ``rtl/pml.sv``. The model bench prints jitter in both step sizes at
+       every corner.
    * - L5
      - A 40-code step of the free-running frequency pins φ at the clamp in the tracking gear for
        1.5 ms.
@@ -255,7 +268,9 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
      - Medium (start-up)
      - The ratio resets from the frequency word, S loads once the decisions alternate, and the
        stand-in takes the transistors' timing.
-     - STATUS_L6
+     - ``rtl/pml.sv`` resets the ratio from the frequency word and loads S once the decisions alternate,
+       shown by the trace test against the logic's mirror. The settling run's divider stand-in is
+       high for 5 cycles and reads its word at 5.4 cycles. A start at FCW 19.2 is not run yet.
    * - L7
      - An overloaded PML drives the integrator to the top rail whatever the sign of the error.
      - Medium (calibration)
@@ -265,12 +280,14 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
      - The latch kicks div down by 260 to 290 mV at every reference edge while div is high.
      - Medium (lock margin)
      - A buffer for the latch's div input, or less kickback.
-     - STATUS_L8
+     - The latch buffers its div input (``spice/latch.sp``). The latch bench drives it from the
+       divider's own output and holds the dip under 50 mV at every corner (``latch_kickback``).
    * - L9
      - The logic's bridges drive the blocks through 2 kΩ instead of a transistor inverter.
      - Low (bench realism)
      - An inverter after each bridge.
-     - STATUS_L9
+     - Each bridge of ``benches/cosim/loop_logic.sp`` drives its block input through a transistor
+       inverter, in the loop bench's transistor run.
 
 Review of the second architecture
 ---------------------------------
@@ -292,30 +309,39 @@ reading and by reference-rate NumPy runs of its equations. No circuit was simula
        line is −33 dBc.
      - High (spur)
      - M comes from the modulator's state and a load or relock clears S only.
-     - STATUS_A1
+     - M comes from the third accumulator's state in ``rtl/mash111.sv`` and ``rtl/pml.sv``, and a load
+       clears S only. A trace test shows M equal to the running sum of y − frac from reset. The logic
+       bench's assertion through loads and relocks is not built yet.
    * - A2
      - Fine steps follow at most 1/16 cycle a period, so a 10 mV supply step reaches |φ| > 8 only
        after 1.94 µs, 193 cycles off.
      - High (lock)
      - Whole steps outside lock and in acquisition, and 16 decisions of one sign return to whole
        steps.
-     - STATUS_A2
+     - ``rtl/pml.sv`` steps S by 1/16 cycle only in the tracking gear, and 16 decisions of one sign
+       return it to whole steps, shown by the trace test and a model test. The logic bench's frequency
+       step is not built yet.
    * - A3
      - A sign-LMS on the whole code settles 12% off, because the dither moves the decisions.
      - Margin (spur)
      - The LMS correlates the decisions with sign(M) only.
-     - STATUS_A3
+     - The sign-LMS in ``rtl/pml.sv`` correlates the decisions with sign(M). A model test converges from
+       ±40% to within 3%. The logic bench's case is not built yet.
    * - A4
      - A monitor window timed by the DTC's output errs by up to 84 ppm.
      - Margin (monitor)
      - The reference buffer gives an output ahead of the DTC, which times the window.
-     - STATUS_A4
+     - ``spice/refbuf.sp`` has ``out_direct`` ahead of the DTC, which clocks the loop logic. The monitor
+       is not built yet.
    * - A5
      - In the 5 MHz gear, 24 cycles after a 4-cycle step score a 30% gain error at only 13 to 18%.
      - Medium (model agreement)
      - A 16-code frequency step with the PI held in a slow gear, and self-tests of a 30% K_dco error
        and a 0.05-cycle latch offset.
-     - STATUS_A5
+     - The loop bench runs the transistors after a 16-code step with the PI in a slow gear and the
+       model from the same start. The model's self-tests pass for a 30% high K_dco but miss for a 30%
+       low one (17.2% over 48 cycles) and for a 0.05-cycle offset over 24 cycles (5.3%), so the row
+       stays open.
    * - A6
      - A band hop switches all four band bits at once under an open gate.
      - High (invariants)
@@ -326,4 +352,5 @@ reading and by reference-rate NumPy runs of its equations. No circuit was simula
      - A DTC code taken on the falling edge of the delayed clock leaves about 0.5 ns to settle.
      - Margin (spur)
      - The code changes just after the ref_clk edge and settles in the low half of ref_in.
-     - STATUS_A7
+     - The DTC bench changes the code on the falling edge of ``out_direct`` and prints the worst
+       difference against the held code (``dtc_settle``, at most 0.5 ps) at every corner.
