@@ -44,6 +44,7 @@ STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
 LEAD_CYCLES = 9                       # the load on the eighth fall, with one to spare
 TRANSISTOR_STEP = 2e-12               # the longest step at which the whole top runs reliably
+RETRY_STEP = 1e-12                    # after a stop with the time step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
 START = 2e-9                          # ring and divider settled from their initial conditions
@@ -336,7 +337,7 @@ def phase_edges(time, phase):
 
 # CYCLES ON TRANSISTORS
 
-def transistor_run(corner, settings, ibias, reference_delay, stop, name):
+def transistor_run(corner, settings, ibias, reference_delay, stop, name, step=TRANSISTOR_STEP):
     path = corner.folder / f"{name}.sp"
     deck = "\n".join([
         "* rhifrac on transistors with the logic co-simulated",
@@ -353,7 +354,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
         ".option method=trap",
-        f".tran 1p {stop:g} 0 {TRANSISTOR_STEP:g} uic",
+        f".tran 1p {stop:g} 0 {step:g} uic",
     ])
     names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
              + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])
@@ -600,7 +601,20 @@ def main():
         ibias = bias_point(corner, locked["preset_code"])
     delay = first_divider + ALIGN_CYCLES / probe_hz - table[0] - buffer["pad_s"]
     cycles = LEAD_CYCLES + agreement.LEAST_CYCLES
-    values = transistor_run(corner, locked, ibias, delay, delay + (cycles + 0.6) * REFERENCE_PERIOD, "transistors")
+    # At the fast corner the top can stop with "timestep too small", so a stopped run is made once
+    # more at a shorter longest step. A run that stops again leaves the transistor figures and
+    # model_error_pct unprinted, so their rows fail as not measured while the settling figures stand.
+    stop = delay + (cycles + 0.6) * REFERENCE_PERIOD
+    try:
+        values = transistor_run(corner, locked, ibias, delay, stop, "transistors")
+    except sim.SimulationError as first:
+        print(f"loop: {first}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
+        try:
+            values = transistor_run(corner, locked, ibias, delay, stop, "transistors", RETRY_STEP)
+        except sim.SimulationError as error:
+            print(f"loop: transistor figures not measured: {error}", file=sys.stderr)
+            print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
+            return
     clock = lap("transistors", clock)
     checks = transistor_checks(corner, values, READ_CYCLES)
     log = cycle_log(corner, "transistors_cycles.log")

@@ -4,19 +4,21 @@ rhifrac is a fractional-N clock synthesizer IP for the core clock of a 7 nm-clas
 250 MHz reference to any frequency from 3.6 to 4.8 GHz with a four-stage ring oscillator, on the ASAP7
 low-threshold FinFET models. Its phase detector is one StrongARM latch inside a phase-minimization loop
 (PML): the latch samples the divided clock on each reference edge, and its ±1 decision is added back into
-the divide ratio, which keeps the divided edge within a few oscillator cycles of the reference. The
-modulator's known sequence and the known DTC dither are subtracted from the decision sum, and a digital
-PI filter drives the oscillator's current DAC.
+the divide ratio, which keeps the divided edge within a few oscillator cycles of the reference. A DTC in
+the reference buffer delays each reference edge by the modulator's accumulated error plus one period of
+dither, so the latch sees neither, and a digital PI filter on the phase error drives the oscillator's
+DAC. In tracking the PML steps by 1/16 cycle.
 
 The analog blocks are hand-written SPICE under `spice/`, one subcircuit a file. The loop logic is
 synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verilator.
 
 ```
- ref_in ─50Ω─►[refbuf + 7b DTC]─ref_clk─┬───────────────────────►┌──── loop logic (SV) ─────┐
-                       ▲ dtc[6:0]        └─clk►[latch]─pd_q──────►│ MASH 1-1-1, PML sum S     │
-                       └──────────────────────────▲ div ─────────┤ φ = S + M − δ, PI filter  │
- [bias]─RC─►[dac 8b]─iout─┐                       │  ratio[4:0] ◄─│                           │
-                          ▼                       │               └──────┬────────────────────┘
+ ref_in ─50Ω─►[refbuf + 8b DTC]─ref_clk─┬───────────────────────►┌──── loop logic (SV) ─────┐
+                │      ▲ dtc[7:0]        └─clk►[latch]─pd_q──────►│ MASH 1-1-1, PML sum S     │
+                │      └──────────────────────────▲ div ─────────┤ DTC = M + 2 + dither, LMS │
+                └─ref_direct─────────────────────────────────────►│ φ = D + M − δ, PI filter  │
+ vdd─R─vring◄─[dac 8b, rail-switched]◄─┐          │  ratio[4:0] ◄─│                           │
+        ▼                              │          │               └──────┬────────────────────┘
       band[3:0]──►[ring 4-stage, cap band]─osc──►[mmd 8..31]             │ code[7:0]
                           │                                              │
                           └─►[clkgate]◄─gate_en                          │

@@ -3,10 +3,12 @@
 rhifrac synthesizes 3.6 to 4.8 GHz from a 250 MHz reference for a 7 nm-class SoC core clock. A
 four-stage ring oscillator with a 4-bit capacitor band and an 8-bit current DAC is divided by a
 multi-modulus divider and compared with the reference by one StrongARM latch. The latch's ±1 decision
-is added into the next divide ratio (the phase-minimization loop), so the divided edge stays within a few
-oscillator cycles of the reference. The sum of the decisions S, the modulator's known accumulated error M
-and the known DTC dither δ give the oscillator's phase error φ = S + M − δ/T in cycles, and a PI filter
-on φ drives the DAC.
+is added into the divide ratio of the cycle in progress (the phase-minimization loop), so the divided edge
+stays within a few oscillator cycles of the reference. The DTC in the reference buffer delays each edge by
+δ = M + 2 + u periods, the modulator's accumulated error M plus a constant and one period of dither u, so
+the latch sees neither. The phase error φ = D + M − δ in cycles (D is the sum of the corrections applied
+to the divider) drives a PI filter, and a second-order sigma-delta dithers the DAC code. In the tracking
+gear the PML steps by 1/16 cycle, with the integer carries in the ratio and the fraction in the DTC.
 
 This is a first cut on the schematic. Nothing is drawn, so every figure is from the schematic with
 estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand in for layout.
@@ -16,13 +18,14 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 | Port | Direction | Description |
 |---|---|---|
 | ref_in | in | 250 MHz reference from the pad (50 ohm source, 100 ps edges in the benches) |
-| dtc[6:0] | in | DTC code for the next reference edge, higher is later |
+| dtc[7:0] | in | DTC code for the next reference edge, higher is later, changed on the falling edge of ref_direct |
 | ratio[4:0] | in | divide ratio of the cycle in progress, 8 to 31 |
 | band[3:0] | in | oscillator band, higher is faster |
 | code[7:0] | in | DAC code, higher is faster |
 | bias_en, bias_fast | in | bias enable, and the start-up bypass of the bias filter |
 | gate_en | in | output clock enable, synchronised inside the gate |
-| ref_clk | out | DTC-delayed reference, clock of the latch and of the loop logic |
+| ref_direct | out | reference ahead of the DTC, clock of the loop logic and of the monitor window |
+| ref_clk | out | DTC-delayed reference, clock of the latch only |
 | pd_q | out | held latch decision, 1 when div was high at the ref_clk edge (divided edge early) |
 | div | out | divided clock |
 | clk_outp, clk_outn | out | output clock, 50 fF per side |
@@ -33,12 +36,12 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 
 | Block | File | Devices | Design |
 |---|---|---|---|
-| refbuf | `spice/refbuf.sp` | 29 | starved inverter ramp with a 7-bit bank of switched capacitors, three output inverters |
-| bias | `spice/bias.sp` | 15 | beta multiplier with triode-NMOS degeneration, 1 Mohm and 14 pF filter with a transmission-gate bypass |
-| dac | `spice/dac.sp` | 32 | binary PMOS current DAC into the ring supply, about 35% of the header current at full scale |
-| ring | `spice/ring.sp` | 59 | four pseudo-differential stages from a PMOS header, PMOS capacitor band in 1:2:4:8 units |
+| refbuf | `spice/refbuf.sp` | see the file | resistor-starved ramp with an 8-bit bank of switched capacitors latched while the ramp runs, span of 5.5 periods at 3.6 GHz, output ahead of the DTC |
+| bias | `spice/bias.sp` | 15 | beta multiplier with triode-NMOS degeneration and a filter; nothing draws on it since the DAC switches between rails |
+| dac | `spice/dac.sp` | see the file | binary units of a rail-switched PMOS and a resistor into the ring supply, 0.46 of the feed's conductance at full scale |
+| ring | `spice/ring.sp` | see the file | four pseudo-differential stages fed from vdd through 7.5 Ω, PMOS capacitor band in 1:2:4:8 units |
 | mmd | `spice/mmd.sp` | see the file | true single-phase ripple counter with a dynamic match node, whole word taken 5.5 cycles after the div edge |
-| latch | `spice/latch.sp` | 17 | StrongARM with a NAND hold latch, input pair offset by delvtrand in the loop bench |
+| latch | `spice/latch.sp` | see the file | buffered div input, StrongARM with a NAND hold latch, input pair offset by delvtrand in the loop bench |
 | clkgate | `spice/clkgate.sp` | 16 | enable latched on the output clock, gating only while the clock is low |
 | outbuf | `spice/outbuf.sp` | 12 | two-stage buffer with a cross-coupled first stage |
 | prescaler | `spice/prescaler.sp` | 28 | four single-phase divide-by-2 stages |
@@ -48,13 +51,14 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 | Module | Function |
 |---|---|
 | `rtl/mash111.sv` | 19-bit MASH 1-1-1 of the frequency word's fraction, output −3 to +4 |
-| `rtl/pml.sv` | ratio = N_int + y ± 1 from the latch decision, S, M, DTC dither limited to one period, φ |
-| `rtl/pi_filter.sv` | PI filter with a 32-bit integrator fraction, gear stages, first-order ΣΔ on the DAC's LSB |
-| `rtl/loop_logic.sv` | top: reset release, gear stepping, outputs |
+| `rtl/pml.sv` | ratio from the latch decision, S in whole or 1/16 steps, M from the modulator's state, DTC code floor((M + 2 + u)·c) with a sign-LMS gain c, φ |
+| `rtl/pi_filter.sv` | PI filter with a 32-bit integrator fraction, gear stages to separate tracking gains, second-order ΣΔ to the DAC |
+| `rtl/loop_logic.sv` | top: reset release, gear stepping, fine steps in tracking, outputs |
 
-The ratio's base is registered on the rising edge of ref_clk and the decision enters combinationally, so
-the word is valid about 0.1 ns after the latch resolves. Everything else updates on the falling edge of
-ref_clk, half a reference period after the decision. The acquisition gear uses Kp = 12 codes and
+The logic runs on ref_direct. The ratio's two words (for either decision) are registered on its rising
+edge and the decision picks one combinationally, so the word is valid about 0.1 ns after the latch
+resolves. Everything else, the DTC code for the next edge included, updates on the falling edge of
+ref_direct, half a reference period after the undelayed edge and after the delayed one. The acquisition gear uses Kp = 12 codes and
 Ki = 1/4 code per cycle at 1.8 MHz per LSB, scaled inversely with the oscillator gain measured at the
 corner, for a 5 MHz loop.
 
