@@ -212,3 +212,26 @@ attempt 3 fails the row at every corner (worst −32.64 dBc at ff).
 The ring noise took about 3 minutes in attempt 1, and the jitter sweep with its two floor reruns takes
 about half a minute more, so a complete run will take about 12 minutes a corner, over the 8 it should.
 The spur sweep is set by the logic mirror, about 0.4 ms a reference cycle whatever the number of lanes.
+
+## Jitter of attempts 2 and 3 with the ring's noise
+
+The ring noise bench first looked for a PMOS header and refused the resistor-fed ring. It now takes the
+feed resistor as the header source, and the model bench then prints the whole jitter. Run: the whole
+sign-off run of `.ci/run` at commit a28b7a7 in a clean clone (model bench), model estimates on schematic
+block runs.
+
+| ps rms, 10 kHz to 100 MHz at 4.2 GHz | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| attempt 3, fine steps in tracking, best gear | 1.35 at 556 kHz | SS_FINE | not measured |
+| ring, feed, DAC, bias (fine steps) | 0.67, 0.15, 0.08, 0.00 | SS_PARTS | not measured |
+| quantizer, DAC sigma-delta (fine steps) | 1.06, 0.47 | SS_Q | not measured |
+| attempt 2, whole steps, best gear | 3.32 at 97 kHz | SS_WHOLE | not measured |
+
+At ff the ring noise bench stops on its own linearity check: half the kick charge shifted the edges by
+0.54 of the whole charge's shift, against 0.5 within 5%, so no jitter is printed there and the row
+stays open. The spur sweep in that run ran in the default 85 kHz tracking gear, and its worst line
+was −32.6 dBc on the integer + 10 kHz channel in fine steps.
+
+With the ring's noise in, attempt 3 meets the jitter row at the corners measured, and its spur row
+stays missed by 0.9 dB at tt (the acquisition gear's 1/3 line) and by 2.4 dB at ff. After three
+attempts the spur row stays unmet with its best figure.
