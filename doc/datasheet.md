@@ -64,31 +64,31 @@ corner, for a 5 MHz loop.
 
 ## Measured figures
 
-| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, netlist |
-|---|---|---|---|---|---|
-| lowest frequency, all bands (GHz) | 2.767 | 2.221 | 3.389 | at most 3.6 | tuning, schematic |
-| highest frequency, all bands (GHz) | 7.225 | 5.348 | 9.566 | at least 4.8 | tuning, schematic |
-| least overlap of adjacent bands (% of a step) | 83.9 | 94.9 | 62.5 | at least 20 | tuning, schematic |
-| locked frequency error, last 1 µs (ppm) | 74.4 | 96.9 | 53.8 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span, last 1 µs (cycles) | 0.98 | 0.91 | 1.00 | at most 4 | loop, settling run on fitted stand-ins |
-| divider counts unequal to the word, ten cycles | 0 | 0 | 0 | 0 | loop, transistors and co-simulated logic |
-| latch decisions against the edge order, ten cycles | 0 | 0 | 0 | 0 | loop, transistors and co-simulated logic |
-| phase error lowers the code and slows the ring | yes | yes | yes | yes | loop, transistors and co-simulated logic |
-| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
-| div high after its edge, least (cycles) | 5.04 | 5.04 | 5.03 | at least 5 | mmd, schematic |
-| div low before its edge, least (cycles) | 4.89 | 4.86 | 4.91 | at least 5, open | mmd, schematic |
-| DTC span (ps) | 494 | 676 | 340 | at least 306 | dtc, schematic |
-| DTC INL (% of a 4.8 GHz period) | 0.38 | 1.11 | 0.23 | at most 1, open at ss | dtc, schematic |
-| latch clock to decision, worst (ps) | 29.5 | 37.4 | 22.9 | at most 50 | latch, schematic |
-| jitter, spur, cold start | | | | 5 ps, −35 dBc, 10 µs | model not built |
-| power at 4.8 GHz, prescaler ratio, gated pulse | | | | 32 mW, 16, 45% | benches not written |
+The figures come from the whole run of `.ci/run` at commit a28b7a7 in a clean clone, read from its run
+folders. Each names its bench and whether it is from the schematic or a model estimate; "not read" marks
+a cell whose run had not finished when this page was written.
 
-All figures are from one `signoff run signoff/rhifrac.toml` of this tree through `.ci/run` in a clean
-clone (the table is copied from `build/signoff/rhifrac/spec/values.csv`). The stretch rows at doubled
-wire loads move the tuning figures by under 0.6%.
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
+|---|---|---|---|---|---|
+| lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
+| highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.690 | at least 4.8 | tuning, schematic |
+| least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.8 | at least 20 | tuning, schematic |
+| K_dco at 4.2 GHz (MHz per code) | 2.45 | 1.96 | 3.35 | | tuning, schematic |
+| locked frequency error, last 1 µs (ppm) | 0.86 | 26.5 | 21.9 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span, last 1 µs (cycles) | 0.44 | 0.55 | 0.54 | at most 4 | loop, settling run on fitted stand-ins |
+| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | not read | 0 | mmd, schematic |
+| div high after its edge, least (cycles) | 5.003 | 5.003 | not read | at least 5 | mmd, schematic |
+| div low before its edge, least (cycles) | 4.992 | 4.991 | not read | at least 5, open | mmd, schematic |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | not read | not measured | at most 5 | model estimate |
+| worst fractional spur (dBc) | −34.1 | not read | −32.6 | at most −35, open | model estimate |
+
+The jitter and spur rows have three recorded attempts (`doc/notes/jitter-and-spur-attempts.md`). With
+the DTC cancelling the modulator's error, the repaired DAC and ring feed, and fine PML steps in tracking,
+the model gives 1.35 ps at the typical corner, and the worst spur stays at −32.6 to −34.1 dBc.
 
 ## Not built yet
 
-The phase-domain model and its jitter, spur and cold-start figures, the band search, sequencer, lock and
-loss-of-reference detection, monitor and register block, the logic bench and the OpenROAD flow, the gate,
-power and prescaler benches, and the planted faults. Each stands in `signoff/pending` with its reason.
+The cold start, the band search, sequencer, lock and loss-of-reference detection, monitor and register
+block, the logic bench and the OpenROAD flow, the gate, power and prescaler benches, and the planted faults
+of the gate and the logic. Each stands in `signoff/pending` with its reason, as do the spur row, the
+jitter row at the fast corner and the model's agreement.
