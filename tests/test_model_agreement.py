@@ -1,29 +1,12 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from rhifrac.model import agreement, loop, plant as plant_module, settings as settings_module
+from rhifrac.model import agreement, loop, settings as settings_module
 
-CASE = Path(__file__).parent / "cases" / "model_plant.json"
 FCW = round(16.8 * 2**19)
 SLOW_STAGES = 2               # the PI held at the gains of the second gear stage
 STEP_CODES = 16
 STARTS = np.array([-0.5, -0.4, -0.3, -0.2, 0.2, 0.3, 0.4, 0.5])   # first latch input, cycles
-
-
-@pytest.fixture(scope="module")
-def plant():
-    return eight_bit(plant_module.load(CASE))
-
-
-def eight_bit(plant):
-    """The case's DTC stretched to 256 codes over 5.5 periods at 3.6 GHz, its INL kept in shape."""
-    delay = plant.dtc_delay_s
-    line = np.linspace(delay[0], delay[-1], delay.size)
-    shape = np.interp(np.linspace(0, 1, 256), np.linspace(0, 1, delay.size), (delay - line) / (delay[-1] - delay[0]))
-    span = 5.5 / 3.6e9
-    return plant.replace(dtc_delay_s=delay[0] + span * (np.linspace(0, 1, 256) + shape))
 
 
 @pytest.fixture(scope="module")
