@@ -23,3 +23,9 @@ the stop time itself, named at a node of the logic's output bridges, and ngspice
 is already stored. The runner passes over exactly that case (the failure at the stop time, exit code 1),
 and still checks that the saved data reach the stop time. A failure at any earlier time still fails the
 run.
+
+The repaired top (8-bit DTC, resistor ring feed, buffered latch) stopped once more at the fast corner in
+the whole run at commit a28b7a7: the loop bench's transistor run ended at 31.7 ns with "timestep too
+small" at a 2 ps longest step, so none of its transistor figures were printed there. The bench now makes
+a stopped run once more at a 1 ps longest step, which costs about twice the CPU of that run at ff only.
+That retry has not been seen to run yet; if it stops too, the transistor rows at ff fail as not measured.
