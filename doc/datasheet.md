@@ -91,4 +91,4 @@ the model gives 1.35 ps at the typical corner, and the worst spur stays at −32
 The cold start, the band search, sequencer, lock and loss-of-reference detection, monitor and register
 block, the logic bench and the OpenROAD flow, the gate, power and prescaler benches, and the planted faults
 of the gate and the logic. Each stands in `signoff/pending` with its reason, as do the spur row, the
-jitter row at the fast corner and the model's agreement.
+jitter row at the fast corner and the two missed self-tests of the agreement metric.
