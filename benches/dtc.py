@@ -64,7 +64,7 @@ def bench_deck(corner, sources, stop):
         "",
         OPTIONS,
         STEP,
-        f".tran 20p {stop:.6g} 0 20p",
+        f".tran 20p {stop:.9g} 0 20p",
         ".end",
     ])
 

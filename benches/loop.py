@@ -215,7 +215,7 @@ def reference_buffer_deck(corner, codes):
         "Cflop pd_q vss 0.5f",
         *(f"Cw_{node} {node} vss {{0.15f*wire}}" for node in ("ref_clk", "ref_direct", "vref", "pd_q", "pd_qb")),
         OPTIONS,
-        f".tran 1p {stop:.6g} 0 1p",
+        f".tran 1p {stop:.9g} 0 1p",
     ])
     return deck, stop
 
@@ -316,7 +316,7 @@ def settling_run(corner, name, settings, fit, buffer, divider):
         "delay=40p irreversible=2",
         f'+ sim_args=["+high_cycles={high}" "+read_count={count}"]',
         ".option method=trap",
-        f".tran 1p {STOP:g} 0 {STAND_IN_STEP:g}",
+        f".tran 1p {STOP:.9g} 0 {STAND_IN_STEP:g}",
     ])
     values = sim.run(deck, path, STOP, ["v(phase)"], minutes=30)
     edges = phase_edges(values["time"], values["v(phase)"])
@@ -354,7 +354,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name, step=TR
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
         ".option method=trap",
-        f".tran 1p {stop:g} 0 {step:g} uic",
+        f".tran 1p {stop:.9g} 0 {step:g} uic",
     ])
     names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
              + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])

@@ -11,6 +11,7 @@ from rhifrac import measure, sim  # noqa: E402
 FREQUENCIES = (3.0e9, 3.6e9, 4.8e9, 7.0e9)
 PROBE_FREQUENCY = 4.8e9
 LOOP_RATIOS = range(10, 25)
+RANGE = (8, 31)
 START_WORD = 16
 EDGE = 20e-12
 STEPS_PER_CYCLE = 50
@@ -118,7 +119,7 @@ def deck(corner, frequency, events, stop, has_latch, title):
         *(f"Cw_ratio{bit} ratio{bit} vss {{0.15f*wire}}" for bit in range(5)),
         *load(has_latch),
         ".option method=trap",
-        f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+        f".tran {step:.4e} {stop:.9e} 0 {step:.4e} uic",
         ".end",
     ])
 

@@ -136,7 +136,7 @@ def latch_deck(corner, offsets):
         "* logic bridge on pd_q, estimated",
         "Cbridge pd_q vss 0.5f",
         ".option method=trap",
-        f".tran 1p {stop:.6g} 0 1p",
+        f".tran 1p {stop:.9g} 0 1p",
     ])
     return deck, stop
 
@@ -231,13 +231,26 @@ def divider(corner):
         if probe.size < 2:
             raise sim.SimulationError(f"model_read_{step}: no whole cycle after the probe")
         length = round((probe[1] - probe[0]) / period)
-        if length == READ_WORD:
+        if took_new_word(length, word, READ_WORD, f"model_read_{step}"):
             early = arrival
-        elif length == word:
-            late = arrival
         else:
-            raise sim.SimulationError(f"model_read_{step}: a cycle of {length}, neither word")
+            late = arrival
     return min(highs), (early + late) / 2
+
+
+def took_new_word(length, old, new, name):
+    """Whether a probed cycle read the new word in full.
+
+    A word arriving inside the read window can be taken in part, some stages on the old
+    bits and some on the new, which gives a cycle of neither length (6 cycles at the slow
+    corner for 16 to 12). That arrival is counted as late, so the read instant is the last
+    one at which the whole word is taken.
+    """
+    if length == new:
+        return True
+    if 2 <= length <= mmd.RANGE[1]:
+        return False
+    raise sim.SimulationError(f"{name}: a cycle of {length}, outside any divider cycle")
 
 
 # RING NOISE

@@ -66,6 +66,9 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s
 def run(deck, path, stop, vectors, minutes=60):
     """Run one transient deck to its stop time and return its saved vectors, with 'time' first."""
     path = Path(path)
+    planned = deck_stop(deck)
+    if abs(planned - stop) > 1e-9 * stop:
+        raise SimulationError(f"{path.name}: the deck stops at {planned:.12g} s, not at {stop:.12g} s")
     data = path.with_suffix(".dat")
     data.unlink(missing_ok=True)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -89,6 +92,29 @@ def run(deck, path, stop, vectors, minutes=60):
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path.name}: stopped at {time[-1]:.4g} s, before {stop:.4g} s")
     return values
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5n, 2meg, 3e-9)."""
+    found = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip())
+    if not found:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def deck_stop(deck):
+    """Stop time of the deck's one .tran line.
+
+    A stop time printed to six digits falls up to half a picosecond short of a 140 ns
+    run, which then reads as a run that stopped early, so the deck is checked first.
+    """
+    lines = re.findall(r"(?im)^\.tran\s+(\S+)\s+(\S+)", deck)
+    if len(lines) != 1:
+        raise SimulationError(f"the deck has {len(lines)} .tran lines, not one")
+    return spice_number(lines[0][1])
 
 
 def operating_point(deck, path, names, minutes=10):

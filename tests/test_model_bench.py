@@ -10,17 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from rhifrac.model import plant as plant_module, sweeps  # noqa: E402
 import model as bench  # noqa: E402
+from conftest import eight_bit  # noqa: E402
 
 CASE = Path(__file__).parent / "cases" / "model_plant.json"
-
-
-def eight_bit(plant):
-    """The case's DTC stretched to 256 codes over 5.5 periods at 3.6 GHz, its INL kept in shape."""
-    delay = plant.dtc_delay_s
-    line = np.linspace(delay[0], delay[-1], delay.size)
-    shape = np.interp(np.linspace(0, 1, 256), np.linspace(0, 1, delay.size), (delay - line) / (delay[-1] - delay[0]))
-    span = 5.5 / 3.6e9
-    return plant.replace(dtc_delay_s=delay[0] + span * (np.linspace(0, 1, 256) + shape))
 
 
 def figures(text):
@@ -118,3 +110,20 @@ def test_dtc_bit_without_delay_fails(dtc_runs):
     truth[4] = truth[0]
     with pytest.raises(bench.sim.SimulationError):
         dtc_runs(truth)
+
+
+# DIVIDER READ
+
+def test_read_probe_sorts_whole_and_partial_reads():
+    import model_blocks
+    assert model_blocks.took_new_word(12, 16, 12, "probe")
+    assert not model_blocks.took_new_word(16, 16, 12, "probe")
+    assert not model_blocks.took_new_word(6, 16, 12, "probe")
+    assert model_blocks.took_new_word(16, 12, 16, "probe")
+
+
+@pytest.mark.parametrize("length", [0, 1, 40])
+def test_read_probe_outside_the_range_fails(length):
+    import model_blocks
+    with pytest.raises(bench.sim.SimulationError, match="outside"):
+        model_blocks.took_new_word(length, 16, 12, "probe")

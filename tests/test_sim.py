@@ -20,9 +20,27 @@ def test_rc_step_has_its_time_constant(tmp_path):
     assert crossing - 1.005e-9 == pytest.approx(1e-9, rel=0.03)
 
 
-def test_run_short_of_its_stop_time_fails(tmp_path):
+def test_run_short_of_its_stop_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "deck_stop", lambda deck: 6e-9)
     with pytest.raises(sim.SimulationError, match="stopped at"):
         sim.run(RC.format(stop="3n"), tmp_path / "rc.sp", 6e-9, ["v(out)"])
+
+
+def test_deck_rounded_short_of_the_stop_time_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="deck stops at"):
+        sim.run(RC.format(stop="1.38649e-07"), tmp_path / "rc.sp", 1.3864951e-7, ["v(out)"])
+
+
+@pytest.mark.parametrize("text, value", [("6n", 6e-9), ("1.38649e-07", 1.38649e-7), ("2MEG", 2e6), ("1.5ns", 1.5e-9),
+                                         ("3", 3.0), (".5u", 0.5e-6), ("7m", 7e-3)])
+def test_spice_numbers(text, value):
+    assert sim.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("deck", [".tran 1p\n", "* none\n", ".tran 1p 2n\n.tran 1p 3n\n", ".tran 1p 2x-9\n"])
+def test_garbled_tran_lines_fail(deck):
+    with pytest.raises(sim.SimulationError):
+        sim.deck_stop(deck)
 
 
 def test_deck_error_fails(tmp_path):
@@ -65,10 +83,10 @@ def test_failure_at_the_stop_time_only_passes(tmp_path, monkeypatch):
         return run
 
     monkeypatch.setattr(sim.subprocess, "run", fake("6e-09"))
-    assert sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])["time"][-1] == 6e-9
+    assert sim.run("* rc\n.tran 1p 6n\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])["time"][-1] == 6e-9
     monkeypatch.setattr(sim.subprocess, "run", fake("5e-09"))
     with pytest.raises(sim.SimulationError, match="exited 1"):
-        sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
+        sim.run("* rc\n.tran 1p 6n\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
 
 
 def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
@@ -77,6 +95,6 @@ def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(arguments, 0, stdout="", stderr="")
 
     monkeypatch.setattr(sim.subprocess, "run", run)
-    values = sim.run("* rc\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
+    values = sim.run("* rc\n.tran 1p 6n\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
     assert list(values["time"]) == [0, 1e-9, 6e-9]
     assert list(values["v(out)"]) == [0, 0.3, 1]

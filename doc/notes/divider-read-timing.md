@@ -23,3 +23,10 @@ Failures met on the way, all in transistor runs of the divider bench:
   chain was reordered and a keeper driven by div added.
 - False hits at fast and hot with a 3 GHz input, from leakage on the match node over long cycles: a
   leakage keeper.
+
+A word that changes within a few picoseconds of the read can still be caught in part, because its five
+bits cross the input inverters' threshold at slightly different times. The model bench's read probe at
+the slow corner met this with 16 changing to 12 at 5.25 cycles after the edge, and the divider made one
+cycle of 6. The bench had taken any cycle of neither word as a broken run and stopped. It now counts a
+partial read as late, so the read instant it gives the model is the last arrival at which the whole word
+is taken, and only a cycle shorter than 2 or longer than 31 fails the run.
