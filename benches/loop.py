@@ -2,6 +2,7 @@
 import functools
 import json
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -102,6 +103,10 @@ def cosim_library(corner, name):
     built = ROOT / "build" / "cosim" / f"{name}.so"
     if not built.is_file():
         raise sim.SimulationError(f"{built} is missing: run make build")
+    # A library older than its RTL runs the old logic without any error, so make is asked first.
+    current = subprocess.run(["make", "-q", str(built.relative_to(ROOT))], cwd=ROOT, capture_output=True)
+    if current.returncode:
+        raise sim.SimulationError(f"{built} is older than its sources: run make build")
     if not link.exists():
         link.symlink_to(built)
     return f"./{name}.so"

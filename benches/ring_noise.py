@@ -26,13 +26,15 @@ SWEEP = 1e3 * 10 ** (np.arange(81) / 10)         # up to 100 GHz, for the white 
 STAGES = ("p1", "p2", "p3", "p4")
 SUPPLY = "vring"
 KICK_START = 2e-9
-STEPS_PER_CYCLE = 200
+# At 200 steps a cycle the fast corner's half-charge kicks missed half the shift by 5 fs, 4 to
+# 9% of it, and the shifts themselves moved 3 to 5% from the 400-step figures.
+STEPS_PER_CYCLE = 400
 KICK_GAP = 0.5e-9           # least time from one kick to the next
 KICK_SKIP = 0.12e-9         # edges this soon after a kick are left out of the fit
 KICKS_PER_STAGE = 7         # spread over the cycle, plus one at the stage's own edge
 SUPPLY_KICKS = 5
-STAGE_CHARGE = 4e-15        # a few % of a stage's charge swing
-SUPPLY_CHARGE = 10e-15
+STAGE_CHARGE = 8e-15        # under a tenth of a stage's charge swing
+SUPPLY_CHARGE = 20e-15
 SEED = 1
 
 # CHECKS

@@ -200,3 +200,20 @@ def test_delayed_edges_missing_edge_fails():
     clock = np.delete(pads + 0.8e-9, 2)
     with pytest.raises(sim.SimulationError):
         loop.delayed_edges(pads, clock)
+
+
+# CO-SIMULATION LIBRARIES
+
+def test_library_older_than_its_sources_fails(tmp_path, monkeypatch):
+    import subprocess
+    import types
+    calls = []
+
+    def make(arguments, **options):
+        calls.append(arguments)
+        return subprocess.CompletedProcess(arguments, 1)
+    monkeypatch.setattr(loop.subprocess, "run", make)
+    monkeypatch.setattr(Path, "is_file", lambda self: True)
+    with pytest.raises(sim.SimulationError, match="older than its sources"):
+        loop.cosim_library(types.SimpleNamespace(folder=tmp_path), "loop_logic")
+    assert calls[0][:2] == ["make", "-q"]

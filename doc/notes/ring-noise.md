@@ -11,7 +11,7 @@ from `.noise` at bias points taken from the same cycle. Every figure below is su
 The oscillator is the tuning bench's deck (bias, DAC and ring, with the estimated clock inputs of the
 divider and the clock gate on the outputs) at one band and code.
 
-- ISF. One transient carries 40 charge kicks, 4 fC on the stage outputs p1 to p4 and 10 fC on vring,
+- ISF. One transient carries 40 charge kicks, 8 fC on the stage outputs p1 to p4 and 20 fC on vring,
   as 3 ps trapezoids from one PWL source a node. The phases come from a seeded draw, spread over the
   cycle, plus one kick at each stage's own edge. A second run has the same PWL sources at zero
   current, so both runs have the same breakpoints and the same steps. A breakpoint alone moved the
@@ -48,12 +48,20 @@ Each run checks itself and fails otherwise:
 | n1 against p1 half a cycle away | within 10% + 3 fs | +0.2% | -1.4% | +3.6% |
 | device contributions against the total of the `.noise` run | 0.1% | met | met | met |
 
-The transients use fixed steps of a 200th of a period with truncation-error control off. With the
+The transients use fixed steps of a 400th of a period with truncation-error control off. With the
 control on, the fast corner's steps were cut differently in the two runs after the first kick, and
 their edge differences scattered by up to 20 fs about the kicks' steps. With 2 ps steps the fast
 corner's shifts differed from those at 1 ps by up to 10 fs. A fixed step can land within a rounding error of a kick's breakpoint, and ngspice
 then stops with "timestep too small" (it happened at tt, band 7, code 165). Both runs are then made
 once more with steps 3% shorter.
+
+The ring fed by its resistor failed the half-charge check at the fast corner with 4 fC and 10 fC kicks
+and a 200th of a period (0.449 on p1 and 0.545 on vring). Both missed half the whole shift by about
+5 fs, whatever the charge, so the error was the step's and not the ring's. Runs at band 6, code 165
+(ff), band 8, code 145 (tt) and band 11, code 120 (ss) with twice the charge and half the step gave
+0.504 and 0.495 at ff, 0.493 and 0.503 at tt, and 0.494 and 0.503 at ss (p1, vring). The shifts at ff
+moved by 3 to 5% from the 200-step figures. The bench now uses the doubled charges and the 400th of a
+period, which doubles the cost of the two kick runs.
 
 ## Results
 
@@ -138,6 +146,10 @@ The design failures that the review found are still in the landed blocks:
   ring), the band switches and the tune nodes, and gate current noise. The DAC's code inverters are in.
 
 ## Cost
+
+With a 400th of a period the whole ring noise run takes about 250 s at tt and ss (scratch runs of
+the bench at the settings above, with three other ngspice runs sharing the cores). The figures below
+are those of the 200-step runs.
 
 CPU (user and system of the ngspice runs) a corner, measured with 7 to 9 other ngspice runs sharing
 the 8 cores: 176 s at ss, 188 s at ff, 185 s at tt band 8 and 233 s at tt band 7, where the retry after
