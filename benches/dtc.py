@@ -64,7 +64,7 @@ def bench_deck(corner, sources, stop):
         "",
         OPTIONS,
         STEP,
-        f".tran 20p {stop:.9g} 0 20p",
+        sim.tran(20e-12, stop, 20e-12),
         ".end",
     ])
 

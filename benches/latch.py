@@ -120,7 +120,7 @@ def divider_deck(corner, edges, stop, title):
         lines += reference_driver(f"reference_{name}", f"clock_{name}", edges[name])
     lines += latches({name: f"clock_{name}" for name in LATCHES})
     # The divider's dynamic nodes have no DC solution, so it starts from zero.
-    lines += [OPTIONS, f".tran {DIVIDER_STEP:.4e} {stop:.9e} 0 {DIVIDER_STEP:.4e} uic", ".end"]
+    lines += [OPTIONS, sim.tran(DIVIDER_STEP, stop, DIVIDER_STEP, uic=True), ".end"]
     return "\n".join(lines)
 
 
@@ -142,7 +142,7 @@ def sweep_deck(corner, clock_edges, div_moves, stop, title):
         "Cw_div div vss {0.15f*wire}",
         *latches({name: "clock" for name in LATCHES}),
         OPTIONS,
-        f".tran {SWEEP_STEP:.4e} {stop:.9e} 0 {SWEEP_STEP:.4e}",
+        sim.tran(SWEEP_STEP, stop, SWEEP_STEP),
         ".end",
     ]
     return "\n".join(lines)

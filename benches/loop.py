@@ -220,7 +220,7 @@ def reference_buffer_deck(corner, codes):
         "Cflop pd_q vss 0.5f",
         *(f"Cw_{node} {node} vss {{0.15f*wire}}" for node in ("ref_clk", "ref_direct", "vref", "pd_q", "pd_qb")),
         OPTIONS,
-        f".tran 1p {stop:.9g} 0 1p",
+        sim.tran(1e-12, stop, 1e-12),
     ])
     return deck, stop
 
@@ -321,7 +321,7 @@ def settling_run(corner, name, settings, fit, buffer, divider):
         "delay=40p irreversible=2",
         f'+ sim_args=["+high_cycles={high}" "+read_count={count}"]',
         ".option method=trap",
-        f".tran 1p {STOP:.9g} 0 {STAND_IN_STEP:g}",
+        sim.tran(1e-12, STOP, STAND_IN_STEP),
     ])
     values = sim.run(deck, path, STOP, ["v(phase)"], minutes=30)
     edges = phase_edges(values["time"], values["v(phase)"])
@@ -359,7 +359,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name, step=TR
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
         ".option method=trap",
-        f".tran 1p {stop:.9g} 0 {step:g} uic",
+        sim.tran(1e-12, stop, step, uic=True),
     ])
     names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
              + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])
@@ -613,8 +613,12 @@ def main():
     try:
         values = transistor_run(corner, locked, ibias, delay, stop, "transistors")
     except sim.SimulationError as first:
-        print(f"loop: {first}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
+        log = corner.folder / "transistors.log"
+        stepped = log.is_file() and "timestep too small" in log.read_text().lower()
+        print(f"loop: {first}" + (f"; run again at a {RETRY_STEP * 1e12:g} ps step" if stepped else ""), file=sys.stderr)
         try:
+            if not stepped:
+                raise
             values = transistor_run(corner, locked, ibias, delay, stop, "transistors", RETRY_STEP)
         except sim.SimulationError as error:
             print(f"loop: transistor figures not measured: {error}", file=sys.stderr)

@@ -119,7 +119,7 @@ def deck(corner, frequency, events, stop, has_latch, title):
         *(f"Cw_ratio{bit} ratio{bit} vss {{0.15f*wire}}" for bit in range(5)),
         *load(has_latch),
         ".option method=trap",
-        f".tran {step:.4e} {stop:.9e} 0 {step:.4e} uic",
+        sim.tran(step, stop, step, uic=True),
         ".end",
     ])
 

@@ -136,7 +136,7 @@ def latch_deck(corner, offsets):
         "* logic bridge on pd_q, estimated",
         "Cbridge pd_q vss 0.5f",
         ".option method=trap",
-        f".tran 1p {stop:.9g} 0 1p",
+        sim.tran(1e-12, stop, 1e-12),
     ])
     return deck, stop
 

@@ -94,7 +94,7 @@ def ring_sources(netlist):
 
 def with_lines(deck, lines, stop, saved, step=2e-12):
     # Saving only what is read takes a quarter off the run time.
-    lines = [*lines, ".save " + " ".join(saved), f".tran {step:.4g} {stop:.9g}"]
+    lines = [*lines, ".save " + " ".join(saved), sim.tran(step, stop)]
     text, count = re.subn(r"(?m)^\.tran\s.*$", "\n".join(lines), deck)
     if count != 1:
         raise sim.SimulationError("the tuning deck has no single .tran line")

@@ -80,7 +80,7 @@ def deck(corner, band, code):
         f".ic v(xring.p1)=0 v(xring.n1)={corner.vdd:.4g}",
         nodeset(corner.vdd, band, code),
         ".option method=trap",
-        f".tran 2p {STOP:g}",
+        sim.tran(2e-12, STOP),
         ".end",
     ])
 

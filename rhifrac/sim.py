@@ -105,6 +105,14 @@ def spice_number(text):
     return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
 
 
+def tran(step, stop, max_step=None, uic=False):
+    """A .tran line whose stop time reads back as the same float."""
+    line = f".tran {step:.6g} {stop!r}"
+    if max_step is not None:
+        line += f" 0 {max_step:.6g}"
+    return line + (" uic" if uic else "")
+
+
 def deck_stop(deck):
     """Stop time of the deck's one .tran line.
 

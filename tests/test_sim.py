@@ -98,3 +98,8 @@ def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
     values = sim.run("* rc\n.tran 1p 6n\n", tmp_path / "rc.sp", 6e-9, ["v(out)"])
     assert list(values["time"]) == [0, 1e-9, 6e-9]
     assert list(values["v(out)"]) == [0, 0.3, 1]
+
+
+@pytest.mark.parametrize("stop", [1.38649413302e-07, 1.37060957375e-07, 5e-9, 2.0000000000000004e-06])
+def test_tran_line_reads_back_its_stop_time(stop):
+    assert sim.deck_stop(sim.tran(1e-12, stop, 2e-12, uic=True)) == stop
