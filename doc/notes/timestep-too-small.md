@@ -29,3 +29,11 @@ the whole run at commit a28b7a7: the loop bench's transistor run ended at 31.7 n
 small" at a 2 ps longest step, so none of its transistor figures were printed there. The bench now makes
 a stopped run once more at a 1 ps longest step, which costs about twice the CPU of that run at ff only.
 That retry has not been seen to run yet; if it stops too, the transistor rows at ff fail as not measured.
+
+The 1 ps rerun did not decide the slow corner's case in the whole run at commit ddab670. There the
+transistor run reached its stop time, but the deck gave that time to six digits (1.38649e-07 s) while
+the bench checked the data against the unrounded 1.3864941e-07 s, so the run read as one that stopped
+half a picosecond early and no transistor figure was printed. Every bench now writes its .tran line
+through one formatter that prints the stop time in full, and the runner refuses a deck whose stop time
+differs from the one it is asked to check before it starts ngspice. The 1 ps rerun is now made only
+after a log that names a step too small.
