@@ -107,7 +107,7 @@ def spice_number(text):
 
 def tran(step, stop, max_step=None, uic=False):
     """A .tran line whose stop time reads back as the same float."""
-    line = f".tran {step:.6g} {stop!r}"
+    line = f".tran {step:.6g} {float(stop)!r}"
     if max_step is not None:
         line += f" 0 {max_step:.6g}"
     return line + (" uic" if uic else "")

@@ -103,3 +103,4 @@ def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
 @pytest.mark.parametrize("stop", [1.38649413302e-07, 1.37060957375e-07, 5e-9, 2.0000000000000004e-06])
 def test_tran_line_reads_back_its_stop_time(stop):
     assert sim.deck_stop(sim.tran(1e-12, stop, 2e-12, uic=True)) == stop
+    assert sim.deck_stop(sim.tran(np.float64(1e-12), np.float64(stop))) == stop
