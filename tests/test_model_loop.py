@@ -146,3 +146,21 @@ def test_code_firing_after_the_falling_edge_fails(plant):
     assert record.slips.shape == (1,)
     with pytest.raises(loop.LoopError):
         loop.simulate(late, OpenLogic(1, dtc=220), np.array([word(17.0)]), 4)
+
+
+def test_start_at_4p8_ghz_loads_near_the_divided_edge(plant):
+    # With the ratio reset to 16 the sum loaded at FCW 19.2 with the latch input 8.9 cycles out.
+    from rhifrac.model import settings as settings_module
+    fcw = np.array([word(19.2)])
+    values = settings_module.loop_settings(plant, fcw, hold_acquisition=True)
+    record = loop.simulate(plant, LoopLogic(values, 1), fcw, 3000, record=("phase", "latch_input", "running"))
+    load = int(record["running"][:, 0].astype(bool).argmax())
+    assert 0 < load < 32
+    assert np.max(np.abs(record["latch_input"][load - 1:load + 1, 0])) < 1.5
+    assert np.max(np.abs(record["latch_input"][load:load + 16, 0])) < 2
+    late = record["phase"][1500:, 0]
+    index = np.arange(late.size)
+    slope = np.polyfit(index, late, 1)[0]
+    assert abs(slope) / loop.channel_cycles(fcw[0]) * 1e6 < 50
+    assert np.ptp(late - slope * index) < 4
+    assert record.slips[0] == 0
