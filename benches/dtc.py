@@ -20,6 +20,7 @@ CODE_SOURCE = "1k"
 PAD_START = 0.2e-9               # first rising edge of the pad source
 END_CODES = [0, 0, CODES - 1, CODES - 1]
 SEED = 7
+HELD_STRIDE = 8                  # every 8th code and the top one are held for the settle figure
 LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 
 # With a 20 ps ceiling and these tolerances, delays hold to 0.09 ps against a
@@ -198,9 +199,15 @@ def longest_in_use(delay, reach=IN_USE):
     return int(found[0]) if found.size else CODES - 1
 
 
-def worst_difference(dynamic, held):
-    """Largest difference between the delays of one code with the code changing and held."""
-    dynamic, held = _delays(dynamic), _delays(held)
+def worst_difference(dynamic, held, codes=None):
+    """Largest difference between the delays of one code with the code changing and held, over codes."""
+    codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
+    dynamic, held = (np.asarray(values, dtype=float) for values in (dynamic, held))
+    if dynamic.shape != (CODES,) or held.shape != (CODES,) or codes.size == 0:
+        raise ValueError(f"need {CODES} delays each and at least one code")
+    dynamic, held = dynamic[codes], held[codes]
+    if not (np.all(np.isfinite(dynamic)) and np.all(np.isfinite(held))):
+        raise ValueError("a compared code has no finite delay")
     return float(np.max(np.abs(dynamic - held)))
 
 
@@ -232,28 +239,35 @@ def end_codes(values, vdd):
     return delay[1], delay[3], crossing[1] - REFERENCE_PERIOD, fall[1] - REFERENCE_PERIOD
 
 
+def held_codes():
+    """Codes that stay for a second period (a late one for a third) to give the settle figure."""
+    return sorted(set(range(0, CODES, HELD_STRIDE)) | {CODES - 1})
+
+
 def plan(delay_bottom, delay_top, crossing, change):
     """Codes in a seeded random order, each with its number of visits."""
     order = [int(code) for code in np.random.default_rng(SEED).permutation(CODES)]
-    return order, [visits(code, delay_bottom, delay_top, crossing, change) for code in order]
+    held = set(held_codes())
+    return order, [visits(code, delay_bottom, delay_top, crossing, change) if code in held else 1 for code in order]
 
 
 def split_visits(values, order, count, combine=None):
     """Per-code values of a sweep that opens with one warm-up period.
 
-    Returns the first, second and last visit of each code, indexed by code,
-    or combine over all of its visits if combine is given.
+    Returns the first, second and last visit of each code, indexed by code, with NaN as the
+    second of a code met once, or combine over all of its visits if combine is given.
     """
     values = np.asarray(values, dtype=float)
     if len(order) != CODES or sorted(order) != list(range(CODES)) or len(count) != CODES:
         raise ValueError(f"the order must hold each of the {CODES} codes once, with a count each")
-    if any(repeat not in (2, 3) for repeat in count) or values.size != 1 + sum(count):
-        raise ValueError("each code needs two or three visits, and one value a period")
+    if any(repeat not in (1, 2, 3) for repeat in count) or values.size != 1 + sum(count):
+        raise ValueError("each code needs one to three visits, and one value a period")
     first, second, last = (np.empty(CODES) for _ in range(3))
     combined = np.empty(CODES)
     cycle = 1
     for code, repeat in zip(order, count):
-        first[code], second[code], last[code] = values[cycle], values[cycle + 1], values[cycle + repeat - 1]
+        first[code], last[code] = values[cycle], values[cycle + repeat - 1]
+        second[code] = values[cycle + 1] if repeat > 1 else np.nan
         if combine is not None:
             combined[code] = combine(values[cycle:cycle + repeat])
         cycle += repeat
@@ -277,14 +291,15 @@ def analyse(values, order, count, vdd, change):
     starts = measure.crossing_times(time, values["v(ref_in)"], level, "rising")[:cycles]
     high = high_times(time, values["v(ref_clk)"], level, starts[1:])
     after, held, during = split_visits(delay, order, count)
+    compared = [code for code, repeat in zip(order, count) if repeat > 1]
     least_high = split_visits(np.append(np.nan, high), order, count, np.min)
 
     window = (time >= starts[1]) & (time <= starts[-1])
     used = time[window]
     power = -np.trapezoid(values["i(vbuffer)"][window], used) / (used[-1] - used[0]) * vdd
     return {
-        "held": held,
-        "settle": max(worst_difference(after, held), worst_difference(during, held)),
+        "delay": after,
+        "settle": max(worst_difference(after, held, compared), worst_difference(during, held, compared)),
         "high": least_high,
         "unclean": unclean_windows(time, values["v(ref_clk)"], LOW * vdd, HIGH * vdd, starts[1:]),
         "power": power,
@@ -299,10 +314,11 @@ def sweep(corner):
     delay_bottom, delay_top, crossing, direct_fall = end_codes(values, corner.vdd)
     change = direct_fall + BRIDGE_DELAY
 
-    # Each code follows a change at the logic's instant (first visit) and is
-    # then held for a whole period (second visit). A code whose edge may come
-    # after the change instant sees the next change in its own period, so it
-    # gets a third visit and the held delay comes from the second.
+    # Each code follows a change at the logic's instant, as in the loop, and
+    # its delay is taken there. The held codes then stay for a whole period
+    # (second visit). A held code whose edge may come after the change instant
+    # sees the next change in its own period, so it gets a third visit and the
+    # held delay comes from the second.
     order, count = plan(delay_bottom, delay_top, crossing, change)
     codes = [0]
     for code, repeat in zip(order, count):
@@ -312,14 +328,14 @@ def sweep(corner):
 
 
 def dtc_delays(corner):
-    """Held delay of every code from ref_in to ref_clk, in seconds, indexed by code."""
-    return sweep(corner)["held"]
+    """Delay of every code from ref_in to ref_clk just after its change, in seconds, indexed by code."""
+    return sweep(corner)["delay"]
 
 
 def dtc(corner):
     result = sweep(corner)
-    figures = dtc_figures(result["held"])
-    longest = longest_in_use(result["held"])
+    figures = dtc_figures(result["delay"])
+    longest = longest_in_use(result["delay"])
     print(f"dtc_span_ps = {figures['span'] * 1e12:.2f}")
     print(f"dtc_lsb_ps = {figures['lsb'] * 1e12:.4f}")
     print(f"dtc_inl_pct = {figures['inl_pct']:.3f}")

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rhifrac import measure, sim  # noqa: E402
 
 FREQUENCIES = (3.0e9, 3.6e9, 4.8e9, 7.0e9)
-PROBE_FREQUENCY = 4.8e9
 LOOP_RATIOS = range(10, 25)
 RANGE = (8, 31)
 START_WORD = 16
@@ -41,10 +40,7 @@ SEQUENCES = {
     7.0e9: EDGE_SEQUENCE + RANGE_SEQUENCE,
 }
 
-# read instant search
-PROBE_OLD, PROBE_NEW = 16, 12
-PROBE_SPAN = (4.5, 6.5)
-PROBE_STEPS = 4
+START_UP_CYCLES = 30         # the first div edge comes after about 18
 
 # Until latch.sp exists, the latch input is estimated as 1 fF. The clock gate
 # shares the ring output and is not in this bench, so its input is estimated.
@@ -139,16 +135,20 @@ def divider_edges(corner, frequency, events, stop, has_latch, name):
 
 
 def reference_edge(corner, frequency, has_latch):
-    """A div rising edge after start-up that begins a whole cycle of START_WORD."""
+    """The div rising edge that ends the divider's start-up, where whole cycles of START_WORD begin.
+
+    The counter starts from zero and its first edge comes after 17.5 to 18.1 cycles at every
+    corner. Whole cycles follow from the second edge on, and the sweep counts the first of them,
+    so a start-up that ran longer shows there as a count error.
+    """
     period = 1 / frequency
-    stop = 0.1e-9 + (36 + 2 * START_WORD) * period
+    stop = 0.1e-9 + (START_UP_CYCLES + 2) * period
     _, rising, _ = divider_edges(corner, frequency, [(0.0, START_WORD)], stop, has_latch,
                                  f"start_{frequency / 1e9:.1f}ghz")
-    cycles = np.round(np.diff(rising) / period)
-    whole = np.flatnonzero(cycles == START_WORD)
-    if whole.size == 0:
-        raise sim.SimulationError(f"no steady ratio {START_WORD} at {frequency / 1e9:.1f} GHz: {cycles}")
-    return rising[whole[0]]
+    later = rising[rising > 2 * period]
+    if later.size == 0:
+        raise sim.SimulationError(f"no div edge within {START_UP_CYCLES} cycles at {frequency / 1e9:.1f} GHz")
+    return later[0]
 
 
 def schedule(start, frequency, sequence):
@@ -189,35 +189,6 @@ def sweep(corner, frequency, start, has_latch):
     return errors, min(highs), min(lows)
 
 
-def read_instant(corner, start, has_latch):
-    """Where, in input cycles after div rises, the divider takes its word.
-
-    Each probe changes the word for the second cycle at one arrival, and the
-    cycle's length tells whether the change came before the read.
-    """
-    frequency = PROBE_FREQUENCY
-    period = 1 / frequency
-    early, late = PROBE_SPAN
-    for step in range(PROBE_STEPS):
-        arrival = (early + late) / 2
-        edge = start + START_WORD * period
-        events = [(0.0, PROBE_OLD), (edge + arrival * period, PROBE_NEW)]
-        stop = edge + (max(PROBE_OLD, PROBE_NEW) + 1) * period
-        _, rising, _ = divider_edges(corner, frequency, events, stop, has_latch, f"probe_{step}")
-        rising = rising[rising > edge - period / 2]
-        if rising.size < 2:
-            raise sim.SimulationError(f"probe at {arrival:.3f} cycles: no whole cycle")
-        length = round((rising[1] - rising[0]) / period)
-        if length == PROBE_NEW:
-            early = arrival
-        elif length == PROBE_OLD:
-            late = arrival
-        else:
-            # a change inside the latch's aperture leaves a mixed word
-            return arrival
-    return (early + late) / 2
-
-
 def main():
     corner = sim.corner()
     corner.header.read_text()
@@ -229,21 +200,18 @@ def main():
         print(f"note: the latch input is estimated as {LATCH_INPUT * 1e15:g} fF", file=sys.stderr)
 
     errors, high, low = 0, [], []
-    starts = {}
     for frequency in FREQUENCIES:
-        starts[frequency] = reference_edge(corner, frequency, has_latch)
-        count, least_high, least_low = sweep(corner, frequency, starts[frequency], has_latch)
+        start = reference_edge(corner, frequency, has_latch)
+        count, least_high, least_low = sweep(corner, frequency, start, has_latch)
         print(f"note: {frequency / 1e9:.1f} GHz: {count} errors, high {least_high:.3f}, low {least_low:.3f} cycles",
               file=sys.stderr)
         errors += count
         high.append(least_high)
         low.append(least_low)
-    read = read_instant(corner, starts[PROBE_FREQUENCY], has_latch)
 
     print(f"count_errors = {errors}")
     print(f"min_high_cycles = {min(high):.3f}")
     print(f"min_low_cycles = {min(low):.3f}")
-    print(f"read_count = {read:.2f}")
 
 
 if __name__ == "__main__":

@@ -37,6 +37,8 @@ def block_runs(corner, clock):
     channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
     model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
     divider = model_blocks.divider(corner)
+    print(f"div_high_cycles = {divider[0]:.3f}")
+    print(f"div_read_cycles = {divider[1]:.3f}")
     ends = model_blocks.dtc_ends(corner)
     clock.lap("blocks")
 

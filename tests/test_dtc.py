@@ -178,6 +178,8 @@ def test_visits_garbled():
     with pytest.raises(ValueError):
         dtc.split_visits(values, order[:-1] + [0], count)
     with pytest.raises(ValueError):
+        dtc.split_visits(values, order, [4] + count[1:-1] + [1])
+    with pytest.raises(ValueError):
         dtc.split_visits(values, order, [1] + count[1:])
 
 
@@ -199,3 +201,37 @@ def test_third_visit_only_for_late_codes():
     assert dtc.visits(140, 0.2e-9, 3.2e-9, 0.25e-9, 2.4e-9) == 2      # edge at 2.10 ns
     assert dtc.visits(160, 0.2e-9, 3.2e-9, 0.25e-9, 2.4e-9) == 3      # edge at 2.33 ns, inside the margin
     assert dtc.visits(255, 0.2e-9, 3.2e-9, 0.25e-9, 2.4e-9) == 3
+
+
+def test_codes_met_once_have_no_second_visit():
+    order = list(range(dtc.CODES))
+    count = [2 if code in (0, 7) else 1 for code in order]
+    values = [np.nan]
+    for code, repeat in zip(order, count):
+        values += [code + 0.1, code + 0.2][:repeat]
+    first, second, last = dtc.split_visits(values, order, count)
+    assert first == pytest.approx(CODES + 0.1)
+    assert second[[0, 7]] == pytest.approx([0.2, 7.2])
+    assert np.isnan(second[1]) and last[1] == pytest.approx(1.1)
+
+
+def test_plan_meets_every_code_once_and_holds_a_spread():
+    order, count = dtc.plan(0.2e-9, 3.2e-9, 0.25e-9, 2.4e-9)
+    assert sorted(order) == list(range(dtc.CODES))
+    held = {code for code, repeat in zip(order, count) if repeat > 1}
+    assert held == set(dtc.held_codes())
+    assert {0, 8, 128, 248, 255} <= held and 1 not in held
+    assert dict(zip(order, count))[255] == 3 and dict(zip(order, count))[0] == 2
+    assert sum(count) < 1.3 * dtc.CODES
+
+
+def test_settle_compares_only_the_held_codes():
+    after = np.linspace(0, 2e-9, dtc.CODES)
+    held = np.full(dtc.CODES, np.nan)
+    held[[0, 8]] = after[[0, 8]] + np.array([0.1e-12, -0.3e-12])
+    assert dtc.worst_difference(after, held, [0, 8]) == pytest.approx(0.3e-12)
+    assert dtc.worst_difference(held, after, [8, 0]) == pytest.approx(0.3e-12)
+    with pytest.raises(ValueError):
+        dtc.worst_difference(after, held, [0, 8, 16])
+    with pytest.raises(ValueError):
+        dtc.worst_difference(after, held, [])

@@ -30,3 +30,7 @@ the slow corner met this with 16 changing to 12 at 5.25 cycles after the edge, a
 cycle of 6. The bench had taken any cycle of neither word as a broken run and stopped. It now counts a
 partial read as late, so the read instant it gives the model is the last arrival at which the whole word
 is taken, and only a cycle shorter than 2 or longer than 31 fails the run.
+
+The divider bench no longer probes the read instant, to save its CPU time. The model bench probes it at
+4.2 GHz at every corner with three runs and prints it as div_read_cycles (5.375 cycles at tt and ff and
+5.125 at ss in the whole run at commit b975c78, where the partial read above set the slow corner's).
