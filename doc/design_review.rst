@@ -355,4 +355,5 @@ reading and by reference-rate NumPy runs of its equations. No circuit was simula
      - Margin (spur)
      - The code changes just after the ref_clk edge and settles in the low half of ref_in.
      - The DTC bench changes the code on the falling edge of ``out_direct`` and prints the worst
-       difference against the held code (``dtc_settle``, at most 0.5 ps) at every corner.
+       difference against the held code (``dtc_settle``, at most 0.5 ps) at every corner, for
+       every 8th code and the top code, which are held for a second period.

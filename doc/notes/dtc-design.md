@@ -18,3 +18,15 @@ Failures met, with the fix for each:
 The INL over all 127 codes is 1.11% of a 4.8 GHz period at the slow corner, over the 1% aim. The range
 of codes in use is limited to one period by the gain register, and the INL over that range was not
 measured.
+
+## Sweep
+
+The DTC bench meets every code once, in a seeded random order, with the code changed on the fall of
+out_direct as the logic changes it, and takes that delay for the span, INL and monotonicity rows. Every
+8th code and the top code then stay for a second period (a third for a code whose edge may come after
+the next change), and the worst difference between their delays just after the change and held is the
+settle figure. The bench first held every code, which took 563 periods and about 18 CPU minutes a corner.
+The present sweep takes about 300. At ss the two sweeps gave a span of 2926.96 and 2927.11 ps, a window
+INL of 0.278 and 0.280% and the same settle figure of 0.148 ps (runs of the DTC bench at commit b975c78
+and 170159d, schematic). The power figure rose from 39.9 to 46.7 uW, because the code now changes in
+almost every period.
