@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import functools
 import json
 import resource
@@ -44,7 +45,7 @@ FIRST_EDGE = 2e-9
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
 LEAD_CYCLES = 9                       # the load on the eighth fall, with one to spare
-TRANSISTOR_STEP = 2e-12               # the longest step at which the whole top runs reliably
+TRANSISTOR_STEP = 1.5e-12             # at 2 ps the top stops with a step too small at ff, as the divider bench does
 RETRY_STEP = 1e-12                    # after a stop with the time step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
@@ -342,6 +343,26 @@ def phase_edges(time, phase):
 
 # CYCLES ON TRANSISTORS
 
+def transistor_attempts(corner, settings, ibias, delay, stop):
+    """The transistor run and the reason it failed, if it did.
+
+    A run that stops with "timestep too small" is made once more at a shorter longest step.
+    A run that fails again leaves the transistor figures and model_error_pct unprinted, so
+    their rows fail as not measured while the settling figures stand.
+    """
+    try:
+        return transistor_run(corner, settings, ibias, delay, stop, "transistors"), None
+    except sim.SimulationError as first:
+        log = corner.folder / "transistors.log"
+        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            return None, str(first)
+        print(f"loop: {first}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
+    try:
+        return transistor_run(corner, settings, ibias, delay, stop, "transistors", RETRY_STEP), None
+    except sim.SimulationError as error:
+        return None, str(error)
+
+
 def transistor_run(corner, settings, ibias, reference_delay, stop, name, step=TRANSISTOR_STEP):
     path = corner.folder / f"{name}.sp"
     deck = "\n".join([
@@ -571,6 +592,20 @@ def main():
     print(f"dtc_step_ps = {dtc_step * 1e12:.4f}")
     clock = lap("align", clock)
 
+    # TRANSISTORS
+    # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
+    # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
+    # cycles, so the decisions first alternate some edges on. The model loads on the eighth fall
+    # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
+    # The run needs nothing from the settling runs, so it goes on beside them.
+    locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
+    if locked["preset_code"] != probe_settings["preset_code"]:
+        ibias = bias_point(corner, locked["preset_code"])
+    delay = first_divider + ALIGN_CYCLES / probe_hz - table[0] - buffer["pad_s"]
+    stop = delay + (LEAD_CYCLES + agreement.LEAST_CYCLES + 0.6) * REFERENCE_PERIOD
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    transistors = pool.submit(transistor_attempts, corner, locked, ibias, delay, stop)
+
     # SETTLING RUNS
     offset = start_offset(fit["lock_code"], CODE_OFFSET)
     settle = settings_at(FCW, fit, fit["lock_code"] + offset, dtc_step, PML_PRESET)
@@ -596,34 +631,12 @@ def main():
     print(f"top_phase_span_cycles = {top_span:.3f}")
     clock = lap("settling_top", clock)
 
-    # TRANSISTORS
-    # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
-    # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
-    # cycles, so the decisions first alternate some edges on. The model loads on the eighth fall
-    # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
-    locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
-    if locked["preset_code"] != probe_settings["preset_code"]:
-        ibias = bias_point(corner, locked["preset_code"])
-    delay = first_divider + ALIGN_CYCLES / probe_hz - table[0] - buffer["pad_s"]
-    cycles = LEAD_CYCLES + agreement.LEAST_CYCLES
-    # At the fast corner the top can stop with "timestep too small", so a stopped run is made once
-    # more at a shorter longest step. A run that stops again leaves the transistor figures and
-    # model_error_pct unprinted, so their rows fail as not measured while the settling figures stand.
-    stop = delay + (cycles + 0.6) * REFERENCE_PERIOD
-    try:
-        values = transistor_run(corner, locked, ibias, delay, stop, "transistors")
-    except sim.SimulationError as first:
-        log = corner.folder / "transistors.log"
-        stepped = log.is_file() and "timestep too small" in log.read_text().lower()
-        print(f"loop: {first}" + (f"; run again at a {RETRY_STEP * 1e12:g} ps step" if stepped else ""), file=sys.stderr)
-        try:
-            if not stepped:
-                raise
-            values = transistor_run(corner, locked, ibias, delay, stop, "transistors", RETRY_STEP)
-        except sim.SimulationError as error:
-            print(f"loop: transistor figures not measured: {error}", file=sys.stderr)
-            print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
-            return
+    values, failure = transistors.result()
+    pool.shutdown()
+    if failure:
+        print(f"loop: transistor figures not measured: {failure}", file=sys.stderr)
+        print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
+        return
     clock = lap("transistors", clock)
     checks = transistor_checks(corner, values, READ_CYCLES)
     log = cycle_log(corner, "transistors_cycles.log")

@@ -37,3 +37,11 @@ half a picosecond early and no transistor figure was printed. Every bench now wr
 through one formatter that prints the stop time in full, and the runner refuses a deck whose stop time
 differs from the one it is asked to check before it starts ngspice. The 1 ps rerun is now made only
 after a log that names a step too small.
+
+At the fast corner the whole top stopped again at 31.7 ns in the next whole run, at a 2 ps longest step
+and at 1.9 ps, just after div rose while ref_clk was high, and ran past that point at 1.5 ps (runs of
+the transistor deck cut at 34 ns, in a scratch folder). The divider bench had met the same limit with
+the buffered latch as its load. The transistor run therefore uses a 1.5 ps longest step at every
+corner, which costs about a third more CPU at tt and ss than 2 ps and less at ff than a stopped run
+with its rerun. It runs beside the two settling runs, since it needs nothing from them, so the loop
+bench takes about as long as its transistor run.
