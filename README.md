@@ -28,28 +28,25 @@ synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verila
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn) or, where the source says so, a model
-estimate on schematic block runs. They come from the whole run of `.ci/run` at commit a28b7a7 in a clean
-clone, read from its run folders; a cell marked "not read" had not finished when this page was written.
+The run behind these figures is the whole run of `.ci/run` at commit 81cf149 in a clean clone with an
+empty HOME. Every figure comes from the schematic (nothing is drawn yet), and the jitter and spur rows are
+model estimates on schematic block runs made at each corner. The datasheet holds the longer table.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
 | lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.690 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.8 | at least 20 | tuning, schematic |
-| K_dco at 4.2 GHz (MHz per code) | 2.45 | 1.96 | 3.35 | | tuning, schematic |
-| locked frequency error, last 1 µs (ppm) | 0.86 | 26.5 | 21.9 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span, last 1 µs (cycles) | 0.44 | 0.55 | 0.54 | at most 4 | loop, settling run on fitted stand-ins |
-| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | not read | 0 | mmd, schematic |
-| div high after its edge, least (cycles) | 5.003 | 5.003 | not read | at least 5 | mmd, schematic |
-| div low before its edge, least (cycles) | 4.992 | 4.991 | not read | at least 5, open | mmd, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | not read | not measured | at most 5 | model estimate |
-| worst fractional spur (dBc) | −34.1 | not read | −32.6 | at most −35, open | model estimate |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 15.65 | 8.89 | 26.22 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.42 | 0.50 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
+| model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
+| DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
+| worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
-The DTC, latch, transistor-cycle and agreement figures of this run were not read before this page was
-written; `doc/notes/dtc-design.md`, the latch notes, `doc/notes/loop-run-time.md` and
-`doc/notes/jitter-and-spur-attempts.md` hold the figures of the runs that designed them. The stretch
-rows at doubled wire loads move the tuning figures by under 0.3%.
+The spur row stays open after three recorded attempts, about 1 dB short at every corner
+(`doc/notes/jitter-and-spur-attempts.md`). The divider's low time at ratio 10 is 4.99 cycles against 5.
 
 The closed loop is judged by the two runs that the specification allows when the whole loop on
 transistors would take over 30 minutes a corner (it takes hours, see `doc/notes/loop-run-time.md`): a
@@ -67,7 +64,7 @@ plot into `build/`.
 ![Phase noise by source at the typical corner](doc/plots/phase_noise_tt.png)
 
 The phase-noise plot is a model estimate drawn by the model bench (`benches/model.py`) into its run
-folder, here from `signoff sim signoff/rhifrac.toml model --corner tt_0v70_25c` at commit 283956e.
+folder, here the typical corner's folder of the whole run at commit 81cf149.
 
 ## Set-up and use
 

@@ -64,31 +64,42 @@ corner, for a 5 MHz loop.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit a28b7a7 in a clean clone, read from its run
-folders. Each names its bench and whether it is from the schematic or a model estimate; "not read" marks
-a cell whose run had not finished when this page was written.
+The figures come from the whole run of `.ci/run` at commit 81cf149 in a clean clone with an empty HOME,
+read from its run folders. Each names its bench and whether it is from the schematic or a model estimate
+on schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted
+layout.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
 | lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.690 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.8 | at least 20 | tuning, schematic |
-| K_dco at 4.2 GHz (MHz per code) | 2.45 | 1.96 | 3.35 | | tuning, schematic |
-| locked frequency error, last 1 µs (ppm) | 0.86 | 26.5 | 21.9 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span, last 1 µs (cycles) | 0.44 | 0.55 | 0.54 | at most 4 | loop, settling run on fitted stand-ins |
-| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | not read | 0 | mmd, schematic |
-| div high after its edge, least (cycles) | 5.003 | 5.003 | not read | at least 5 | mmd, schematic |
-| div low before its edge, least (cycles) | 4.992 | 4.991 | not read | at least 5, open | mmd, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | not read | not measured | at most 5 | model estimate |
-| worst fractional spur (dBc) | −34.1 | not read | −32.6 | at most −35, open | model estimate |
+| K_dco at 4.2 GHz, whole top (MHz per code) | 2.47 | 1.96 | 2.95 |  | loop, schematic |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 15.65 | 8.89 | 26.22 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.42 | 0.50 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.8 GHz from reset (ppm) | 8.65 | 26.10 | 5.86 |  | loop, settling run on fitted stand-ins |
+| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
+| decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
+| model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
+| DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
+| DTC INL over one period of codes (% of a 4.8 GHz period) | 0.36 | 0.28 | 0.45 | at most 1 | dtc, schematic |
+| DTC settling at the code change (ps) | 0.029 | 0.148 | 0.027 | at most 0.5 | dtc, schematic |
+| latch kickback on div (mV) | 1.8 | 1.2 | 2.6 | at most 50 | latch, schematic |
+| divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
+| div high after its edge, least (cycles) | 5.003 | 5.003 | 5.003 | at least 5 | mmd, schematic |
+| div low before its edge, least (cycles) | 4.992 | 4.991 | 4.993 | at least 5, open | mmd, schematic |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
+| tracking bandwidth chosen (kHz) | 556 | 415 | 310 |  | model estimate |
+| worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
 The jitter and spur rows have three recorded attempts (`doc/notes/jitter-and-spur-attempts.md`). With
 the DTC cancelling the modulator's error, the repaired DAC and ring feed, and fine PML steps in tracking,
-the model gives 1.35 ps at the typical corner, and the worst spur stays at −32.6 to −34.1 dBc.
+the model gives 1.35 to 1.63 ps over the corners against 5 ps, and the worst spur stays at −33.8 to
+−34.2 dBc against −35 dBc.
 
 ## Not built yet
 
 The cold start, the band search, sequencer, lock and loss-of-reference detection, monitor and register
 block, the logic bench and the OpenROAD flow, the gate, power and prescaler benches, and the planted faults
 of the gate and the logic. Each stands in `signoff/pending` with its reason, as do the spur row, the
-jitter row at the fast corner and the two missed self-tests of the agreement metric.
+divider's low time and the two missed self-tests of the agreement metric.

@@ -216,22 +216,23 @@ The spur sweep is set by the logic mirror, about 0.4 ms a reference cycle whatev
 ## Jitter of attempts 2 and 3 with the ring's noise
 
 The ring noise bench first looked for a PMOS header and refused the resistor-fed ring. It now takes the
-feed resistor as the header source, and the model bench then prints the whole jitter. Run: the whole
-sign-off run of `.ci/run` at commit a28b7a7 in a clean clone (model bench), model estimates on schematic
-block runs.
+feed resistor as the header source. At the fast corner its half-charge check then failed, from the error
+of its fixed steps rather than from the ring (see the note on the ring's noise), and it now kicks with
+twice the charge at half the step. Run: the whole run of `.ci/run` at commit 81cf149 in a clean clone
+(model bench), model estimates on schematic block runs made at each corner.
 
 | ps rms, 10 kHz to 100 MHz at 4.2 GHz | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| attempt 3, fine steps in tracking, best gear | 1.35 at 556 kHz | SS_FINE | not measured |
-| ring, feed, DAC, bias (fine steps) | 0.67, 0.15, 0.08, 0.00 | SS_PARTS | not measured |
-| quantizer, DAC sigma-delta (fine steps) | 1.06, 0.47 | SS_Q | not measured |
-| attempt 2, whole steps, best gear | 3.32 at 97 kHz | SS_WHOLE | not measured |
+| attempt 3, fine steps in tracking, best gear | 1.35 at 556 kHz | 1.63 at 415 kHz | 1.36 at 310 kHz |
+| ring, feed, DAC, bias (fine steps) | 0.67, 0.15, 0.08, 0.00 | 0.86, 0.22, 0.10, 0.00 | 0.73, 0.18, 0.10, 0.00 |
+| quantizer, DAC sigma-delta (fine steps) | 1.06, 0.47 | 1.31, 0.38 | 0.98, 0.57 |
+| attempt 2, whole steps, best gear | 3.34 at 97 kHz | 3.43 at 97 kHz | 3.05 at 73 kHz |
 
-At ff the ring noise bench stops on its own linearity check: half the kick charge shifted the edges by
-0.54 of the whole charge's shift, against 0.5 within 5%, so no jitter is printed there and the row
-stays open. The spur sweep in that run ran in the default 85 kHz tracking gear, and its worst line
-was −32.6 dBc on the integer + 10 kHz channel in fine steps.
+Attempt 3 meets the jitter row at every corner with a margin of 3 times. The quantizer is the largest
+part at the chosen gears, and the ring the next.
 
-With the ring's noise in, attempt 3 meets the jitter row at the corners measured, and its spur row
-stays missed by 0.9 dB at tt (the acquisition gear's 1/3 line) and by 2.4 dB at ff. After three
-attempts the spur row stays unmet with its best figure.
+The spur sweep of the same run gives −34.08 dBc at tt and −34.23 dBc at ss (a 30.5 kHz line on the
+1/3 + 21 words channel in the acquisition gear, floor −49 dBc in its bin), and −33.82 dBc at ff (the
+10 kHz line of the integer + 21 words channel in the 310 kHz tracking gear, floor −59 dBc). Whole steps
+in tracking give −27.4 to −29.4 dBc. After three attempts the spur row stays unmet by about 1 dB at
+every corner, with attempt 3 as its best figure.
