@@ -45,12 +45,12 @@ model estimates on schematic block runs made at each corner. The datasheet holds
 | jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
 | worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
-The spur row stays open after three recorded attempts, about 1 dB short at every corner
-(`doc/notes/jitter-and-spur-attempts.md`). The divider's low time at ratio 10 is 4.99 cycles against 5.
+The spur row stays open after three recorded attempts, about 1 dB short at every corner (note "Jitter
+and spur attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.99 cycles against 5.
 
 The closed loop is judged by the two runs that the specification allows when the whole loop on
-transistors would take over 30 minutes a corner (it takes hours, see `doc/notes/loop-run-time.md`): a
-2 µs settling run of the logic around stand-ins of the oscillator, divider and latch, fitted to
+transistors would take over 30 minutes a corner. It takes hours (note "The whole loop on transistors is
+too slow for CI"), so the two runs are a 2 µs settling run of the logic around stand-ins of the oscillator, divider and latch, fitted to
 transistor runs at that corner, and reference cycles on transistors alone with the logic co-simulated,
 started in lock with a 16-code frequency step, which the model then runs from the same start. The 2 µs
 run with every block on transistors has not been made.

@@ -92,7 +92,7 @@ layout.
 | tracking bandwidth chosen (kHz) | 556 | 415 | 310 |  | model estimate |
 | worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
-The jitter and spur rows have three recorded attempts (`doc/notes/jitter-and-spur-attempts.md`). With
+The jitter and spur rows have three recorded attempts (note "Jitter and spur attempts"). With
 the DTC cancelling the modulator's error, the repaired DAC and ring feed, and fine PML steps in tracking,
 the model gives 1.35 to 1.63 ps over the corners against 5 ps, and the worst spur stays at −33.8 to
 −34.2 dBc against −35 dBc.
