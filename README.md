@@ -50,10 +50,10 @@ and spur attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.
 
 The closed loop is judged by the two runs that the specification allows when the whole loop on
 transistors would take over 30 minutes a corner. It takes hours (note "The whole loop on transistors is
-too slow for CI"), so the two runs are a 2 µs settling run of the logic around stand-ins of the oscillator, divider and latch, fitted to
-transistor runs at that corner, and reference cycles on transistors alone with the logic co-simulated,
-started in lock with a 16-code frequency step, which the model then runs from the same start. The 2 µs
-run with every block on transistors has not been made.
+too slow for CI"), so the two runs are a 2 µs settling run of the logic around stand-ins of the
+oscillator, divider and latch, fitted to transistor runs at that corner, and reference cycles on
+transistors alone with the logic co-simulated, started in lock with a 16-code frequency step, which the
+model then runs from the same start. The 2 µs run with every block on transistors has not been made.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 
