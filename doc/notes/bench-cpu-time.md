@@ -17,8 +17,11 @@ to end in the run folder stands for their CPU time, with eight jobs sharing the 
 | set-up, co-simulation build and unit tests | | | | about 3 | |
 
 The whole `.ci/run` took 44.5 minutes and 234 CPU minutes (user and system time of all its processes,
-from `/usr/bin/time`). That is over the budget of 200 CPU minutes, which keeps a run on a 2-core machine
-near 100 minutes against its limit of 120. On 2 cores this run would take close to 120 minutes.
+from `/usr/bin/time`). A second whole run at commit f8873cc, which differs only in documents, printed the
+same figures and took 51.3 minutes and 256 CPU minutes. The same transistor deck at ff took 27 CPU minutes
+in the first and 34 in the second, so the machine's speed alone moves the totals by about a tenth. Both
+are over the budget of 200 CPU minutes, which keeps a run on a 2-core machine near 100 minutes against
+its limit of 120. On 2 cores these runs would take 117 to 128 minutes.
 
 The loop bench is the largest item. Its transistor run of 33 reference periods with the logic
 co-simulated takes 21 to 26 CPU minutes a corner at a 1.5 ps longest step. At 2 ps it took a quarter
