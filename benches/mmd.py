@@ -40,7 +40,7 @@ SEQUENCES = {
     7.0e9: EDGE_SEQUENCE + RANGE_SEQUENCE,
 }
 
-START_UP_CYCLES = 30         # the first div edge comes after about 18
+START_UP_CYCLES = 30         # the first div edge comes after 14 to 18
 
 # Until latch.sp exists, the latch input is estimated as 1 fF. The clock gate
 # shares the ring output and is not in this bench, so its input is estimated.
@@ -137,8 +137,8 @@ def divider_edges(corner, frequency, events, stop, has_latch, name):
 def reference_edge(corner, frequency, has_latch):
     """The div rising edge that ends the divider's start-up, where whole cycles of START_WORD begin.
 
-    The counter starts from zero and its first edge comes after 17.5 to 18.1 cycles at every
-    corner. Whole cycles follow from the second edge on, and the sweep counts the first of them,
+    The counter starts from zero and its first edge comes after 13.6 to 18.2 cycles over the
+    corners and frequencies. Whole cycles follow from that edge on, and the sweep counts the first of them,
     so a start-up that ran longer shows there as a count error.
     """
     period = 1 / frequency
