@@ -44,9 +44,7 @@ FIRST_EDGE = 2e-9
 # TRANSISTOR RUN
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
-LEAD_CYCLES = 9                       # the load on the eighth fall, with one to spare
-TRANSISTOR_STEP = 1.5e-12             # at 2 ps the top stops with a step too small at ff, as the divider bench does
-RETRY_STEP = 1e-12                    # after a stop with the time step too small
+LEAD_CYCLES = 8                       # the load comes on the eighth fall, and 25 cycles are logged
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
 START = 2e-9                          # ring and divider settled from their initial conditions
@@ -350,20 +348,20 @@ def transistor_attempts(corner, settings, ibias, delay, stop):
     A run that fails again leaves the transistor figures and model_error_pct unprinted, so
     their rows fail as not measured while the settling figures stand.
     """
+    longest, retry = sim.longest_steps(corner)
     try:
-        return transistor_run(corner, settings, ibias, delay, stop, "transistors"), None
+        return transistor_run(corner, settings, ibias, delay, stop, "transistors", longest), None
     except sim.SimulationError as first:
-        log = corner.folder / "transistors.log"
-        if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+        if not sim.stopped_on_step(corner.folder / "transistors.sp"):
             return None, str(first)
-        print(f"loop: {first}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
+        print(f"loop: {first}; run again at a {retry * 1e12:g} ps step", file=sys.stderr)
     try:
-        return transistor_run(corner, settings, ibias, delay, stop, "transistors", RETRY_STEP), None
+        return transistor_run(corner, settings, ibias, delay, stop, "transistors", retry), None
     except sim.SimulationError as error:
         return None, str(error)
 
 
-def transistor_run(corner, settings, ibias, reference_delay, stop, name, step=TRANSISTOR_STEP):
+def transistor_run(corner, settings, ibias, reference_delay, stop, name, step):
     path = corner.folder / f"{name}.sp"
     deck = "\n".join([
         "* rhifrac on transistors with the logic co-simulated",
@@ -564,12 +562,14 @@ def main():
     clock = started
     target = FCW / 2**FRACTION_BITS * REFERENCE_HZ
     top_target = TOP_FCW / 2**FRACTION_BITS * REFERENCE_HZ
-    rings = Tuning(corner)
-    bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
-    buffer = reference_buffer(corner)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        buffer_run = pool.submit(reference_buffer, corner)
+        latch_run = pool.submit(model_blocks.latch, corner)
+        rings = Tuning(corner)
+        bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
+        buffer, latch = buffer_run.result(), latch_run.result()
     table = delay_table(buffer)
     dtc_step = (table[-1] - table[0]) / (table.size - 1)
-    latch = model_blocks.latch(corner)
     clock = lap("fits", clock)
 
     # WHOLE TOP
@@ -579,7 +579,8 @@ def main():
     step = start_offset(bench_fit["lock_code"], STEP_CODES)
     probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     ibias = bias_point(corner, probe_settings["preset_code"])
-    probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align")
+    probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align",
+                           sim.longest_steps(corner)[0])
     first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
     ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
     fit = scaled(bench_fit, ratio, target)

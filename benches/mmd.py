@@ -13,11 +13,7 @@ LOOP_RATIOS = range(10, 25)
 RANGE = (8, 31)
 START_WORD = 16
 EDGE = 20e-12
-STEPS_PER_CYCLE = 50
-# With the real latch as load, ngspice stopped with 'timestep too small' at a
-# 3 ps step at the fast corner, and with the buffered latch at a 2 ps step, so
-# the step is capped well below the usual 50 a cycle.
-LONGEST_STEP = 1.5e-12
+STEPS_PER_CYCLE = 50          # the step is capped well below this by sim.longest_steps
 
 # Each entry is the word for one divider cycle and the time its new value
 # reaches the ports, in input cycles from that cycle's div rising edge.
@@ -97,9 +93,9 @@ def load(has_latch):
     ]
 
 
-def deck(corner, frequency, events, stop, has_latch, title):
+def deck(corner, frequency, events, stop, has_latch, title, longest):
     period = 1 / frequency
-    step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
+    step = min(period / STEPS_PER_CYCLE, longest)
     # The divider's dynamic nodes have no DC solution, so it starts from zero.
     return "\n".join([
         f"* mmd bench, {title}",
@@ -124,7 +120,16 @@ def deck(corner, frequency, events, stop, has_latch, title):
 
 def divider_edges(corner, frequency, events, stop, has_latch, name):
     path = corner.folder / f"mmd_{name}.sp"
-    values = sim.run(deck(corner, frequency, events, stop, has_latch, name), path, stop, ["v(clk)", "v(div)"])
+    longest, retry = sim.longest_steps(corner)
+    try:
+        values = sim.run(deck(corner, frequency, events, stop, has_latch, name, longest), path, stop,
+                         ["v(clk)", "v(div)"])
+    except sim.SimulationError as error:
+        if not sim.stopped_on_step(path):
+            raise
+        print(f"note: {error}; run again at a {retry * 1e12:g} ps step", file=sys.stderr)
+        values = sim.run(deck(corner, frequency, events, stop, has_latch, name, retry), path, stop,
+                         ["v(clk)", "v(div)"])
     time, level = values["time"], corner.vdd / 2
     clock = measure.crossing_times(time, values["v(clk)"], level, "rising")
     rising = measure.crossing_times(time, values["v(div)"], level, "rising")

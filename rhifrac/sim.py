@@ -58,6 +58,26 @@ def corner():
         header=header, netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
+# LONGEST STEPS
+# With the clocked latch in the deck, ngspice stops at the fast corner with a time step too
+# small at a 2 ps longest step when div rises while the latch's clock is high, and runs at
+# 1.5 ps. The other corners run at 2 ps. A stopped run is made again at the shorter step.
+LONGEST_STEPS = {"tt": (2e-12, 1.5e-12), "ss": (2e-12, 1.5e-12), "ff": (1.5e-12, 1e-12)}
+
+
+def longest_steps(corner):
+    """Longest time step of a deck with the divider and the clocked latch, and the one to retry at."""
+    if corner.process not in LONGEST_STEPS:
+        raise SimulationError(f"no longest step for process '{corner.process}' of corner {corner.name}")
+    return LONGEST_STEPS[corner.process]
+
+
+def stopped_on_step(path):
+    """Whether the run of this deck stopped with a time step too small."""
+    log = Path(path).with_suffix(".log")
+    return log.is_file() and "timestep too small" in log.read_text().lower()
+
+
 # A run that stops early can still exit 0 on ASAP7, so the log is read for these too.
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|unable to open|not a valid .* line|^\s*\w+\s*=?\s*failed")

@@ -104,3 +104,29 @@ def test_repeated_times_keep_the_last_point(tmp_path, monkeypatch):
 def test_tran_line_reads_back_its_stop_time(stop):
     assert sim.deck_stop(sim.tran(1e-12, stop, 2e-12, uic=True)) == stop
     assert sim.deck_stop(sim.tran(np.float64(1e-12), np.float64(stop))) == stop
+
+
+def corner_of(process, tmp_path):
+    return sim.Corner(name=f"{process}_corner", process=process, vdd=0.7, temp=25, rscale=1, cscale=1, wire=1,
+                      seed=0, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+
+
+def test_fast_corner_takes_the_shorter_step_and_each_retry_is_shorter(tmp_path):
+    typical, fast = sim.longest_steps(corner_of("tt", tmp_path)), sim.longest_steps(corner_of("ff", tmp_path))
+    assert fast[0] < typical[0]
+    assert typical[1] < typical[0] and fast[1] < fast[0]
+
+
+@pytest.mark.parametrize("process", ["", "nokit", "TT"])
+def test_unknown_process_has_no_step(process, tmp_path):
+    with pytest.raises(sim.SimulationError, match="no longest step"):
+        sim.longest_steps(corner_of(process, tmp_path))
+
+
+def test_stopped_on_step_reads_the_log(tmp_path):
+    deck = tmp_path / "run.sp"
+    assert not sim.stopped_on_step(deck)
+    deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.17e-08\n")
+    assert sim.stopped_on_step(deck)
+    deck.with_suffix(".log").write_text("Error: no such vector v(div)\n")
+    assert not sim.stopped_on_step(deck)
