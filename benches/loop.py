@@ -45,6 +45,7 @@ FIRST_EDGE = 2e-9
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
 LEAD_CYCLES = 8                       # the load comes on the eighth fall, and 25 cycles are logged
+TRANSISTOR_STEPS = (1.5e-12, 1e-12)    # longest step of the top, and of its retry after a step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
 START = 2e-9                          # ring and divider settled from their initial conditions
@@ -348,7 +349,7 @@ def transistor_attempts(corner, settings, ibias, delay, stop):
     A run that fails again leaves the transistor figures and model_error_pct unprinted, so
     their rows fail as not measured while the settling figures stand.
     """
-    longest, retry = sim.longest_steps(corner)
+    longest, retry = TRANSISTOR_STEPS
     try:
         return transistor_run(corner, settings, ibias, delay, stop, "transistors", longest), None
     except sim.SimulationError as first:
@@ -580,7 +581,7 @@ def main():
     probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     ibias = bias_point(corner, probe_settings["preset_code"])
     probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align",
-                           sim.longest_steps(corner)[0])
+                           TRANSISTOR_STEPS[0])
     first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
     ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
     fit = scaled(bench_fit, ratio, target)

@@ -59,14 +59,14 @@ def corner():
 
 
 # LONGEST STEPS
-# With the clocked latch in the deck, ngspice stops at the fast corner with a time step too
-# small at a 2 ps longest step when div rises while the latch's clock is high, and runs at
+# With the divider driving the clocked latch, ngspice stops at the fast corner with a time step
+# too small at a 2 ps longest step when div rises while the latch's clock is high, and runs at
 # 1.5 ps. The other corners run at 2 ps. A stopped run is made again at the shorter step.
 LONGEST_STEPS = {"tt": (2e-12, 1.5e-12), "ss": (2e-12, 1.5e-12), "ff": (1.5e-12, 1e-12)}
 
 
 def longest_steps(corner):
-    """Longest time step of a deck with the divider and the clocked latch, and the one to retry at."""
+    """Longest time step of a divider deck with the clocked latch, and the one to retry at."""
     if corner.process not in LONGEST_STEPS:
         raise SimulationError(f"no longest step for process '{corner.process}' of corner {corner.name}")
     return LONGEST_STEPS[corner.process]

@@ -103,3 +103,8 @@ The cold start, the band search, sequencer, lock and loss-of-reference detection
 block, the logic bench and the OpenROAD flow, the gate, power and prescaler benches, and the planted faults
 of the gate and the logic. Each stands in `signoff/pending` with its reason, as do the spur row, the
 divider's low time and the two missed self-tests of the agreement metric.
+
+The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated
+from the fin count, the ring's top band at the slow corner falls to 4.84 GHz, and the latch, the DTC and the
+divider miss rows at that corner (note "Junction areas"). Every figure above is therefore from schematics
+without junction capacitance, and the item stands in `signoff/pending`.
