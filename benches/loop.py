@@ -563,14 +563,12 @@ def main():
     clock = started
     target = FCW / 2**FRACTION_BITS * REFERENCE_HZ
     top_target = TOP_FCW / 2**FRACTION_BITS * REFERENCE_HZ
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        buffer_run = pool.submit(reference_buffer, corner)
-        latch_run = pool.submit(model_blocks.latch, corner)
-        rings = Tuning(corner)
-        bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
-        buffer, latch = buffer_run.result(), latch_run.result()
+    rings = Tuning(corner)
+    bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
+    buffer = reference_buffer(corner)
     table = delay_table(buffer)
     dtc_step = (table[-1] - table[0]) / (table.size - 1)
+    latch = model_blocks.latch(corner)
     clock = lap("fits", clock)
 
     # WHOLE TOP

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import json
 import resource
 import sys
@@ -33,17 +32,14 @@ def note(text):
 
 def block_runs(corner, clock):
     """The plant without its ring noise, and the lock check made before the long runs."""
-    # The latch, divider and DTC runs go on beside the ring runs, each ngspice run on one thread.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        latch_run = pool.submit(model_blocks.latch, corner)
-        divider_run = pool.submit(model_blocks.divider, corner)
-        ends_run = pool.submit(model_blocks.dtc_ends, corner)
-        grid = model_blocks.tuning_grid(corner)
-        channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
-        model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
-        latch, divider, ends = latch_run.result(), divider_run.result(), ends_run.result()
+    latch = model_blocks.latch(corner)
+    grid = model_blocks.tuning_grid(corner)
+    channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
+    model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
+    divider = model_blocks.divider(corner)
     print(f"div_high_cycles = {divider[0]:.3f}")
     print(f"div_read_cycles = {divider[1]:.3f}")
+    ends = model_blocks.dtc_ends(corner)
     clock.lap("blocks")
 
     # A quick check on a straight-line DTC catches a loop that cannot lock before the DTC sweep.
