@@ -28,7 +28,7 @@ synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verila
 
 ## Results
 
-The run behind these figures is the whole run of `.ci/run` at commit 81cf149 in a clean clone with an
+The run behind these figures is the whole run of `.ci/run` at commit 33dce6e in a clean clone with an
 empty HOME. Every figure comes from the schematic (nothing is drawn yet), and the jitter and spur rows are
 model estimates on schematic block runs made at each corner. The datasheet holds the longer table.
 
@@ -47,6 +47,9 @@ model estimates on schematic block runs made at each corner. The datasheet holds
 
 The spur row stays open after three recorded attempts, about 1 dB short at every corner (note "Jitter
 and spur attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.99 cycles against 5.
+The schematics carry no junction areas yet, so every figure here is without junction capacitance. With
+areas estimated from the fin count, the ring, latch, DTC and divider miss rows at the slow corner (note
+"Junction areas"), and the item stays open.
 
 The closed loop is judged by the two runs that the specification allows when the whole loop on
 transistors would take over 30 minutes a corner. It takes hours (note "The whole loop on transistors is
@@ -76,7 +79,8 @@ make test     # the same set-up, then the unit tests and the whole sign-off
 ```
 
 `make loop CORNER=ss_0v665_105c` runs another corner. `.ci/run` installs the Debian packages it uses and
-calls `make test`.
+calls `make test`. On this project's 8-core machine the whole `.ci/run` at commit 33dce6e took 46 minutes
+and 237 CPU minutes, over the budget of 45 minutes and 200 CPU minutes (note "CPU time of the benches").
 
 The project needs these tools, which the machine provides: ngspice 45 with the OSDI BSIM-CMG model, the
 ASAP7 PDK under `$PDK_ROOT`, Verilator, and `signoff`. `signoff` is the project's sign-off command. Its

@@ -64,7 +64,7 @@ corner, for a 5 MHz loop.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit 81cf149 in a clean clone with an empty HOME,
+The figures come from the whole run of `.ci/run` at commit 33dce6e in a clean clone with an empty HOME,
 read from its run folders. Each names its bench and whether it is from the schematic or a model estimate
 on schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted
 layout.
@@ -86,7 +86,7 @@ layout.
 | DTC settling at the code change (ps) | 0.029 | 0.148 | 0.027 | at most 0.5 | dtc, schematic |
 | latch kickback on div (mV) | 1.8 | 1.2 | 2.6 | at most 50 | latch, schematic |
 | divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
-| div high after its edge, least (cycles) | 5.003 | 5.003 | 5.003 | at least 5 | mmd, schematic |
+| div high after its edge, least (cycles) | 5.003 | 5.002 | 5.003 | at least 5 | mmd, schematic |
 | div low before its edge, least (cycles) | 4.992 | 4.991 | 4.993 | at least 5, open | mmd, schematic |
 | jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
 | tracking bandwidth chosen (kHz) | 556 | 415 | 310 |  | model estimate |

@@ -54,8 +54,9 @@ every device, or with the latch's clock held low. The areas are not in the desig
 several blocks' figures at the slow corner. Until then the divider bench and the model bench's divider
 runs take their longest step from one table in rhifrac/sim.py: 2 ps at tt and ss, 1.5 ps at ff. A run
 that stops with a step too small is made once more at 1.5 ps (1 ps at ff). At 2 ps the divider bench took
-10.3 to 10.5 CPU minutes at tt and ss, against 11 to 15 at 1.5 ps, with the same figures to the third
-decimal but for the least high time at ss (5.002 cycles, 5.003 before).
+10.3 to 10.5 CPU minutes at tt and ss in runs of the bench alone, and 10.4 to 11.0 in the whole run at
+commit 33dce6e, against 11 to 15 at 1.5 ps, with the same figures to the third decimal but for the least
+high time at ss (5.002 cycles, 5.003 before).
 
 The loop bench's runs of the top stay at 1.5 ps at every corner. At 2 ps the typical corner's transistor
 run needed 21% fewer time points (76106) but took 24.9 CPU minutes, against 22 to 26 at 1.5 ps in the
