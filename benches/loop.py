@@ -349,22 +349,15 @@ def transistor_attempts(corner, settings, ibias, delay, stop):
     A run that fails again leaves the transistor figures and model_error_pct unprinted, so
     their rows fail as not measured while the settling figures stand.
     """
-    longest, retry = TRANSISTOR_STEPS
     try:
-        return transistor_run(corner, settings, ibias, delay, stop, "transistors", longest), None
-    except sim.SimulationError as first:
-        if not sim.stopped_on_step(corner.folder / "transistors.sp"):
-            return None, str(first)
-        print(f"loop: {first}; run again at a {retry * 1e12:g} ps step", file=sys.stderr)
-    try:
-        return transistor_run(corner, settings, ibias, delay, stop, "transistors", retry), None
+        return transistor_run(corner, settings, ibias, delay, stop, "transistors"), None
     except sim.SimulationError as error:
         return None, str(error)
 
 
-def transistor_run(corner, settings, ibias, reference_delay, stop, name, step):
+def transistor_run(corner, settings, ibias, reference_delay, stop, name):
     path = corner.folder / f"{name}.sp"
-    deck = "\n".join([
+    circuit = "\n".join([
         "* rhifrac on transistors with the logic co-simulated",
         corner.includes(),
         f'.include "{ROOT / "spice" / "rhifrac.sp"}"',
@@ -379,11 +372,11 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name, step):
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
         ".option method=trap",
-        sim.tran(1e-12, stop, step, uic=True),
     ])
     names = (["v(xdut.osc_p)", "v(div)", "v(ref_in)", "v(ref_clk)", "v(ref_direct)", "v(pd_q)"]
              + [f"v(ratio{bit})" for bit in range(5)] + [f"v(dtc{bit})" for bit in range(DTC_BITS)])
-    return sim.run(deck, path, stop, names, minutes=90)
+    return sim.run_stepped(lambda step: f"{circuit}\n{sim.tran(1e-12, stop, step, uic=True)}", path, stop, names,
+                           TRANSISTOR_STEPS, minutes=90)
 
 
 def bus_value(values, bus, bits, times, level):
@@ -578,8 +571,7 @@ def main():
     step = start_offset(bench_fit["lock_code"], STEP_CODES)
     probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     ibias = bias_point(corner, probe_settings["preset_code"])
-    probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align",
-                           TRANSISTOR_STEPS[0])
+    probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align")
     first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
     ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
     fit = scaled(bench_fit, ratio, target)

@@ -120,16 +120,8 @@ def deck(corner, frequency, events, stop, has_latch, title, longest):
 
 def divider_edges(corner, frequency, events, stop, has_latch, name):
     path = corner.folder / f"mmd_{name}.sp"
-    longest, retry = sim.longest_steps(corner)
-    try:
-        values = sim.run(deck(corner, frequency, events, stop, has_latch, name, longest), path, stop,
-                         ["v(clk)", "v(div)"])
-    except sim.SimulationError as error:
-        if not sim.stopped_on_step(path):
-            raise
-        print(f"note: {error}; run again at a {retry * 1e12:g} ps step", file=sys.stderr)
-        values = sim.run(deck(corner, frequency, events, stop, has_latch, name, retry), path, stop,
-                         ["v(clk)", "v(div)"])
+    values = sim.run_stepped(lambda longest: deck(corner, frequency, events, stop, has_latch, name, longest), path,
+                             stop, ["v(clk)", "v(div)"], sim.longest_steps(corner))
     time, level = values["time"], corner.vdd / 2
     clock = measure.crossing_times(time, values["v(clk)"], level, "rising")
     rising = measure.crossing_times(time, values["v(div)"], level, "rising")

@@ -233,8 +233,7 @@ def kick_runs(corner, band, code, kicks, times, stop, period):
                 runs[tag] = oscillation(values, KICK_START / 2, path.name)
             return runs
         except sim.SimulationError:
-            log = path.with_suffix(".log")
-            if attempt or not log.is_file() or "timestep too small" not in log.read_text().lower():
+            if attempt or not sim.stopped_on_step(path):
                 raise
 
 

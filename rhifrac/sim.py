@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -76,6 +77,18 @@ def stopped_on_step(path):
     """Whether the run of this deck stopped with a time step too small."""
     log = Path(path).with_suffix(".log")
     return log.is_file() and "timestep too small" in log.read_text().lower()
+
+
+def run_stepped(deck_at, path, stop, vectors, steps, minutes=60):
+    """run() of deck_at(step) at the first longest step, and once more at the second after a step too small."""
+    longest, retry = steps
+    try:
+        return run(deck_at(longest), path, stop, vectors, minutes)
+    except SimulationError as error:
+        if not stopped_on_step(path):
+            raise
+        print(f"note: {error}; run again at a {retry * 1e12:g} ps step", file=sys.stderr)
+    return run(deck_at(retry), path, stop, vectors, minutes)
 
 
 # A run that stops early can still exit 0 on ASAP7, so the log is read for these too.

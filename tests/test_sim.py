@@ -130,3 +130,39 @@ def test_stopped_on_step_reads_the_log(tmp_path):
     assert sim.stopped_on_step(deck)
     deck.with_suffix(".log").write_text("Error: no such vector v(div)\n")
     assert not sim.stopped_on_step(deck)
+
+
+def fake_runs(monkeypatch, outcomes):
+    """sim.run replaced by one that fails with a log line or returns, outcome by outcome."""
+    steps = []
+
+    def run(deck, path, stop, vectors, minutes=60):
+        steps.append(float(deck.split()[-1]))
+        log = outcomes[len(steps) - 1]
+        if log is None:
+            return {"time": np.array([0.0, stop])}
+        path.with_suffix(".log").write_text(log)
+        raise sim.SimulationError(log)
+
+    monkeypatch.setattr(sim, "run", run)
+    return steps
+
+
+def test_run_stepped_retries_once_at_the_second_step_after_a_step_too_small(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, ["Timestep too small; time = 3.17e-08", None])
+    sim.run_stepped(lambda step: f"* deck\n{step}", tmp_path / "run.sp", 1e-9, [], (2e-12, 1.5e-12))
+    assert steps == [2e-12, 1.5e-12]
+
+
+def test_run_stepped_passes_other_failures_on_without_retry(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, ["Error: no such vector v(div)", None])
+    with pytest.raises(sim.SimulationError, match="no such vector"):
+        sim.run_stepped(lambda step: f"* deck\n{step}", tmp_path / "run.sp", 1e-9, [], (2e-12, 1.5e-12))
+    assert steps == [2e-12]
+
+
+def test_run_stepped_fails_when_the_retry_stops_too(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, ["Timestep too small; time = 3.17e-08"] * 2)
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.run_stepped(lambda step: f"* deck\n{step}", tmp_path / "run.sp", 1e-9, [], (2e-12, 1.5e-12))
+    assert steps == [2e-12, 1.5e-12]
