@@ -20,7 +20,9 @@ to end in the run folder stands for their CPU time, with eight jobs sharing the 
 The whole `.ci/run` took 46.3 minutes and 237 CPU minutes (user and system time of all its processes,
 from `/usr/bin/time`). Both are over the budget of 45 minutes and 200 CPU minutes. Earlier whole runs of
 nearly the same work took 234 CPU minutes (commit 81cf149), 256 (f8873cc) and 285 (a8f4fbb), so the
-machine's speed alone moves the total by a tenth or more.
+machine's speed alone moves the total by a tenth or more. The last whole run, at commit 5784d56 (the same
+benches with one retry helper in rhifrac/sim.py), printed the same figures and took 47.9 minutes and 231
+CPU minutes, with `make loop` running in a second clone beside it.
 
 The loop bench is the largest item, and its transistor run sets the length of the whole run. That run
 covers 32.6 reference periods of the analog top with the logic co-simulated, about 90000 to 103000 time

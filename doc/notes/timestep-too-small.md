@@ -49,8 +49,8 @@ bench takes about as long as its transistor run.
 The cause was found later. The schematics carry no junction areas (note "Junction areas"), so the clocked
 latch's drain and tail nodes have almost no capacitance, and ngspice fails to converge there when div
 rises while the latch's clock is high. At the fast corner this happens at a 2 ps longest step. Cut decks
-of the divider bench and of the top at ff ran at 2 ps with 1 fF on those nodes, or with junction areas on
-every device, or with the latch's clock held low. The areas are not in the design yet, because they move
+of the divider bench at ff ran at 2 ps with 1 fF on those nodes, with junction areas on every device, or
+with the latch's clock held low, and a cut deck of the top at ff ran at 2 to 3 ps with junction areas. The areas are not in the design yet, because they move
 several blocks' figures at the slow corner. Until then the divider bench and the model bench's divider
 runs take their longest step from one table in rhifrac/sim.py: 2 ps at tt and ss, 1.5 ps at ff. A run
 that stops with a step too small is made once more at 1.5 ps (1 ps at ff). At 2 ps the divider bench took
@@ -58,6 +58,6 @@ that stops with a step too small is made once more at 1.5 ps (1 ps at ff). At 2 
 commit 33dce6e, against 11 to 15 at 1.5 ps, with the same figures to the third decimal but for the least
 high time at ss (5.002 cycles, 5.003 before).
 
-The loop bench's runs of the top stay at 1.5 ps at every corner. At 2 ps the typical corner's transistor
+The loop bench's runs of the top stay at 1.5 ps at every corner, with the same retry at 1 ps. At 2 ps the typical corner's transistor
 run needed 21% fewer time points (76106) but took 24.9 CPU minutes, against 22 to 26 at 1.5 ps in the
 whole runs, because each point took more iterations.
