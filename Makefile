@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhifrac.toml
 CORNER ?= tt_0v70_25c
 
-.PHONY: all setup build test loop plots clean
+.PHONY: all setup build test loop loop-top plots clean
 
 all: build
 
@@ -20,9 +20,13 @@ build/.python-packages: requirements.txt
 build: setup $(COSIM_BUILD)/loop_logic.so $(COSIM_BUILD)/mmd_latch_stand_in.so
 
 # TESTS AND SIGN-OFF
+# The unit tests run beside the sign-off to save their two minutes, and both must pass.
 test: build
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	@$(PYTHON) -m pytest -q tests > build/unit-tests.log 2>&1 & tests=$$!; \
+	$(SIGNOFF) run $(CONFIG); signed=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "unit tests:"; cat build/unit-tests.log; \
+	test $$signed -eq 0 && test $$passed -eq 0
 
 # CLOSED LOOP AT ONE CORNER
 # The plot is committed as doc/plots/lock_transient.png from a run at the typical corner.
@@ -34,6 +38,12 @@ loop: build
 	-$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m rhifrac.plots $(LOOP_RUN) build/lock_transient_$(CORNER).png
 	@echo "lock transient: build/lock_transient_$(CORNER).png"
+
+# SETTLING FROM THE TOP OF THE INTEGER RANGE
+# The loop bench's settling run started at FCW 19.2, at every corner. It has no row, so the
+# sign-off run leaves it out.
+loop-top: build
+	$(SIGNOFF) sim $(CONFIG) loop_top
 
 clean:
 	rm -rf build spec

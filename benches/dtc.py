@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rhifrac import measure, sim  # noqa: E402
-from reference_pad import OPTIONS, PAD, REFERENCE_PERIOD, run_bench  # noqa: E402
+from reference_pad import LONGEST_STEP, OPTIONS, PAD, REFERENCE_PERIOD, STEP_OPTIONS, run_bench  # noqa: E402
 
 BITS = 8
 CODES = 2**BITS
@@ -23,12 +23,6 @@ SEED = 7
 HELD_STRIDE = 8                  # every 8th code and the top one are held for the settle figure
 LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 
-# With a 20 ps ceiling and these tolerances, delays hold to 0.09 ps against a
-# run with a 0.5 ps ceiling and tighter tolerances (two visits of one code to
-# 0.06 ps), once the endpoint fit takes out a common gain error of 40 ppm.
-# The tight charge tolerance keeps the steps short through fast edges, where
-# longer steps fail Newton and ngspice then stops with "timestep too small".
-STEP = ".option chgtol=1e-17 trtol=1"
 VECTORS = ["v(ref_in)", "v(ref_clk)", "v(ref_direct)", "i(vbuffer)"]
 
 
@@ -64,8 +58,8 @@ def bench_deck(corner, sources, stop):
         ".nodeset v(pd_q)=0 v(pd_qb)={vdd}",
         "",
         OPTIONS,
-        STEP,
-        sim.tran(20e-12, stop, 20e-12),
+        STEP_OPTIONS,
+        sim.tran(LONGEST_STEP, stop, LONGEST_STEP),
         ".end",
     ])
 

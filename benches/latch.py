@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rhifrac import measure, sim  # noqa: E402
 from mmd import clock_driver, word_sources  # noqa: E402
+from reference_pad import STEP_OPTIONS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCH_OFFSET = 0.032          # 3 sigma of 15 mV per device, split across the pair
@@ -47,7 +48,7 @@ KICK_QUIET = 100e-12          # no div edge this close before a judged clock edg
 # The clock is only high long enough to show a decision that hangs.
 SWEEP_PERIOD = 0.6e-9
 SWEEP_HIGH = 0.3e-9
-SWEEP_STEP = 1e-12
+SWEEP_STEP = 5e-12           # decision edges within 0.1 ps of a 1 ps ceiling
 SWEEP_OFFSETS = np.arange(-18, 1, 2) * 1e-12
 SWEEP_CASES = (("rising", 0), ("rising", 1), ("falling", 1), ("falling", 0))
 
@@ -142,6 +143,7 @@ def sweep_deck(corner, clock_edges, div_moves, stop, title):
         "Cw_div div vss {0.15f*wire}",
         *latches({name: "clock" for name in LATCHES}),
         OPTIONS,
+        STEP_OPTIONS,
         sim.tran(SWEEP_STEP, stop, SWEEP_STEP),
         ".end",
     ]

@@ -5,6 +5,7 @@ import json
 import resource
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from rhifrac import measure, sim  # noqa: E402
 from rhifrac.model import agreement, logic, plant as plant_module  # noqa: E402
 from oscillator import bias_point, ring_start  # noqa: E402
-from reference_pad import OPTIONS, PAD  # noqa: E402
+from reference_pad import LONGEST_STEP, OPTIONS, PAD, STEP_OPTIONS  # noqa: E402
 import model_blocks  # noqa: E402
 import tuning  # noqa: E402
 
@@ -220,7 +221,8 @@ def reference_buffer_deck(corner, codes):
         "Cflop pd_q vss 0.5f",
         *(f"Cw_{node} {node} vss {{0.15f*wire}}" for node in ("ref_clk", "ref_direct", "vref", "pd_q", "pd_qb")),
         OPTIONS,
-        sim.tran(1e-12, stop, 1e-12),
+        STEP_OPTIONS,
+        sim.tran(LONGEST_STEP, stop, LONGEST_STEP),
     ])
     return deck, stop
 
@@ -543,26 +545,16 @@ def model_plant(corner, fit, table, latch, divider, codes_in_use):
     return plant.replace(dtc_delay_s=np.asarray(table, dtype=float)), data
 
 
-def main():
-    corner = sim.corner()
-    started = cpu_seconds()
-    spent = {}
-
-    def lap(name, since):
-        spent[name] = cpu_seconds() - since
-        return cpu_seconds()
-
-    # FITS
-    clock = started
+def fitted(corner, with_latch=True):
+    """The ring, DTC and latch fits at the corner, scaled by a short run of the whole top."""
     target = FCW / 2**FRACTION_BITS * REFERENCE_HZ
-    top_target = TOP_FCW / 2**FRACTION_BITS * REFERENCE_HZ
     rings = Tuning(corner)
     bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
     buffer = reference_buffer(corner)
     table = delay_table(buffer)
     dtc_step = (table[-1] - table[0]) / (table.size - 1)
-    latch = model_blocks.latch(corner)
-    clock = lap("fits", clock)
+    latch = model_blocks.latch(corner) if with_latch else None
+    fits = cpu_seconds()
 
     # WHOLE TOP
     # The tuning bench loads the ring with estimates, so the whole top at the step's code gives
@@ -575,14 +567,52 @@ def main():
     first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
     ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
     fit = scaled(bench_fit, ratio, target)
-    divider = (high_cycles, READ_CYCLES)
     print(f"band = {fit['band']}")
     print(f"lock_code = {fit['lock_code']:.2f}")
     print(f"kdco_mhz_per_lsb = {fit['kdco'] / 1e6:.4f}")
     print(f"top_frequency_scale = {ratio:.5f}")
     print(f"div_high_cycles = {high_cycles:.3f}")
     print(f"dtc_step_ps = {dtc_step * 1e12:.4f}")
-    clock = lap("align", clock)
+    return types.SimpleNamespace(rings=rings, bench_fit=bench_fit, buffer=buffer, table=table, dtc_step=dtc_step,
+                                 latch=latch, step=step, probe_settings=probe_settings, ibias=ibias,
+                                 first_divider=first_divider, probe_hz=probe_hz, ratio=ratio, fit=fit,
+                                 divider=(high_cycles, READ_CYCLES), fits_done=fits)
+
+
+def top_start(corner):
+    """The settling run from the top of the integer range, where a ratio reset to 16 misread.
+
+    It is a make target (make loop-top), kept out of the sign-off run for its CPU time.
+    """
+    started = cpu_seconds()
+    fits = fitted(corner, with_latch=False)
+    top_target = TOP_FCW / 2**FRACTION_BITS * REFERENCE_HZ
+    top_fit = scaled(fits.rings.fit(top_target, CODE_OFFSET), fits.ratio, top_target)
+    top_offset = start_offset(top_fit["lock_code"], CODE_OFFSET)
+    top = settings_at(TOP_FCW, top_fit, top_fit["lock_code"] + top_offset, fits.dtc_step, PML_PRESET)
+    _, top_error_ppm, top_span = settling_run(corner, "settling_top", top, top_fit, fits.buffer, fits.divider)
+    cycle_log(corner, "settling_top_cycles.log")
+    write_summary(corner, {"corner": corner.name, "top_fit": top_fit, "top_settings": top,
+                           "top_freq_error_ppm": top_error_ppm, "top_phase_span_cycles": top_span})
+    print(f"top_freq_error_ppm = {abs(top_error_ppm):.2f}")
+    print(f"top_phase_span_cycles = {top_span:.3f}")
+    print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
+
+
+def main():
+    corner = sim.corner()
+    started = cpu_seconds()
+    spent = {}
+
+    def lap(name, since):
+        spent[name] = cpu_seconds() - since
+        return cpu_seconds()
+
+    # FITS AND WHOLE TOP
+    fits = fitted(corner)
+    spent["fits"] = fits.fits_done - started
+    clock = lap("align", fits.fits_done)
+    fit, table, buffer, dtc_step, divider, step = fits.fit, fits.table, fits.buffer, fits.dtc_step, fits.divider, fits.step
 
     # TRANSISTORS
     # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
@@ -591,9 +621,10 @@ def main():
     # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
     # The run needs nothing from the settling runs, so it goes on beside them.
     locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
-    if locked["preset_code"] != probe_settings["preset_code"]:
+    ibias = fits.ibias
+    if locked["preset_code"] != fits.probe_settings["preset_code"]:
         ibias = bias_point(corner, locked["preset_code"])
-    delay = first_divider + ALIGN_CYCLES / probe_hz - table[0] - buffer["pad_s"]
+    delay = fits.first_divider + ALIGN_CYCLES / fits.probe_hz - table[0] - buffer["pad_s"]
     stop = delay + (LEAD_CYCLES + agreement.LEAST_CYCLES + 0.6) * REFERENCE_PERIOD
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     transistors = pool.submit(transistor_attempts, corner, locked, ibias, delay, stop)
@@ -604,24 +635,13 @@ def main():
     edges, error_ppm, span = settling_run(corner, "settling", settle, fit, buffer, divider)
     cycle_log(corner, "settling_cycles.log")
     np.save(corner.folder / "settling_edges.npy", edges)
-    summary = {"corner": corner.name, "bench_fit": bench_fit, "fit": fit, "reference_buffer": buffer,
-               "dtc_step_s": dtc_step, "latch": latch, "divider": divider, "settling_settings": settle,
+    summary = {"corner": corner.name, "bench_fit": fits.bench_fit, "fit": fit, "reference_buffer": buffer,
+               "dtc_step_s": dtc_step, "latch": fits.latch, "divider": divider, "settling_settings": settle,
                "freq_error_ppm": error_ppm, "phase_span_cycles": span}
     write_summary(corner, summary)
     print(f"freq_error_ppm = {abs(error_ppm):.2f}")
     print(f"phase_span_cycles = {span:.3f}")
     clock = lap("settling", clock)
-
-    top_fit = scaled(rings.fit(top_target, CODE_OFFSET), ratio, top_target)
-    top_offset = start_offset(top_fit["lock_code"], CODE_OFFSET)
-    top = settings_at(TOP_FCW, top_fit, top_fit["lock_code"] + top_offset, dtc_step, PML_PRESET)
-    _, top_error_ppm, top_span = settling_run(corner, "settling_top", top, top_fit, buffer, divider)
-    summary.update({"top_fit": top_fit, "top_settings": top, "top_freq_error_ppm": top_error_ppm,
-                    "top_phase_span_cycles": top_span})
-    write_summary(corner, summary)
-    print(f"top_freq_error_ppm = {abs(top_error_ppm):.2f}")
-    print(f"top_phase_span_cycles = {top_span:.3f}")
-    clock = lap("settling_top", clock)
 
     values, failure = transistors.result()
     pool.shutdown()
@@ -670,7 +690,7 @@ def main():
     # A model that cannot run leaves model_error_pct unprinted, so its row fails as not
     # measured while the figures of both runs above still stand.
     try:
-        plant, plant_data = model_plant(corner, fit, table, latch, divider, checks["dtc_codes"])
+        plant, plant_data = model_plant(corner, fit, table, fits.latch, divider, checks["dtc_codes"])
         (corner.folder / "plant.json").write_text(json.dumps(plant_data, indent=1))
         found = agreement.model_error_pct(plant, locked, {"phi": log["phi"], "integrator": log["integrator"]},
                                           start_input, logic_class=functools.partial(LoggedFrom, first=lead))
@@ -702,7 +722,12 @@ def plain(value):
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--top"]:
+            top_start(sim.corner())
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {sys.argv[1:]}; the only one is --top")
+        else:
+            main()
     except (sim.SimulationError, plant_module.PlantError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

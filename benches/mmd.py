@@ -36,7 +36,7 @@ SEQUENCES = {
     7.0e9: EDGE_SEQUENCE + RANGE_SEQUENCE,
 }
 
-START_UP_CYCLES = 30         # the first div edge comes after 14 to 18
+START_UP_CYCLES = 22         # the first div edge comes after 14 to 18
 
 # Until latch.sp exists, the latch input is estimated as 1 fF. The clock gate
 # shares the ring output and is not in this bench, so its input is estimated.

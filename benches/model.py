@@ -36,20 +36,24 @@ def block_runs(corner, clock):
     grid = model_blocks.tuning_grid(corner)
     channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
     model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
-    divider = model_blocks.divider(corner)
-    print(f"div_high_cycles = {divider[0]:.3f}")
-    print(f"div_read_cycles = {divider[1]:.3f}")
     ends = model_blocks.dtc_ends(corner)
     clock.lap("blocks")
 
-    # A quick check on a straight-line DTC catches a loop that cannot lock before the DTC sweep.
+    # QUICK LOCK CHECK
+    # A straight-line DTC and the divider's design timing catch a loop that cannot lock before
+    # the divider and DTC runs. The lock run gives the same figures with the measured divider.
     straight = model_blocks.straight_dtc(ends)
-    quick = plant_module.from_dict(model_blocks.assemble(corner, grid, straight, latch, divider, None), noise=False)
+    quick = plant_module.from_dict(model_blocks.assemble(corner, grid, straight, latch, model_blocks.DESIGN_DIVIDER,
+                                                         None), noise=False)
     lock = sweeps.lock_check(quick)
     clock.lap("lock")
     if not lock.locked:
         return quick, lock, None
 
+    divider = model_blocks.divider(corner)
+    print(f"div_high_cycles = {divider[0]:.3f}")
+    print(f"div_read_cycles = {divider[1]:.3f}")
+    clock.lap("blocks")
     delay, miss = model_blocks.dtc_table(corner, ends)
     print(f"dtc_fit_ps = {miss * 1e12:.3f}")
     clock.lap("dtc")

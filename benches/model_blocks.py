@@ -12,6 +12,7 @@ from rhifrac import measure, sim  # noqa: E402
 from rhifrac.model import plant as plant_module  # noqa: E402
 import dtc  # noqa: E402
 import mmd  # noqa: E402
+import reference_pad  # noqa: E402
 import tuning  # noqa: E402
 
 TARGET_HZ = 4.2e9
@@ -28,6 +29,7 @@ LATCH_CLOCK_PERIOD = 2e-9
 LATCH_COARSE = np.arange(-100e-12, 101e-12, 12.5e-12)    # div source edge from the clock source edge
 LATCH_FINE = np.arange(-10e-12, 10.1e-12, 1e-12)         # about the coarse threshold
 LATCH_HIGH = 0.3e-9                          # div pulse width
+LATCH_STEP = 5e-12        # the threshold moves by under 0.1 ps from a 1 ps ceiling
 
 # DTC RUN
 DTC_CHECK_CODES = (37, 90, 127, 128, 181, 222)    # 127 and 128 straddle the top carry
@@ -37,6 +39,7 @@ DIVIDER_HZ = 4.2e9
 READ_WORD = 12
 READ_SPAN = (4.5, 6.5)
 READ_PROBES = 3
+DESIGN_DIVIDER = (5.0, 5.4)      # high time and read instant, cycles
 
 
 # TUNING
@@ -136,7 +139,8 @@ def latch_deck(corner, offsets):
         "* logic bridge on pd_q, estimated",
         "Cbridge pd_q vss 0.5f",
         ".option method=trap",
-        sim.tran(1e-12, stop, 1e-12),
+        reference_pad.STEP_OPTIONS,
+        sim.tran(LATCH_STEP, stop, LATCH_STEP),
     ])
     return deck, stop
 

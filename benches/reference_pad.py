@@ -11,6 +11,13 @@ REFERENCE_PERIOD = 4e-9
 # fast, cold corner. 10 Gohm from every node to ground draws at most 74 pA.
 OPTIONS = ".option method=trap rshunt=1e10"
 
+# Steps of the reference buffer's runs. With a 40 ps ceiling and these tolerances the DTC's
+# delays hold to 0.17 ps against a 20 ps ceiling, which held to 0.09 ps against a 0.5 ps
+# ceiling with tighter tolerances. The tight charge tolerance keeps the steps short through
+# fast edges, where longer steps fail Newton and ngspice then stops with "timestep too small".
+LONGEST_STEP = 40e-12
+STEP_OPTIONS = ".option chgtol=1e-17 trtol=1"
+
 # Reference pad: 50 ohm source with 100 ps edges, first rising edge at 0.2 ns.
 # A reference input pad with its ESD diodes presents about 0.3 to 0.5 pF. We
 # take 0.5 pF, because the slower edge at ref_in is the harder case for the

@@ -12,8 +12,8 @@ CODES = 256
 BIT_CODES = [0] + [1 << bit for bit in range(8)]
 TARGET_HZ = 4.2e9
 POWER_HZ = 4.8e9     # the power row's frequency
-STOP = 5e-9
 SETTLE = 2e-9        # start-up of the slowest band at the slow corner
+STOP = 4.2e-9        # five whole periods of the slowest band after SETTLE
 SLOPE_CODES = 8      # either side of the code nearest the target
 NOISE_HZ = (1e4, 2.5e4, 1e6)
 BLOCKS = ("ring", "dac", "bias")
@@ -288,6 +288,11 @@ def main():
     print(f"fmin_ghz = {bottom.min() / 1e9:.4f}")
     print(f"fmax_ghz = {top.max() / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
+
+    # Only the range and overlap are judged at doubled wire loads
+    if corner.wire != 1:
+        print(f"note: at wire = {corner.wire:g} the 4.2 and 4.8 GHz points and the DAC are not run", file=sys.stderr)
+        return
 
     # 4.2 GHz: gain, power and the noise of the fine tuning
     band, code, gain = lock_point(corner, bottom, top, TARGET_HZ)
