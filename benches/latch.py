@@ -22,9 +22,6 @@ REFERENCE_HIGH = 0.5e-9       # shortest high time of the delayed reference
 OSCILLATOR = 4.2e9
 PERIOD = 1 / OSCILLATOR
 RATIO = 16
-# At a 2 ps step the fast corner stopped with 'timestep too small' at the
-# oscillator clock's driver, 8 ns into the run.
-DIVIDER_STEP = 1.5e-12
 # Clock edges of one latch in one divider cycle, as (anchor, cycles, seconds)
 # from that cycle's div rise or fall. The latches take turns by cycle, so a
 # kick is always from one latch. Each edge falls REFERENCE_HIGH later, which
@@ -101,7 +98,7 @@ def latches(clocks):
     return lines
 
 
-def divider_deck(corner, edges, stop, title):
+def divider_deck(corner, edges, stop, title, longest):
     """The divider at RATIO on a 4.2 GHz clock, loaded by both latches, each clocked at its own edges."""
     lines = [
         f"* latch bench, {title}",
@@ -121,7 +118,7 @@ def divider_deck(corner, edges, stop, title):
         lines += reference_driver(f"reference_{name}", f"clock_{name}", edges[name])
     lines += latches({name: f"clock_{name}" for name in LATCHES})
     # The divider's dynamic nodes have no DC solution, so it starts from zero.
-    lines += [OPTIONS, sim.tran(DIVIDER_STEP, stop, DIVIDER_STEP, uic=True), ".end"]
+    lines += [OPTIONS, sim.tran(longest, stop, longest, uic=True), ".end"]
     return "\n".join(lines)
 
 
@@ -277,7 +274,8 @@ def sweep_figures(results):
 def divider_edges(corner, edges, stop, name):
     path = corner.folder / f"latch_{name}.sp"
     names = ["v(div)", "v(clk)"] + [f"v(clock_{latch})" for latch in LATCHES] + [f"v(q_{latch})" for latch in LATCHES]
-    return sim.run(divider_deck(corner, edges, stop, name), path, stop, names)
+    return sim.run_stepped(lambda longest: divider_deck(corner, edges, stop, name, longest), path, stop, names,
+                           sim.longest_steps(corner))
 
 
 def divider_phase(corner):
