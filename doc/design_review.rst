@@ -270,12 +270,12 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
        stand-in takes the transistors' timing.
      - ``rtl/pml.sv`` resets the ratio from the frequency word and loads S once the decisions alternate,
        shown by the trace test against the logic's mirror. The settling run's divider stand-in is
-       high for 5 cycles and reads its word at 5.4 cycles. The loop bench's second settling run starts
-       at FCW 19.2 and locks at every corner, 8.8, 4.5 and 2.7 ppm and 0.36, 0.47 and 0.35 cycles of
-       phase span at tt, ss and ff (whole run of ``.ci/run`` at commit b975c78, logic on fitted
-       stand-ins). The model's start at FCW 19.2 on the test plant loads S with the latch input 1.0
-       cycle out and locks without a slip (``tests/test_model_loop.py``). No run with every block on
-       transistors starts at 4.8 GHz yet.
+       high for 5 cycles and reads its word at 5.4 cycles. The settling run from FCW 19.2 is the make
+       target ``make loop-top``, kept out of the sign-off run for its CPU time. It locks at every
+       corner, 12.1, 8.9 and 15.5 ppm and 0.52, 0.46 and 0.54 cycles of phase span at tt, ss and ff
+       (``make loop-top`` at commit 9223961, logic on fitted stand-ins). The model's start at FCW 19.2
+       on the test plant loads S with the latch input 1.0 cycle out and locks without a slip
+       (``tests/test_model_loop.py``). No run with every block on transistors starts at 4.8 GHz yet.
    * - L7
      - An overloaded PML drives the integrator to the top rail whatever the sign of the error.
      - Medium (calibration)

@@ -30,3 +30,8 @@ The present sweep takes about 300. At ss the two sweeps gave a span of 2926.96 a
 INL of 0.278 and 0.280% and the same settle figure of 0.148 ps (runs of the DTC bench at commit b975c78
 and 170159d, schematic). The power figure rose from 39.9 to 46.7 uW, because the code now changes in
 almost every period.
+
+The sweep's longest step later went from 20 to 40 ps, which takes 14% of the time points off. On the
+sweep decks of the whole run at commit 5784d56 the delays moved by at most 0.07 ps at tt and 0.17 ps at
+ss. A run of the DTC bench at ss then gave a window INL of 0.277% (0.280 before) and a settle figure of
+0.139 ps (0.148 before), schematic. An 80 ps step took only 6% more off.

@@ -21,7 +21,7 @@ Every code is measured in the reference period right after its change at the log
 (out_direct's fall plus the bridge delay), as the loop meets it, in one run of 16 periods:
 code 0 twice, the eight one-bit codes, code 255 and the check codes. Code 0 and code 255 are first run
 held, for a straight-line table that feeds the lock check before the DTC run. Both runs use the DTC
-bench's deck and time step (a 20 ps ceiling with tight charge tolerance).
+bench's deck and time step (a 40 ps ceiling with tight charge tolerance).
 
 ## Check against the full sweep
 

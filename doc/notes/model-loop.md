@@ -151,7 +151,9 @@ The model bench prints these as "name = number" lines, and writes `plant.json`, 
 | cpu_minutes | min | user and system time of the bench and its ngspice runs |
 
 A loop that fails the lock check prints the lock figures, jitter_ps and cpu_minutes and exits 0 before
-the DTC run or the long runs. A failed ring noise run leaves the jitter unprinted and the bench exits
+the divider and DTC runs or the long runs. That first check runs on a straight-line DTC and the
+divider's design timing (high for 5 cycles, read at 5.4), and the lock figures of the whole run at commit
+5784d56 were the same with the measured divider at every corner. A failed ring noise run leaves the jitter unprinted and the bench exits
 non-zero after printing the spurs, which then run in the 100 kHz tracking gear.
 
 ## Failures met

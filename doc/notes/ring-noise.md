@@ -153,6 +153,6 @@ are those of the 200-step runs.
 
 CPU (user and system of the ngspice runs) a corner, measured with 7 to 9 other ngspice runs sharing
 the 8 cores: 176 s at ss, 188 s at ff, 185 s at tt band 8 and 233 s at tt band 7, where the retry after
-"timestep too small" added about 50 s. Each corner takes two tuning runs of 5 ns (about 11 s each),
+"timestep too small" added about 50 s. Each corner takes two tuning runs (5 ns then, 4.2 ns now),
 two transients of about 24 ns at 1.2 ps steps (about 75 s each), and one `.noise` run of 1440 device
 copies (about 5 s). The kick count (`KICKS_PER_STAGE`, `SUPPLY_KICKS`) sets most of the cost.
