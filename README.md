@@ -78,7 +78,8 @@ make loop     # installs the Python packages, builds the co-simulation libraries
 make test     # the same set-up, then the unit tests and the whole sign-off
 ```
 
-`make loop CORNER=ss_0v665_105c` runs another corner. `.ci/run` installs the Debian packages it uses and
+`make loop CORNER=ss_0v665_105c` runs another corner. `make loop-top` runs the loop bench's settling run
+from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the Debian packages it uses and
 calls `make test`. On this project's 8-core machine the whole `.ci/run` at commit 33dce6e took 46 minutes
 and 237 CPU minutes, over the budget of 45 minutes and 200 CPU minutes (note "CPU time of the benches").
 
