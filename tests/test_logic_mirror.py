@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rhifrac.model import logic
-from rhifrac.model.logic import LoopLogic
+from rhifrac.model.logic import LaneLogic, LoopLogic
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "pml.sv", "pi_filter.sv", "loop_logic.sv")]
@@ -167,9 +167,15 @@ def mirror_traces(names=None, model=LoopLogic):
     names = list(table) if names is None else names
     settings = {key: np.array([settings_of(table[name][0])[key] for name in names]) for key in logic.DEFAULTS}
     decisions = np.array([table[name][1] for name in names])
-    mirror = model(settings, len(names))
-    rows = np.zeros((len(names), CYCLES, len(COLUMNS)), dtype=np.int64)
-    for cycle in range(CYCLES):
+    return dict(zip(names, traces(model, settings, decisions)))
+
+
+def traces(model, settings, decisions):
+    """Trace rows of every lane of a mirror driven by decisions of shape (lanes, cycles)."""
+    lanes, cycles = decisions.shape
+    mirror = model(settings, lanes)
+    rows = np.zeros((lanes, cycles, len(COLUMNS)), dtype=np.int64)
+    for cycle in range(cycles):
         mirror.rise()
         ratio = mirror.ratio(decisions[:, cycle])
         mirror.fall(decisions[:, cycle])
@@ -178,7 +184,7 @@ def mirror_traces(names=None, model=LoopLogic):
             mirror.gear, mirror.band, mirror.running, np.round(mirror.gain * 2**16), mirror.y,
             mirror.error1, mirror.error2, mirror.fine,
         ])
-    return dict(zip(names, rows))
+    return rows
 
 
 @pytest.fixture(scope="module")
@@ -212,6 +218,37 @@ def test_mirror_is_bit_true(name, rtl_traces, mirrored):
 def test_mirror_of_one_lane_is_bit_true(name, rtl_traces):
     difference = first_difference(rtl_traces[name], mirror_traces([name])[name])
     assert difference is None, difference
+
+
+@pytest.mark.parametrize("name", list(cases()))
+def test_lane_mirror_is_bit_true(name, rtl_traces):
+    difference = first_difference(rtl_traces[name], mirror_traces([name], model=LaneLogic)[name])
+    assert difference is None, difference
+
+
+def test_lane_mirror_follows_the_array_mirror_over_long_runs():
+    # Once the gain estimate takes its last step, the array mirror leaves out the wrap of S
+    # and the top of the gain for whole blocks, which the lane mirror checks on every edge.
+    base = {"hold_acq": 0, "dtc_gain": 40 << 16, "kp_track_mantissa": 192, "kp_track_shift": 9,
+            "ki_track_mantissa": 160, "ki_track_shift": 19}
+    lanes = [dict(base, fcw=word(16, 419430), fine_steps=1),
+             dict(base, fcw=word(17, 99999), fine_steps=1, dither_seed=77),
+             dict(base, fcw=word(16, 419430)),
+             dict(base, fcw=word(18, 174763), hold_acq=1),
+             dict(base, fcw=word(15, 2**19 - 5243), fine_steps=1, lms_shift=12)]
+    settings = {key: np.array([settings_of(lane)[key] for lane in lanes]) for key in logic.DEFAULTS}
+    mirror, decisions, _ = closed_loop(settings, len(lanes), 20000, true_gain=40, jump_at=13000, jump=0.1)
+    assert mirror.plain_block
+    array_rows = traces(LoopLogic, settings, decisions.T)
+    for index in range(len(lanes)):
+        lane = {key: value[index] for key, value in settings.items()}
+        lane_rows = traces(LaneLogic, lane, decisions[:, index][None])[0]
+        difference = first_difference(array_rows[index], lane_rows)
+        assert difference is None, f"lane {index}: {difference}"
+
+    # fine steps left and taken again inside the plain blocks
+    fine = column(array_rows[0], "fine")[13000:]
+    assert np.count_nonzero(np.diff(fine) == -1) >= 1 and np.count_nonzero(np.diff(fine) == 1) >= 1
 
 
 def test_cases_reach_every_path(rtl_traces):

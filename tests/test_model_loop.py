@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rhifrac.model import loop, plant as plant_module
-from rhifrac.model.logic import LoopLogic
+from rhifrac.model.logic import LaneLogic, LoopLogic
 
 
 class OpenLogic:
@@ -164,3 +164,31 @@ def test_start_at_4p8_ghz_loads_near_the_divided_edge(plant):
     assert abs(slope) / loop.channel_cycles(fcw[0]) * 1e6 < 50
     assert np.ptp(late - slope * index) < 4
     assert record.slips[0] == 0
+
+
+@pytest.mark.parametrize("options", [{}, {"latch_noise": 0.3, "seed": 4}, {"noise": 0.05}, {"start_input": 6.0},
+                                     {"sense": -1}])
+def test_one_lane_logic_runs_the_same_loop(plant, options):
+    from rhifrac.model import settings as settings_module
+    options = dict(options)
+    fcw = np.array([word(16.8)])
+    if "noise" in options:
+        options["phase_noise"] = np.random.default_rng(2).standard_normal((3000, 1)) * options.pop("noise")
+    if "sense" in options:
+        plant = plant.replace(latch_sense=options.pop("sense"))
+    values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, fine_steps=1)
+    names = ("phase", "phi", "latch_input", "decision", "slip", "late", "code", "integrator", "fine", "dtc")
+    array = loop.simulate(plant, LoopLogic(values, 1), fcw, 3000, record=names, **options)
+    lane = loop.simulate(plant, LaneLogic(values), fcw, 3000, record=names, **options)
+    for name in names:
+        assert array[name].dtype == lane[name].dtype and array[name].tobytes() == lane[name].tobytes(), name
+    assert array.slips.tolist() == lane.slips.tolist() and array.late.tolist() == lane.late.tolist()
+    if options.get("start_input") or plant.latch_sense < 0:
+        assert lane.slips[0] > 0 and lane.late[0] > 0
+    else:
+        assert 0 < lane["fine"].mean() < 1
+
+
+def test_one_lane_logic_refuses_more_lanes():
+    with pytest.raises(ValueError):
+        LaneLogic({}, 2)

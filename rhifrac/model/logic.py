@@ -90,6 +90,26 @@ CODE_TOP = 255 << 16
 BLOCK = 1024
 
 
+class Constants(dict):
+    """0-d arrays of integers, made on first use.
+
+    NumPy takes a Python int operand on a small array through a slower path than a 0-d
+    array, and the edge loops run about fifty operations an edge.
+    """
+
+    def __missing__(self, value):
+        array = self[value] = np.array(value, dtype=np.int64)
+        return array
+
+
+C = Constants()
+
+# Carry of S into the ratio for an up and a down step, the change of (S + 15) >> 4 over the
+# step, by S mod 16 in fine steps (columns 0 to 15) and in whole steps (16 to 31)
+CARRIES = np.array([[((j + 15) % 16 + 1) >> 4 for j in range(16)] + [1] * 16,
+                    [((j + 15) % 16 - 1) >> 4 for j in range(16)] + [-1] * 16], dtype=np.int64)
+
+
 def wrap(value, bits):
     """Two's complement value of the low bits."""
     half = 1 << (bits - 1)
@@ -152,12 +172,15 @@ def xorshift(state):
 def dither_block(state, seed, length):
     """States of the dither generator after each of the next falling edges."""
     states = []
-    for _ in range(length):
-        if np.ndim(state):
+    if np.ndim(state):
+        for _ in range(length):
             state = np.where(state == 0, seed, xorshift(state))
-        else:
+            states.append(state)
+    else:
+        state, seed = int(state), int(seed)
+        for _ in range(length):
             state = seed if state == 0 else xorshift(state)
-        states.append(state)
+            states.append(state)
     return np.array(states, dtype=np.int64)
 
 
@@ -168,9 +191,9 @@ def sigma_delta(level, error1, error2):
     Second-order error feedback, first order within one code of either end, so the
     quantizer never saturates.
     """
-    second_order = (level - CODE_ONE).view(np.uint64) < CODE_HIGH - CODE_ONE
+    second_order = (level - C[CODE_ONE]).view(np.uint64) < C[CODE_HIGH - CODE_ONE]
     shaped = level + error1 + second_order * (error1 - error2)
-    return shaped >> 16, shaped & 0xFFFF
+    return shaped >> C[16], shaped & C[0xFFFF]
 
 
 class LoopLogic:
@@ -192,6 +215,11 @@ class LoopLogic:
         self.any_fine_steps = bool(self.fine_steps.any())
         seeds = np.where(settings["dither_seed"] == 0, SEED, settings["dither_seed"])
         self.seed = int(seeds[0]) if np.all(seeds == seeds[0]) else seeds
+        # The modulator keeps y within -3 to 4 and S adds at most one, so words of 4 to 26
+        # never wrap the 5-bit ratio.
+        self.ratio_wraps = bool(np.any((self.fcw_integer < 4) | (self.fcw_integer > 26)))
+        self.run_limit = C[RUN_LIMIT]
+        self.ones, self.minus_ones = np.ones(lanes, dtype=np.int64), np.full(lanes, -1)
 
         # reset and start
         self.reset_count = 0
@@ -213,7 +241,7 @@ class LoopLogic:
         self.m_raw = zeros.copy()
         self.delta_raw = zeros.copy()
         self.phi_raw = zeros.copy()
-        self.dither_now = 0
+        self.phi_offset = np.full(lanes, OFFSET)
         self.dtc = zeros.copy()
         self.gain_raw = zeros.copy()
         self.m_sign = zeros.copy()
@@ -223,6 +251,8 @@ class LoopLogic:
         self.fine = np.zeros(lanes, dtype=bool)
         self.any_fine = False
         self.run = zeros.copy()
+        self.block_dither = None
+        self.plain_block = False
         self.set_step_size(self.fine)
 
         # filter
@@ -281,6 +311,9 @@ class LoopLogic:
                                  settings["kp_shift"] + gear * settings["kp_stage_shift"])
         self.ki_total = np.where(tracking, settings["ki_track_shift"],
                                  settings["ki_shift"] + gear * settings["ki_stage_shift"])
+        # Kp and Ki side by side, so one product and one shift give both terms
+        self.filter_gains = np.stack([self.kp, self.ki])
+        self.filter_shifts = np.stack([self.kp_total, self.ki_total])
         # Held lanes stay in acquisition, so the stages need no more steps once every other
         # lane tracks.
         self.settled = bool(np.all(self.running & np.where(self.staging, tracking, gear == 0)))
@@ -290,33 +323,48 @@ class LoopLogic:
         self.fine = fine
         self.any_fine = bool(fine.any())
         self.step_size = np.where(fine, 1, 16)
+        self.carry_select = np.where(fine, 0, 16)
         self.dither_shift = 3 * fine.astype(np.int64)
+        self.shift_block()
 
     def next_block(self):
-        self.block_y, block_m, self.registers = modulator_block(self.registers, self.frac, BLOCK)
+        self.block_y, self.block_m, self.registers = modulator_block(self.registers, self.frac, BLOCK)
         states = dither_block(self.dither_state, self.seed, BLOCK)
         self.dither_state = states[-1]
         dither = states >> 13
-        if dither.ndim == 1:
-            dither = dither[:, None]
-        self.block_m = block_m
-        self.block_sign = np.sign(block_m)
-        self.block_delta = block_m + OFFSET + dither
-        self.block_dither = dither
+        self.block_dither = dither[:, None] if dither.ndim == 1 else dither
+        self.block_sign = np.sign(self.block_m)
+        self.shift_block()
         self.index = 0
+
+        # A block in which S cannot reach its wrap, nor the gain estimate its top, needs
+        # neither check: S moves by 31 at most an edge, and the gain by one step.
+        self.plain_block = (self.all_running and self.steps_settled
+                            and int(np.abs(self.s_raw).max()) + 31 * BLOCK < 1 << 19
+                            and float(self.gain_raw.max()) * (1 + 2.0**-int(self.step_shift.min()))**BLOCK
+                            < GAIN_MAX * (1 - 1e-9))
+
+    def shift_block(self):
+        """OFFSET plus the dither at the step size in force, the part of phi beside S, and
+        the same with M added, the DTC delay less the fraction of S."""
+        if self.block_dither is not None:
+            self.block_offset = OFFSET + (self.block_dither >> self.dither_shift)
+            self.block_delta = self.block_m + self.block_offset
 
     # RISING EDGE
     # The word for either decision, with the carry of S for fine steps
     def rise(self):
         base = self.fcw_integer + self.y
         if self.any_fine:
-            raised = self.s_raw + 15
-            base = base - (raised >> 4)
-            self.ratio_up = (base + ((raised + self.step_size) >> 4)) & 31
-            self.ratio_down = (base + ((raised - self.step_size) >> 4)) & 31
+            carry_up, carry_down = CARRIES.take((self.s_raw & C[15]) | self.carry_select, axis=1)
+            up = base + carry_up
+            down = base + carry_down
         else:
-            self.ratio_up = (base + 1) & 31
-            self.ratio_down = (base - 1) & 31
+            up = base + C[1]
+            down = base - C[1]
+        if self.ratio_wraps:
+            up, down = up & C[31], down & C[31]
+        self.ratio_up, self.ratio_down = up, down
 
     def ratio(self, decision):
         return np.where(decision, self.ratio_up, self.ratio_down)
@@ -324,13 +372,13 @@ class LoopLogic:
     # FALLING EDGE
     def fall(self, decision):
         decision = np.asarray(decision, dtype=bool)
+        if self.all_running:
+            self.fall_running(decision)
+            return
         step = 2 * decision.astype(np.int64) - 1
 
         # phase error of this edge, D + M - delta, in which M and D cancel
-        if self.any_fine:
-            phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> self.dither_shift)
-        else:
-            phi = (self.s_raw << 15) - (OFFSET + self.dither_now)
+        phi = (self.s_raw << C[15]) - self.phi_offset
         self.phi_raw = phi
 
         # The core's registers stay in reset for two falling edges after rst_n rises.
@@ -353,7 +401,7 @@ class LoopLogic:
         if fine_before:
             s_next = self.s_raw + step * self.step_size
             run = self.fine * (1 + (decision == self.previous) * self.run)
-            leave = run == RUN_LIMIT
+            leave = run == self.run_limit
             leaving = bool(leave.any())
             if leaving:
                 s_next = np.where(leave, (s_next + 15) & ~15, s_next)
@@ -367,59 +415,43 @@ class LoopLogic:
         # step size for the next edge
         if not self.any_fine_steps:
             fine_next = self.fine
-        elif self.settled:
-            fine_next = self.fine_allowed & ~leave if leaving else self.fine_allowed
         else:
             gear, done = self.gear, self.stage_count == STAGE_CYCLES - 1
             tracking_next = running & ((gear == TRACKING) | ((gear == TRACKING - 1) & done))
             fine_next = self.fine_steps & tracking_next & ~leave
-        changing = fine_next is not self.fine and not np.array_equal(fine_next, self.fine)
-        if changing:
+        if not np.array_equal(fine_next, self.fine):
             self.set_step_size(fine_next)
-        dither_shift = self.dither_shift
 
         # DTC code for the next edge, with the gain before this edge's update
         if fine_before or self.any_fine:
-            fraction = ((s_next + 15) & ~15) - s_next
-            delta = self.block_m[k] + OFFSET + (fraction << 15) + (self.block_dither[k] >> dither_shift)
+            delta = self.block_delta[k] + ((-s_next & 15) << 15)
         else:
             delta = self.block_delta[k]
         self.delta_raw = delta
-        gain = self.gain_raw if self.all_running else np.where(running, self.gain_raw, settings["dtc_gain"])
+        gain = np.where(running, self.gain_raw, settings["dtc_gain"])
         self.dtc = np.minimum((delta * gain) >> 35, 255)
 
         # gain estimate
         gain_next = np.minimum(self.gain_raw - self.m_sign * step * (self.gain_raw >> self.step_shift), GAIN_MAX)
         self.m_sign = self.block_sign[k]
-        dither_row = self.block_dither[k]
-        self.dither_now = dither_row[0] if dither_row.shape[0] == 1 else dither_row
+        self.phi_offset = self.block_offset[k]
 
         # filter
-        phi_limited = np.minimum(np.maximum(phi, PHI_MIN), PHI_MAX)
-        kp_term = (phi_limited * self.kp) >> self.kp_total
-        ki_term = (phi_limited * self.ki) >> self.ki_total
-        integrator_next = np.minimum(np.maximum(self.integrator_raw - ki_term, 0), INTEGRATOR_MAX)
-        level = np.minimum(np.maximum(((integrator_next >> 13) - kp_term) >> 3, 0), CODE_TOP)
-        code_next, error_next = sigma_delta(level, self.error1, self.error2)
+        integrator_next, code_next, error_next = self.loop_filter(phi)
 
         # register updates
-        if self.all_running:
-            self.s_raw, self.gain_raw = s_next, gain_next
-            self.integrator_raw, self.filter_code = integrator_next, code_next
-            self.error1, self.error2 = error_next, self.error1
-        else:
-            load = ~running & (decision != self.previous) if self.decided else np.zeros(self.lanes, dtype=bool)
-            self.s_raw = np.where(load, self.preset_s, np.where(running, s_next, self.s_raw))
-            self.gain_raw = np.where(running, gain_next, settings["dtc_gain"])
-            self.integrator_raw = np.where(load, self.preset_integrator,
-                                           np.where(running, integrator_next, self.integrator_raw))
-            self.filter_code = np.where(load, settings["preset_code"],
-                                        np.where(running, code_next, self.filter_code))
-            self.error1, self.error2 = (np.where(running, error_next, 0),
-                                        np.where(running, self.error1, 0))
-            self.decided = True
-            self.running = running | load
-            self.all_running = bool(self.running.all())
+        load = ~running & (decision != self.previous) if self.decided else np.zeros(self.lanes, dtype=bool)
+        self.s_raw = np.where(load, self.preset_s, np.where(running, s_next, self.s_raw))
+        self.gain_raw = np.where(running, gain_next, settings["dtc_gain"])
+        self.integrator_raw = np.where(load, self.preset_integrator,
+                                       np.where(running, integrator_next, self.integrator_raw))
+        self.filter_code = np.where(load, settings["preset_code"],
+                                    np.where(running, code_next, self.filter_code))
+        self.error1, self.error2 = (np.where(running, error_next, 0),
+                                    np.where(running, self.error1, 0))
+        self.decided = True
+        self.running = running | load
+        self.all_running = bool(self.running.all())
         self.previous = decision
         self.run = run
 
@@ -437,6 +469,97 @@ class LoopLogic:
         elif not self.settled:
             self.step_gears(self.staging & running)
 
+    def fall_running(self, decision):
+        """The falling edge once every lane has left reset and loaded its presets.
+
+        The same update as the start-up edges with every lane running, in fewer array
+        operations, because the edge loops spend their time in NumPy's fixed cost a call.
+        """
+        phi = (self.s_raw << C[15]) - self.phi_offset
+        self.phi_raw = phi
+        if self.index == BLOCK:
+            self.next_block()
+        k = self.index
+        self.index = k + 1
+        step = np.where(decision, self.ones, self.minus_ones)
+        plain = self.plain_block
+
+        # modulator
+        self.y = self.block_y[k]
+        self.m_raw = self.block_m[k]
+
+        # S, and the return from fine steps after a run of one sign
+        fine_before = self.any_fine
+        leaving = False
+        if fine_before:
+            s_next = self.s_raw + step * self.step_size
+            run = self.fine * (C[1] + (decision == self.previous) * self.run)
+            leave = run == self.run_limit
+            leaving = np.count_nonzero(leave) != 0
+            if leaving:
+                s_next = np.where(leave, (s_next + C[15]) & C[~15], s_next)
+            self.run = run
+        else:
+            s_next = self.s_raw + (step << C[4])
+            self.run = 0
+        if not plain:
+            s_next = ((s_next + C[1 << 19]) & C[(1 << 20) - 1]) - C[1 << 19]
+
+        # step size for the next edge
+        if self.any_fine_steps:
+            if self.settled:
+                fine_next = self.fine_allowed & ~leave if leaving else self.fine_allowed
+            else:
+                gear, done = self.gear, self.stage_count == C[STAGE_CYCLES - 1]
+                tracking_next = (gear == C[TRACKING]) | ((gear == C[TRACKING - 1]) & done)
+                fine_next = self.fine_steps & tracking_next & ~leave if leaving else self.fine_steps & tracking_next
+            if fine_next is not self.fine and not np.array_equal(fine_next, self.fine):
+                self.set_step_size(fine_next)
+
+        # DTC code for the next edge, with the gain before this edge's update
+        if fine_before or self.any_fine:
+            delta = self.block_delta[k] + ((-s_next & C[15]) << C[15])
+        else:
+            delta = self.block_delta[k]
+        self.delta_raw = delta
+        self.phi_offset = self.block_offset[k]
+        gain = self.gain_raw
+        self.dtc = np.minimum((delta * gain) >> C[35], C[255])
+
+        # gain estimate
+        gain_next = gain - self.m_sign * step * (gain >> self.step_shift)
+        self.gain_raw = gain_next if plain else np.minimum(gain_next, C[GAIN_MAX])
+        self.m_sign = self.block_sign[k]
+
+        # filter
+        self.integrator_raw, self.filter_code, error = self.loop_filter(phi)
+        self.error1, self.error2 = error, self.error1
+        self.s_raw = s_next
+        self.previous = decision
+
+        # gain estimate step
+        if not self.steps_settled:
+            final = self.settings["lms_final_shift"]
+            shift = self.step_shift
+            self.step_shift = shift + (self.step_count == C[STEP_CYCLES - 1]) * (shift < final)
+            self.step_count = (self.step_count + C[1]) & C[STEP_CYCLES - 1]
+            self.steps_settled = bool(np.all(self.step_shift >= final))
+
+        # gear stages, restarted on leaving fine steps
+        if leaving:
+            self.step_gears(self.staging & ~leave)
+        elif not self.settled:
+            self.step_gears(self.staging)
+
+    def loop_filter(self, phi):
+        """Integrator, DAC code and sigma-delta error after an edge with phase error phi."""
+        limited = np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
+        kp_term, ki_term = (limited * self.filter_gains) >> self.filter_shifts
+        integrator = np.minimum(np.maximum(self.integrator_raw - ki_term, C[0]), C[INTEGRATOR_MAX])
+        level = np.minimum(np.maximum(((integrator >> C[13]) - kp_term) >> C[3], C[0]), C[CODE_TOP])
+        code, error = sigma_delta(level, self.error1, self.error2)
+        return integrator, code, error
+
     def step_gears(self, staging):
         gear = self.gear
         advancing = gear != TRACKING
@@ -445,4 +568,263 @@ class LoopLogic:
         changed = not np.array_equal(gear_next, gear)
         self.gear = gear_next
         if changed or not self.all_running:
+            self.gains_of_gear()
+
+
+class LaneLogic:
+    """The same mirror for a single lane in Python integers.
+
+    A one-lane run spends its time in NumPy's cost a call, which plain integers do not pay,
+    so long one-lane runs step this class about ten times faster. Its outputs are Python
+    ints, bools and floats, and fall() takes a bool or a one-element array.
+    """
+
+    scalar = True
+
+    def __init__(self, settings, lanes=1):
+        if lanes != 1:
+            raise ValueError(f"LaneLogic runs one lane, not {lanes}")
+        self.lanes = 1
+        self.settings = settings_arrays(settings, 1)
+        self.value = value = {name: int(array[0]) for name, array in self.settings.items()}
+
+        # fixed derived settings
+        self.fcw_integer = value["fcw"] >> FRACTION_BITS
+        self.frac = self.settings["fcw"] & FRACTION_MASK
+        self.preset_s = (value["pml_preset"] + 2) << 4
+        self.preset_integrator = value["preset_code"] << 32
+        self.staging = value["hold_acq"] == 0
+        self.fine_steps = value["fine_steps"] == 1 and self.staging
+        self.seed = value["dither_seed"] or SEED
+        self.run_limit = RUN_LIMIT
+
+        # reset and start
+        self.reset_count = 0
+        self.decided = False
+        self.previous = False
+        self.running = False
+
+        # modulator and dither, a block of edges ahead
+        self.registers = (np.zeros(1, dtype=np.int64),) * 8
+        self.dither_state = 0
+        self.index = BLOCK
+        self.y = 0
+        self.ratio_up = (self.fcw_integer + 1) & 31
+        self.ratio_down = (self.fcw_integer - 1) & 31
+
+        # accumulator
+        self.s_raw = 0
+        self.m_raw = 0
+        self.delta_raw = 0
+        self.phi_raw = 0
+        self.dither_now = 0
+        self.dtc = 0
+        self.gain_raw = 0
+        self.m_sign = 0
+        self.step_shift = 0
+        self.step_count = 0
+        self.steps_settled = False
+        self.run = 0
+        self.set_step_size(False)
+
+        # filter
+        self.integrator_raw = 0
+        self.error1 = self.error2 = 0
+        self.filter_code = 0
+        self.gear = 0
+        self.stage_count = 0
+        self.gains_of_gear()
+
+    # OUTPUTS
+    @property
+    def all_running(self):
+        return self.running
+
+    @property
+    def code(self):
+        return self.filter_code if self.running else self.value["preset_code"]
+
+    @property
+    def band(self):
+        return self.value["band"]
+
+    @property
+    def phi(self):
+        return self.phi_raw / 2.0**FRACTION_BITS
+
+    @property
+    def integrator(self):
+        return self.integrator_raw / 2.0**32
+
+    @property
+    def s(self):
+        return self.s_raw / 16.0
+
+    @property
+    def m(self):
+        return self.m_raw / 2.0**FRACTION_BITS
+
+    @property
+    def delta(self):
+        return self.delta_raw / 2.0**FRACTION_BITS
+
+    @property
+    def gain(self):
+        return (self.gain_raw if self.running else self.value["dtc_gain"]) / 2.0**16
+
+    def gains_of_gear(self):
+        value, gear = self.value, self.gear
+        tracking = gear == TRACKING
+        if tracking:
+            self.kp, self.kp_total = value["kp_track_mantissa"], value["kp_track_shift"]
+            self.ki, self.ki_total = value["ki_track_mantissa"] << 13, value["ki_track_shift"]
+        else:
+            self.kp, self.kp_total = value["kp_mantissa"], value["kp_shift"] + gear * value["kp_stage_shift"]
+            self.ki = value["ki_mantissa"] << 13
+            self.ki_total = value["ki_shift"] + gear * value["ki_stage_shift"]
+        self.settled = self.running and (tracking if self.staging else gear == 0)
+        self.fine_allowed = self.fine_steps and tracking and self.running
+
+    def set_step_size(self, fine):
+        self.fine = fine
+        self.step_size = 1 if fine else 16
+        self.dither_shift = 3 if fine else 0
+
+    def next_block(self):
+        block_y, block_m, self.registers = modulator_block(self.registers, self.frac, BLOCK)
+        states = dither_block(self.dither_state, self.seed, BLOCK)
+        self.dither_state = int(states[-1])
+        self.block_y = block_y[:, 0].tolist()
+        self.block_m = block_m[:, 0].tolist()
+        self.block_sign = np.sign(block_m[:, 0]).tolist()
+        self.block_dither = (states >> 13).tolist()
+        self.index = 0
+
+    # RISING EDGE
+    def rise(self):
+        base = self.fcw_integer + self.y
+        if self.fine:
+            raised = self.s_raw + 15
+            base -= raised >> 4
+            self.ratio_up = (base + ((raised + 1) >> 4)) & 31
+            self.ratio_down = (base + ((raised - 1) >> 4)) & 31
+        else:
+            self.ratio_up = (base + 1) & 31
+            self.ratio_down = (base - 1) & 31
+
+    def ratio(self, decision):
+        return self.ratio_up if decision else self.ratio_down
+
+    # FALLING EDGE
+    def fall(self, decision):
+        decision = bool(decision)
+        step = 1 if decision else -1
+
+        # phase error of this edge
+        phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> self.dither_shift)
+        self.phi_raw = phi
+        if self.reset_count < 2:
+            self.reset_count += 1
+            return
+        if self.index == BLOCK:
+            self.next_block()
+        k = self.index
+        self.index = k + 1
+        value = self.value
+        running = self.running
+
+        # modulator
+        self.y = self.block_y[k]
+        m = self.m_raw = self.block_m[k]
+
+        # S, and the return from fine steps after a run of one sign
+        fine_before = self.fine
+        leave = False
+        if fine_before:
+            s_next = self.s_raw + step
+            run = self.run + 1 if decision == self.previous else 1
+            leave = run == self.run_limit
+            if leave:
+                s_next = (s_next + 15) & ~15
+        else:
+            s_next = self.s_raw + 16 * step
+            run = 0
+        s_next = ((s_next + (1 << 19)) & ((1 << 20) - 1)) - (1 << 19)
+
+        # step size for the next edge
+        if not self.fine_steps:
+            fine_next = self.fine
+        elif self.settled:
+            fine_next = self.fine_allowed and not leave
+        else:
+            gear = self.gear
+            tracking_next = running and (gear == TRACKING or (gear == TRACKING - 1 and
+                                                              self.stage_count == STAGE_CYCLES - 1))
+            fine_next = tracking_next and not leave
+        if fine_next != self.fine:
+            self.set_step_size(fine_next)
+
+        # DTC code for the next edge, with the gain before this edge's update
+        dither = self.block_dither[k]
+        delta = m + OFFSET + (dither >> self.dither_shift)
+        if fine_before or self.fine:
+            delta += (((s_next + 15) & ~15) - s_next) << 15
+        self.delta_raw = delta
+        gain = self.gain_raw if running else value["dtc_gain"]
+        self.dtc = min((delta * gain) >> 35, 255)
+
+        # gain estimate
+        gain_raw = self.gain_raw
+        gain_next = min(gain_raw - self.m_sign * step * (gain_raw >> self.step_shift), GAIN_MAX)
+        self.m_sign = self.block_sign[k]
+        self.dither_now = dither
+
+        # filter
+        limited = min(max(phi, PHI_MIN), PHI_MAX)
+        integrator = min(max(self.integrator_raw - ((limited * self.ki) >> self.ki_total), 0), INTEGRATOR_MAX)
+        level = min(max(((integrator >> 13) - ((limited * self.kp) >> self.kp_total)) >> 3, 0), CODE_TOP)
+        error1 = self.error1
+        shaped = level + error1 + (error1 - self.error2 if CODE_ONE <= level < CODE_HIGH else 0)
+
+        # register updates
+        if running:
+            self.s_raw, self.gain_raw = s_next, gain_next
+            self.integrator_raw, self.filter_code = integrator, shaped >> 16
+            self.error1, self.error2 = shaped & 0xFFFF, error1
+        else:
+            if self.decided and decision != self.previous:
+                self.s_raw, self.integrator_raw = self.preset_s, self.preset_integrator
+                self.filter_code = value["preset_code"]
+                self.running = True
+            self.gain_raw = value["dtc_gain"]
+            self.error1 = self.error2 = 0
+            self.decided = True
+        self.previous = decision
+        self.run = run
+
+        # gain estimate step
+        if not self.steps_settled:
+            final = value["lms_final_shift"]
+            if running:
+                self.step_shift += self.step_count == STEP_CYCLES - 1 and self.step_shift < final
+                self.step_count = (self.step_count + 1) & (STEP_CYCLES - 1)
+            else:
+                self.step_shift, self.step_count = value["lms_shift"], 0
+            self.steps_settled = self.running and self.step_shift >= final
+
+        # gear stages, restarted on leaving fine steps
+        if leave:
+            self.step_gears(False)
+        elif not self.settled:
+            self.step_gears(self.staging and running)
+
+    def step_gears(self, staging):
+        gear = self.gear
+        advancing = gear != TRACKING
+        if staging:
+            self.gear = gear + (advancing and self.stage_count == STAGE_CYCLES - 1)
+            self.stage_count = (self.stage_count + advancing) & (STAGE_CYCLES - 1)
+        else:
+            self.gear = self.stage_count = 0
+        if self.gear != gear or not self.running:
             self.gains_of_gear()

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 
@@ -42,6 +43,9 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     unknown = [name for name in record if name not in OWN and not hasattr(logic, name)]
     if unknown:
         raise LoopError(f"unknown record names {unknown}")
+    if getattr(logic, "scalar", False):
+        return _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, phase_noise, latch_noise,
+                              seed, dtype)
     lanes = logic.code.shape[0]
     ideal = np.broadcast_to(channel_cycles(fcw), (lanes,)).astype(float)
     table = plant.cycles_table()
@@ -49,7 +53,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     offset = plant.latch_offset_s / REFERENCE_PERIOD
     late_after = plant.read_cycles
     latch_delay = plant.latch_delay_s / REFERENCE_PERIOD
-    high = plant.div_high_cycles
+    high = np.array(plant.div_high_cycles)
     swapped = plant.latch_sense < 0
     if phase_noise is not None and phase_noise.shape != (cycles, lanes):
         raise LoopError(f"phase_noise has shape {phase_noise.shape}, expected {(cycles, lanes)}")
@@ -58,13 +62,32 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     kept = max(cycles - record_from, 0)
     values = {name: np.zeros((kept, lanes), dtype=bool if name in ("decision", "slip", "late") else dtype)
               for name in record}
+    phase_values = values.get("phase")
+    others = [name for name in record if name != "phase"]
     slips = np.zeros(lanes, dtype=np.int64)
     late_reads = np.zeros(lanes, dtype=np.int64)
+
+    # RATE TERMS
+    # Each band and code's rate with the terms that follow from it, one gather an edge: the
+    # latch offset, the latch input past which a decision misses the divider's read, and
+    # half the rate, which sums exactly as half of the two rates' sum.
+    terms = np.stack([table, table * offset, late_after - table * latch_delay, table * 0.5]).reshape(4, -1)
+    zero = np.zeros(lanes)
+    # Codes that all fire before half a period need no watch.
+    watch_delay = bool(np.max(dtc_delay) >= 0.5)
+    band, base = None, None
+
+    def rate_terms():
+        nonlocal band, base
+        if logic.band is not band:
+            band = logic.band
+            base = np.asarray(band) * table.shape[1]
+        return terms.take(base + logic.code, axis=1)
 
     # STATE
     # phase: output phase at the period's start, div: phase of the divider's last edge,
     # both in cycles against the ideal output
-    rate = table[logic.band, logic.code]
+    rate, rate_offset, late_level, half_rate = rate_terms()
     phase = np.zeros(lanes)
     div = phase + rate * dtc_delay[logic.dtc] - start_input
     previous_ratio = np.full(lanes, 16.0)
@@ -78,41 +101,48 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         # LATCH
         # The code in force at the reference edge is the one set half a period before it.
         delay = dtc_delay[logic.dtc]
-        latest = np.maximum(latest, delay)
+        if watch_delay:
+            latest = np.maximum(latest, delay)
         latch_input = phase + rate * delay - div
-        seen = latch_input - rate * offset
+        seen = latch_input - rate_offset
         if random is not None:
             seen += latch_noise * random.standard_normal(lanes)
-        early = seen >= 0
-        level = (seen < high) & (early | (seen + previous_ratio < high))
+        # An edge ahead of div's edge falls in the previous divider period, which began the
+        # previous ratio earlier.
+        early = seen >= zero
+        level = seen + np.where(early, zero, previous_ratio) < high
+        if not high > 0:
+            level &= seen < high
         slip = level != early
-        decision = level ^ swapped if swapped else level
+        decision = ~level if swapped else level
 
         # DIVIDER
         # A decision that reaches the divider after its read leaves the previous one in the word.
-        late = latch_input > late_after - rate * latch_delay
+        late = latch_input > late_level
         ratio = logic.ratio(decision)
-        if late.any():
+        if np.count_nonzero(late):
             ratio = np.where(late, logic.ratio(previous_decision), ratio)
             late_reads += late
 
         logic.fall(decision)
-        new_rate = table[logic.band, logic.code]
+        new_rate, rate_offset, late_level, new_half = rate_terms()
         if phase_noise is not None:
             noise = phase_noise[k]
 
         if k >= record_from:
             row = k - record_from
-            for name in record:
+            if phase_values is not None:
+                phase_values[row] = phase
+            for name in others:
                 values[name][row] = _value(name, phase, logic, decision, slip, late, latch_input)
-        if slip.any():
+        if np.count_nonzero(slip):
             slips += slip
 
-        phase = phase + (rate + new_rate) * 0.5 - ideal
+        phase = phase + (half_rate + new_half) - ideal
         if noise is not None:
             phase += noise
         div = div + ratio - ideal
-        rate = new_rate
+        rate, half_rate = new_rate, new_half
         previous_ratio = ratio
         previous_decision = decision
 
@@ -122,6 +152,84 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         raise LoopError(f"a DTC code in use fires {latest.max() * REFERENCE_PERIOD * 1e9:.2f} ns after the "
                         "reference edge, after the logic's falling edge that takes its decision")
     return Record(start=record_from, values=values, slips=slips, late=late_reads)
+
+
+def _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, phase_noise, latch_noise, seed,
+                   dtype):
+    """simulate() for a one-lane logic in Python numbers, step for step the same arithmetic."""
+    ideal = float(np.broadcast_to(channel_cycles(fcw), (1,))[0])
+    table = plant.cycles_table()
+    dtc_delay = (plant.dtc_delay_s / REFERENCE_PERIOD).tolist()
+    offset = plant.latch_offset_s / REFERENCE_PERIOD
+    late_after = plant.read_cycles
+    latch_delay = plant.latch_delay_s / REFERENCE_PERIOD
+    high = plant.div_high_cycles
+    swapped = plant.latch_sense < 0
+    if phase_noise is not None and phase_noise.shape != (cycles, 1):
+        raise LoopError(f"phase_noise has shape {phase_noise.shape}, expected {(cycles, 1)}")
+    noises = None if phase_noise is None else phase_noise[:, 0].tolist()
+    random = np.random.default_rng(seed) if latch_noise else None
+    rates = table[logic.band].tolist()
+
+    kept = max(cycles - record_from, 0)
+    values = {name: np.zeros((kept, 1), dtype=bool if name in ("decision", "slip", "late") else dtype)
+              for name in record}
+    columns = [(name, values[name][:, 0]) for name in record]
+    slips = late_reads = 0
+
+    # STATE
+    rate = rates[logic.code]
+    phase = 0.0
+    div = phase + rate * dtc_delay[logic.dtc] - float(np.broadcast_to(start_input, (1,))[0])
+    previous_ratio = 16.0
+    previous_decision = False
+    latest = 0.0
+
+    for k in range(cycles):
+        logic.rise()
+
+        # LATCH
+        delay = dtc_delay[logic.dtc]
+        latest = max(latest, delay)
+        latch_input = phase + rate * delay - div
+        seen = latch_input - rate * offset
+        if random is not None:
+            seen += float(latch_noise * random.standard_normal(1)[0])
+        early = seen >= 0
+        level = seen < high and (early or seen + previous_ratio < high)
+        slip = level != early
+        decision = level != swapped
+
+        # DIVIDER
+        late = latch_input > late_after - rate * latch_delay
+        ratio = logic.ratio(decision)
+        if late:
+            ratio = logic.ratio(previous_decision)
+            late_reads += 1
+
+        logic.fall(decision)
+        new_rate = rates[logic.code]
+
+        if k >= record_from:
+            row = k - record_from
+            for name, column in columns:
+                column[row] = _value(name, phase, logic, decision, slip, late, latch_input)
+        slips += slip
+
+        phase = phase + (rate + new_rate) * 0.5 - ideal
+        if noises is not None:
+            phase += noises[k]
+        div = div + ratio - ideal
+        rate = new_rate
+        previous_ratio = ratio
+        previous_decision = decision
+
+    if not math.isfinite(phase):
+        raise LoopError("the logic left the bands of the plant's grid")
+    if latest >= 0.5:
+        raise LoopError(f"a DTC code in use fires {latest * REFERENCE_PERIOD * 1e9:.2f} ns after the "
+                        "reference edge, after the logic's falling edge that takes its decision")
+    return Record(start=record_from, values=values, slips=np.array([slips]), late=np.array([late_reads]))
 
 
 def _value(name, phase, logic, decision, slip, late, latch_input):

@@ -18,9 +18,9 @@ TRACKING_GEAR = settings_module.STAGES
 FINE_STEP = 1 / 16
 
 
-def _logic_class():
-    from rhifrac.model.logic import LoopLogic
-    return LoopLogic
+def _logic_class(lanes=2):
+    from rhifrac.model.logic import LaneLogic, LoopLogic
+    return LaneLogic if lanes == 1 else LoopLogic
 
 
 # LOCK
@@ -37,7 +37,7 @@ class Lock:
 
 def lock_check(plant, logic_class=None):
     """The 4.2 GHz channel in the acquisition gear from its preset, judged over its second half."""
-    logic_class = logic_class or _logic_class()
+    logic_class = logic_class or _logic_class(1)
     fcw = np.array([CHANNEL_42])
     values = settings_module.loop_settings(plant, fcw, hold_acquisition=True)
     record = loop.simulate(plant, logic_class(values, 1), fcw, LOCK_CYCLES, record=("phase", "code", "slip"))
@@ -80,7 +80,7 @@ class Floor:
 
 def floor_run(plant, step="whole", logic_class=None, cycles=FLOOR_CYCLES, tracking=None):
     """The 4.2 GHz channel in a tracking gear, whole or fine PML steps, sample by sample."""
-    logic_class = logic_class or _logic_class()
+    logic_class = logic_class or _logic_class(1)
     fcw = np.array([CHANNEL_42])
     values = settings_module.loop_settings(plant, fcw, hold_acquisition=False, tracking=tracking,
                                            fine_steps=int(step == "fine"))
