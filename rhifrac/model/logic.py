@@ -105,9 +105,12 @@ class Constants(dict):
 C = Constants()
 
 # Carry of S into the ratio for an up and a down step, the change of (S + 15) >> 4 over the
-# step, by S mod 16 in fine steps (columns 0 to 15) and in whole steps (16 to 31)
-CARRIES = np.array([[((j + 15) % 16 + 1) >> 4 for j in range(16)] + [1] * 16,
-                    [((j + 15) % 16 - 1) >> 4 for j in range(16)] + [-1] * 16], dtype=np.int64)
+# step, by S mod 16 in fine steps (0 to 15) and in whole steps (16 to 31)
+CARRY_UP = np.array([((j + 15) % 16 + 1) >> 4 for j in range(16)] + [1] * 16, dtype=np.int64)
+CARRY_DOWN = np.array([((j + 15) % 16 - 1) >> 4 for j in range(16)] + [-1] * 16, dtype=np.int64)
+# the DTC's fraction of S, S rounded up to whole cycles less S, Q.19 by S mod 16
+FRACTIONS = np.array([(-j & 15) << 15 for j in range(16)], dtype=np.int64)
+STEPS = np.array([-1, 1], dtype=np.int64)
 
 
 def wrap(value, bits):
@@ -219,7 +222,6 @@ class LoopLogic:
         # never wrap the 5-bit ratio.
         self.ratio_wraps = bool(np.any((self.fcw_integer < 4) | (self.fcw_integer > 26)))
         self.run_limit = C[RUN_LIMIT]
-        self.ones, self.minus_ones = np.ones(lanes, dtype=np.int64), np.full(lanes, -1)
 
         # reset and start
         self.reset_count = 0
@@ -238,6 +240,7 @@ class LoopLogic:
 
         # accumulator
         self.s_raw = zeros.copy()
+        self.s_low = zeros.copy()                  # S mod 16, for the next rising edge
         self.m_raw = zeros.copy()
         self.delta_raw = zeros.copy()
         self.phi_raw = zeros.copy()
@@ -356,9 +359,9 @@ class LoopLogic:
     def rise(self):
         base = self.fcw_integer + self.y
         if self.any_fine:
-            carry_up, carry_down = CARRIES.take((self.s_raw & C[15]) | self.carry_select, axis=1)
-            up = base + carry_up
-            down = base + carry_down
+            column = self.s_low | self.carry_select
+            up = base + CARRY_UP.take(column)
+            down = base + CARRY_DOWN.take(column)
         else:
             up = base + C[1]
             down = base - C[1]
@@ -442,6 +445,7 @@ class LoopLogic:
         # register updates
         load = ~running & (decision != self.previous) if self.decided else np.zeros(self.lanes, dtype=bool)
         self.s_raw = np.where(load, self.preset_s, np.where(running, s_next, self.s_raw))
+        self.s_low = self.s_raw & 15
         self.gain_raw = np.where(running, gain_next, settings["dtc_gain"])
         self.integrator_raw = np.where(load, self.preset_integrator,
                                        np.where(running, integrator_next, self.integrator_raw))
@@ -481,7 +485,7 @@ class LoopLogic:
             self.next_block()
         k = self.index
         self.index = k + 1
-        step = np.where(decision, self.ones, self.minus_ones)
+        step = STEPS.take(decision)
         plain = self.plain_block
 
         # modulator
@@ -518,7 +522,8 @@ class LoopLogic:
 
         # DTC code for the next edge, with the gain before this edge's update
         if fine_before or self.any_fine:
-            delta = self.block_delta[k] + ((-s_next & C[15]) << C[15])
+            self.s_low = s_next & C[15]
+            delta = self.block_delta[k] + FRACTIONS.take(self.s_low)
         else:
             delta = self.block_delta[k]
         self.delta_raw = delta
@@ -554,10 +559,20 @@ class LoopLogic:
     def loop_filter(self, phi):
         """Integrator, DAC code and sigma-delta error after an edge with phase error phi."""
         limited = np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
-        kp_term, ki_term = (limited * self.filter_gains) >> self.filter_shifts
+        # rows taken by index, since unpacking an array ends on a raised IndexError
+        terms = (limited * self.filter_gains) >> self.filter_shifts
+        kp_term, ki_term = terms[0], terms[1]
         integrator = np.minimum(np.maximum(self.integrator_raw - ki_term, C[0]), C[INTEGRATOR_MAX])
-        level = np.minimum(np.maximum(((integrator >> C[13]) - kp_term) >> C[3], C[0]), C[CODE_TOP])
-        code, error = sigma_delta(level, self.error1, self.error2)
+        level = ((integrator >> C[13]) - kp_term) >> C[3]
+
+        # A level at least one code from either end needs no clamp, and the sigma-delta runs
+        # second order in every lane.
+        error1 = self.error1
+        inside = (level - C[CODE_ONE]).view(np.uint64) < C[CODE_HIGH - CODE_ONE]
+        if np.count_nonzero(inside) == self.lanes:
+            shaped = level + error1 + (error1 - self.error2)
+            return integrator, shaped >> C[16], shaped & C[0xFFFF]
+        code, error = sigma_delta(np.minimum(np.maximum(level, C[0]), C[CODE_TOP]), error1, self.error2)
         return integrator, code, error
 
     def step_gears(self, staging):

@@ -68,11 +68,12 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     late_reads = np.zeros(lanes, dtype=np.int64)
 
     # RATE TERMS
-    # Each band and code's rate with the terms that follow from it, one gather an edge: the
-    # latch offset, the latch input past which a decision misses the divider's read, and
-    # half the rate, which sums exactly as half of the two rates' sum.
-    terms = np.stack([table, table * offset, late_after - table * latch_delay, table * 0.5]).reshape(4, -1)
+    # Each band and code's rate with its latch offset and half the rate, which sums exactly
+    # as half of the two rates' sum, in one gather an edge
+    terms = np.stack([table, table * offset, table * 0.5]).reshape(3, -1)
+    late_levels = late_after - table * latch_delay
     zero = np.zeros(lanes)
+    no_flags = np.zeros(lanes, dtype=bool)
     # Codes that all fire before half a period need no watch.
     watch_delay = bool(np.max(dtc_delay) >= 0.5)
     band, base = None, None
@@ -82,12 +83,25 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         if logic.band is not band:
             band = logic.band
             base = np.asarray(band) * table.shape[1]
-        return terms.take(base + logic.code, axis=1)
+        # rows taken by index, since unpacking an array ends on a raised IndexError
+        found = terms.take(base + logic.code, axis=1)
+        return found[0], found[1], found[2]
+
+    # QUIET EDGES
+    # An edge whose latch input x lies under the divider's high time and under the latest
+    # read, and ahead of the previous ratio's edge, reads early exactly when x is past the
+    # latch offset, and neither slips nor misses the read. Two counts find these edges; the
+    # rest take the whole latch. The margin covers x's rounding against seen + its offset.
+    finite = np.isfinite(terms[1])
+    quiet_top = -np.inf
+    if random is None and finite.any():
+        quiet_top = min(float(high), float(np.min(late_levels.reshape(-1)[finite]))
+                        - float(np.max(terms[1][finite])) - 1e-9)
 
     # STATE
     # phase: output phase at the period's start, div: phase of the divider's last edge,
     # both in cycles against the ideal output
-    rate, rate_offset, late_level, half_rate = rate_terms()
+    rate, rate_offset, half_rate = rate_terms()
     phase = np.zeros(lanes)
     div = phase + rate * dtc_delay[logic.dtc] - start_input
     previous_ratio = np.full(lanes, 16.0)
@@ -107,25 +121,27 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         seen = latch_input - rate_offset
         if random is not None:
             seen += latch_noise * random.standard_normal(lanes)
-        # An edge ahead of div's edge falls in the previous divider period, which began the
-        # previous ratio earlier.
         early = seen >= zero
-        level = seen + np.where(early, zero, previous_ratio) < high
-        if not high > 0:
-            level &= seen < high
-        slip = level != early
+        quiet = not np.count_nonzero(seen >= quiet_top) and not np.count_nonzero(seen + previous_ratio < high)
+        if quiet:
+            level, slip, late = early, no_flags, no_flags
+        else:
+            # An edge ahead of div's edge falls in the previous divider period, which began
+            # the previous ratio earlier.
+            level = (seen < high) & (early | (seen + previous_ratio < high))
+            slip = level != early
+            late = latch_input > late_after - rate * latch_delay
         decision = ~level if swapped else level
 
         # DIVIDER
         # A decision that reaches the divider after its read leaves the previous one in the word.
-        late = latch_input > late_level
         ratio = logic.ratio(decision)
-        if np.count_nonzero(late):
+        if not quiet and np.count_nonzero(late):
             ratio = np.where(late, logic.ratio(previous_decision), ratio)
             late_reads += late
 
         logic.fall(decision)
-        new_rate, rate_offset, late_level, new_half = rate_terms()
+        new_rate, rate_offset, new_half = rate_terms()
         if phase_noise is not None:
             noise = phase_noise[k]
 
@@ -135,7 +151,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
                 phase_values[row] = phase
             for name in others:
                 values[name][row] = _value(name, phase, logic, decision, slip, late, latch_input)
-        if np.count_nonzero(slip):
+        if not quiet:
             slips += slip
 
         phase = phase + (half_rate + new_half) - ideal
