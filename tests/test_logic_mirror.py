@@ -227,8 +227,9 @@ def test_lane_mirror_is_bit_true(name, rtl_traces):
 
 
 def test_lane_mirror_follows_the_array_mirror_over_long_runs():
-    # Once the gain estimate takes its last step, the array mirror leaves out the wrap of S
-    # and the top of the gain for whole blocks, which the lane mirror checks on every edge.
+    # Once the gain estimate takes its last step, the array mirror leaves out the wrap of S,
+    # the top of the gain, the limits of phi and the top DTC code where they cannot be
+    # reached, which the lane mirror checks on every edge.
     base = {"hold_acq": 0, "dtc_gain": 40 << 16, "kp_track_mantissa": 192, "kp_track_shift": 9,
             "ki_track_mantissa": 160, "ki_track_shift": 19}
     lanes = [dict(base, fcw=word(16, 419430), fine_steps=1),
@@ -238,7 +239,7 @@ def test_lane_mirror_follows_the_array_mirror_over_long_runs():
              dict(base, fcw=word(15, 2**19 - 5243), fine_steps=1, lms_shift=12)]
     settings = {key: np.array([settings_of(lane)[key] for lane in lanes]) for key in logic.DEFAULTS}
     mirror, decisions, _ = closed_loop(settings, len(lanes), 20000, true_gain=40, jump_at=13000, jump=0.1)
-    assert mirror.plain_block
+    assert mirror.plain_block and mirror.dtc_inside and mirror.phi_inside
     array_rows = traces(LoopLogic, settings, decisions.T)
     for index in range(len(lanes)):
         lane = {key: value[index] for key, value in settings.items()}

@@ -255,7 +255,7 @@ class LoopLogic:
         self.any_fine = False
         self.run = zeros.copy()
         self.block_dither = None
-        self.plain_block = False
+        self.plain_block = self.dtc_inside = self.phi_inside = False
         self.set_step_size(self.fine)
 
         # filter
@@ -325,9 +325,13 @@ class LoopLogic:
     def set_step_size(self, fine):
         self.fine = fine
         self.any_fine = bool(fine.any())
+        self.fine_count = fine.astype(np.int64)
         self.step_size = np.where(fine, 1, 16)
         self.carry_select = np.where(fine, 0, 16)
-        self.dither_shift = 3 * fine.astype(np.int64)
+        self.dither_shift = 3 * self.fine_count
+        # The run of one sign is zero in whole steps, so that the edge loop counts it
+        # without the step size.
+        self.run = self.run * self.fine_count
         self.shift_block()
 
     def next_block(self):
@@ -341,11 +345,14 @@ class LoopLogic:
         self.index = 0
 
         # A block in which S cannot reach its wrap, nor the gain estimate its top, needs
-        # neither check: S moves by 31 at most an edge, and the gain by one step.
-        self.plain_block = (self.all_running and self.steps_settled
-                            and int(np.abs(self.s_raw).max()) + 31 * BLOCK < 1 << 19
-                            and float(self.gain_raw.max()) * (1 + 2.0**-int(self.step_shift.min()))**BLOCK
-                            < GAIN_MAX * (1 - 1e-9))
+        # neither check, nor the clamp of the DTC code when the largest delay at the largest
+        # gain stays under code 256. S moves by 31 at most an edge, and the gain by one step.
+        self.plain_block = self.dtc_inside = False
+        if self.all_running and self.steps_settled:
+            gain_top = float(self.gain_raw.max()) * (1 + 2.0**-int(self.step_shift.min()))**BLOCK * (1 + 1e-9)
+            self.plain_block = int(np.abs(self.s_raw).max()) + 31 * BLOCK < 1 << 19 and gain_top < GAIN_MAX
+            delta_top = int((self.block_m + self.block_dither).max()) + OFFSET + (15 << 15)
+            self.dtc_inside = self.plain_block and delta_top * gain_top < 256 * 2.0**35 * (1 - 1e-9)
 
     def shift_block(self):
         """OFFSET plus the dither at the step size in force, the part of phi beside S, and
@@ -403,7 +410,7 @@ class LoopLogic:
         fine_before = self.any_fine
         if fine_before:
             s_next = self.s_raw + step * self.step_size
-            run = self.fine * (1 + (decision == self.previous) * self.run)
+            self.run = run = self.fine * (1 + (decision == self.previous) * self.run)
             leave = run == self.run_limit
             leaving = bool(leave.any())
             if leaving:
@@ -411,7 +418,7 @@ class LoopLogic:
             s_next = wrap(s_next, 20)
         else:
             s_next = wrap(self.s_raw + 16 * step, 20)
-            run = 0
+            self.run = 0
             leave = False
             leaving = False
 
@@ -457,7 +464,6 @@ class LoopLogic:
         self.running = running | load
         self.all_running = bool(self.running.all())
         self.previous = decision
-        self.run = run
 
         # gain estimate step
         if not self.steps_settled:
@@ -488,6 +494,11 @@ class LoopLogic:
         step = STEPS.take(decision)
         plain = self.plain_block
 
+        # S moves by 31 at most an edge, so from |S| of 1007 or less phi stays inside its
+        # limits for the next 32 edges.
+        if not k & 31:
+            self.phi_inside = int(np.abs(self.s_raw).max()) <= 1007
+
         # modulator
         self.y = self.block_y[k]
         self.m_raw = self.block_m[k]
@@ -497,12 +508,11 @@ class LoopLogic:
         leaving = False
         if fine_before:
             s_next = self.s_raw + step * self.step_size
-            run = self.fine * (C[1] + (decision == self.previous) * self.run)
+            self.run = run = (decision == self.previous) * self.run + self.fine_count
             leave = run == self.run_limit
             leaving = np.count_nonzero(leave) != 0
             if leaving:
                 s_next = np.where(leave, (s_next + C[15]) & C[~15], s_next)
-            self.run = run
         else:
             s_next = self.s_raw + (step << C[4])
             self.run = 0
@@ -529,7 +539,8 @@ class LoopLogic:
         self.delta_raw = delta
         self.phi_offset = self.block_offset[k]
         gain = self.gain_raw
-        self.dtc = np.minimum((delta * gain) >> C[35], C[255])
+        dtc = (delta * gain) >> C[35]
+        self.dtc = dtc if self.dtc_inside else np.minimum(dtc, C[255])
 
         # gain estimate
         gain_next = gain - self.m_sign * step * (gain >> self.step_shift)
@@ -558,7 +569,7 @@ class LoopLogic:
 
     def loop_filter(self, phi):
         """Integrator, DAC code and sigma-delta error after an edge with phase error phi."""
-        limited = np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
+        limited = phi if self.phi_inside else np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
         # rows taken by index, since unpacking an array ends on a raised IndexError
         terms = (limited * self.filter_gains) >> self.filter_shifts
         kp_term, ki_term = terms[0], terms[1]
