@@ -232,8 +232,8 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
        at least 5.5 periods at 3.6 GHz.
      - The DTC of ``spice/refbuf.sp`` spans 5.5 periods with 8 bits, and ``rtl/pml.sv`` sets its code to
        floor((M + 2 + u)·c). The model bench's spur sweep runs both gears at every corner; the lines of
-       −15 dBc are gone, and the worst left is −34.1 dBc (``doc/notes/jitter-and-spur-attempts.md``,
-       the spur row stays open).
+       −15 dBc are gone, and the worst left is −33.1 dBc at tt (whole run of ``.ci/run`` at commit
+       216ec95, ``doc/notes/jitter-and-spur-attempts.md``, the spur row stays open).
    * - L2
      - The bias filter resistor's noise through the DAC's 22 mS gives 2.32 nA/√Hz at 10 kHz, 42 ps
        through a 25 kHz loop.

@@ -28,25 +28,25 @@ synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verila
 
 ## Results
 
-The run behind these figures is the whole run of `.ci/run` at commit 33dce6e in a clean clone with an
+The run behind these figures is the whole run of `.ci/run` at commit 216ec95 in a clean clone with an
 empty HOME. Every figure comes from the schematic (nothing is drawn yet), and the jitter and spur rows are
 model estimates on schematic block runs made at each corner. The datasheet holds the longer table.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
 | lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
-| highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.690 | at least 4.8 | tuning, schematic |
-| least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.8 | at least 20 | tuning, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 15.65 | 8.89 | 26.22 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.42 | 0.50 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
+| least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 3.45 | 14.19 | 10.57 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.40 | 0.50 | 0.48 | at most 4 | loop, settling run on fitted stand-ins |
 | divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
 | model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
-| worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.36 | 1.65 | 1.32 | at most 5 | model estimate on schematic block runs |
+| worst fractional spur (dBc) | −33.1 | −34.8 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
-The spur row stays open after three recorded attempts, about 1 dB short at every corner (note "Jitter
-and spur attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.99 cycles against 5.
+The spur row stays open after three recorded attempts, 0.2 to 1.9 dB short (note "Jitter and spur
+attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.99 cycles against 5.
 The schematics carry no junction areas yet, so every figure here is without junction capacitance. With
 areas estimated from the fin count, the ring, latch, DTC and divider miss rows at the slow corner (note
 "Junction areas"), and the item stays open.
@@ -67,7 +67,7 @@ plot into `build/`.
 ![Phase noise by source at the typical corner](doc/plots/phase_noise_tt.png)
 
 The phase-noise plot is a model estimate drawn by the model bench (`benches/model.py`) into its run
-folder, here the typical corner's folder of the whole run at commit 81cf149.
+folder, here the typical corner's folder of the whole run at commit 216ec95.
 
 ## Set-up and use
 
@@ -79,9 +79,10 @@ make test     # the same set-up, then the unit tests and the whole sign-off
 ```
 
 `make loop CORNER=ss_0v665_105c` runs another corner. `make loop-top` runs the loop bench's settling run
-from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the Debian packages it uses and
-calls `make test`. On this project's 8-core machine the whole `.ci/run` at commit 33dce6e took 46 minutes
-and 237 CPU minutes, over the budget of 45 minutes and 200 CPU minutes (note "CPU time of the benches").
+from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the
+Debian packages it uses and calls `make test`. On this project's 8-core machine the whole `.ci/run` at
+commit 216ec95 took 43.5 minutes and 232 CPU minutes. The budget is 45 minutes and 200 CPU minutes, and
+the same work took 198 to 232 CPU minutes as the machine's load varied (note "CPU time of the benches").
 
 The project needs these tools, which the machine provides: ngspice 45 with the OSDI BSIM-CMG model, the
 ASAP7 PDK under `$PDK_ROOT`, Verilator, and `signoff`. `signoff` is the project's sign-off command. Its

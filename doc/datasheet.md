@@ -64,38 +64,38 @@ corner, for a 5 MHz loop.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit 33dce6e in a clean clone with an empty HOME,
-read from its run folders. Each names its bench and whether it is from the schematic or a model estimate
-on schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted
-layout.
+The figures come from the whole run of `.ci/run` at commit 216ec95 in a clean clone with an empty HOME,
+read from its run folders, except the settling run from FCW 19.2, which is the make target
+`make loop-top`. Each names its bench and whether it is from the schematic or a model estimate on
+schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted layout.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
 | lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
-| highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.690 | at least 4.8 | tuning, schematic |
-| least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.8 | at least 20 | tuning, schematic |
-| K_dco at 4.2 GHz, whole top (MHz per code) | 2.47 | 1.96 | 2.95 |  | loop, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 15.65 | 8.89 | 26.22 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.42 | 0.50 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
-| locked frequency error at 4.8 GHz from reset (ppm) | 8.65 | 26.10 | 5.86 |  | loop, settling run on fitted stand-ins |
+| highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
+| least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
+| K_dco at 4.2 GHz, whole top (MHz per code) | 2.47 | 1.97 | 2.95 |  | loop, schematic |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 3.45 | 14.19 | 10.57 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.40 | 0.50 | 0.48 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.8 GHz from reset (ppm) | 12.13 | 8.85 | 15.46 |  | `make loop-top` at commit 9223961, settling run on fitted stand-ins |
 | divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
 | decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
 | model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
-| DTC INL over one period of codes (% of a 4.8 GHz period) | 0.36 | 0.28 | 0.45 | at most 1 | dtc, schematic |
-| DTC settling at the code change (ps) | 0.029 | 0.148 | 0.027 | at most 0.5 | dtc, schematic |
-| latch kickback on div (mV) | 1.8 | 1.2 | 2.6 | at most 50 | latch, schematic |
+| DTC INL over one period of codes (% of a 4.8 GHz period) | 0.36 | 0.28 | 0.44 | at most 1 | dtc, schematic |
+| DTC settling at the code change (ps) | 0.030 | 0.139 | 0.054 | at most 0.5 | dtc, schematic |
+| latch kickback on div (mV) | 1.8 | 1.0 | 2.6 | at most 50 | latch, schematic |
 | divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
 | div high after its edge, least (cycles) | 5.003 | 5.002 | 5.003 | at least 5 | mmd, schematic |
 | div low before its edge, least (cycles) | 4.992 | 4.991 | 4.993 | at least 5, open | mmd, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.35 | 1.63 | 1.36 | at most 5 | model estimate on schematic block runs |
-| tracking bandwidth chosen (kHz) | 556 | 415 | 310 |  | model estimate |
-| worst fractional spur (dBc) | −34.1 | −34.2 | −33.8 | at most −35, open | model estimate on schematic block runs |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.36 | 1.65 | 1.32 | at most 5 | model estimate on schematic block runs |
+| tracking bandwidth chosen (kHz) | 414 | 415 | 311 |  | model estimate |
+| worst fractional spur (dBc) | −33.1 | −34.8 | −33.8 | at most −35, open | model estimate on schematic block runs |
 
 The jitter and spur rows have three recorded attempts (note "Jitter and spur attempts"). With
 the DTC cancelling the modulator's error, the repaired DAC and ring feed, and fine PML steps in tracking,
-the model gives 1.35 to 1.63 ps over the corners against 5 ps, and the worst spur stays at −33.8 to
-−34.2 dBc against −35 dBc.
+the model gives 1.32 to 1.65 ps over the corners against 5 ps, and the worst spur stays at −33.1 to
+−34.8 dBc against −35 dBc.
 
 ## Not built yet
 

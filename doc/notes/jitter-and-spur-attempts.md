@@ -236,3 +236,10 @@ The spur sweep of the same run gives −34.08 dBc at tt and −34.23 dBc at ss (
 10 kHz line of the integer + 21 words channel in the 310 kHz tracking gear, floor −59 dBc). Whole steps
 in tracking give −27.4 to −29.4 dBc. After three attempts the spur row stays unmet by about 1 dB at
 every corner, with attempt 3 as its best figure.
+
+The block runs were later made cheaper (tuning runs to 4.2 ns, the DTC runs at a 40 ps ceiling, the latch
+runs at 5 ps), which moves the plant a little: K_dco by 0.1%, the DTC's delays by up to 0.17 ps and the
+latch threshold by 0.1 ps. The whole run of `.ci/run` at commit 216ec95 then gives −33.1 dBc at tt,
+−34.8 dBc at ss and −33.8 dBc at ff, each the 30.5 kHz line of the 1/3 + 21 words channel in the
+acquisition gear, and a jitter of 1.36, 1.65 and 1.32 ps. The worst line moves by up to 1 dB with these
+small changes of the plant, so the spur row's figure carries about that much uncertainty.
