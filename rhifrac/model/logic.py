@@ -199,7 +199,46 @@ def sigma_delta(level, error1, error2):
     return shaped >> C[16], shaped & C[0xFFFF]
 
 
-class LoopLogic:
+class ScaledState:
+    """The logic's registers in cycles and codes, from their raw values."""
+
+    @property
+    def phi(self):
+        return self.phi_raw / 2.0**FRACTION_BITS
+
+    @property
+    def integrator(self):
+        return self.integrator_raw / 2.0**32
+
+    @property
+    def s(self):
+        return self.s_raw / 16.0
+
+    @property
+    def m(self):
+        return self.m_raw / 2.0**FRACTION_BITS
+
+    @property
+    def delta(self):
+        """Delay asked of the DTC for the next edge, oscillator cycles."""
+        return self.delta_raw / 2.0**FRACTION_BITS
+
+    def edge_index(self):
+        """This edge's place in the modulator's block, or None while the core is held in reset.
+
+        The core's registers stay in reset for two falling edges after rst_n rises.
+        """
+        if self.reset_count < 2:
+            self.reset_count += 1
+            return None
+        if self.index == BLOCK:
+            self.next_block()
+        k = self.index
+        self.index = k + 1
+        return k
+
+
+class LoopLogic(ScaledState):
     """Bit-true mirror of loop_logic, one lane a column, stepped edge by edge of ref_direct."""
 
     def __init__(self, settings, lanes):
@@ -276,27 +315,6 @@ class LoopLogic:
     @property
     def band(self):
         return self.settings["band"]
-
-    @property
-    def phi(self):
-        return self.phi_raw / 2.0**FRACTION_BITS
-
-    @property
-    def integrator(self):
-        return self.integrator_raw / 2.0**32
-
-    @property
-    def s(self):
-        return self.s_raw / 16.0
-
-    @property
-    def m(self):
-        return self.m_raw / 2.0**FRACTION_BITS
-
-    @property
-    def delta(self):
-        """Delay asked of the DTC for the next edge, oscillator cycles."""
-        return self.delta_raw / 2.0**FRACTION_BITS
 
     @property
     def gain(self):
@@ -391,14 +409,9 @@ class LoopLogic:
         phi = (self.s_raw << C[15]) - self.phi_offset
         self.phi_raw = phi
 
-        # The core's registers stay in reset for two falling edges after rst_n rises.
-        if self.reset_count < 2:
-            self.reset_count += 1
+        k = self.edge_index()
+        if k is None:
             return
-        if self.index == BLOCK:
-            self.next_block()
-        k = self.index
-        self.index = k + 1
         settings = self.settings
         running = self.running
 
@@ -597,7 +610,7 @@ class LoopLogic:
             self.gains_of_gear()
 
 
-class LaneLogic:
+class LaneLogic(ScaledState):
     """The same mirror for a single lane in Python integers.
 
     A one-lane run spends its time in NumPy's cost a call, which plain integers do not pay,
@@ -675,26 +688,6 @@ class LaneLogic:
         return self.value["band"]
 
     @property
-    def phi(self):
-        return self.phi_raw / 2.0**FRACTION_BITS
-
-    @property
-    def integrator(self):
-        return self.integrator_raw / 2.0**32
-
-    @property
-    def s(self):
-        return self.s_raw / 16.0
-
-    @property
-    def m(self):
-        return self.m_raw / 2.0**FRACTION_BITS
-
-    @property
-    def delta(self):
-        return self.delta_raw / 2.0**FRACTION_BITS
-
-    @property
     def gain(self):
         return (self.gain_raw if self.running else self.value["dtc_gain"]) / 2.0**16
 
@@ -749,13 +742,9 @@ class LaneLogic:
         # phase error of this edge
         phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> self.dither_shift)
         self.phi_raw = phi
-        if self.reset_count < 2:
-            self.reset_count += 1
+        k = self.edge_index()
+        if k is None:
             return
-        if self.index == BLOCK:
-            self.next_block()
-        k = self.index
-        self.index = k + 1
         value = self.value
         running = self.running
 
