@@ -31,7 +31,7 @@ endef
 
 $(COSIM_BUILD)/loop_logic.so: $(LOOP_LOGIC_SOURCES) $(COSIM_SHIM) mk/cosim.mk
 	@mkdir -p $(COSIM_BUILD)
-	$(call cosim_library,loop_logic_cosim,3,28,$(LOOP_LOGIC_SOURCES))
+	$(call cosim_library,loop_logic_cosim,4,28,$(LOOP_LOGIC_SOURCES))
 
 $(COSIM_BUILD)/mmd_latch_stand_in.so: $(STAND_IN_SOURCES) $(COSIM_SHIM) mk/cosim.mk
 	@mkdir -p $(COSIM_BUILD)

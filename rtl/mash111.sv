@@ -1,9 +1,10 @@
 // Third-order MASH 1-1-1 modulator of the 19-bit fractional frequency word.
 module mash111 (
-    input  logic               ref_clk,
+    input  logic               ref_direct,
     input  logic               rst_n,
     input  logic [18:0]        frac,
-    output logic signed [3:0]  y,       // -3..+4, for the next reference edge
+    output logic signed [3:0]  y,
+    output logic signed [3:0]  y_next,  // -3..+4, for the divider cycle after this edge
     output logic signed [20:0] m        // cycles, Q2.19
 );
 
@@ -12,7 +13,6 @@ module mash111 (
     logic        carry2_d, carry3_d, carry3_dd;
 
     logic [19:0] sum1, sum2, sum3;
-    logic signed [3:0] y_next;
 
     assign sum1 = {1'b0, acc1} + {1'b0, frac};
     assign sum2 = {1'b0, acc2} + {1'b0, sum1[18:0]};
@@ -27,11 +27,10 @@ module mash111 (
     // ACCUMULATED ERROR
     // The sum of y - frac over every output since reset is the second difference of the
     // third accumulator, so M stays within +-2 cycles and is never cleared on its own.
-    // Taken from the registers before the edge, it counts y up to the value in the ratio now.
+    // Taken from the registers before the edge, it counts y up to the value in the divider now.
     assign m = -($signed({2'b00, acc3}) - $signed({1'b0, acc3_d, 1'b0}) + $signed({2'b00, acc3_dd}));
 
-    // Steps on the falling edge, half a period before the ratio register takes y.
-    always_ff @(negedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge ref_direct or negedge rst_n) begin
         if (!rst_n) begin
             acc1      <= '0;
             acc2      <= '0;

@@ -1,11 +1,14 @@
 // Proportional-integral loop filter with a second-order sigma-delta on the DAC code.
 module pi_filter (
-    input  logic               ref_clk,
+    input  logic               ref_direct,
     input  logic               rst_n,
     input  logic               running,
-    input  logic               load,
+    input  logic               load,               // S loads, so the sigma-delta restarts from the integrator
     input  logic signed [35:0] phi,                // cycles, Q16.19
-    input  logic [7:0]         preset_code,
+    input  logic               integrator_load,
+    input  logic [7:0]         load_code,
+    input  logic               integrator_add,
+    input  logic signed [17:0] add_codes,          // Q10.8
     input  logic [7:0]         kp_mantissa,        // Kp = mantissa / 2^shift, codes per cycle
     input  logic [4:0]         kp_shift,
     input  logic [7:0]         ki_mantissa,
@@ -17,7 +20,8 @@ module pi_filter (
     input  logic [7:0]         ki_track_mantissa,
     input  logic [4:0]         ki_track_shift,
     input  logic [2:0]         gear,               // 0 is acquisition, 4 tracking
-    output logic [7:0]         code
+    output logic [7:0]         code,
+    output logic [7:0]         integrator_code
 );
 
     localparam logic [2:0] TRACKING = 3'd4;
@@ -41,7 +45,9 @@ module pi_filter (
 
     // Phase error limited to +-128 cycles
     logic signed [26:0] phi_limited;
+    logic               clamped;
 
+    assign clamped     = phi > 36'(PHI_MAX) || phi < 36'(PHI_MIN);
     assign phi_limited = (phi > 36'(PHI_MAX)) ? PHI_MAX
                        : (phi < 36'(PHI_MIN)) ? PHI_MIN
                        : phi[26:0];
@@ -57,12 +63,16 @@ module pi_filter (
     assign ki_term    = $signed({ki_product, 13'd0}) >>> ki_total;
 
     // INTEGRATOR
-    // Codes, Q8.32. A fast oscillator makes phi grow, so both terms subtract.
+    // Codes, Q8.32. A fast oscillator makes phi grow, so both terms subtract. The integrator
+    // stops while phi is clamped, because a supply step otherwise winds the tracking gear up
+    // for milliseconds.
     logic signed [42:0] integrator;
     logic signed [49:0] integrator_sum;
     logic signed [42:0] integrator_next;
 
-    assign integrator_sum = 50'(integrator) - 50'(ki_term);
+    assign integrator_sum = 50'(integrator) - ((running && !clamped) ? 50'(ki_term) : 50'sd0)
+                          + (integrator_add ? 50'(add_codes) <<< 24 : 50'sd0);
+    assign integrator_code = integrator[39:32];
 
     assign integrator_next = (integrator_sum < 50'sd0) ? '0
                            : (integrator_sum > INTEGRATOR_MAX) ? 43'(INTEGRATOR_MAX)
@@ -85,22 +95,28 @@ module pi_filter (
     assign shaped      = first_order ? level + {8'd0, error1}
                                      : level + {7'd0, error1, 1'b0} - {8'd0, error2};
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge ref_direct or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= '0;
             error1     <= '0;
             error2     <= '0;
             code       <= '0;
-        end else if (load) begin
-            integrator <= {3'd0, preset_code, 32'd0};
+        end else if (integrator_load) begin
+            integrator <= {3'd0, load_code, 32'd0};
             error1     <= '0;
             error2     <= '0;
-            code       <= preset_code;
-        end else if (running) begin
+            code       <= load_code;
+        end else begin
             integrator <= integrator_next;
-            error1     <= shaped[15:0];
-            error2     <= error1;
-            code       <= shaped[23:16];
+            if (running) begin
+                error1 <= shaped[15:0];
+                error2 <= error1;
+                code   <= shaped[23:16];
+            end else if (load) begin
+                error1 <= '0;
+                error2 <= '0;
+                code   <= integrator_next[39:32];
+            end
         end
     end
 

@@ -1,14 +1,19 @@
 // Phase-minimization accumulator with the divider's ratio word, the DTC code and the phase error.
 module pml (
-    input  logic               ref_clk,          // reference ahead of the DTC
+    input  logic               ref_direct,       // reference ahead of the DTC
+    input  logic               ref_clk,          // delayed reference, the latch clock
     input  logic               rst_n,
-    input  logic               running,          // S loaded, phase error valid
-    input  logic               load,
     input  logic               pd_q,
+    input  logic               running,          // S counted the divider's corrections up to this edge
+    input  logic               started,          // not the first edge out of reset
+    input  logic               load,             // S := pml_preset at this edge
+    input  logic               clear_s,
     input  logic               previous,         // decision of the edge before
     input  logic               fine_allowed,     // tracking gear after this edge, fine steps on
+    input  logic [1:0]         word_mode,        // divider word after this edge
     input  logic [4:0]         fcw_integer,
-    input  logic signed [3:0]  y,
+    input  logic [4:0]         ratio_value,
+    input  logic signed [3:0]  y_next,
     input  logic signed [20:0] m,                // cycles, Q2.19
     input  logic signed [7:0]  pml_preset,       // cycles
     input  logic [23:0]        dtc_gain,         // codes per cycle, Q8.16, start of the estimate
@@ -18,39 +23,27 @@ module pml (
     output logic [4:0]         ratio,
     output logic [7:0]         dtc,
     output logic signed [35:0] phi,              // cycles, Q16.19
+    output logic               fine,             // S steps by 1/16 cycle
     output logic               leave_fine
 );
 
     localparam logic [31:0] SEED = 32'h2545_F491;
     localparam logic signed [23:0] OFFSET = 24'sd1048576;    // 2 cycles, Q.19
     localparam logic [4:0] RUN_LIMIT = 5'd16;
+    localparam logic signed [20:0] S_MAX = 21'sd524272;      // whole cycles, so a raise stays inside
+    localparam logic signed [20:0] S_MIN = -21'sd524288;
 
-    // S, in 1/16 cycle, and D = S rounded up, the part the divider has taken
-    logic signed [19:0] s, step;
+    localparam logic [1:0] WORD_OPEN    = 2'd0;
+    localparam logic [1:0] WORD_ALIGN   = 2'd1;
+    localparam logic [1:0] WORD_RUN     = 2'd2;
+
+    // S in 1/16 cycle. D, S rounded up, is the part the divider has taken.
+    logic signed [19:0] s, preset;
     logic [4:0]         run;
-    logic               fine;                    // S steps by 1/16 cycle
+    logic signed [20:0] step;
 
-    assign step = fine ? 20'sd1 : 20'sd16;
-
-    function automatic logic [4:0] whole_low(input logic signed [19:0] sixteenths);
-        return 5'((sixteenths + 20'sd15) >>> 4);
-    endfunction
-
-    // RATIO WORD
-    // The divider takes the word about 5.4 oscillator cycles after its own edge, which
-    // can be soon after the latch decides, so the word for either decision is registered
-    // and the decision picks one. Both follow the frequency word's integer part in reset.
-    logic [4:0] ratio_up, ratio_down, base;
-
-    assign base = fcw_integer + 5'(y);
-
-    always_ff @(posedge ref_clk) begin
-        ratio_up   <= base + whole_low(s + step) - whole_low(s);
-        ratio_down <= base + whole_low(s - step) - whole_low(s);
-    end
-
-    assign ratio = !rst_n ? (pd_q ? fcw_integer + 5'd1 : fcw_integer - 5'd1)
-                          : (pd_q ? ratio_up : ratio_down);
+    assign step   = fine ? 21'sd1 : 21'sd16;
+    assign preset = (20'(pml_preset) + 20'sd2) <<< 4;
 
     // DITHER
     // xorshift32, a linear generator of period 2^32-1. The state is zero only after reset,
@@ -67,62 +60,138 @@ module pml (
     assign dither_for_next = dither_next[31:13];
 
     // STEP FOR EITHER DECISION
-    // Sixteen fine steps of one sign return S to whole cycles, rounded up as D is.
+    // Sixteen fine steps of one sign, or any other end of fine steps, round S up to whole
+    // cycles, which leaves D and the divider as they are. S saturates rather than wrap,
+    // because a wrapped S reverses the loop.
+    function automatic logic signed [19:0] s_after(input logic signed [20:0] stepped, input logic fine_after);
+        logic signed [20:0] whole;
+        whole = fine_after ? stepped : (stepped + 21'sd15) & ~21'sd15;
+        if (whole > S_MAX)
+            return S_MAX[19:0];
+        if (whole < S_MIN)
+            return S_MIN[19:0];
+        return whole[19:0];
+    endfunction
+
     logic [4:0]         run_up, run_down;
     logic               leave_up, leave_down, fine_up, fine_down;
-    logic signed [19:0] s_up, s_down, raised_up, raised_down;
+    logic signed [20:0] stepped_up, stepped_down;
+    logic signed [19:0] s_up, s_down;
 
-    assign run_up      = !fine ? 5'd0 : (run != 5'd0 && previous) ? run + 5'd1 : 5'd1;
-    assign run_down    = !fine ? 5'd0 : (run != 5'd0 && !previous) ? run + 5'd1 : 5'd1;
-    assign leave_up    = run_up == RUN_LIMIT;
-    assign leave_down  = run_down == RUN_LIMIT;
-    assign fine_up     = fine_allowed && !leave_up;
-    assign fine_down   = fine_allowed && !leave_down;
-    assign raised_up   = (s + step + 20'sd15) & ~20'sd15;
-    assign raised_down = (s - step + 20'sd15) & ~20'sd15;
-    assign s_up        = leave_up ? raised_up : s + step;
-    assign s_down      = leave_down ? raised_down : s - step;
-    assign leave_fine  = pd_q ? leave_up : leave_down;
+    assign run_up       = !fine ? 5'd0 : (run != 5'd0 && previous) ? run + 5'd1 : 5'd1;
+    assign run_down     = !fine ? 5'd0 : (run != 5'd0 && !previous) ? run + 5'd1 : 5'd1;
+    assign leave_up     = run_up == RUN_LIMIT;
+    assign leave_down   = run_down == RUN_LIMIT;
+    assign fine_up      = fine_allowed && !leave_up;
+    assign fine_down    = fine_allowed && !leave_down;
+    assign stepped_up   = running ? 21'(s) + step : 21'(s);
+    assign stepped_down = running ? 21'(s) - step : 21'(s);
+    assign s_up         = (load || clear_s) ? preset : s_after(stepped_up, fine_up);
+    assign s_down       = (load || clear_s) ? preset : s_after(stepped_down, fine_down);
+    assign leave_fine   = pd_q ? leave_up : leave_down;
+
+    // RATIO WORD
+    // The word for either decision is formed on ref_direct from the state after the edge and
+    // passed on at the delayed edge, after which pd_q picks one. The divider takes its word
+    // up to 1.6 cycles plus 5.4 cycles after the delayed edge, so a word launched on
+    // ref_direct could change under that read. Before running, the PML steps the divider by a
+    // whole cycle without counting it in S.
+    logic signed [19:0] s_next;
+    logic               fine_next;
+    logic [4:0]         base, word_up, word_down, ratio_up, ratio_down;
+    logic               carry_up, carry_down;
+
+    assign s_next     = pd_q ? s_up : s_down;
+    assign fine_next  = pd_q ? fine_up : fine_down;
+    assign base       = fcw_integer + 5'(y_next);
+    assign carry_up   = !fine_next || s_next[3:0] == 4'd0;
+    assign carry_down = !fine_next || s_next[3:0] == 4'd1;
+
+    always_ff @(posedge ref_direct) begin
+        case (word_mode)
+            WORD_OPEN: begin
+                word_up   <= base;
+                word_down <= base;
+            end
+            WORD_ALIGN: begin
+                word_up   <= base + 5'd1;
+                word_down <= base - 5'd1;
+            end
+            WORD_RUN: begin
+                word_up   <= base + 5'(carry_up);
+                word_down <= base - 5'(carry_down);
+            end
+            default: begin
+                word_up   <= ratio_value;
+                word_down <= ratio_value;
+            end
+        endcase
+    end
+
+    always_ff @(posedge ref_clk) begin
+        ratio_up   <= word_up;
+        ratio_down <= word_down;
+    end
+
+    assign ratio = !rst_n ? fcw_integer : (pd_q ? ratio_up : ratio_down);
 
     // DTC CODE
     // The delay for the next edge is M + 2 + (D - S) + u cycles, with u over a whole cycle
     // in whole steps and over 1/8 cycle in fine steps, so the DTC cancels the modulator's
-    // error and the fraction of S. M > -2 and D >= S, so the code is never below zero.
-    // The code for either decision is formed before the decision arrives.
+    // error and the fraction of S. M > -2 and D >= S, so the code is never below zero. The
+    // code stops at 5.5 cycles of the gain estimate, where pd_q still leaves the DTC its
+    // precharge before the next reference edge.
     logic [23:0] gain, gain_now;
-    logic [7:0]  dtc_up, dtc_down;
+    logic [7:0]  dtc_up, dtc_down, dtc_up_held, dtc_down_held;
 
-    assign gain_now = running ? gain : dtc_gain;
+    assign gain_now = started ? gain : dtc_gain;
 
     /* verilator lint_off UNUSEDSIGNAL */
-    function automatic logic [7:0] dtc_code(input logic signed [19:0] s_after, input logic fine_after,
+    function automatic logic [7:0] dtc_code(input logic signed [19:0] s_code, input logic fine_code,
                                             input logic signed [20:0] error, input logic [18:0] dither,
                                             input logic [23:0] gain_used);
         logic signed [23:0] delta;               // cycles, Q.19
         logic signed [48:0] delay_codes;         // codes, Q.35
         logic signed [19:0] fraction;            // D - S, sixteenths
-        fraction    = ((s_after + 20'sd15) & ~20'sd15) - s_after;
+        logic [27:0]        limit;               // codes, Q.17
+        logic [13:0]        whole;
+        fraction    = ((s_code + 20'sd15) & ~20'sd15) - s_code;
         delta       = 24'(error) + OFFSET + 24'(fraction <<< 15)
-                    + $signed({5'd0, fine_after ? dither >> 3 : dither});
+                    + $signed({5'd0, fine_code ? dither >> 3 : dither});
         delay_codes = 49'(delta) * $signed({25'd0, gain_used});
-        return (delay_codes[48:43] != '0) ? 8'd255 : delay_codes[42:35];
+        limit       = 28'(gain_used) * 28'd11;
+        whole       = delay_codes[48:35];
+        if (14'(limit[27:17]) < whole)
+            whole = 14'(limit[27:17]);
+        return (whole > 14'd255) ? 8'd255 : whole[7:0];
     endfunction
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign dtc_up   = dtc_code(s_up, fine_up, m, dither_for_next, gain_now);
     assign dtc_down = dtc_code(s_down, fine_down, m, dither_for_next, gain_now);
 
+    // Launched half a period ahead of the reference edge that uses it, so the code has
+    // settled before that edge closes the DTC's pass gates. No reset, because the library
+    // has no falling-edge flop with one; the reset holds the output at zero instead.
+    always_ff @(negedge ref_direct) begin
+        dtc_up_held   <= dtc_up;
+        dtc_down_held <= dtc_down;
+    end
+
+    assign dtc = !rst_n ? 8'd0 : (pd_q ? dtc_up_held : dtc_down_held);
+
     // GAIN ESTIMATE
     // Sign-LMS on the decision times the sign of the M that the edge's delay cancelled.
-    // A gain too high delays by more than M, so the latch reads early when M > 0. The
-    // step halves every 2048 edges after load down to the final step, because one step
-    // small enough to hold the estimate within 3% takes over 100 us to get there.
-    logic        m_positive, m_negative, lower, raise;
+    // A gain too high delays by more than M, so the latch reads early when M > 0. It learns
+    // in fine steps only, because in whole steps it wanders by over 10% near 1/2 and 1/4.
+    // The step halves every 2048 learning edges down to the final step.
+    logic        m_positive, m_negative, lower, raise, learn;
     logic [4:0]  step_shift;
     logic [10:0] step_count;
     logic [23:0] gain_step;
     logic [24:0] gain_raised;
 
+    assign learn       = running && fine;
     assign gain_step   = gain >> step_shift;
     assign lower       = (m_positive && pd_q) || (m_negative && !pd_q);
     assign raise       = (m_positive && !pd_q) || (m_negative && pd_q);
@@ -133,10 +202,9 @@ module pml (
     assign phi = (36'(s) <<< 15) - 36'(OFFSET) - $signed({17'd0, fine ? dither_now >> 3 : dither_now});
 
     // STATE UPDATE
-    always_ff @(negedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge ref_direct or negedge rst_n) begin
         if (!rst_n) begin
             dither_state <= '0;
-            dtc          <= '0;
             gain         <= '0;
             m_positive   <= 1'b0;
             m_negative   <= 1'b0;
@@ -147,29 +215,24 @@ module pml (
             run          <= '0;
         end else begin
             dither_state <= dither_next;
-            dtc          <= pd_q ? dtc_up : dtc_down;
             m_positive   <= m > 21'sd0;
             m_negative   <= m < 21'sd0;
-            fine         <= pd_q ? fine_up : fine_down;
+            s            <= s_next;
+            fine         <= fine_next;
             run          <= pd_q ? run_up : run_down;
-            if (!running) begin
+            if (!started) begin
+                gain       <= dtc_gain;
                 step_shift <= lms_shift;
                 step_count <= '0;
-            end else begin
+            end else if (learn) begin
                 step_count <= step_count + 11'd1;
                 if (step_count == '1 && step_shift < lms_final_shift)
                     step_shift <= step_shift + 5'd1;
+                if (lower)
+                    gain <= gain - gain_step;
+                else if (raise)
+                    gain <= gain_raised[24] ? 24'hFF_FFFF : gain_raised[23:0];
             end
-            if (!running)
-                gain <= dtc_gain;
-            else if (lower)
-                gain <= gain - gain_step;
-            else if (raise)
-                gain <= gain_raised[24] ? 24'hFF_FFFF : gain_raised[23:0];
-            if (load)
-                s <= (20'(pml_preset) + 20'sd2) <<< 4;
-            else if (running)
-                s <= pd_q ? s_up : s_down;
         end
     end
 

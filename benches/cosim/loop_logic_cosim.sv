@@ -1,12 +1,12 @@
 // Bench wrapper of loop_logic for ngspice's d_cosim, configured by plusargs.
 module loop_logic_cosim (
-    input  logic [2:0]  port_in,     // rst_n ref_direct pd_q
+    input  logic [3:0]  port_in,     // rst_n ref_direct ref_clk pd_q
     output logic [27:0] port_out     // dtc[7:0] ratio[4:0] band[3:0] code[7:0] bias_en bias_fast gate_en
 );
 
-    logic rst_n, ref_direct, pd_q;
+    logic rst_n, ref_direct, ref_clk, pd_q;
 
-    assign {rst_n, ref_direct, pd_q} = port_in;
+    assign {rst_n, ref_direct, ref_clk, pd_q} = port_in;
 
     // SETTINGS
     // Settings arrive through d_cosim's sim_args, so a run changes them without a rebuild.
@@ -69,20 +69,48 @@ module loop_logic_cosim (
                  ki_track_mantissa, ki_track_shift, hold_acq, fine_steps);
     end
 
+    // RESET AND PRESET START
+    // The core leaves reset after the second rising edge, and on the first edge out of reset
+    // it loads the integrator with the preset code, closes the loop and realigns. The DAC
+    // holds the preset code until then.
+    logic [1:0] reset_sync;
+    logic       core_rst_n, started, first;
+
+    always_ff @(posedge ref_direct or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign core_rst_n = reset_sync[1];
+
+    always_ff @(posedge ref_direct or negedge core_rst_n) begin
+        if (!core_rst_n)
+            started <= 1'b0;
+        else
+            started <= 1'b1;
+    end
+
+    assign first = core_rst_n && !started;
+
     // LOGIC
-    logic [7:0] dtc;
-    logic [4:0] ratio;
-    logic [3:0] band;
-    logic [7:0] code;
-    logic       bias_en, bias_fast, gate_en;
+    logic [7:0]         dtc, code, core_code;
+    logic [4:0]         ratio;
+    logic signed [35:0] phi;
+    logic [2:0]         gear;
+    logic               running, fine;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [7:0]         integrator_code;
+    logic               fallback;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     loop_logic logic_top (
         .ref_direct        (ref_direct),
-        .rst_n             (rst_n),
+        .ref_clk           (ref_clk),
+        .rst_n             (core_rst_n),
         .pd_q              (pd_q),
         .fcw               (fcw[23:0]),
-        .band_select       (band_select[3:0]),
-        .preset_code       (preset_code[7:0]),
         .pml_preset        (pml_preset[7:0]),
         .dtc_gain          (dtc_gain[23:0]),
         .lms_shift         (lms_shift[4:0]),
@@ -98,42 +126,54 @@ module loop_logic_cosim (
         .kp_track_shift    (kp_track_shift[4:0]),
         .ki_track_mantissa (ki_track_mantissa[7:0]),
         .ki_track_shift    (ki_track_shift[4:0]),
+        .loop_enable       (core_rst_n),
+        .realign           (first),
+        .clear_s           (1'b0),
+        .integrator_load   (first),
+        .load_code         (preset_code[7:0]),
+        .integrator_add    (1'b0),
+        .add_codes         (18'sd0),
+        .restage           (1'b0),
         .hold_acq          (hold_acq[0]),
-        .fine_steps        (fine_steps[0]),
+        .fine_enable       (fine_steps[0]),
+        .ratio_override    (1'b0),
+        .ratio_value       (5'd0),
         .dtc               (dtc),
         .ratio             (ratio),
-        .band              (band),
-        .code              (code),
-        .bias_en           (bias_en),
-        .bias_fast         (bias_fast),
-        .gate_en           (gate_en)
+        .code              (core_code),
+        .running           (running),
+        .phi               (phi),
+        .integrator_code   (integrator_code),
+        .gear              (gear),
+        .fine              (fine),
+        .fallback          (fallback)
     );
 
-    assign port_out = {dtc, ratio, band, code, bias_en, bias_fast, gate_en};
+    assign code     = started ? core_code : preset_code[7:0];
+    assign port_out = {dtc, ratio, band_select[3:0], code, rst_n, 1'b0, running};
 
     // CYCLE LOG
-    // Written at the falling edge, before the update, so each row holds the values being
-    // registered: S after this decision, M and the DTC code for the next edge, phi of this
-    // edge, the gain estimate that made the code, and whether this edge stepped S finely.
+    // Written at the rising edge before the update, so each row holds the values being
+    // registered: S after this decision, M and the DTC code for the next edge, phi of the
+    // edge before, the gain estimate that made the code, and whether this decision stepped
+    // S finely.
     int cycle;
 
     initial cycle = 0;
 
     logic [19:0] s_after;
-    logic [7:0]  dtc_after;
 
-    assign s_after   = pd_q ? logic_top.accumulator.s_up : logic_top.accumulator.s_down;
-    assign dtc_after = pd_q ? logic_top.accumulator.dtc_up : logic_top.accumulator.dtc_down;
+    assign s_after = pd_q ? logic_top.accumulator.s_up : logic_top.accumulator.s_down;
 
-    always @(negedge ref_direct) begin
-        if (logic_top.running && log_file != 0) begin
+    always @(posedge ref_direct) begin
+        if (running && log_file != 0) begin
             $fdisplay(log_file, "%0d %0d %.4f %.6f %.6f %.6f %0d %0d %0d %0d %.5f %0d",
                       cycle, pd_q ? 1 : -1, real'($signed(s_after)) / 16.0,
                       real'(logic_top.m) / 524288.0,
-                      real'(logic_top.phi) / 524288.0,
+                      real'(phi) / 524288.0,
                       real'(logic_top.filter.integrator_next) / 4294967296.0,
-                      logic_top.filter.shaped[23:16], ratio, dtc_after, logic_top.gear,
-                      real'(logic_top.accumulator.gain_now) / 65536.0, logic_top.accumulator.fine);
+                      logic_top.filter.shaped[23:16], ratio, dtc, gear,
+                      real'(logic_top.accumulator.gain_now) / 65536.0, fine);
             $fflush(log_file);
             cycle <= cycle + 1;
         end

@@ -6,11 +6,11 @@ import numpy as np
 # reads them once, so a lane whose settings change needs a new mirror.
 #   fcw                frequency word, 5 integer and 19 fractional bits
 #   band               band select, 0 to 15
-#   preset_code        DAC code and integrator at load, 0 to 255
+#   preset_code        DAC code until the first edge out of reset, and the integrator's load then
 #   pml_preset         phase error at load, cycles, 8-bit signed
-#   dtc_gain           start of the DTC gain estimate, codes per oscillator cycle, Q8.16
+#   dtc_gain           start of the DTC gain estimate, codes per oscillator cycle, Q8.16, taken at reset
 #   lms_shift          first step of the gain estimate, 2^-lms_shift of the estimate a decision
-#   lms_final_shift    the step halves every 2048 edges after load until it reaches this shift
+#   lms_final_shift    the step halves every 2048 learning edges until it reaches this shift
 #   dither_seed        xorshift32 seed of the DTC dither, 0 takes the built-in seed
 #   kp_mantissa        Kp = kp_mantissa / 2^kp_shift codes per cycle in the acquisition gear
 #   kp_shift
@@ -22,8 +22,8 @@ import numpy as np
 #   kp_track_shift
 #   ki_track_mantissa  Ki of the tracking gear, with ki_track_shift
 #   ki_track_shift
-#   hold_acq           1 holds the acquisition gear
-#   fine_steps         1 steps S by 1/16 cycle in the tracking gear
+#   hold_acq           1 holds the acquisition gear (the control's level from reset on)
+#   fine_steps         1 steps S by 1/16 cycle in the tracking gear (fine_enable's level)
 DEFAULTS = {
     "fcw": 8808038,
     "band": 8,
@@ -72,6 +72,27 @@ WIDTHS = {
 
 SIGNED = {"pml_preset"}
 
+# CONTROLS
+# The sequencer's controls of the core, with their widths. A control given to control() is
+# sampled by the next fall(), the update of the next rising edge of ref_direct; pulses last
+# for that edge and levels hold until changed.
+CONTROLS = {
+    "loop_enable": 1,
+    "realign": 1,
+    "clear_s": 1,
+    "integrator_load": 1,
+    "load_code": 8,
+    "integrator_add": 1,
+    "add_codes": 18,
+    "restage": 1,
+    "hold_acq": 1,
+    "fine_enable": 1,
+    "ratio_override": 1,
+    "ratio_value": 5,
+}
+PULSES = ("realign", "clear_s", "integrator_load", "integrator_add", "restage")
+SIGNED_CONTROLS = {"add_codes"}
+
 FRACTION_BITS = 19
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 SEED = 0x2545F491
@@ -88,6 +109,11 @@ CODE_ONE = 1 << 16
 CODE_HIGH = 254 << 16
 CODE_TOP = 255 << 16
 BLOCK = 1024
+S_MAX = (1 << 19) - 16                 # whole cycles, so a raise stays inside
+S_MIN = -(1 << 19)
+FALLBACK_PHI = 8 << FRACTION_BITS
+DTC_TOP_CYCLES = 11 << (FRACTION_BITS - 1)    # 5.5 cycles, where the code stops
+WORD_OPEN, WORD_ALIGN, WORD_RUN, WORD_FORCED = 0, 1, 2, 3
 
 
 class Constants(dict):
@@ -119,6 +145,10 @@ def wrap(value, bits):
     return ((value + half) & ((1 << bits) - 1)) - half
 
 
+def cut(name, value, bits, signed):
+    return wrap(value, bits) if signed else value & ((1 << bits) - 1)
+
+
 def settings_arrays(settings, lanes):
     unknown = set(settings) - set(DEFAULTS)
     if unknown:
@@ -129,8 +159,20 @@ def settings_arrays(settings, lanes):
         if value.ndim > 1 or (value.ndim == 1 and value.shape[0] != lanes):
             raise ValueError(f"setting {name} has shape {value.shape}, not ({lanes},)")
         value = np.broadcast_to(value, (lanes,)).copy()
-        bits = WIDTHS[name]
-        arrays[name] = wrap(value, bits) if name in SIGNED else value & ((1 << bits) - 1)
+        arrays[name] = cut(name, value, WIDTHS[name], name in SIGNED)
+    return arrays
+
+
+def control_arrays(values, lanes):
+    unknown = set(values) - set(CONTROLS)
+    if unknown:
+        raise KeyError(f"unknown logic controls: {', '.join(sorted(unknown))}")
+    arrays = {}
+    for name, value in values.items():
+        value = np.asarray(value, dtype=np.int64)
+        if value.ndim > 1 or (value.ndim == 1 and value.shape[0] != lanes):
+            raise ValueError(f"control {name} has shape {value.shape}, not ({lanes},)")
+        arrays[name] = cut(name, np.broadcast_to(value, (lanes,)).copy(), CONTROLS[name], name in SIGNED_CONTROLS)
     return arrays
 
 
@@ -226,9 +268,10 @@ class ScaledState:
     def edge_index(self):
         """This edge's place in the modulator's block, or None while the core is held in reset.
 
-        The core's registers stay in reset for two falling edges after rst_n rises.
+        The wrapper's reset synchronizer releases the core after the rising edge that takes the
+        first decision, so the first fall() leaves the registers in reset.
         """
-        if self.reset_count < 2:
+        if self.reset_count < 1:
             self.reset_count += 1
             return None
         if self.index == BLOCK:
@@ -239,22 +282,26 @@ class ScaledState:
 
 
 class LoopLogic(ScaledState):
-    """Bit-true mirror of loop_logic, one lane a column, stepped edge by edge of ref_direct."""
+    """Bit-true mirror of loop_logic, one lane a column, stepped edge by edge of ref_direct.
 
-    def __init__(self, settings, lanes):
+    rise() is delayed edge k, where the ratio word for either decision is launched, and
+    fall(decision) takes decision k: the DTC code of edge k+1 launched on falling edge k and
+    the update of every register on rising edge k+1. With preset_start the mirror drives its
+    own controls as the co-simulation wrapper does: the integrator loads preset_code, the
+    loop is enabled and realigns on the first edge out of reset.
+    """
+
+    def __init__(self, settings, lanes, preset_start=True):
         self.lanes = lanes
         self.settings = settings_arrays(settings, lanes)
         settings = self.settings
         zeros = np.zeros(lanes, dtype=np.int64)
+        self.no_lanes = np.zeros(lanes, dtype=bool)
 
         # fixed derived settings
         self.fcw_integer = settings["fcw"] >> FRACTION_BITS
         self.frac = settings["fcw"] & FRACTION_MASK
         self.preset_s = (settings["pml_preset"] + 2) << 4
-        self.preset_integrator = settings["preset_code"] << 32
-        self.staging = settings["hold_acq"] == 0
-        self.fine_steps = (settings["fine_steps"] == 1) & self.staging
-        self.any_fine_steps = bool(self.fine_steps.any())
         seeds = np.where(settings["dither_seed"] == 0, SEED, settings["dither_seed"])
         self.seed = int(seeds[0]) if np.all(seeds == seeds[0]) else seeds
         # The modulator keeps y within -3 to 4 and S adds at most one, so words of 4 to 26
@@ -262,20 +309,34 @@ class LoopLogic(ScaledState):
         self.ratio_wraps = bool(np.any((self.fcw_integer < 4) | (self.fcw_integer > 26)))
         self.run_limit = C[RUN_LIMIT]
 
+        # controls
+        self.preset_start = preset_start
+        self.falls = 0
+        self.levels = control_arrays({name: 0 for name in CONTROLS}, lanes)
+        self.levels["hold_acq"] = settings["hold_acq"].copy()
+        self.levels["fine_enable"] = settings["fine_steps"].copy()
+        self.pending = False
+        self.levels_changed()
+        self.levels_at_update = self.levels
+
         # reset and start
         self.reset_count = 0
-        self.decided = False
+        self.started = False
+        self.decided = np.zeros(lanes, dtype=bool)
         self.previous = np.zeros(lanes, dtype=bool)
         self.running = np.zeros(lanes, dtype=bool)
         self.all_running = False
+        self.fallback = self.no_lanes
 
         # modulator and dither, a block of edges ahead
         self.registers = (zeros,) * 8
         self.dither_state = 0 if np.ndim(self.seed) == 0 else zeros.copy()
         self.index = BLOCK
         self.y = zeros.copy()
-        self.ratio_up = (self.fcw_integer + 1) & 31
-        self.ratio_down = (self.fcw_integer - 1) & 31
+        self.word_mode = np.full(lanes, WORD_OPEN)
+        self.words_running = False
+        self.ratio_up = self.fcw_integer.copy()
+        self.ratio_down = self.fcw_integer.copy()
 
         # accumulator
         self.s_raw = zeros.copy()
@@ -305,12 +366,37 @@ class LoopLogic(ScaledState):
         self.stage_count = zeros.copy()
         self.gains_of_gear()
 
+    # CONTROLS
+    def control(self, **values):
+        """Controls for the next fall(), each an int or an array of one value a lane."""
+        arrays = control_arrays(values, self.lanes)
+        self.levels.update(arrays)
+        self.pending = self.pending or any(name in PULSES for name in arrays)
+        self.levels_changed()
+
+    def levels_changed(self):
+        levels = self.levels
+        self.staging = levels["hold_acq"] == 0
+        self.fine_steps = (levels["fine_enable"] == 1) & self.staging
+        self.any_fine_steps = bool(self.fine_steps.any())
+        # every lane enabled and none overridden, so that only the start can hold a lane
+        self.steady = bool(np.all(levels["loop_enable"] == 1) and not np.any(levels["ratio_override"]))
+        if hasattr(self, "gear"):
+            self.gains_of_gear()
+
     # OUTPUTS
     @property
     def code(self):
         if self.all_running:
             return self.filter_code
-        return np.where(self.running, self.filter_code, self.settings["preset_code"])
+        code = np.where(self.running, self.filter_code, self.integrator_raw >> 32)
+        if self.preset_start and not self.started:
+            return self.settings["preset_code"].copy()
+        return code
+
+    @property
+    def integrator_code(self):
+        return self.integrator_raw >> 32
 
     @property
     def band(self):
@@ -319,8 +405,7 @@ class LoopLogic(ScaledState):
     @property
     def gain(self):
         """DTC gain in use, codes per oscillator cycle."""
-        gain = self.gain_raw if self.all_running else np.where(self.running, self.gain_raw,
-                                                                self.settings["dtc_gain"])
+        gain = self.gain_raw if self.started else self.settings["dtc_gain"]
         return gain / 2.0**16
 
     def gains_of_gear(self):
@@ -337,8 +422,10 @@ class LoopLogic(ScaledState):
         self.filter_shifts = np.stack([self.kp_total, self.ki_total])
         # Held lanes stay in acquisition, so the stages need no more steps once every other
         # lane tracks.
-        self.settled = bool(np.all(self.running & np.where(self.staging, tracking, gear == 0)))
+        self.settled = bool(np.all(self.running & np.where(self.staging, tracking,
+                                                           (gear == 0) & (self.stage_count == 0))))
         self.fine_allowed = self.fine_steps & tracking & self.running
+        self.staged = bool(np.any(gear != 0))
 
     def set_step_size(self, fine):
         self.fine = fine
@@ -362,15 +449,25 @@ class LoopLogic(ScaledState):
         self.shift_block()
         self.index = 0
 
-        # A block in which S cannot reach its wrap, nor the gain estimate its top, needs
-        # neither check, nor the clamp of the DTC code when the largest delay at the largest
-        # gain stays under code 256. S moves by 31 at most an edge, and the gain by one step.
+        # A block in which S cannot reach its limits, nor the gain estimate its top, needs
+        # neither check, nor the limits of the DTC code when the largest delay at the largest
+        # gain stays under code 256 and under 5.5 cycles. S moves by 31 at most an edge, and
+        # the gain by one step of the largest step left.
         self.plain_block = self.dtc_inside = False
-        if self.all_running and self.steps_settled:
-            gain_top = float(self.gain_raw.max()) * (1 + 2.0**-int(self.step_shift.min()))**BLOCK * (1 + 1e-9)
-            self.plain_block = int(np.abs(self.s_raw).max()) + 31 * BLOCK < 1 << 19 and gain_top < GAIN_MAX
-            delta_top = int((self.block_m + self.block_dither).max()) + OFFSET + (15 << 15)
-            self.dtc_inside = self.plain_block and delta_top * gain_top < 256 * 2.0**35 * (1 - 1e-9)
+        if self.all_running:
+            gain_top = float(self.gain_raw.max())
+            learnable = self.fine_steps | self.fine
+            if learnable.any():
+                growth = (1 + 2.0**-int(self.step_shift[learnable].min()))**BLOCK
+                gain_top = max(gain_top, float(self.gain_raw[learnable].max()) * growth)
+            gain_top *= 1 + 1e-9
+            self.plain_block = int(np.abs(self.s_raw).max()) + 31 * BLOCK < S_MAX and gain_top < GAIN_MAX
+            # whole steps take the whole dither, fine steps an eighth of it and a fraction of S
+            top_dither = int(self.block_dither.max())
+            delta_top = OFFSET + max(int((self.block_m + self.block_dither).max()),
+                                     int(self.block_m.max()) + (top_dither >> 3) + (15 << 15))
+            self.dtc_inside = (self.plain_block and delta_top <= DTC_TOP_CYCLES
+                               and delta_top * gain_top < 256 * 2.0**35 * (1 - 1e-9))
 
     def shift_block(self):
         """OFFSET plus the dither at the step size in force, the part of phi beside S, and
@@ -379,125 +476,167 @@ class LoopLogic(ScaledState):
             self.block_offset = OFFSET + (self.block_dither >> self.dither_shift)
             self.block_delta = self.block_m + self.block_offset
 
-    # RISING EDGE
+    # DELAYED EDGE
     # The word for either decision, with the carry of S for fine steps
     def rise(self):
         base = self.fcw_integer + self.y
-        if self.any_fine:
+        if self.words_running and not self.any_fine:
+            up, down = base + C[1], base - C[1]
+        elif self.words_running:
             column = self.s_low | self.carry_select
             up = base + CARRY_UP.take(column)
             down = base + CARRY_DOWN.take(column)
         else:
-            up = base + C[1]
-            down = base - C[1]
-        if self.ratio_wraps:
+            mode = self.word_mode
+            column = self.s_low | self.carry_select
+            step_up = np.where(mode == WORD_RUN, CARRY_UP.take(column), (mode == WORD_ALIGN).astype(np.int64))
+            step_down = np.where(mode == WORD_RUN, CARRY_DOWN.take(column), -(mode == WORD_ALIGN).astype(np.int64))
+            forced = mode == WORD_FORCED
+            value = self.levels_at_update["ratio_value"]
+            up = np.where(forced, value, base + step_up)
+            down = np.where(forced, value, base + step_down)
+        if self.ratio_wraps or not self.words_running:
             up, down = up & C[31], down & C[31]
         self.ratio_up, self.ratio_down = up, down
 
     def ratio(self, decision):
         return np.where(decision, self.ratio_up, self.ratio_down)
 
-    # FALLING EDGE
+    # FALLING EDGE AND THE NEXT RISING EDGE
     def fall(self, decision):
         decision = np.asarray(decision, dtype=bool)
-        if self.all_running:
+        if self.preset_start and self.falls == 1:
+            self.control(loop_enable=1, realign=1, integrator_load=1, load_code=self.settings["preset_code"])
+        self.falls += 1
+        if self.all_running and self.steady and not self.pending:
             self.fall_running(decision)
             return
+        self.fall_general(decision)
+
+    def fall_general(self, decision):
+        """Any edge: reset, start, controls and lanes not running, with every register's rule."""
         step = 2 * decision.astype(np.int64) - 1
+        levels = self.levels
+        self.levels_at_update = {name: value.copy() for name, value in levels.items()}
 
         # phase error of this edge, D + M - delta, in which M and D cancel
         phi = (self.s_raw << C[15]) - self.phi_offset
         self.phi_raw = phi
 
+        # start
+        running = self.running
+        enabled = (levels["loop_enable"] == 1) & (levels["ratio_override"] == 0)
+        realign = levels["realign"] == 1
+        load = enabled & ~realign & ~running & self.decided & (decision != self.previous)
+        running_next = enabled & ~realign & (running | load)
+        self.word_mode = np.where(levels["ratio_override"] == 1, WORD_FORCED,
+                                  np.where(levels["loop_enable"] == 0, WORD_OPEN,
+                                           np.where(running_next, WORD_RUN, WORD_ALIGN)))
+
         k = self.edge_index()
         if k is None:
+            self.words_running = False
+            self.end_pulses()
             return
         settings = self.settings
-        running = self.running
 
         # modulator
         self.y = self.block_y[k]
         self.m_raw = self.block_m[k]
 
-        # S, and the return from fine steps after a run of one sign
-        fine_before = self.any_fine
-        if fine_before:
-            s_next = self.s_raw + step * self.step_size
-            self.run = run = self.fine * (1 + (decision == self.previous) * self.run)
-            leave = run == self.run_limit
-            leaving = bool(leave.any())
-            if leaving:
-                s_next = np.where(leave, (s_next + 15) & ~15, s_next)
-            s_next = wrap(s_next, 20)
-        else:
-            s_next = wrap(self.s_raw + 16 * step, 20)
-            self.run = 0
-            leave = False
-            leaving = False
+        # gears before the step
+        gear, done = self.gear, self.stage_count == STAGE_CYCLES - 1
+        hold_gear = ~running | (levels["hold_acq"] == 1) | (levels["restage"] == 1) | realign | ~enabled
+        far = (phi > FALLBACK_PHI) | (phi < -FALLBACK_PHI)
+        fallback_now = running & (gear != 0) & far
+        tracking_next = ~hold_gear & ~fallback_now & ((gear == TRACKING) | ((gear == TRACKING - 1) & done))
+        fine_allowed = (levels["fine_enable"] == 1) & tracking_next
 
-        # step size for the next edge
-        if not self.any_fine_steps:
-            fine_next = self.fine
-        else:
-            gear, done = self.gear, self.stage_count == STAGE_CYCLES - 1
-            tracking_next = running & ((gear == TRACKING) | ((gear == TRACKING - 1) & done))
-            fine_next = self.fine_steps & tracking_next & ~leave
-        if not np.array_equal(fine_next, self.fine):
+        # S, and the return from fine steps after a run of one sign
+        fine = self.fine
+        run = self.fine_count * (1 + (decision == self.previous) * self.run)
+        leave = run == RUN_LIMIT
+        fine_next = fine_allowed & ~leave
+        stepped = self.s_raw + running * step * self.step_size
+        whole = np.where(fine_next, stepped, (stepped + 15) & ~15)
+        s_next = np.minimum(np.maximum(whole, S_MIN), S_MAX)
+        s_next = np.where(load | (levels["clear_s"] == 1), self.preset_s, s_next)
+        if not np.array_equal(fine_next, fine):
             self.set_step_size(fine_next)
 
         # DTC code for the next edge, with the gain before this edge's update
-        if fine_before or self.any_fine:
-            delta = self.block_delta[k] + ((-s_next & 15) << 15)
-        else:
-            delta = self.block_delta[k]
+        delta = self.block_delta[k] + ((-s_next & 15) << 15)
         self.delta_raw = delta
-        gain = np.where(running, self.gain_raw, settings["dtc_gain"])
-        self.dtc = np.minimum((delta * gain) >> 35, 255)
-
-        # gain estimate
-        gain_next = np.minimum(self.gain_raw - self.m_sign * step * (self.gain_raw >> self.step_shift), GAIN_MAX)
-        self.m_sign = self.block_sign[k]
+        gain = self.gain_raw if self.started else settings["dtc_gain"]
+        limit = np.minimum((gain * 11) >> 17, 255)
+        self.dtc = np.minimum((delta * gain) >> 35, limit)
         self.phi_offset = self.block_offset[k]
 
-        # filter
-        integrator_next, code_next, error_next = self.loop_filter(phi)
-
-        # register updates
-        load = ~running & (decision != self.previous) if self.decided else np.zeros(self.lanes, dtype=bool)
-        self.s_raw = np.where(load, self.preset_s, np.where(running, s_next, self.s_raw))
-        self.s_low = self.s_raw & 15
-        self.gain_raw = np.where(running, gain_next, settings["dtc_gain"])
-        self.integrator_raw = np.where(load, self.preset_integrator,
-                                       np.where(running, integrator_next, self.integrator_raw))
-        self.filter_code = np.where(load, settings["preset_code"],
-                                    np.where(running, code_next, self.filter_code))
-        self.error1, self.error2 = (np.where(running, error_next, 0),
-                                    np.where(running, self.error1, 0))
-        self.decided = True
-        self.running = running | load
-        self.all_running = bool(self.running.all())
-        self.previous = decision
-
-        # gain estimate step
-        if not self.steps_settled:
+        # gain estimate, learning in fine steps
+        learn = running & fine
+        if not self.started:
+            gain_next = settings["dtc_gain"].copy()
+            self.step_shift = settings["lms_shift"].copy()
+            self.step_count = np.zeros(self.lanes, dtype=np.int64)
+        else:
+            gain_next = np.where(learn, np.minimum(self.gain_raw - self.m_sign * step * (self.gain_raw >> self.step_shift),
+                                                   GAIN_MAX), self.gain_raw)
             final = settings["lms_final_shift"]
-            shift_next = self.step_shift + (self.step_count == STEP_CYCLES - 1) * (self.step_shift < final)
-            self.step_shift = np.where(running, shift_next, settings["lms_shift"])
-            self.step_count = np.where(running, (self.step_count + 1) & (STEP_CYCLES - 1), 0)
-            self.steps_settled = self.all_running and bool(np.all(self.step_shift >= final))
+            self.step_shift = self.step_shift + (learn & (self.step_count == STEP_CYCLES - 1)
+                                                 & (self.step_shift < final))
+            self.step_count = (self.step_count + learn) & (STEP_CYCLES - 1)
+        self.gain_raw = gain_next
+        self.m_sign = self.block_sign[k]
 
-        # gear stages, restarted on leaving fine steps
-        if leaving:
-            self.step_gears(self.staging & running & ~leave)
-        elif not self.settled:
-            self.step_gears(self.staging & running)
+        # filter
+        clamped = (phi > PHI_MAX) | (phi < PHI_MIN)
+        limited = np.minimum(np.maximum(phi, PHI_MIN), PHI_MAX)
+        kp_term = (limited * self.kp) >> self.kp_total
+        ki_term = (limited * self.ki) >> self.ki_total
+        add = np.where(levels["integrator_add"] == 1, levels["add_codes"] << 24, 0)
+        integrator_next = np.minimum(np.maximum(self.integrator_raw - (running & ~clamped) * ki_term + add, 0),
+                                     INTEGRATOR_MAX)
+        level = np.minimum(np.maximum(((integrator_next >> 13) - kp_term) >> 3, 0), CODE_TOP)
+        code_next, error_next = sigma_delta(level, self.error1, self.error2)
+        integrator_load = levels["integrator_load"] == 1
+        self.integrator_raw = np.where(integrator_load, levels["load_code"] << 32, integrator_next)
+        restart = integrator_load | (~running & load)
+        self.filter_code = np.where(integrator_load, levels["load_code"],
+                                    np.where(running, code_next,
+                                             np.where(load, integrator_next >> 32, self.filter_code)))
+        error1 = np.where(restart, 0, np.where(running, error_next, self.error1))
+        error2 = np.where(restart, 0, np.where(running, self.error1, self.error2))
+        self.error1, self.error2 = error1, error2
+
+        # registers
+        self.s_raw = s_next
+        self.s_low = s_next & 15
+        self.run = np.where(fine, run, 0) * self.fine_count
+        self.started = True
+        self.decided = enabled
+        self.previous = decision
+        self.running = running_next
+        self.all_running = bool(running_next.all())
+        self.fallback = fallback_now
+        self.words_running = bool(np.all(self.word_mode == WORD_RUN))
+        self.steps_settled = bool(np.all(self.step_shift >= settings["lms_final_shift"]))
+
+        # gear stages
+        back = hold_gear | fallback_now | leave
+        self.stage_count = np.where(back, 0, (self.stage_count + (gear != TRACKING)) & (STAGE_CYCLES - 1))
+        self.gear = np.where(back, 0, gear + ((gear != TRACKING) & done))
+        self.gains_of_gear()
+        self.end_pulses()
+
+    def end_pulses(self):
+        if self.pending:
+            for name in PULSES:
+                self.levels[name] = np.zeros(self.lanes, dtype=np.int64)
+            self.pending = False
 
     def fall_running(self, decision):
-        """The falling edge once every lane has left reset and loaded its presets.
-
-        The same update as the start-up edges with every lane running, in fewer array
-        operations, because the edge loops spend their time in NumPy's fixed cost a call.
-        """
+        """The edge once every lane runs with the loop enabled and no pulse, in fewer array
+        operations, because the edge loops spend their time in NumPy's fixed cost a call."""
         phi = (self.s_raw << C[15]) - self.phi_offset
         self.phi_raw = phi
         if self.index == BLOCK:
@@ -506,6 +645,7 @@ class LoopLogic(ScaledState):
         self.index = k + 1
         step = STEPS.take(decision)
         plain = self.plain_block
+        learning = self.fine_count
 
         # S moves by 31 at most an edge, so from |S| of 1007 or less phi stays inside its
         # limits for the next 32 edges.
@@ -516,6 +656,14 @@ class LoopLogic(ScaledState):
         self.y = self.block_y[k]
         self.m_raw = self.block_m[k]
 
+        # lanes above acquisition whose phase error passed 8 cycles
+        falling_back = False
+        if self.staged:
+            far = (phi + C[FALLBACK_PHI]).view(np.uint64) > C[2 * FALLBACK_PHI]
+            fallback_now = far & (self.gear != C[0])
+            falling_back = np.count_nonzero(fallback_now) != 0
+        self.fallback = fallback_now if falling_back else self.no_lanes
+
         # S, and the return from fine steps after a run of one sign
         fine_before = self.any_fine
         leaving = False
@@ -524,24 +672,29 @@ class LoopLogic(ScaledState):
             self.run = run = (decision == self.previous) * self.run + self.fine_count
             leave = run == self.run_limit
             leaving = np.count_nonzero(leave) != 0
-            if leaving:
-                s_next = np.where(leave, (s_next + C[15]) & C[~15], s_next)
         else:
             s_next = self.s_raw + (step << C[4])
             self.run = 0
-        if not plain:
-            s_next = ((s_next + C[1 << 19]) & C[(1 << 20) - 1]) - C[1 << 19]
+        back = (leave | fallback_now) if leaving and falling_back else leave if leaving else (
+            fallback_now if falling_back else None)
 
         # step size for the next edge
-        if self.any_fine_steps:
+        if self.any_fine_steps or fine_before:
             if self.settled:
-                fine_next = self.fine_allowed & ~leave if leaving else self.fine_allowed
+                fine_next = self.fine_allowed
             else:
                 gear, done = self.gear, self.stage_count == C[STAGE_CYCLES - 1]
                 tracking_next = (gear == C[TRACKING]) | ((gear == C[TRACKING - 1]) & done)
-                fine_next = self.fine_steps & tracking_next & ~leave if leaving else self.fine_steps & tracking_next
+                fine_next = self.fine_steps & tracking_next
+            if back is not None:
+                fine_next = fine_next & ~back
             if fine_next is not self.fine and not np.array_equal(fine_next, self.fine):
+                # lanes leaving fine steps round S up to whole cycles
+                if fine_before:
+                    s_next = np.where(self.fine & ~fine_next, (s_next + C[15]) & C[~15], s_next)
                 self.set_step_size(fine_next)
+        if not plain:
+            s_next = np.minimum(np.maximum(s_next, C[S_MIN]), C[S_MAX])
 
         # DTC code for the next edge, with the gain before this edge's update
         if fine_before or self.any_fine:
@@ -553,11 +706,18 @@ class LoopLogic(ScaledState):
         self.phi_offset = self.block_offset[k]
         gain = self.gain_raw
         dtc = (delta * gain) >> C[35]
-        self.dtc = dtc if self.dtc_inside else np.minimum(dtc, C[255])
+        self.dtc = dtc if self.dtc_inside else np.minimum(dtc, np.minimum((gain * C[11]) >> C[17], C[255]))
 
-        # gain estimate
-        gain_next = gain - self.m_sign * step * (gain >> self.step_shift)
-        self.gain_raw = gain_next if plain else np.minimum(gain_next, C[GAIN_MAX])
+        # gain estimate, learning in fine steps
+        if fine_before:
+            gain_next = gain - learning * self.m_sign * step * (gain >> self.step_shift)
+            self.gain_raw = gain_next if plain else np.minimum(gain_next, C[GAIN_MAX])
+            if not self.steps_settled:
+                final = self.settings["lms_final_shift"]
+                shift = self.step_shift
+                self.step_shift = shift + learning * (self.step_count == C[STEP_CYCLES - 1]) * (shift < final)
+                self.step_count = (self.step_count + learning) & C[STEP_CYCLES - 1]
+                self.steps_settled = bool(np.all(self.step_shift >= final))
         self.m_sign = self.block_sign[k]
 
         # filter
@@ -566,26 +726,22 @@ class LoopLogic(ScaledState):
         self.s_raw = s_next
         self.previous = decision
 
-        # gain estimate step
-        if not self.steps_settled:
-            final = self.settings["lms_final_shift"]
-            shift = self.step_shift
-            self.step_shift = shift + (self.step_count == C[STEP_CYCLES - 1]) * (shift < final)
-            self.step_count = (self.step_count + C[1]) & C[STEP_CYCLES - 1]
-            self.steps_settled = bool(np.all(self.step_shift >= final))
-
-        # gear stages, restarted on leaving fine steps
-        if leaving:
-            self.step_gears(self.staging & ~leave)
+        # gear stages, restarted on leaving fine steps or falling back
+        if back is not None:
+            self.step_gears(self.staging & ~back)
         elif not self.settled:
             self.step_gears(self.staging)
 
     def loop_filter(self, phi):
         """Integrator, DAC code and sigma-delta error after an edge with phase error phi."""
-        limited = phi if self.phi_inside else np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
-        # rows taken by index, since unpacking an array ends on a raised IndexError
-        terms = (limited * self.filter_gains) >> self.filter_shifts
-        kp_term, ki_term = terms[0], terms[1]
+        if self.phi_inside:
+            terms = (phi * self.filter_gains) >> self.filter_shifts
+            kp_term, ki_term = terms[0], terms[1]
+        else:
+            limited = np.minimum(np.maximum(phi, C[PHI_MIN]), C[PHI_MAX])
+            # rows taken by index, since unpacking an array ends on a raised IndexError
+            terms = (limited * self.filter_gains) >> self.filter_shifts
+            kp_term, ki_term = terms[0], terms[1] * (limited == phi)
         integrator = np.minimum(np.maximum(self.integrator_raw - ki_term, C[0]), C[INTEGRATOR_MAX])
         level = ((integrator >> C[13]) - kp_term) >> C[3]
 
@@ -606,7 +762,7 @@ class LoopLogic(ScaledState):
         self.stage_count = staging * ((self.stage_count + advancing) & (STAGE_CYCLES - 1))
         changed = not np.array_equal(gear_next, gear)
         self.gear = gear_next
-        if changed or not self.all_running:
+        if changed:
             self.gains_of_gear()
 
 
@@ -620,7 +776,7 @@ class LaneLogic(ScaledState):
 
     scalar = True
 
-    def __init__(self, settings, lanes=1):
+    def __init__(self, settings, lanes=1, preset_start=True):
         if lanes != 1:
             raise ValueError(f"LaneLogic runs one lane, not {lanes}")
         self.lanes = 1
@@ -631,25 +787,32 @@ class LaneLogic(ScaledState):
         self.fcw_integer = value["fcw"] >> FRACTION_BITS
         self.frac = self.settings["fcw"] & FRACTION_MASK
         self.preset_s = (value["pml_preset"] + 2) << 4
-        self.preset_integrator = value["preset_code"] << 32
-        self.staging = value["hold_acq"] == 0
-        self.fine_steps = value["fine_steps"] == 1 and self.staging
         self.seed = value["dither_seed"] or SEED
-        self.run_limit = RUN_LIMIT
+
+        # controls
+        self.preset_start = preset_start
+        self.falls = 0
+        self.levels = {name: 0 for name in CONTROLS}
+        self.levels["hold_acq"] = value["hold_acq"]
+        self.levels["fine_enable"] = value["fine_steps"]
+        self.pending = False
 
         # reset and start
         self.reset_count = 0
+        self.started = False
         self.decided = False
         self.previous = False
         self.running = False
+        self.fallback = False
 
         # modulator and dither, a block of edges ahead
         self.registers = (np.zeros(1, dtype=np.int64),) * 8
         self.dither_state = 0
         self.index = BLOCK
         self.y = 0
-        self.ratio_up = (self.fcw_integer + 1) & 31
-        self.ratio_down = (self.fcw_integer - 1) & 31
+        self.word_mode = WORD_OPEN
+        self.ratio_value = 0
+        self.ratio_up = self.ratio_down = self.fcw_integer
 
         # accumulator
         self.s_raw = 0
@@ -662,9 +825,8 @@ class LaneLogic(ScaledState):
         self.m_sign = 0
         self.step_shift = 0
         self.step_count = 0
-        self.steps_settled = False
         self.run = 0
-        self.set_step_size(False)
+        self.fine = False
 
         # filter
         self.integrator_raw = 0
@@ -674,6 +836,13 @@ class LaneLogic(ScaledState):
         self.stage_count = 0
         self.gains_of_gear()
 
+    # CONTROLS
+    def control(self, **values):
+        arrays = control_arrays(values, 1)
+        for name, array in arrays.items():
+            self.levels[name] = int(array[0])
+        self.pending = self.pending or any(name in PULSES for name in arrays)
+
     # OUTPUTS
     @property
     def all_running(self):
@@ -681,7 +850,15 @@ class LaneLogic(ScaledState):
 
     @property
     def code(self):
-        return self.filter_code if self.running else self.value["preset_code"]
+        if self.running:
+            return self.filter_code
+        if self.preset_start and not self.started:
+            return self.value["preset_code"]
+        return self.integrator_raw >> 32
+
+    @property
+    def integrator_code(self):
+        return self.integrator_raw >> 32
 
     @property
     def band(self):
@@ -689,25 +866,17 @@ class LaneLogic(ScaledState):
 
     @property
     def gain(self):
-        return (self.gain_raw if self.running else self.value["dtc_gain"]) / 2.0**16
+        return (self.gain_raw if self.started else self.value["dtc_gain"]) / 2.0**16
 
     def gains_of_gear(self):
         value, gear = self.value, self.gear
-        tracking = gear == TRACKING
-        if tracking:
+        if gear == TRACKING:
             self.kp, self.kp_total = value["kp_track_mantissa"], value["kp_track_shift"]
             self.ki, self.ki_total = value["ki_track_mantissa"] << 13, value["ki_track_shift"]
         else:
             self.kp, self.kp_total = value["kp_mantissa"], value["kp_shift"] + gear * value["kp_stage_shift"]
             self.ki = value["ki_mantissa"] << 13
             self.ki_total = value["ki_shift"] + gear * value["ki_stage_shift"]
-        self.settled = self.running and (tracking if self.staging else gear == 0)
-        self.fine_allowed = self.fine_steps and tracking and self.running
-
-    def set_step_size(self, fine):
-        self.fine = fine
-        self.step_size = 1 if fine else 16
-        self.dither_shift = 3 if fine else 0
 
     def next_block(self):
         block_y, block_m, self.registers = modulator_block(self.registers, self.frac, BLOCK)
@@ -719,127 +888,156 @@ class LaneLogic(ScaledState):
         self.block_dither = (states >> 13).tolist()
         self.index = 0
 
-    # RISING EDGE
+    # DELAYED EDGE
     def rise(self):
         base = self.fcw_integer + self.y
-        if self.fine:
-            raised = self.s_raw + 15
-            base -= raised >> 4
-            self.ratio_up = (base + ((raised + 1) >> 4)) & 31
-            self.ratio_down = (base + ((raised - 1) >> 4)) & 31
-        else:
+        mode = self.word_mode
+        if mode == WORD_RUN:
+            if self.fine:
+                raised = self.s_raw + 15
+                base -= raised >> 4
+                self.ratio_up = (base + ((raised + 1) >> 4)) & 31
+                self.ratio_down = (base + ((raised - 1) >> 4)) & 31
+            else:
+                self.ratio_up = (base + 1) & 31
+                self.ratio_down = (base - 1) & 31
+        elif mode == WORD_ALIGN:
             self.ratio_up = (base + 1) & 31
             self.ratio_down = (base - 1) & 31
+        elif mode == WORD_OPEN:
+            self.ratio_up = self.ratio_down = base & 31
+        else:
+            self.ratio_up = self.ratio_down = self.ratio_value
 
     def ratio(self, decision):
         return self.ratio_up if decision else self.ratio_down
 
-    # FALLING EDGE
+    # FALLING EDGE AND THE NEXT RISING EDGE
     def fall(self, decision):
         decision = bool(decision)
         step = 1 if decision else -1
+        if self.preset_start and self.falls == 1:
+            self.control(loop_enable=1, realign=1, integrator_load=1, load_code=self.value["preset_code"])
+        self.falls += 1
+        levels = self.levels
+        fine = self.fine
 
         # phase error of this edge
-        phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> self.dither_shift)
+        phi = (self.s_raw << 15) - OFFSET - (self.dither_now >> (3 if fine else 0))
         self.phi_raw = phi
+
+        # start
+        running = self.running
+        enabled = levels["loop_enable"] == 1 and levels["ratio_override"] == 0
+        realign = levels["realign"] == 1
+        load = enabled and not realign and not running and self.decided and decision != self.previous
+        running_next = enabled and not realign and (running or load)
+        if levels["ratio_override"]:
+            self.word_mode = WORD_FORCED
+        elif not levels["loop_enable"]:
+            self.word_mode = WORD_OPEN
+        else:
+            self.word_mode = WORD_RUN if running_next else WORD_ALIGN
+        self.ratio_value = levels["ratio_value"]
+
         k = self.edge_index()
         if k is None:
+            self.end_pulses()
             return
         value = self.value
-        running = self.running
 
         # modulator
         self.y = self.block_y[k]
         m = self.m_raw = self.block_m[k]
 
-        # S, and the return from fine steps after a run of one sign
-        fine_before = self.fine
-        leave = False
-        if fine_before:
-            s_next = self.s_raw + step
-            run = self.run + 1 if decision == self.previous else 1
-            leave = run == self.run_limit
-            if leave:
-                s_next = (s_next + 15) & ~15
-        else:
-            s_next = self.s_raw + 16 * step
-            run = 0
-        s_next = ((s_next + (1 << 19)) & ((1 << 20) - 1)) - (1 << 19)
+        # gears before the step
+        gear = self.gear
+        done = self.stage_count == STAGE_CYCLES - 1
+        hold_gear = not running or levels["hold_acq"] or levels["restage"] or realign or not enabled
+        fallback_now = running and gear != 0 and (phi > FALLBACK_PHI or phi < -FALLBACK_PHI)
+        tracking_next = (not hold_gear and not fallback_now
+                         and (gear == TRACKING or (gear == TRACKING - 1 and done)))
+        fine_allowed = levels["fine_enable"] == 1 and tracking_next
 
-        # step size for the next edge
-        if not self.fine_steps:
-            fine_next = self.fine
-        elif self.settled:
-            fine_next = self.fine_allowed and not leave
+        # S, and the return from fine steps after a run of one sign
+        if fine:
+            run = self.run + 1 if decision == self.previous and self.run else 1
         else:
-            gear = self.gear
-            tracking_next = running and (gear == TRACKING or (gear == TRACKING - 1 and
-                                                              self.stage_count == STAGE_CYCLES - 1))
-            fine_next = tracking_next and not leave
-        if fine_next != self.fine:
-            self.set_step_size(fine_next)
+            run = 0
+        leave = run == RUN_LIMIT
+        fine_next = fine_allowed and not leave
+        s_next = self.s_raw + (step if fine else 16 * step) if running else self.s_raw
+        if not fine_next:
+            s_next = (s_next + 15) & ~15
+        s_next = min(max(s_next, S_MIN), S_MAX)
+        if load or levels["clear_s"]:
+            s_next = self.preset_s
 
         # DTC code for the next edge, with the gain before this edge's update
         dither = self.block_dither[k]
-        delta = m + OFFSET + (dither >> self.dither_shift)
-        if fine_before or self.fine:
-            delta += (((s_next + 15) & ~15) - s_next) << 15
+        delta = m + OFFSET + (dither >> (3 if fine_next else 0)) + ((-s_next & 15) << 15)
         self.delta_raw = delta
-        gain = self.gain_raw if running else value["dtc_gain"]
-        self.dtc = min((delta * gain) >> 35, 255)
+        gain = self.gain_raw if self.started else value["dtc_gain"]
+        self.dtc = min((delta * gain) >> 35, (gain * 11) >> 17, 255)
 
-        # gain estimate
-        gain_raw = self.gain_raw
-        gain_next = min(gain_raw - self.m_sign * step * (gain_raw >> self.step_shift), GAIN_MAX)
+        # gain estimate, learning in fine steps
+        if not self.started:
+            self.gain_raw = value["dtc_gain"]
+            self.step_shift, self.step_count = value["lms_shift"], 0
+        elif running and fine:
+            gain_raw = self.gain_raw
+            self.gain_raw = min(gain_raw - self.m_sign * step * (gain_raw >> self.step_shift), GAIN_MAX)
+            self.step_shift += self.step_count == STEP_CYCLES - 1 and self.step_shift < value["lms_final_shift"]
+            self.step_count = (self.step_count + 1) & (STEP_CYCLES - 1)
         self.m_sign = self.block_sign[k]
         self.dither_now = dither
 
         # filter
         limited = min(max(phi, PHI_MIN), PHI_MAX)
-        integrator = min(max(self.integrator_raw - ((limited * self.ki) >> self.ki_total), 0), INTEGRATOR_MAX)
-        level = min(max(((integrator >> 13) - ((limited * self.kp) >> self.kp_total)) >> 3, 0), CODE_TOP)
-        error1 = self.error1
-        shaped = level + error1 + (error1 - self.error2 if CODE_ONE <= level < CODE_HIGH else 0)
-
-        # register updates
-        if running:
-            self.s_raw, self.gain_raw = s_next, gain_next
-            self.integrator_raw, self.filter_code = integrator, shaped >> 16
-            self.error1, self.error2 = shaped & 0xFFFF, error1
-        else:
-            if self.decided and decision != self.previous:
-                self.s_raw, self.integrator_raw = self.preset_s, self.preset_integrator
-                self.filter_code = value["preset_code"]
-                self.running = True
-            self.gain_raw = value["dtc_gain"]
+        integrator = self.integrator_raw
+        if running and limited == phi:
+            integrator -= (limited * self.ki) >> self.ki_total
+        if levels["integrator_add"]:
+            integrator += levels["add_codes"] << 24
+        integrator = min(max(integrator, 0), INTEGRATOR_MAX)
+        if levels["integrator_load"]:
+            self.integrator_raw = levels["load_code"] << 32
+            self.filter_code = levels["load_code"]
             self.error1 = self.error2 = 0
-            self.decided = True
-        self.previous = decision
-        self.run = run
-
-        # gain estimate step
-        if not self.steps_settled:
-            final = value["lms_final_shift"]
-            if running:
-                self.step_shift += self.step_count == STEP_CYCLES - 1 and self.step_shift < final
-                self.step_count = (self.step_count + 1) & (STEP_CYCLES - 1)
-            else:
-                self.step_shift, self.step_count = value["lms_shift"], 0
-            self.steps_settled = self.running and self.step_shift >= final
-
-        # gear stages, restarted on leaving fine steps
-        if leave:
-            self.step_gears(False)
-        elif not self.settled:
-            self.step_gears(self.staging and running)
-
-    def step_gears(self, staging):
-        gear = self.gear
-        advancing = gear != TRACKING
-        if staging:
-            self.gear = gear + (advancing and self.stage_count == STAGE_CYCLES - 1)
-            self.stage_count = (self.stage_count + advancing) & (STAGE_CYCLES - 1)
         else:
+            self.integrator_raw = integrator
+            if running:
+                level = min(max(((integrator >> 13) - ((limited * self.kp) >> self.kp_total)) >> 3, 0), CODE_TOP)
+                error1 = self.error1
+                shaped = level + error1 + (error1 - self.error2 if CODE_ONE <= level < CODE_HIGH else 0)
+                self.filter_code = shaped >> 16
+                self.error1, self.error2 = shaped & 0xFFFF, error1
+            elif load:
+                self.filter_code = integrator >> 32
+                self.error1 = self.error2 = 0
+
+        # registers
+        self.s_raw = s_next
+        self.run = run
+        self.fine = fine_next
+        self.started = True
+        self.decided = enabled
+        self.previous = decision
+        self.running = running_next
+        self.fallback = fallback_now
+
+        # gear stages
+        if hold_gear or fallback_now or leave:
             self.gear = self.stage_count = 0
-        if self.gear != gear or not self.running:
+        elif gear != TRACKING:
+            self.gear = gear + done
+            self.stage_count = (self.stage_count + 1) & (STAGE_CYCLES - 1)
+        if self.gear != gear:
             self.gains_of_gear()
+        self.end_pulses()
+
+    def end_pulses(self):
+        if self.pending:
+            for name in PULSES:
+                self.levels[name] = 0
+            self.pending = False
