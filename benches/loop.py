@@ -529,19 +529,19 @@ class LoggedFrom:
 def model_plant(corner, fit, table, latch, divider, codes_in_use):
     """The model's plant from the fits at this corner, and its data for plant.json.
 
-    The plant reader refuses DTC delays past half a reference period, which the 8-bit DTC
-    passes in its top codes. The model's time step needs that only for the codes in use, so
-    those are checked here, the reader checks every other field on a table scaled into its
-    range, and the plant then takes the measured table.
+    The model's time step refuses a code in use whose pd_q leaves the DTC less than its
+    precharge, and the plant reader any table that runs past a reference period, which the
+    8-bit DTC's top codes may. Codes in use are checked here, the reader checks every other
+    field on a table scaled into a period, and the plant then takes the measured table.
     """
-    half = REFERENCE_PERIOD / 2
-    if np.max(table[codes_in_use]) >= half:
-        raise plant_module.PlantError(f"codes in use reach a DTC delay of {np.max(table[codes_in_use]) * 1e12:.0f} ps, "
-                                      "past half a reference period")
     grid = {"bands": [fit["band"]], "codes": fit["codes"], "frequency_hz": [[float(value) for value in fit["frequency_hz"]]],
             "band_42": fit["band"], "k_dco_hz_per_lsb": float(fit["kdco"])}
     data = model_blocks.assemble(corner, grid, table, latch, divider, None)
-    inside = np.asarray(table) * min(1.0, 0.99 * half / table[-1])
+    latest = plant_module.latest_delay_s(data["latch_delay_s"])
+    if np.max(table[codes_in_use]) > latest:
+        raise plant_module.PlantError(f"codes in use reach a DTC delay of {np.max(table[codes_in_use]) * 1e12:.0f} ps, "
+                                      f"past the {latest * 1e12:.0f} ps that leave the DTC its precharge")
+    inside = np.asarray(table) * min(1.0, 0.99 * REFERENCE_PERIOD / table[-1])
     plant = plant_module.from_dict(dict(data, dtc_delay_s=inside.tolist()), dtc_codes=2**DTC_BITS, noise=False)
     return plant.replace(dtc_delay_s=np.asarray(table, dtype=float)), data
 

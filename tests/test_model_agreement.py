@@ -78,12 +78,12 @@ def test_cycle_log(tmp_path):
 
 # SELF-TESTS OF THE MODEL
 
-# Listed misses: on the repaired logic a 30% low K_dco scores 17.2% over 48 cycles, and a
-# 0.05-cycle latch offset 5.3% over 24 cycles. Both stay in as expected failures.
-LOW_GAIN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a 30% low K_dco scores 17.2% over 48 cycles")
+# Listed miss: a 0.05-cycle latch offset scores 5.3% over 24 cycles, and stays in as an
+# expected failure. A 30% low K_dco scored 17.2% over 48 cycles while the DAC code landed at
+# mid-period; with the code a full period after its decision it scores a median of 31.3%.
 
 
-@pytest.mark.parametrize("factor", [1.3, pytest.param(0.7, marks=LOW_GAIN_MISS)])
+@pytest.mark.parametrize("factor", [1.3, 0.7])
 def test_kdco_error_scores_over_20_pct_in_48_cycles(plant, step_settings, factor):
     found = scores(plant, scaled_gain(plant, factor), step_settings, 48)
     assert np.median(found) > 20

@@ -29,6 +29,22 @@ class OpenLogic:
             self.code = np.full(self.code.shape, self.codes.pop(0))
 
 
+class LaneOpen(OpenLogic):
+    """The stand-in logic for one lane in Python numbers, which simulate() steps on its own path."""
+
+    scalar = True
+
+    def __init__(self, ratio=17, dtc=0, band=8):
+        super().__init__(1, ratio=ratio, dtc=dtc, band=band)
+        self.code, self.band, self.dtc = 100, band, dtc
+
+    def ratio(self, decision):
+        return self.fixed + 1 if decision else self.fixed - 1
+
+    def fall(self, decision):
+        self.decisions.append(decision)
+
+
 def word(cycles_per_period):
     return round(cycles_per_period * 2**19)
 
@@ -41,8 +57,8 @@ def test_phase_follows_the_frequency_in_force(plant):
     steps = np.diff(record["phase"][:, 0])
     ideal = fcw / 2**19
     rate_120 = plant.cycles_table()[8, 120]
-    # the code set on the first falling edge holds for the second half of the first period
-    assert steps[0] == pytest.approx((rate + rate_120) / 2 - ideal, abs=1e-12)
+    # the code that the first decision sets lands at the second reference edge
+    assert steps[0] == pytest.approx(rate - ideal, abs=1e-12)
     assert steps[1] == pytest.approx(rate_120 - ideal, abs=1e-12)
 
 
@@ -140,12 +156,23 @@ def test_landed_logic_locks_at_4p2_ghz(plant):
     assert record.slips[0] == 0
 
 
-def test_code_firing_after_the_falling_edge_fails(plant):
-    late = plant.replace(dtc_delay_s=np.linspace(0.1e-9, 2.5e-9, 256))
-    record = loop.simulate(late, OpenLogic(1, dtc=100), np.array([word(17.0)]), 4)
-    assert record.slips.shape == (1,)
-    with pytest.raises(loop.LoopError):
-        loop.simulate(late, OpenLogic(1, dtc=220), np.array([word(17.0)]), 4)
+def test_code_firing_too_late_for_the_precharge_fails(plant):
+    # pd_q comes latch_delay_s after the delayed edge and must leave the DTC 0.7 ns before
+    # the next reference edge.
+    latest = 4e-9 - 0.7e-9 - plant.latch_delay_s
+    for margin, passes in ((-10e-12, True), (10e-12, False)):
+        delay = np.linspace(0.1e-9, 3.9e-9, 256)
+        late = plant.replace(dtc_delay_s=delay + latest + margin - delay[100])
+        if passes:
+            record = loop.simulate(late, OpenLogic(1, dtc=100), np.array([word(17.0)]), 4)
+            assert record.slips.shape == (1,)
+            lane = loop.simulate(late, LaneOpen(dtc=100), np.array([word(17.0)]), 4)
+            assert lane.slips.shape == (1,)
+        else:
+            with pytest.raises(loop.LoopError, match="precharge"):
+                loop.simulate(late, OpenLogic(1, dtc=100), np.array([word(17.0)]), 4)
+            with pytest.raises(loop.LoopError, match="precharge"):
+                loop.simulate(late, LaneOpen(dtc=100), np.array([word(17.0)]), 4)
 
 
 def test_start_at_4p8_ghz_loads_near_the_divided_edge(plant):

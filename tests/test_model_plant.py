@@ -125,3 +125,15 @@ def test_garbled_file(tmp_path):
     path.write_text('{"corner": "tt", "vdd": 0.7,')
     with pytest.raises(plant_module.PlantError):
         plant_module.load(path)
+
+
+@pytest.mark.parametrize("margin, fails", [(-1e-12, False), (1e-12, True)])
+def test_code_zero_must_leave_the_dtc_its_precharge(data, margin, fails):
+    latest = plant_module.REFERENCE_PERIOD - 0.7e-9 - data["latch_delay_s"]
+    delay = np.array(data["dtc_delay_s"])
+    data["dtc_delay_s"] = (delay * 0.1 + latest + margin - delay[0] * 0.1).tolist()
+    if fails:
+        with pytest.raises(plant_module.PlantError, match="precharge"):
+            plant_module.from_dict(data)
+    else:
+        assert plant_module.from_dict(data).dtc_delay_s[0] == pytest.approx(latest + margin)

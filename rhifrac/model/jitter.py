@@ -75,12 +75,12 @@ def open_loop(frequency, gains, k_dco_hz_per_lsb, quantizer_gain):
     """Loop gain of the sampled loop, one sample a reference period.
 
     The PI acts on phi, which follows the output phase through the PML's first-order loop
-    of gain K; the code set half a period after each edge holds for the half period before
-    it and after it, so the oscillator integrates (c[k-1] + c[k]) / 2 a period.
+    of gain K; the code that edge k's decision sets lands at the next rising edge and holds
+    for that whole period, so the oscillator integrates c[k-1] over period k.
     """
     z = np.exp(2j * np.pi * np.asarray(frequency) * REFERENCE_PERIOD)
     inverse = 1 / z
-    oscillator = k_dco_hz_per_lsb * REFERENCE_PERIOD * (1 + inverse) / 2 / (z - 1)
+    oscillator = k_dco_hz_per_lsb * REFERENCE_PERIOD * inverse / (z - 1)
     filter_ = gains.kp + gains.ki / (1 - inverse)
     pml = quantizer_gain / (1 - (1 - quantizer_gain) * inverse)
     return oscillator * filter_ * pml
@@ -91,7 +91,7 @@ def transfers(frequency, gains, k_dco_hz_per_lsb, quantizer_gain):
     loop = open_loop(frequency, gains, k_dco_hz_per_lsb, quantizer_gain)
     z = np.exp(2j * np.pi * np.asarray(frequency) * REFERENCE_PERIOD)
     high_pass = 1 / (1 + loop)
-    code = k_dco_hz_per_lsb * REFERENCE_PERIOD * (1 + 1 / z) / 2 / (z - 1) * high_pass
+    code = k_dco_hz_per_lsb * REFERENCE_PERIOD / z / (z - 1) * high_pass
     return loop * high_pass, high_pass, code
 
 
@@ -100,7 +100,7 @@ def stable(gains, k_dco_hz_per_lsb, quantizer_gain):
     g = k_dco_hz_per_lsb * REFERENCE_PERIOD
     # Open loop as N(z)/D(z) in rising powers of z^-1, then the poles of D + N. np.convolve
     # keeps the leading zero of the oscillator's delay, which np.polymul would drop.
-    oscillator_num = np.array([0, g / 2, g / 2])                  # z^-1 (1 + z^-1) g / 2
+    oscillator_num = np.array([0, 0, g])                          # z^-2 g
     oscillator_den = np.array([1.0, -1.0])                        # 1 - z^-1
     filter_num = np.array([gains.kp + gains.ki, -gains.kp])
     filter_den = np.array([1.0, -1.0])

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from rhifrac.model.plant import REFERENCE_PERIOD, REFERENCE_HZ
+from rhifrac.model.plant import REFERENCE_PERIOD, REFERENCE_HZ, latest_delay_s
 
 FRACTION_BITS = 19
 OWN = ("phase", "decision", "slip", "late", "latch_input")    # any other name is read from the logic
@@ -36,8 +36,10 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
 
     Phases are in oscillator cycles and are kept against the ideal output (k times the word)
     to hold their precision over long runs. The output phase is taken at each reference
-    period's start, the latch input x at its delayed edge. start_input is x at the first
-    reference edge. phase_noise, shape (cycles, lanes), adds free-running phase in cycles
+    period's start, the latch input x at its delayed edge. The DAC code that a decision sets
+    lands at the next rising edge of ref_direct and holds for that whole period, and the DTC
+    code it picks delays the next reference edge. start_input is x at the first reference
+    edge. phase_noise, shape (cycles, lanes), adds free-running phase in cycles
     over each period; latch_noise, in cycles rms, adds a random latch input.
     """
     unknown = [name for name in record if name not in OWN and not hasattr(logic, name)]
@@ -68,14 +70,14 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     late_reads = np.zeros(lanes, dtype=np.int64)
 
     # RATE TERMS
-    # Each band and code's rate with its latch offset and half the rate, which sums exactly
-    # as half of the two rates' sum, in one gather an edge
-    terms = np.stack([table, table * offset, table * 0.5]).reshape(3, -1)
+    # Each band and code's rate with its latch offset, in one gather an edge
+    terms = np.stack([table, table * offset]).reshape(2, -1)
     late_levels = late_after - table * latch_delay
     zero = np.zeros(lanes)
     no_flags = np.zeros(lanes, dtype=bool)
-    # Codes that all fire before half a period need no watch.
-    watch_delay = bool(np.max(dtc_delay) >= 0.5)
+    # Codes that all leave the DTC its precharge need no watch.
+    latest_allowed = latest_delay_s(plant.latch_delay_s) / REFERENCE_PERIOD
+    watch_delay = bool(np.max(dtc_delay) > latest_allowed)
     band, base = None, None
 
     def rate_terms():
@@ -85,7 +87,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
             base = np.asarray(band) * table.shape[1]
         # rows taken by index, since unpacking an array ends on a raised IndexError
         found = terms.take(base + logic.code, axis=1)
-        return found[0], found[1], found[2]
+        return found[0], found[1]
 
     # QUIET EDGES
     # An edge whose latch input x lies under the divider's high time and under the latest
@@ -101,7 +103,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
     # STATE
     # phase: output phase at the period's start, div: phase of the divider's last edge,
     # both in cycles against the ideal output
-    rate, rate_offset, half_rate = rate_terms()
+    rate, rate_offset = rate_terms()
     phase = np.zeros(lanes)
     div = phase + rate * dtc_delay[logic.dtc] - start_input
     previous_ratio = np.full(lanes, 16.0)
@@ -113,7 +115,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         logic.rise()
 
         # LATCH
-        # The code in force at the reference edge is the one set half a period before it.
+        # The DTC code in force at the reference edge is the one the last decision picked.
         delay = dtc_delay[logic.dtc]
         if watch_delay:
             latest = np.maximum(latest, delay)
@@ -141,7 +143,7 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
             late_reads += late
 
         logic.fall(decision)
-        new_rate, rate_offset, new_half = rate_terms()
+        new_rate, rate_offset = rate_terms()
         if phase_noise is not None:
             noise = phase_noise[k]
 
@@ -154,20 +156,24 @@ def simulate(plant, logic, fcw, cycles, *, start_input=0.0, record=("phase",), r
         if not quiet:
             slips += slip
 
-        phase = phase + (half_rate + new_half) - ideal
+        phase = phase + rate - ideal
         if noise is not None:
             phase += noise
         div = div + ratio - ideal
-        rate, half_rate = new_rate, new_half
+        rate = new_rate
         previous_ratio = ratio
         previous_decision = decision
 
     if not np.all(np.isfinite(phase)):
         raise LoopError("the logic left the bands of the plant's grid")
-    if np.any(latest >= 0.5):
-        raise LoopError(f"a DTC code in use fires {latest.max() * REFERENCE_PERIOD * 1e9:.2f} ns after the "
-                        "reference edge, after the logic's falling edge that takes its decision")
+    if np.any(latest > latest_allowed):
+        raise LoopError(_late_code(latest.max(), plant))
     return Record(start=record_from, values=values, slips=slips, late=late_reads)
+
+
+def _late_code(delay, plant):
+    return (f"a DTC code in use fires {delay * REFERENCE_PERIOD * 1e9:.2f} ns after the reference edge, so pd_q "
+            f"leaves the DTC less than its precharge (latest {latest_delay_s(plant.latch_delay_s) * 1e9:.2f} ns)")
 
 
 def _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, phase_noise, latch_noise, seed,
@@ -194,6 +200,7 @@ def _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, 
     slips = late_reads = 0
 
     # STATE
+    latest_allowed = latest_delay_s(plant.latch_delay_s) / REFERENCE_PERIOD
     rate = rates[logic.code]
     phase = 0.0
     div = phase + rate * dtc_delay[logic.dtc] - float(np.broadcast_to(start_input, (1,))[0])
@@ -232,7 +239,7 @@ def _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, 
                 column[row] = _value(name, phase, logic, decision, slip, late, latch_input)
         slips += slip
 
-        phase = phase + (rate + new_rate) * 0.5 - ideal
+        phase = phase + rate - ideal
         if noises is not None:
             phase += noises[k]
         div = div + ratio - ideal
@@ -242,9 +249,8 @@ def _simulate_lane(plant, logic, fcw, cycles, start_input, record, record_from, 
 
     if not math.isfinite(phase):
         raise LoopError("the logic left the bands of the plant's grid")
-    if latest >= 0.5:
-        raise LoopError(f"a DTC code in use fires {latest * REFERENCE_PERIOD * 1e9:.2f} ns after the "
-                        "reference edge, after the logic's falling edge that takes its decision")
+    if latest > latest_allowed:
+        raise LoopError(_late_code(latest, plant))
     return Record(start=record_from, values=values, slips=np.array([slips]), late=np.array([late_reads]))
 
 

@@ -8,6 +8,7 @@ from scipy.interpolate import PchipInterpolator
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
+DTC_PRECHARGE_S = 0.7e-9       # the DTC's ramp settles this long before ref_in rises, as refbuf sizes it
 BANDS = 16
 DAC_CODES = 256
 NOISE_SOURCES = ("ring", "header", "dac", "bias")
@@ -224,10 +225,8 @@ def from_dict(data, dtc_codes=None, noise=True):
         raise PlantError(f"dtc_delay_s holds {delay.size} codes, expected {expected}")
     if np.any(np.diff(delay) <= 0):
         raise PlantError("dtc_delay_s is not monotonic")
-    # Codes above the loop's reach may fire after the logic's falling edge; the time step
-    # refuses a code in use that does.
-    if delay[0] < 0 or delay[0] >= REFERENCE_PERIOD / 2 or delay[-1] >= REFERENCE_PERIOD:
-        raise PlantError("dtc_delay_s must start within the first half of a reference period and end within it")
+    if delay[0] < 0 or delay[-1] >= REFERENCE_PERIOD:
+        raise PlantError("dtc_delay_s must start at zero or later and end within a reference period")
 
     # latch and divider
     offset = _number(data, "latch_offset_s", -100e-12, 100e-12)
@@ -235,6 +234,10 @@ def from_dict(data, dtc_codes=None, noise=True):
     if sense == 0:
         raise PlantError("latch_sense must be +1 or -1")
     latch_delay = _number(data, "latch_delay_s", 0, 1e-9)
+    # Codes above the loop's reach may fire too late for the DTC's precharge; the time step
+    # refuses a code in use that does, and code 0 must not.
+    if delay[0] > latest_delay_s(latch_delay):
+        raise PlantError("dtc_delay_s at code 0 leaves the DTC less than its precharge before the next edge")
     high = _number(data, "div_high_cycles", 0.5, 31)
     read = _number(data, "read_cycles", 0.5, 31)
 
@@ -266,6 +269,11 @@ def from_dict(data, dtc_codes=None, noise=True):
                  frequency_hz=frequency, band_42=band_42, k_dco_hz_per_lsb=k_dco, dtc_delay_s=delay,
                  latch_offset_s=offset, latch_sense=sense, latch_delay_s=latch_delay,
                  div_high_cycles=high, read_cycles=read, ring_noise=ring_noise)
+
+
+def latest_delay_s(latch_delay_s):
+    """The longest DTC delay after which pd_q still leaves the DTC its precharge before the next edge."""
+    return REFERENCE_PERIOD - DTC_PRECHARGE_S - latch_delay_s
 
 
 def load(path, dtc_codes=None):
