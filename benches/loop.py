@@ -45,7 +45,7 @@ FIRST_EDGE = 2e-9
 # TRANSISTOR RUN
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
-LEAD_CYCLES = 8                       # the load comes on the eighth fall, and 25 cycles are logged
+LEAD_CYCLES = 11                      # a load on rising edge 10 leaves 25 cycles logged
 TRANSISTOR_STEPS = (1.5e-12, 1e-12)    # longest step of the top, and of its retry after a step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
@@ -502,9 +502,10 @@ def scaled(fit, ratio, target_hz):
 # MODEL FROM THE SAME START
 
 class LoggedFrom:
-    """The logic's mirror, shown running from the fall at which the run's cycle log starts.
+    """The logic's mirror, shown running from the fall that loaded S in the run.
 
-    The model's ensemble starts its rows at the first fall on which its logic reports running.
+    The model's ensemble starts its rows at the fall after the first on which its logic reports
+    running, as the run's cycle log starts at the rising edge after the load.
     The mirror loads only once decisions alternate, so each lane would start its rows at its own
     load. Rows are compared edge by edge with the log instead.
     """
@@ -618,9 +619,10 @@ def main():
     # TRANSISTORS
     # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
     # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
-    # cycles, so the decisions first alternate some edges on. The model loads on the eighth fall
-    # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
-    # The run needs nothing from the settling runs, so it goes on beside them.
+    # cycles, so the decisions first alternate some edges on. In the model on the unit tests'
+    # plant, S loads on rising edge 10 from a divided edge 0 to 0.9 cycles ahead of ref_clk, and
+    # on edge 3 from one 1 to 1.5 cycles ahead. The run needs nothing from the settling runs, so
+    # it goes on beside them.
     locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     ibias = fits.ibias
     if locked["preset_code"] != fits.probe_settings["preset_code"]:
@@ -657,11 +659,14 @@ def main():
         raise sim.SimulationError(f"transistors.sp: {log['code'].size} cycles after the load, "
                                   f"fewer than {agreement.LEAST_CYCLES}")
 
-    # The code holds its preset until the load, and the step's correction follows it.
-    oscillator, pads, lead = checks["oscillator"], checks["pads"], checks["falls"].size - log["code"].size
-    if lead < 1:
+    # The code holds its preset until the load, and the step's correction follows it. The log
+    # starts at the rising edge after the load's, with the decision that the load's own edge
+    # took, and the run holds one fall for every rising edge.
+    oscillator, pads = checks["oscillator"], checks["pads"]
+    load = checks["falls"].size - log["code"].size - 1
+    if load < 1:
         raise sim.SimulationError(f"transistors.sp: {log['code'].size} logged cycles for {checks['falls'].size} edges")
-    early = oscillator[(oscillator > pads[0]) & (oscillator < checks["falls"][lead - 1])]
+    early = oscillator[(oscillator > pads[0]) & (oscillator < checks["falls"][load])]
     late = oscillator[(oscillator > pads[-1 - CORRECTION_PERIODS]) & (oscillator < pads[-1])]
     correction = correction_ok(log["code"], locked["preset_code"], step, measure.frequency_by_slope(early),
                                measure.frequency_by_slope(late))
@@ -672,7 +677,7 @@ def main():
                     "transistor_decisions": checks["decisions"], "transistor_extra_ref_clk_edges": checks["extra_edges"],
                     "transistor_correction_ok": correction,
                     "transistor_dtc_codes": checks["dtc_codes"], "transistor_codes": log["code"],
-                    "transistor_load_edge": lead - 1, "start_input_cycles": start_input})
+                    "transistor_load_edge": load, "start_input_cycles": start_input})
     write_summary(corner, summary)
     print(f"transistor_count_errors = {checks['count_errors']}")
     print(f"transistor_decision_errors = {checks['decision_errors']}")
@@ -680,7 +685,7 @@ def main():
     print(f"transistor_extra_ref_clk_edges = {checks['extra_edges']}")
     print(f"transistor_correction_ok = {correction}")
     print(f"transistor_cycles = {log['code'].size}")
-    print(f"transistor_load_edge = {lead - 1}")
+    print(f"transistor_load_edge = {load}")
     print(f"transistor_start_input_cycles = {start_input:.3f}")
     print(f"transistor_dtc_min = {checks['dtc_codes'].min()}")
     print(f"transistor_dtc_max = {checks['dtc_codes'].max()}")
@@ -694,7 +699,7 @@ def main():
         plant, plant_data = model_plant(corner, fit, table, fits.latch, divider, checks["dtc_codes"])
         (corner.folder / "plant.json").write_text(json.dumps(plant_data, indent=1))
         found = agreement.model_error_pct(plant, locked, {"phi": log["phi"], "integrator": log["integrator"]},
-                                          start_input, logic_class=functools.partial(LoggedFrom, first=lead))
+                                          start_input, logic_class=functools.partial(LoggedFrom, first=load))
         model_failure = None
     except (ValueError, RuntimeError) as error:
         found, model_failure = None, f"{type(error).__name__}: {error}"
