@@ -55,10 +55,10 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 | `rtl/pi_filter.sv` | PI filter with a 32-bit integrator fraction, gear stages to separate tracking gains, second-order ΣΔ to the DAC |
 | `rtl/loop_logic.sv` | top: reset release, gear stepping, fine steps in tracking, outputs |
 
-The logic runs on ref_direct. The ratio's two words (for either decision) are registered on its rising
-edge and the decision picks one combinationally, so the word is valid about 0.1 ns after the latch
-resolves. Everything else, the DTC code for the next edge included, updates on the falling edge of
-ref_direct, half a reference period after the undelayed edge and after the delayed one. The acquisition gear uses Kp = 12 codes and
+The logic runs on ref_direct and keeps its state on the rising edge, where pd_q has held its decision
+since the last delayed edge. The DTC code of the next edge is launched for either decision on the falling
+edge of ref_direct and the ratio for either decision on the delayed edge, and pd_q picks both
+combinationally. The DTC code stops at 5.5 cycles of the gain estimate. The acquisition gear uses Kp = 12 codes and
 Ki = 1/4 code per cycle at 1.8 MHz per LSB, scaled inversely with the oscillator gain measured at the
 corner, for a 5 MHz loop.
 

@@ -1,27 +1,23 @@
 # Loop logic
 
-The loop logic runs on ref_direct, the reference ahead of the DTC. Its state moves on the falling edge,
+The loop logic runs on ref_direct, the reference ahead of the DTC. Its state moves on the rising edge,
 and only the latch decision pd_q comes from the delayed edge. The Python mirror `rhifrac/model/logic.py`
 follows the RTL bit for bit, and `tests/test_logic_mirror.py` checks it against a Verilator trace of
-`rtl/loop_logic.sv` on every output and on the internal registers.
+`rtl/loop_logic.sv` on every output and on the internal registers. The edges, the timing argument and
+the controls are in the note on the clocking of the loop core.
 
 ## Timing
 
 | Output | Changes | Holds the value for |
 |---|---|---|
-| ratio[4:0] | both words registered on the rising edge of reference edge k, then pd_q of edge k picks one | the divider cycle that ends at div edge k+1 |
-| dtc[7:0] | falling edge after edge k | delayed edge k+1 |
-| code[7:0] | falling edge | the next reference period |
-| gate_en | falling edge of the load | from the load on |
-| band[3:0] | with band_select | |
-| bias_en | with rst_n, at once | |
+| ratio[4:0] | both words launched on delayed edge k, then pd_q of edge k picks one | the divider cycle that ends at div edge k+1 |
+| dtc[7:0] | both codes launched on falling edge k, then pd_q of edge k picks one | reference edge k+1 |
+| code[7:0] | rising edge k+1 | reference period k+1 |
+| running, phi, gear, fine, fallback, integrator_code | rising edge | |
 
-The registered words are fcw[23:19] + y + the carry of S for either decision. While the core is in reset
-they are the word's integer part ± 1, so the PML corrects from the first edge. The DTC code for either
-decision is formed before pd_q arrives, and pd_q only picks one at the register. The code must settle in
-the low half of ref_in, because the next delayed edge can come 5 periods after ref_direct's rising edge.
-The filter takes the phase error of the edge before, which keeps pd_q out of every path through the
-multipliers.
+The launched words are fcw[23:19] + y + the carry of S for either decision. While the core is in reset
+the ratio is the word's integer part. The filter takes the phase error of the edge before, which keeps
+pd_q out of every path through the multipliers.
 
 ## Phase error and DTC code
 
@@ -40,25 +36,29 @@ stays within 0 to 5.06 periods and the code is never negative. With S rounded do
 below zero whenever M < -1.1.
 
 M comes from the modulator, M = -(a3 - 2 a3_d + a3_dd) / 2^19 from its third accumulator and that
-accumulator delayed once and twice. Taken from the registers before a falling edge, it equals the sum of
-y - frac over every output since the modulator's reset up to the y in the ratio at that moment, which is
-M for the next edge's delay. The first modulator output reaches the ratio at the fourth rising edge after
-rst_n rises. The cycles before it shift M by a constant that the PML absorbs, and the test checks the
+accumulator delayed once and twice. Taken from the registers between two rising edges, it equals the sum
+of y - frac over every output since the modulator's reset up to the y in the ratio at that moment, which
+is M for the next edge's delay. The first modulator output reaches the ratio at the delayed edge after
+the first rising edge out of reset. The cycles before it shift M by a constant that the PML absorbs, and the test checks the
 identity exactly on the RTL trace. Nothing clears M. A load clears only S.
 
 ## Start
 
-Two falling edges after rst_n rises the core leaves reset, and the DTC and the modulator start. S and the
-filter load on the first falling edge whose decision differs from the one before, because only then is
-the divided edge at the latch. S loads pml_preset + 2, so that phi starts at pml_preset - u, and the DAC
-holds preset_code until then.
+After reset the loop is open: S, the filter and the gears hold, the ratio is the word's integer part
+plus the modulator and the DAC follows the integrator. With loop_enable and a realign pulse the PML
+steps the divider by whole cycles without counting them, and S loads on the first rising edge whose
+decision differs from the one before, because only then is the divided edge at the latch. S loads
+pml_preset + 2, so that phi starts at pml_preset - u, and the filter resumes from its integrator in the
+acquisition gear. The co-simulation wrapper's preset start loads the integrator with preset_code on the
+same edge.
 
 ## Fine steps
 
-With fine_steps set, S steps by 1/16 cycle from the edge on which the gear reaches tracking. The divider
+With fine_enable set, S steps by 1/16 cycle from the edge on which the gear reaches tracking. The divider
 takes a carry only when S crosses a whole cycle. Sixteen decisions of one sign in fine steps round S up
 to whole cycles at once and restage the gears from acquisition, because a fine step follows at most 0.4%
-of the frequency. Fine steps resume when the gears reach tracking again.
+of the frequency. Any other end of fine steps rounds S up the same way. Fine steps resume when the gears
+reach tracking again.
 
 In the reference-rate test loop (channel 16.8, tracking Kp 192/2^9 and Ki 160/2^19, latch noise 0.02
 cycle), the variance of phi in tracking fell from 0.38 to 0.0038 cycle², and a jump of 0.1 cycle a
@@ -66,15 +66,17 @@ reference period left fine steps 15 edges later (model, not schematic).
 
 ## Gain estimate
 
-The estimate c steps by c / 2^shift on every decision, down when pd_q times the sign of the M that the
-edge's delay used is positive, up when it is negative, and not at all when M = 0. A gain too high delays
-the reference edge by (c / c_true - 1) M beyond M, so for M > 0 the divided edge reads early. The
-correlation uses the sign of M alone, because the dither is meant to move the decisions.
+The estimate c steps by c / 2^shift on every decision taken in fine steps, down when pd_q times the sign
+of the M that the edge's delay used is positive, up when it is negative, and not at all when M = 0. A
+gain too high delays the reference edge by (c / c_true - 1) M beyond M, so for M > 0 the divided edge
+reads early. The correlation uses the sign of M alone, because the dither is meant to move the
+decisions. In whole steps the estimate holds, because there it wandered by ±15% near 1/2 and 1/4.
 
-The shift starts at lms_shift and rises by one every 2048 edges after the load until lms_final_shift.
-In the reference-rate test loop (ideal ring at 1.8 MHz a code, true gain 40 or 17.1 codes a cycle,
-estimate started at 24, channels 16.8, 19.2, 14.99 and 17.33, defaults 9 and 14), the mirror was last
-outside 3% at 14 to 37 µs, and from 60 to 200 µs stayed within 2.4% (model, not schematic).
+c takes dtc_gain on the first edge out of reset only and is kept through loads and realigns. The shift
+starts at lms_shift and rises by one every 2048 learning edges until lms_final_shift. In the
+reference-rate test loop (ideal ring at 1.8 MHz a code, true gain 40 or 17.1 codes a cycle, estimate
+started at 24, channels 16.8, 19.2, 14.99 and 17.33, fine steps in tracking), the mirror stays within
+3% from 80 µs on (model, not schematic).
 
 ## DAC sigma-delta
 
@@ -84,15 +86,13 @@ the sum before the quantizer stays inside 0 to 256 codes, so the quantizer never
 stays within one code. A change of order can lose up to one code-period of accumulated error. The level
 crosses 1 or 254 codes only when the filter moves through them, so this is rare.
 
-## Settings
+## Settings and controls
 
-| Setting | Bits | Format |
+| Port | Bits | Format |
 |---|---|---|
 | fcw | 24 | 5 integer and 19 fractional bits |
-| band | 4 | band select |
-| preset_code | 8 | DAC code and integrator at load |
-| pml_preset | 8 | signed cycles of phase error at load |
-| dtc_gain | 24 | start of the gain estimate, codes a cycle, Q8.16 |
+| pml_preset | 8 | signed cycles of phase error at a load |
+| dtc_gain | 24 | start of the gain estimate, codes a cycle, Q8.16, taken at reset |
 | lms_shift, lms_final_shift | 5, 5 | first and last step shift of the estimate |
 | dither_seed | 32 | xorshift32 seed, 0 takes 0x2545F491 |
 | kp_mantissa, kp_shift | 8, 5 | Kp of the acquisition gear, codes a cycle |
@@ -100,11 +100,19 @@ crosses 1 or 254 codes only when the filter moves through them, so this is rare.
 | kp_stage_shift, ki_stage_shift | 2, 3 | extra shift for each of gears 1 to 3 |
 | kp_track_mantissa, kp_track_shift | 8, 5 | Kp of the tracking gear (4) |
 | ki_track_mantissa, ki_track_shift | 8, 5 | Ki of the tracking gear |
-| hold_acq | 1 | holds the acquisition gear |
-| fine_steps | 1 | 1/16-cycle steps in the tracking gear |
+| loop_enable | 1 | level, closes the loop |
+| realign | 1 | pulse, drops running until S loads again |
+| clear_s | 1 | pulse, S := pml_preset |
+| integrator_load, load_code | 1, 8 | pulse, integrator := load_code, sigma-delta cleared |
+| integrator_add, add_codes | 1, 18 | pulse, integrator += add_codes (Q10.8 signed), saturating |
+| restage | 1 | pulse, acquisition gear |
+| hold_acq | 1 | level, holds the acquisition gear |
+| fine_enable | 1 | level, 1/16-cycle steps in the tracking gear |
+| ratio_override, ratio_value | 1, 5 | level, ratio := ratio_value with S and the estimate held |
 
 Each gear but tracking lasts 512 reference cycles. The integrator is Q8.32 codes and phi is limited to
-±128 cycles before the gains.
+±128 cycles before the gains. The mirror takes band, preset_code, hold_acq and fine_steps as settings,
+as the co-simulation wrapper does.
 
 ## Failures met
 

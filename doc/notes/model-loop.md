@@ -16,7 +16,7 @@ The model bench measures the plant at its corner and writes it to `plant.json` i
 | corner, vdd, temp | name, V, °C | the corner |
 | bands, codes, frequency_hz[band][code] | Hz | tuning runs: the band of 4.2 GHz by binary search at code 128, then codes 0, 64, 128, 192, 255 and two codes 8 either side of 4.2 GHz; a neighbouring band is added for channels within 8 codes of an end |
 | band_42, k_dco_hz_per_lsb | Hz per code | slope over the 16 codes about 4.2 GHz, must be positive |
-| dtc_delay_s | s, every code | one visit a code, each just after its change at the logic's instant (see the DTC table note), monotonic, 256 codes for the loop, code 0 under half a reference period; a run fails when a code in use fires after half a period |
+| dtc_delay_s | s, every code | one visit a code, each just after its change at the logic's instant (see the DTC table note), monotonic, 256 codes for the loop, code 0 early enough that pd_q leaves the DTC its 0.7 ns of precharge; a run fails when a code in use does not |
 | latch_offset_s | s | the top's latch instance with the 32 mV (3 sigma) pair offset: reference edge after div edge at which pd_q turns, to 0.5 ps |
 | latch_sense | +1 or −1 | +1 when div high at the clock edge gives pd_q = 1 |
 | latch_delay_s | s | clock to pd_q, worst of the runs |
@@ -28,17 +28,17 @@ The model bench measures the plant at its corner and writes it to `plant.json` i
 Phases are in oscillator cycles, kept against the ideal output (k × FCW / 2^19) so that they hold their
 precision over 2^20 cycles. In each reference period k:
 
-- the logic's rising edge sets the registered part of the ratio;
-- reference edge k reaches the latch at kT + dtc_delay_s[code], the code being the one the logic set for
-  that edge, and the output phase there uses the frequency of the DAC code set half a period before;
+- the delayed edge launches the ratio for either decision;
+- reference edge k reaches the latch at kT + dtc_delay_s[code], the code being the one that decision k−1
+  picked, and the output phase there uses the frequency of the DAC code set at the period's start;
 - the latch input is x = θ(reference edge) − θ(div edge k); pd_q is the level of div at that instant, high
   for div_high_cycles after each div edge (an input outside the window is misread and counted as a slip),
   with the latch offset taken off and the sense applied;
 - div edge k+1 comes N_k cycles after div edge k, N_k = ratio(pd_q), unless the decision reaches the
   divider (x plus the latch delay) after read_cycles, when the previous decision stays in the word;
-- the logic's falling edge takes pd_q, and its new DAC code holds from the middle of period k.
+- the logic's next rising edge takes pd_q, and its new DAC code holds for the whole of period k+1.
 
-The phase over a period is therefore the mean of the old and new codes' frequencies. Phase noise per
+The phase over a period therefore comes from one code's frequency. Phase noise per
 source can be added per period for cross-checks.
 
 ## Jitter
@@ -46,7 +46,7 @@ source can be added per period for cross-checks.
 The quantizer gain K comes from the latch input's spread σ (K = √(2/π)/σ), and the decision noise
 var(d − Kx) over K² is the in-band error of φ per sample. The closed-loop transfer of the sampled loop
 is built from the PML's first-order loop, K/(1 − (1 − K)z⁻¹), the PI in the gear's own gains, the
-oscillator's K_dco T (1 + z⁻¹)/2 /(z − 1) for the half-period code update, with H = A/(1 + A). The
+oscillator's K_dco T z⁻¹/(z − 1) for the code that lands a period after its edge, with H = A/(1 + A). The
 output noise is:
 
 - each oscillator source through |1 − H|², scaled from the ring's frequency to 4.2 GHz;
