@@ -108,11 +108,6 @@ module loop_logic (
         end
     end
 
-    // DIVIDER WORD AFTER THIS EDGE
-    logic [1:0] word_mode;
-
-    assign word_mode = ratio_override ? 2'd3 : !loop_enable ? 2'd0 : !running_next ? 2'd1 : 2'd2;
-
     // DATAPATH
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [3:0]  y;                         // read by the trace testbench only
@@ -141,7 +136,9 @@ module loop_logic (
         .clear_s         (clear_s),
         .previous        (previous),
         .fine_allowed    (fine_enable && tracking_next),
-        .word_mode       (word_mode),
+        .ratio_override  (ratio_override),
+        .loop_open       (!loop_enable),
+        .aligning        (!running_next),
         .fcw_integer     (fcw[23:19]),
         .ratio_value     (ratio_value),
         .y_next          (y_next),

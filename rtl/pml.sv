@@ -10,7 +10,9 @@ module pml (
     input  logic               clear_s,
     input  logic               previous,         // decision of the edge before
     input  logic               fine_allowed,     // tracking gear after this edge, fine steps on
-    input  logic [1:0]         word_mode,        // divider word after this edge
+    input  logic               ratio_override,   // divider word after this edge: ratio_value,
+    input  logic               loop_open,        // the integer part and the modulator,
+    input  logic               aligning,         // those one cycle either way, else the carry of S
     input  logic [4:0]         fcw_integer,
     input  logic [4:0]         ratio_value,
     input  logic signed [3:0]  y_next,
@@ -32,10 +34,6 @@ module pml (
     localparam logic [4:0] RUN_LIMIT = 5'd16;
     localparam logic signed [20:0] S_MAX = 21'sd524272;      // whole cycles, so a raise stays inside
     localparam logic signed [20:0] S_MIN = -21'sd524288;
-
-    localparam logic [1:0] WORD_OPEN    = 2'd0;
-    localparam logic [1:0] WORD_ALIGN   = 2'd1;
-    localparam logic [1:0] WORD_RUN     = 2'd2;
 
     // S in 1/16 cycle. D, S rounded up, is the part the divider has taken.
     logic signed [19:0] s, preset;
@@ -108,24 +106,19 @@ module pml (
     assign carry_down = !fine_next || s_next[3:0] == 4'd1;
 
     always_ff @(posedge ref_direct) begin
-        case (word_mode)
-            WORD_OPEN: begin
-                word_up   <= base;
-                word_down <= base;
-            end
-            WORD_ALIGN: begin
-                word_up   <= base + 5'd1;
-                word_down <= base - 5'd1;
-            end
-            WORD_RUN: begin
-                word_up   <= base + 5'(carry_up);
-                word_down <= base - 5'(carry_down);
-            end
-            default: begin
-                word_up   <= ratio_value;
-                word_down <= ratio_value;
-            end
-        endcase
+        if (ratio_override) begin
+            word_up   <= ratio_value;
+            word_down <= ratio_value;
+        end else if (loop_open) begin
+            word_up   <= base;
+            word_down <= base;
+        end else if (aligning) begin
+            word_up   <= base + 5'd1;
+            word_down <= base - 5'd1;
+        end else begin
+            word_up   <= base + 5'(carry_up);
+            word_down <= base - 5'(carry_down);
+        end
     end
 
     always_ff @(posedge ref_clk) begin
