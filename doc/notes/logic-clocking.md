@@ -78,9 +78,28 @@ The model's time step now holds the DAC code that decision k sets for the whole 
 instead of the half-period form). A code in use must satisfy the DTC rule above with the plant's
 latch_delay_s, which replaces the half-period limit in the time step, the plant reader and the loop
 bench. In the agreement self-test a 30% low K_dco now scores a median of 31.3% over 48 cycles instead of
-17.2%, so it is no longer a listed miss (unit test plant, model). S now loads about two rising edges
-later from the loop bench's start (rising edge 10 against the eighth fall, same plant), so the transistor
-run leads by 11 cycles.
+17.2%, so it is no longer a listed miss (unit test plant, model).
+
+## Loop bench at the typical corner
+
+The loop bench at tt_0v70_25c on this clocking (commit f049df0, schematic blocks with the logic
+co-simulated, model from the same start):
+
+| Figure | Value | Limit |
+|---|---|---|
+| freq_error_ppm, settling run | 16.24 | 500 |
+| phase_span_cycles, settling run | 0.583 | 4 |
+| transistor_count_errors | 0 | 0 |
+| transistor_decision_errors (of 29 judged) | 0 | 0 |
+| transistor_correction_ok | 1 | 1 |
+| transistor_load_edge | 10 | |
+| model_error_pct (25 cycles) | 0.0 | 20 |
+| cpu_minutes (transistor run 31.6) | 35.7 | |
+
+S loads on rising edge 10 of the transistor run, 2.5 reference periods after the eighth fall of the
+old clocking, because the loop stays open through reset and the realign takes one more edge. The
+transistor run therefore leads by 11 cycles instead of 8, which costs about 3 CPU minutes. The model
+reproduces the 25 logged cycles exactly, so the time step and the mirror follow the co-simulated core.
 
 ## Failures met
 
