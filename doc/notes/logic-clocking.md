@@ -101,6 +101,17 @@ old clocking, because the loop stays open through reset and the realign takes on
 transistor run therefore leads by 11 cycles instead of 8, which costs about 3 CPU minutes. The model
 reproduces the 25 logged cycles exactly, so the time step and the mirror follow the co-simulated core.
 
+## Model bench at the typical corner
+
+The model bench at tt_0v70_25c after the loop bench (commit 8b77491, model estimate on schematic block
+runs at the corner) gives 1.596 ps of jitter in fine steps (ring 0.810, quantizer 1.133, DAC sigma-delta
+0.755 ps) at a 416.6 kHz tracking gear, and a worst spur of −40.45 dBc (1/5 + 210 words in the
+acquisition gear, floor −47.92 dBc), in 9.7 CPU minutes. The whole run of commit 216ec95 gave 1.36 ps
+and −33.1 dBc there. The spur gains from the gain estimate that no longer wanders in whole steps. Of the
+jitter terms, the DAC sigma-delta is the one that the clocking changes directly (0.755 ps against 0.38
+to 0.57 ps over the corners at c68c79f): a code held for a whole period no longer averages two
+successive codes, which put a zero at half the reference rate.
+
 ## Failures met
 
 - The array mirror's shortcut for settled gears skipped the stage count of a lane held in acquisition
