@@ -6,7 +6,7 @@ module band_search (
     input  logic        div_rst_n,
     input  logic        start,                  // pulse
     input  logic        restart_step,           // pulse, drops the window in progress
-    input  logic [23:0] fcw,                    // oscillator cycles a reference period, Q5.19
+    input  logic [16:0] target,                 // count of a 256-cycle window, Q9.8
     output logic        done,                   // pulse
     output logic        fail,                   // with done
     output logic [3:0]  band,
@@ -60,11 +60,6 @@ module band_search (
         .binary (now)
     );
 
-    // TARGET
-    logic [16:0] target;                        // counts, Q9.8
-
-    assign target = fcw[23:7];
-
     // WINDOW COUNT
     state_t      state;
     logic [2:0]  step;                          // 0 to 3 binary, 4 bracket, 5 gain
@@ -104,7 +99,8 @@ module band_search (
     logic               divide_start, divide_done;
     logic [22:0]        dividend, quotient;
     logic [10:0]        divisor;
-    logic [22:0]        rate, rate_max, scale;
+    logic [22:0]        rate, rate_max;
+    logic [15:0]        scale;
 
     assign span = up ? $signed({1'b0, scaled}) - $signed({1'b0, chosen_count})
                      : $signed({1'b0, chosen_count}) - $signed({1'b0, scaled});
@@ -133,6 +129,7 @@ module band_search (
     logic signed [19:0] factor;
     logic [22:0]        rate_now;
     logic signed [43:0] product;
+    logic               multiply_start, multiply_done;
     logic signed [19:0] offset;
     logic signed [19:0] guard_code;
     logic signed [19:0] target_offset;
@@ -140,9 +137,18 @@ module band_search (
     assign target_offset = $signed({3'd0, target}) - $signed({1'b0, chosen_count, 8'd0});
     assign factor        = (phase == 2'd2) ? $signed({1'b0, step_count, 8'd0}) : target_offset;
     assign rate_now      = (phase == 2'd0) ? rate_max : rate;
-    assign product       = factor * $signed({1'b0, rate_now});
     assign offset        = 20'((product + 44'sd8388608) >>> 24);
     assign guard_code    = 20'sd128 + offset;
+
+    serial_multiplier #(.SIGNED_WIDTH(20), .UNSIGNED_WIDTH(23)) multiplier (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .start         (multiply_start),
+        .signed_word   (factor),
+        .unsigned_word (rate_now),
+        .product       (product),
+        .done          (multiply_done)
+    );
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -167,9 +173,10 @@ module band_search (
             up                  <= 1'b0;
             division            <= '0;
             divide_start        <= 1'b0;
+            multiply_start      <= 1'b0;
             rate                <= NOMINAL_RATE;
             rate_max            <= NOMINAL_RATE;
-            scale               <= 23'(UNITY_SCALE);
+            scale               <= UNITY_SCALE;
             phase               <= '0;
             span_count          <= '0;
             result_band         <= 4'd8;
@@ -182,7 +189,8 @@ module band_search (
             done         <= 1'b0;
             fail         <= 1'b0;
             load         <= 1'b0;
-            divide_start <= 1'b0;
+            divide_start   <= 1'b0;
+            multiply_start <= 1'b0;
 
             if (start) begin
                 state     <= SETTLE;
@@ -275,11 +283,12 @@ module band_search (
                             case (division)
                                 2'd0:    rate     <= quotient;
                                 2'd1:    rate_max <= quotient;
-                                default: scale    <= quotient;
+                                default: scale    <= quotient[15:0];
                             endcase
                             if (division == 2'd2) begin
-                                phase <= '0;
-                                state <= PREDICT;
+                                phase          <= '0;
+                                multiply_start <= 1'b1;
+                                state          <= PREDICT;
                             end else begin
                                 division     <= division + 1'b1;
                                 divide_start <= 1'b1;
@@ -288,26 +297,31 @@ module band_search (
                     end
 
                     PREDICT: begin
-                        phase <= phase + 1'b1;
-                        case (phase)
-                            2'd0: begin
-                                if (guard_code < $signed({12'd0, GUARD_LOW}) || guard_code > $signed({12'd0, GUARD_HIGH})) begin
-                                    state <= IDLE;
-                                    done  <= 1'b1;
-                                    fail  <= 1'b1;
+                        if (multiply_done) begin
+                            phase          <= phase + 1'b1;
+                            multiply_start <= 1'b1;
+                            case (phase)
+                                2'd0: begin
+                                    if (guard_code < $signed({12'd0, GUARD_LOW}) || guard_code > $signed({12'd0, GUARD_HIGH})) begin
+                                        multiply_start <= 1'b0;
+                                        state          <= IDLE;
+                                        done           <= 1'b1;
+                                        fail           <= 1'b1;
+                                    end
                                 end
-                            end
-                            2'd1: start_code <= guard_code[7:0];
-                            default: begin
-                                band_step           <= (product >>> 16) > 44'sd131071 ? 17'h1FFFF : 17'(product >>> 16);
-                                result_band         <= chosen_band;
-                                codes_per_count     <= rate;
-                                codes_per_count_max <= rate_max;
-                                gain_scale          <= 16'(scale);
-                                state               <= IDLE;
-                                done                <= 1'b1;
-                            end
-                        endcase
+                                2'd1: start_code <= guard_code[7:0];
+                                default: begin
+                                    multiply_start      <= 1'b0;
+                                    band_step           <= (product >>> 16) > 44'sd131071 ? 17'h1FFFF : 17'(product >>> 16);
+                                    result_band         <= chosen_band;
+                                    codes_per_count     <= rate;
+                                    codes_per_count_max <= rate_max;
+                                    gain_scale          <= scale;
+                                    state               <= IDLE;
+                                    done                <= 1'b1;
+                                end
+                            endcase
+                        end
                     end
 
                     default: state <= IDLE;

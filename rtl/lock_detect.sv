@@ -4,7 +4,9 @@ module lock_detect (
     input  logic               rst_n,
     input  logic               running,
     input  logic               restart,        // pulse, drops the block and the lock
-    input  logic signed [35:0] phi,            // cycles, Q16.19
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic signed [35:0] phi,            // cycles, Q16.19, read to 1/16 cycle
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic               ref_lost,       // div domain, gates the output without a clock
     output logic               locked,         // registered, ref_direct domain
     output logic               lock

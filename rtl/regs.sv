@@ -120,7 +120,8 @@ module regs (
     logic        restart_pending;
 
     logic access, write, known, fcw_accepted;
-    logic [SETTINGS_WIDTH-1:0] settings, outgoing, incoming;
+    logic [SETTINGS_WIDTH-1:0] settings, outgoing;
+    logic [SETTINGS_WIDTH-2:0] incoming;
     logic dirty, request, acknowledge, acknowledge_seen, request_seen, restart_toggle, sent, restart_seen;
 
     assign access       = psel && penable;
@@ -240,14 +241,14 @@ module regs (
 
     always_ff @(posedge ref_direct or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            incoming     <= RESET_SETTINGS;
+            incoming     <= RESET_SETTINGS[SETTINGS_WIDTH-2:0];
             acknowledge  <= 1'b0;
             restart_seen <= 1'b0;
             restart      <= 1'b0;
         end else begin
             restart <= 1'b0;
             if (request_seen != acknowledge) begin
-                incoming     <= outgoing;
+                incoming     <= outgoing[SETTINGS_WIDTH-2:0];
                 acknowledge  <= request_seen;
                 restart      <= outgoing[SETTINGS_WIDTH-1] != restart_seen;
                 restart_seen <= outgoing[SETTINGS_WIDTH-1];
@@ -258,7 +259,7 @@ module regs (
     assign {preset_mode, hold_setting, fine_setting, preset_band, preset_code, pml_preset, fcw_request, dtc_gain,
             kp_mantissa, kp_shift, ki_mantissa, ki_shift,
             kp_track_mantissa, kp_track_shift, ki_track_mantissa, ki_track_shift,
-            kp_stage_shift, ki_stage_shift, lms_shift, lms_final_shift, dither_seed} = incoming[SETTINGS_WIDTH-2:0];
+            kp_stage_shift, ki_stage_shift, lms_shift, lms_final_shift, dither_seed} = incoming;
 
     // STATUS FROM THE REFERENCE DOMAIN
     // A free-running handshake: the reference side holds a snapshot until the bus side has

@@ -39,17 +39,16 @@ module rhifrac_logic (
     // div cycles more, so the clock gate closes on its own clock before anything under it
     // moves, and the reference domain is reset only then. presetn clears the hold at
     // power-up, when div may not run.
-    logic       enable, alive;
+    logic       enable, alive, hold_load;
     logic [3:0] hold;
     logic       power_n;
 
-    assign alive = rst_n && enable;
+    assign alive     = rst_n && enable;
+    assign hold_load = alive || !presetn;
 
-    always_ff @(posedge div or posedge alive or negedge presetn) begin
-        if (alive)
-            hold <= '1;
-        else if (!presetn)
-            hold <= '0;
+    always_ff @(posedge div or posedge hold_load) begin
+        if (hold_load)
+            hold <= {4{alive}};
         else
             hold <= {hold[2:0], 1'b0};
     end
@@ -185,7 +184,7 @@ module rhifrac_logic (
         .div_rst_n           (div_rst_n),
         .start               (search_start),
         .restart_step        (search_restart),
-        .fcw                 (fcw),
+        .target              (fcw[23:7]),
         .done                (search_done),
         .fail                (search_fail),
         .band                (search_band),
@@ -264,9 +263,9 @@ module rhifrac_logic (
     // The gain words hold the mantissas for 1.8 MHz a code, and the search's measured
     // gain rescales them.
     function automatic logic [7:0] scaled(input logic [7:0] mantissa, input logic [15:0] scale);
-        logic [24:0] product;
-        product = {1'b0, mantissa * scale} + 25'd2048;
-        return (product[24:12] > 13'd255) ? 8'd255 : product[19:12];
+        logic [11:0] whole;
+        whole = 12'((24'(mantissa) * 24'(scale) + 24'd2048) >> 12);
+        return (whole > 12'd255) ? 8'd255 : whole[7:0];
     endfunction
 
     // LOOP CORE

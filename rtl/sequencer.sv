@@ -94,14 +94,23 @@ module sequencer (
     logic signed [17:0] write_factor;
     logic [1:0]         write_phase;
     logic               in_band;
-    logic signed [42:0] write_product;
+    logic signed [41:0] write_product;
+    logic               multiply_start, multiply_done;
     logic signed [19:0] write_offset;
     logic signed [19:0] predicted;
 
     assign word_change   = $signed({1'b0, fcw_request}) - $signed({1'b0, fcw_held});
-    assign write_product = write_factor * $signed({1'b0, (write_phase == 2'd0) ? codes_per_count_max
-                                                                               : codes_per_count});
-    assign write_offset  = 20'((write_product + 43'sd8388608) >>> 24);
+    serial_multiplier #(.SIGNED_WIDTH(18), .UNSIGNED_WIDTH(23)) multiplier (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .start         (multiply_start),
+        .signed_word   (write_factor),
+        .unsigned_word ((write_phase == 2'd0) ? codes_per_count_max : codes_per_count),
+        .product       (write_product),
+        .done          (multiply_done)
+    );
+
+    assign write_offset  = 20'((write_product + 42'sd8388608) >>> 24);
     assign predicted     = $signed({12'd0, integrator_code}) + write_offset;
 
     // BAND HOP
@@ -140,6 +149,7 @@ module sequencer (
             hop_pending    <= 1'b0;
             search_start   <= 1'b0;
             search_restart <= 1'b0;
+            multiply_start <= 1'b0;
             loop_enable    <= 1'b0;
             realign        <= 1'b0;
             clear_s        <= 1'b0;
@@ -157,6 +167,7 @@ module sequencer (
         end else begin
             search_start   <= 1'b0;
             search_restart <= 1'b0;
+            multiply_start <= 1'b0;
             realign        <= 1'b0;
             clear_s        <= 1'b0;
             load_pulse     <= 1'b0;
@@ -299,9 +310,10 @@ module sequencer (
                         end else if (fcw_request != fcw_held) begin
                             write_word   <= fcw_request;
                             write_factor <= 18'(word_change >>> 7);
-                            write_phase  <= '0;
-                            fine_enable  <= 1'b0;
-                            state        <= WRITE;
+                            write_phase    <= '0;
+                            multiply_start <= 1'b1;
+                            fine_enable    <= 1'b0;
+                            state          <= WRITE;
                         end else if (rail_timer == 6'(RAIL_CYCLES - 1) && railed) begin
                             if ((rail_low && band == 4'd0) || (rail_high && band == 4'd15)) begin
                                 timer <= '0;
@@ -328,28 +340,31 @@ module sequencer (
 
                     // in band: new word and the predicted code change on one edge
                     WRITE: begin
-                        write_phase <= write_phase + 1'b1;
-                        case (write_phase)
-                            2'd0: in_band <= preset_run
-                                          || (predicted >= $signed({12'd0, GUARD_LOW})
-                                              && predicted <= $signed({12'd0, GUARD_HIGH}));
-                            2'd1: add_codes <= (write_product >>> 16) > 43'sd131071 ? 18'sd131071
-                                             : (write_product >>> 16) < -43'sd131071 ? -18'sd131071
-                                             : 18'(write_product >>> 16);
-                            default: begin
-                                fcw_held <= write_word;
-                                if (in_band) begin
-                                    integrator_add <= 1'b1;
-                                    restage        <= 1'b1;
-                                    state          <= state_t'(preset_run ? PRESET : GEARS);
-                                end else begin
-                                    failed_once <= 1'b0;
-                                    gate_open   <= 1'b0;
-                                    timer       <= '0;
-                                    state       <= CLOSING;
-                                end
+                        if (write_phase == 2'd2) begin
+                            fcw_held <= write_word;
+                            if (in_band) begin
+                                integrator_add <= 1'b1;
+                                restage        <= 1'b1;
+                                state          <= state_t'(preset_run ? PRESET : GEARS);
+                            end else begin
+                                failed_once <= 1'b0;
+                                gate_open   <= 1'b0;
+                                timer       <= '0;
+                                state       <= CLOSING;
                             end
-                        endcase
+                        end else if (multiply_done) begin
+                            write_phase <= write_phase + 1'b1;
+                            if (write_phase == 2'd0) begin
+                                in_band        <= preset_run
+                                               || (predicted >= $signed({12'd0, GUARD_LOW})
+                                                   && predicted <= $signed({12'd0, GUARD_HIGH}));
+                                multiply_start <= 1'b1;
+                            end else begin
+                                add_codes <= (write_product >>> 16) > 42'sd131071 ? 18'sd131071
+                                           : (write_product >>> 16) < -42'sd131071 ? -18'sd131071
+                                           : 18'(write_product >>> 16);
+                            end
+                        end
                     end
 
                     // gate closed before band or code move
@@ -406,8 +421,9 @@ module sequencer (
                         end else if (fcw_request != fcw_held) begin
                             write_word   <= fcw_request;
                             write_factor <= 18'(word_change >>> 7);
-                            write_phase  <= '0;
-                            state        <= WRITE;
+                            write_phase    <= '0;
+                            multiply_start <= 1'b1;
+                            state          <= WRITE;
                         end
                     end
 

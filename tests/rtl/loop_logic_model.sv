@@ -1,4 +1,5 @@
 // Bench model of the loop core's ports: a whole-step PML with a first-order modulator and a PI in real numbers.
+/* verilator lint_off DECLFILENAME */
 /* verilator lint_off UNUSEDSIGNAL */
 module loop_logic (
     input  logic              ref_direct,
@@ -111,7 +112,7 @@ module loop_logic (
             end
 
             if (clear_s)
-                s <= pml_preset;
+                s <= int'(pml_preset);
 
             if (restage || !running || hold_acq) begin
                 gear        <= '0;
@@ -129,7 +130,7 @@ module loop_logic (
                     if (aligning && pd_q != previous) begin
                         running  <= 1'b1;
                         aligning <= 1'b0;
-                        s        <= pml_preset;
+                        s        <= int'(pml_preset);
                         error    <= 0.0;
                     end
                 end else begin
@@ -147,12 +148,15 @@ module loop_logic (
                 end
             end
 
-            // first-order sigma-delta to the DAC
-            control = (running && loop_enable ? integrator - kp * real'(s) : integrator) + residue;
-            control = (control < 0.0) ? 0.0 : (control > 255.0) ? 255.0 : control;
             code    <= 8'($rtoi(control));
             residue <= control - real'($rtoi(control));
         end
+    end
+
+    // first-order sigma-delta to the DAC
+    always @* begin
+        control = (running && loop_enable ? integrator - kp * real'(s) : integrator) + residue;
+        control = (control < 0.0) ? 0.0 : (control > 255.0) ? 255.0 : control;
     end
 
     assign phi             = 36'($rtoi((real'(s) + error) * 524288.0));

@@ -6,7 +6,7 @@ module rhifrac_logic_smoke;
     real center_hz    = 4.25e9;        // band 8 at code 128
     real band_ratio   = 0.05;          // frequency step of one band
     real gain_hz      = 2.9e6;         // per code
-    int  scenario     = 0;             // 0 start and outage, 1 calibration fails, 2 disable, 3 bus, 4 writes
+    int  scenario     = 0;             // 0 start and outage, 1 calibration fails, 2 disable, 3 bus, 4 writes, 5 no reference at reset
     real outage_ns    = 10000.0;
 
     // CLOCKS
@@ -15,10 +15,6 @@ module rhifrac_logic_smoke;
 
     always #2000 if (ref_running) ref_in = !ref_in; else ref_in = 1'b0;
     always #5000 pclk = !pclk;
-
-    logic ref_direct, ref_clk;
-    assign ref_direct = ref_in;
-    assign #500 ref_clk = ref_in;
 
     // DUT
     logic        rst_n, presetn;
@@ -32,12 +28,18 @@ module rhifrac_logic_smoke;
     logic [3:0]  band;
     logic        bias_en, bias_fast, gate_en, lock, ref_lost, cal_fail;
     logic        pd_q = 1'b0, div = 1'b0, mon_clk = 1'b0;
+    logic        ref_direct, ref_clk = 1'b0;
+    real         frequency_hz;
 
     rhifrac_logic dut (.*);
 
+    // DTC
+    // 200 ps and one fortieth of an oscillator cycle a code, the gain register's reset value
+    assign ref_direct = ref_in;
+    always @(ref_in) ref_clk <= #(200.0 + real'(dtc) * 1.0e12 / (40.0 * frequency_hz)) ref_in;
+
     // OSCILLATOR
     logic osc = 1'b0;
-    real  frequency_hz;
 
     always @* frequency_hz = center_hz * (1.0 + band_ratio * (real'(band) - 8.0)) + gain_hz * (real'(code) - 128.0);
 
@@ -173,6 +175,9 @@ module rhifrac_logic_smoke;
         #1;
         rst_n   = 1'b0;
         presetn = 1'b0;
+        #1000;
+        $display("reset_outputs unknown=%0d", $isunknown({dtc, ratio, band, code, bias_en, bias_fast, gate_en,
+                                                          lock, ref_lost, cal_fail, pready}));
 
         #20000;
         presetn = 1'b1;
@@ -197,8 +202,17 @@ module rhifrac_logic_smoke;
             $display("gain_acq=%08h", data);
             $finish;
         end
+        if (scenario == 5)
+            ref_running = 1'b0;
         start_ns = $realtime / 1000.0;
         rst_n = 1'b1;
+        if (scenario == 5) begin
+            #2000000;
+            $display("no_reference bias_en=%0d ref_lost=%0d gate_en=%0d state=%0d", bias_en, ref_lost, gate_en,
+                     dut.state_code);
+            ref_running = 1'b1;
+            $display("reference_start at_ns=%.1f", now_ns());
+        end
 
         wait_for_lock_state(40000);
         if (dut.state_code != 4'd5) begin
@@ -227,8 +241,13 @@ module rhifrac_logic_smoke;
         end else if (scenario == 2) begin
             ref_running = 1'b0;
             #100000;
-            bus_write(8'h00, 32'h0080_0808, error);
-            $display("disable at_ns=%.1f gate_en=%0d", now_ns(), gate_en);
+            fork
+                bus_write(8'h00, 32'h0080_0808, error);
+                begin
+                    @(negedge dut.enable);
+                    $display("disable at_ns=%.1f", now_ns());
+                end
+            join
             @(negedge bias_en);
             bias_off_ns = now_ns();
             $display("bias_off at_ns=%.1f band=%0d code=%0d", bias_off_ns, band, code);
