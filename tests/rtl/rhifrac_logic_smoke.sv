@@ -258,7 +258,7 @@ module rhifrac_logic_smoke;
             #2000000;
             $display("small_write state=%0d gate_en=%0d lock=%0d code=%0d", dut.state_code, gate_en, lock, code);
             bus_write(8'h04, 32'd9437184, error);
-            #200000;
+            #1000000;
             $display("large_write state=%0d gate_en=%0d", dut.state_code, gate_en);
             wait_for_lock_state(40000);
             $display("after_large_write state=%0d band=%0d code=%0d", dut.state_code, band, code);
