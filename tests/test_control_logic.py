@@ -17,7 +17,7 @@ ARITHMETIC = ROOT / "tests" / "rtl" / "arithmetic_check.sv"
 
 REFERENCE_NS = 4.0
 FCW_RESET = 8808038
-BIAS, SEARCH, LOAD, ACQUIRE, GEARS, LOCKED, WRITE, CLOSING, FAIL = range(9)
+BIAS, SEARCH, LOAD, ACQUIRE, GEARS, LOCKED, WRITE, CLOSING, FAIL, PRESET = range(10)
 
 
 def tool(name):
@@ -135,6 +135,7 @@ def test_start_to_gate_on_and_reference_loss(smoke):
     assert 2 < float(lost["periods"]) <= 8
     assert events.all("lock_off")[-1]["at_ns"] == lost["at_ns"]
     assert events.number("relock_us", "relock_us") <= 2.0
+    assert events.one("monitor_after_return")["valid"] == "0"
     print(f"lock {events.number('lock_on', 'at_ns') / 1000:.2f} us, flag {float(lost['periods']):.2f} periods, "
           f"relock {events.number('relock_us', 'relock_us'):.3f} us")
 
@@ -204,3 +205,34 @@ def test_reset_without_reference(smoke):
     assert waiting["bias_en"] == "1" and waiting["ref_lost"] == "1" and waiting["gate_en"] == "0"
     assert int(waiting["state"]) == BIAS
     assert events.states()[:5] == [SEARCH, LOAD, ACQUIRE, GEARS, LOCKED]
+
+
+def test_band_hop_keeps_the_gate_open(smoke):
+    events = smoke("+scenario=6")
+    hop = events.one("hop")
+    assert hop["band"] == "9" and hop["gate_en"] == "1"
+    after = events.one("after_hop")
+    assert after["state"] == str(LOCKED) and after["gate_en"] == "1" and after["lock"] == "1"
+    # the integrator moved down by about one band step (73 codes in the plant)
+    assert 140 < int(after["code"]) < 200
+    assert not events.all("gate_off")
+
+
+def test_preset_start_and_restart(smoke):
+    events = smoke("+scenario=7")
+    start = events.one("preset_start")
+    assert start == {"load": "1", "enable": "1", "realign": "1", "load_code": "111", "band": "8"}
+    preset = events.one("preset_run")
+    assert preset["state"] == str(PRESET) and preset["running"] == "1" and preset["lock"] == "1"
+    states = events.states()
+    assert states[:4] == [PRESET, CLOSING, SEARCH, LOAD]
+    assert states[-1] == LOCKED
+
+
+def test_outage_in_a_search_window(smoke):
+    events = smoke("+scenario=8")
+    outage = events.number("search_outage", "at_ns")
+    search = events.one("search_done")
+    assert float(search["at_ns"]) > outage + 10000
+    assert search["band"] == "8" and abs(int(search["start_code"]) - 110.8) <= 2
+    assert events.states()[-1] == LOCKED

@@ -6,7 +6,7 @@ module rhifrac_logic_smoke;
     real center_hz    = 4.25e9;        // band 8 at code 128
     real band_ratio   = 0.05;          // frequency step of one band
     real gain_hz      = 2.9e6;         // per code
-    int  scenario     = 0;             // 0 start and outage, 1 calibration fails, 2 disable, 3 bus, 4 writes, 5 no reference at reset
+    int  scenario     = 0;             // see SCENARIOS
     real outage_ns    = 10000.0;
 
     // CLOCKS
@@ -125,7 +125,30 @@ module rhifrac_logic_smoke;
                  dut.search_fail, dut.search.result_band, dut.search.start_code, dut.search.span_count,
                  dut.search.band_step, dut.search.gain_scale, now_ns());
 
+    // PRESET START
+    // The first reference edge after reset must find the load, the loop enable and the
+    // realign together.
+    int ref_cycles = 0;
+
+    always @(posedge ref_direct) begin
+        if (dut.ref_rst_n === 1'b1) begin
+            if (ref_cycles == 1)
+                $display("preset_start load=%0d enable=%0d realign=%0d load_code=%0d band=%0d",
+                         dut.integrator_load, dut.loop_enable, dut.realign, dut.load_code, band);
+            ref_cycles = ref_cycles + 1;
+        end
+    end
+
     // SCENARIOS
+    //   0  start to gate on, monitor, 10 us outage and relock
+    //   1  no oscillator gain, so calibration fails twice
+    //   2  disable through the bus with the reference stopped
+    //   3  register access only
+    //   4  a write in band, then one out of band
+    //   5  reset released with no reference
+    //   6  ring drifting slow in the acquisition gear until the band hops
+    //   7  preset start, then a soft restart into the search
+    //   8  outage in the third step of the search
     logic [31:0] data;
     logic        error;
     real         stop_ns, lost_ns, return_ns, relock_ns, bias_off_ns;
@@ -162,6 +185,8 @@ module rhifrac_logic_smoke;
                 @(posedge lock);
                 relock_ns = now_ns();
                 $display("relock_us=%.3f", (relock_ns - return_ns) / 1000.0);
+                bus_read(8'h0C, data, error);
+                $display("monitor_after_return valid=%0d", data[31]);
             end
             #(20000 * 1000);
         join_any
@@ -204,6 +229,12 @@ module rhifrac_logic_smoke;
         end
         if (scenario == 5)
             ref_running = 1'b0;
+        if (scenario == 6)
+            bus_write(8'h00, 32'h0080_080D, error);
+        if (scenario == 7) begin
+            bus_write(8'h00, 32'h006F_080B, error);
+            #100000;
+        end
         start_ns = $realtime / 1000.0;
         rst_n = 1'b1;
         if (scenario == 5) begin
@@ -212,6 +243,20 @@ module rhifrac_logic_smoke;
                      dut.state_code);
             ref_running = 1'b1;
             $display("reference_start at_ns=%.1f", now_ns());
+        end
+
+        if (scenario == 7) begin
+            #3000000;
+            $display("preset_run state=%0d running=%0d gate_en=%0d lock=%0d code=%0d", dut.state_code,
+                     dut.running, gate_en, lock, code);
+            bus_write(8'h00, 32'h0080_0819, error);
+        end
+        if (scenario == 8) begin
+            wait (dut.search.step == 3'd2 && dut.search.state == 3'd2 && dut.search.timer == 9'd30);
+            ref_running = 1'b0;
+            $display("search_outage at_ns=%.1f", now_ns());
+            #10000000;
+            ref_running = 1'b1;
         end
 
         wait_for_lock_state(40000);
@@ -262,6 +307,18 @@ module rhifrac_logic_smoke;
             $display("large_write state=%0d gate_en=%0d", dut.state_code, gate_en);
             wait_for_lock_state(40000);
             $display("after_large_write state=%0d band=%0d code=%0d", dut.state_code, band, code);
+        end else if (scenario == 6) begin
+            $display("drift_start band=%0d code=%0d at_ns=%.1f", band, code, now_ns());
+            waited = 0;
+            while (band == 4'd8 && waited < 300) begin
+                #100000;
+                center_hz = center_hz * (1.0 - 0.11 / 300.0);
+                waited = waited + 1;
+            end
+            $display("hop band=%0d gate_en=%0d lock=%0d at_ns=%.1f", band, gate_en, lock, now_ns());
+            #2000000;
+            $display("after_hop state=%0d band=%0d code=%0d gate_en=%0d lock=%0d", dut.state_code, band, code,
+                     gate_en, lock);
         end
         $display("done at_ns=%.1f", now_ns());
         $finish;
