@@ -273,6 +273,7 @@ module sequencer (
                             state       <= CLOSING;
                         end else if (locked && running) begin
                             hold_acq <= hold_setting;
+                            timer    <= '0;
                             state    <= GEARS;
                         end else if (timer == 11'(ACQUIRE_TIMEOUT - 1)) begin
                             timer <= '0;
@@ -291,7 +292,8 @@ module sequencer (
                     GEARS, LOCKED: begin
                         hold_acq    <= hold_setting;
                         fine_enable <= (state == LOCKED) && fine_setting && locked;
-                        if (state == GEARS && (gear == TRACKING || hold_setting)) begin
+                        timer       <= locked ? '0 : timer + 1'b1;
+                        if (state == GEARS && locked && (gear == TRACKING || hold_setting)) begin
                             gate_open   <= 1'b1;
                             failed_once <= 1'b0;
                             state       <= LOCKED;
@@ -334,6 +336,16 @@ module sequencer (
                                 fine_enable    <= 1'b0;
                                 rail_timer     <= '0;
                                 state          <= GEARS;
+                            end
+                        end else if (timer == 11'(ACQUIRE_TIMEOUT - 1)) begin
+                            timer <= '0;
+                            if (failed_once) begin
+                                cal_fail  <= 1'b1;
+                                gate_open <= 1'b0;
+                                state     <= FAIL;
+                            end else begin
+                                failed_once <= 1'b1;
+                                state       <= CLOSING;
                             end
                         end
                     end

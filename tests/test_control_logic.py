@@ -236,3 +236,13 @@ def test_outage_in_a_search_window(smoke):
     assert float(search["at_ns"]) > outage + 10000
     assert search["band"] == "8" and abs(int(search["start_code"]) - 110.8) <= 2
     assert events.states()[-1] == LOCKED
+
+
+def test_acquisition_timeout_searches_again_then_fails(smoke):
+    events = smoke("+scenario=0", "+stuck_latch=1")
+    states = events.states()
+    assert states == [SEARCH, LOAD, ACQUIRE, CLOSING, SEARCH, LOAD, ACQUIRE, FAIL]
+    assert [values["fail"] for values in events.all("search_done")] == ["0", "0"]
+    final = events.one("status")
+    assert final["gate_en"] == "0" and final["lock"] == "0"
+    assert int(final["status"], 16) & 0b111 == 0b100

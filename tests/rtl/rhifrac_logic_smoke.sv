@@ -8,6 +8,7 @@ module rhifrac_logic_smoke;
     real gain_hz      = 2.9e6;         // per code
     int  scenario     = 0;             // see SCENARIOS
     real outage_ns    = 10000.0;
+    int  stuck_latch  = 0;             // 1 holds pd_q low, so the PML never realigns
 
     // CLOCKS
     logic ref_in = 1'b0, ref_running = 1'b1;
@@ -70,7 +71,7 @@ module rhifrac_logic_smoke;
     end
 
     // LATCH
-    always @(posedge ref_clk) pd_q = div;
+    always @(posedge ref_clk) pd_q = stuck_latch ? 1'b0 : div;
 
     // CLOCK GATE AND PRESCALER
     logic gate_sync = 1'b0;
@@ -195,6 +196,7 @@ module rhifrac_logic_smoke;
     initial begin
         void'($value$plusargs("scenario=%d", scenario));
         void'($value$plusargs("gain_hz=%f", gain_hz));
+        void'($value$plusargs("stuck_latch=%d", stuck_latch));
 
         // from unknown to low, so that every asynchronous reset sees its edge
         #1;
@@ -262,10 +264,8 @@ module rhifrac_logic_smoke;
         wait_for_lock_state(40000);
         if (dut.state_code != 4'd5) begin
             $display("never_locked state=%0d at_ns=%.1f", dut.state_code, now_ns());
-            if (scenario == 1) begin
-                bus_read(8'h08, data, error);
-                $display("status=%08h gate_en=%0d lock=%0d", data, gate_en, lock);
-            end
+            bus_read(8'h08, data, error);
+            $display("status=%08h gate_en=%0d lock=%0d", data, gate_en, lock);
             $finish;
         end
 
