@@ -123,6 +123,11 @@ def test_start_to_gate_on_and_reference_loss(smoke):
     assert abs(int(search["start_code"]) - 110.8) <= 2
     assert abs(int(search["span_count"]) - 17.8) <= 1.5
     assert events.number("lock_on", "at_ns") < 10000
+    # the mantissas 96 and 128 scaled by the search's gain scale
+    scale = int(search["scale"]) / 4096
+    gains = events.one("gains")
+    assert [int(gains[name]) for name in ("kp", "ki", "kp_track", "ki_track")] == \
+        [round(96 * scale), round(128 * scale), round(96 * scale), round(128 * scale)]
     assert events.number("gate_on", "at_ns") > events.number("lock_on", "at_ns")
 
     # 4.2 GHz / 16 over 4096 reference cycles

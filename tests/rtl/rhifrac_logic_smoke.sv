@@ -121,6 +121,10 @@ module rhifrac_logic_smoke;
     always @(posedge lock) $display("lock_on at_ns=%.1f band=%0d code=%0d", now_ns(), band, code);
     always @(negedge lock) if (rst_n) $display("lock_off at_ns=%.1f", now_ns());
     always @(posedge cal_fail) $display("cal_fail at_ns=%.1f", now_ns());
+    always @(posedge dut.loop_enable)
+        if (rst_n)
+            $display("gains kp=%0d ki=%0d kp_track=%0d ki_track=%0d", dut.core.kp_mantissa, dut.core.ki_mantissa,
+                     dut.core.kp_track_mantissa, dut.core.ki_track_mantissa);
     always @(posedge dut.search_done)
         $display("search_done fail=%0d band=%0d start_code=%0d span_count=%0d band_step=%0d scale=%0d at_ns=%.1f",
                  dut.search_fail, dut.search.result_band, dut.search.start_code, dut.search.span_count,

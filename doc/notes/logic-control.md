@@ -144,7 +144,8 @@ against 4300.8 at 4.2 GHz.
 gate_en is the sequencer's gate bit ANDed with rst_n and CTRL.enable, so it falls at once. A four-flop
 chain on div, loaded with ones while the IP is enabled, then holds bias_en, the band and the code for
 four div cycles before the reference domain is reset, so the clock gate closes before anything under it
-moves. This needs neither the reference nor pclk after the write. presetn low with rst_n low clears the
+moves. This needs neither the reference nor pclk after the write. A reset or disable shorter than four
+div cycles therefore closes the gate for its own length and resets nothing. presetn low with rst_n low clears the
 chain at once, which gives a known state at power-up when div may not run. An APB reset in operation
 leaves the IP enabled, because CTRL.enable resets to 1.
 
