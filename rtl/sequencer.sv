@@ -99,7 +99,8 @@ module sequencer (
     logic signed [19:0] write_offset;
     logic signed [19:0] predicted;
 
-    assign word_change   = $signed({1'b0, fcw_request}) - $signed({1'b0, fcw_held});
+    assign word_change = $signed({1'b0, fcw_request}) - $signed({1'b0, fcw_held});
+
     serial_multiplier #(.SIGNED_WIDTH(18), .UNSIGNED_WIDTH(23)) multiplier (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -110,8 +111,8 @@ module sequencer (
         .done          (multiply_done)
     );
 
-    assign write_offset  = 20'((write_product + 42'sd8388608) >>> 24);
-    assign predicted     = $signed({12'd0, integrator_code}) + write_offset;
+    assign write_offset = 20'((write_product + 42'sd8388608) >>> 24);
+    assign predicted    = $signed({12'd0, integrator_code}) + write_offset;
 
     // BAND HOP
     logic       rail_low, rail_high, railed;

@@ -146,8 +146,6 @@ def test_start_to_gate_on_and_reference_loss(smoke):
 
 
 def test_gain_twice_the_nominal_halves_the_code_offset(smoke):
-    events = smoke("+scenario=3")
-    assert events.one("gain_acq")["gain_acq"] == "09800360"
     events = smoke("+scenario=0", "+gain_hz=5.8e6")
     search = events.one("search_done")
     assert abs(int(search["span_count"]) - 35.6) <= 1.5
@@ -188,6 +186,7 @@ def test_register_access(smoke):
     assert readbacks == [FCW_RESET, 10066329]
     assert int(events.one("fcw_high_write")["fcw_readback"]) == FCW_RESET
     assert events.one("fcw_top_write")["status_fcw_error"] == "0"
+    assert events.one("gain_acq")["gain_acq"] == "09800360"
 
 
 def test_frequency_writes(smoke):
