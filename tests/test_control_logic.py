@@ -145,6 +145,17 @@ def test_start_to_gate_on_and_reference_loss(smoke):
           f"relock {events.number('relock_us', 'relock_us'):.3f} us")
 
 
+@pytest.mark.parametrize("word", [7549748, 10066329])
+def test_flag_at_the_ends_of_the_range(smoke, word):
+    events = smoke("+scenario=0", f"+fcw={word}")
+    frequency = word / 2**19 * 250e6
+    assert events.states()[:5] == [SEARCH, LOAD, ACQUIRE, GEARS, LOCKED]
+    assert abs(int(events.one("monitor")["count"]) / (frequency * 4096 / 4e9) - 1) < 500e-6
+    lost = events.one("ref_lost")
+    assert 2 < float(lost["periods"]) <= 8
+    assert events.number("relock_us", "relock_us") <= 2.0
+
+
 def test_gain_twice_the_nominal_halves_the_code_offset(smoke):
     events = smoke("+scenario=0", "+gain_hz=5.8e6")
     search = events.one("search_done")

@@ -8,6 +8,7 @@ module rhifrac_logic_smoke;
     real gain_hz      = 2.9e6;         // per code
     int  scenario     = 0;             // see SCENARIOS
     real outage_ns    = 10000.0;
+    int  fcw          = 0;             // frequency word written before reset release, 0 keeps the reset value
     int  stuck_latch  = 0;             // 1 holds pd_q low, so the PML never realigns
 
     // CLOCKS
@@ -201,6 +202,7 @@ module rhifrac_logic_smoke;
         void'($value$plusargs("scenario=%d", scenario));
         void'($value$plusargs("gain_hz=%f", gain_hz));
         void'($value$plusargs("stuck_latch=%d", stuck_latch));
+        void'($value$plusargs("fcw=%d", fcw));
 
         // from unknown to low, so that every asynchronous reset sees its edge
         #1;
@@ -233,6 +235,8 @@ module rhifrac_logic_smoke;
             $display("gain_acq=%08h", data);
             $finish;
         end
+        if (fcw != 0)
+            bus_write(8'h04, fcw, error);
         if (scenario == 5)
             ref_running = 1'b0;
         if (scenario == 6)
