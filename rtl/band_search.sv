@@ -17,7 +17,7 @@ module band_search (
     output logic [16:0] band_step,              // codes, Q9.8
     output logic [22:0] codes_per_count,        // Q7.16, a count being one of a 256-cycle window
     output logic [22:0] codes_per_count_max,    // the same at the least gain the count allows
-    output logic [15:0] gain_scale,             // nominal over measured gain, Q4.12
+    output logic [7:0]  gain_scale,             // nominal over measured gain, Q1.7
     output logic [10:0] span_count              // counts over the 96-code span
 );
 
@@ -32,9 +32,9 @@ module band_search (
     localparam logic [7:0]  GUARD_LOW     = 8'd32;
     localparam logic [7:0]  GUARD_HIGH    = 8'd223;
     localparam logic [22:0] SPAN_Q16      = 23'(96 << 16);
-    localparam logic [22:0] NOMINAL_SPAN  = 23'd45298;        // 11.0592 counts, Q.12
+    localparam logic [22:0] NOMINAL_SPAN  = 23'd1416;         // 11.0592 counts, Q.7
     localparam logic [22:0] NOMINAL_RATE  = 23'd568889;       // 96 / 11.0592 codes a count, Q.16
-    localparam logic [15:0] UNITY_SCALE   = 16'd4096;
+    localparam logic [7:0]  UNITY_SCALE   = 8'd128;
     localparam logic [11:0] LEAST_SPAN    = 12'd3;
 
     typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, DECIDE, DIVIDE, PREDICT} state_t;
@@ -66,13 +66,13 @@ module band_search (
     logic [8:0]  timer;
     logic [9:0]  window_start;
     logic [9:0]  measured;
-    logic [10:0] scaled;
+    logic [10:0] full_count;                    // count scaled to 256 cycles
     logic        short_window, window_end, low;
 
     assign short_window = step < 3'd2;
     assign window_end   = short_window ? timer == 9'd127 : timer == 9'd255;
-    assign scaled       = short_window ? {measured, 1'b0} : {1'b0, measured};
-    assign low          = {scaled, 8'd0} <= {2'b00, target};
+    assign full_count       = short_window ? {measured, 1'b0} : {1'b0, measured};
+    assign low          = {full_count, 8'd0} <= {2'b00, target};
 
     // BRACKET
     logic [3:0]  result;                        // highest band whose count is at or below the target
@@ -91,7 +91,7 @@ module band_search (
     endfunction
 
     assign last_distance    = distance(target, last_count);
-    assign partner_distance = distance(target, scaled);
+    assign partner_distance = distance(target, full_count);
 
     // GAIN
     logic signed [11:0] span;
@@ -100,10 +100,10 @@ module band_search (
     logic [22:0]        dividend, quotient;
     logic [10:0]        divisor;
     logic [22:0]        rate, rate_max;
-    logic [15:0]        scale;
+    logic [7:0]         scale;
 
-    assign span = up ? $signed({1'b0, scaled}) - $signed({1'b0, chosen_count})
-                     : $signed({1'b0, chosen_count}) - $signed({1'b0, scaled});
+    assign span = up ? $signed({1'b0, full_count}) - $signed({1'b0, chosen_count})
+                     : $signed({1'b0, chosen_count}) - $signed({1'b0, full_count});
 
     always_comb begin
         case (division)
@@ -241,7 +241,7 @@ module band_search (
                             end
                             3'd3: begin
                                 last_band  <= band;
-                                last_count <= scaled;
+                                last_count <= full_count;
                                 last_low   <= low;
                                 band       <= !low ? band - 4'd1 : (band == 4'd15) ? 4'd14 : band + 4'd1;
                             end
@@ -254,12 +254,12 @@ module band_search (
                                     load_code    <= ({2'b00, target} >= {last_count, 8'd0}) ? HIGH_CODE : LOW_CODE;
                                 end else begin
                                     chosen_band  <= partner_band;
-                                    chosen_count <= scaled;
+                                    chosen_count <= full_count;
                                     band         <= partner_band;
-                                    up           <= {2'b00, target} >= {scaled, 8'd0};
-                                    load_code    <= ({2'b00, target} >= {scaled, 8'd0}) ? HIGH_CODE : LOW_CODE;
+                                    up           <= {2'b00, target} >= {full_count, 8'd0};
+                                    load_code    <= ({2'b00, target} >= {full_count, 8'd0}) ? HIGH_CODE : LOW_CODE;
                                 end
-                                step_count <= (last_count >= scaled) ? last_count - scaled : scaled - last_count;
+                                step_count <= (last_count >= full_count) ? last_count - full_count : full_count - last_count;
                             end
                             default: begin
                                 load      <= 1'b0;
@@ -283,7 +283,7 @@ module band_search (
                             case (division)
                                 2'd0:    rate     <= quotient;
                                 2'd1:    rate_max <= quotient;
-                                default: scale    <= quotient[15:0];
+                                default: scale    <= (quotient > 23'd255) ? 8'd255 : quotient[7:0];
                             endcase
                             if (division == 2'd2) begin
                                 phase          <= '0;

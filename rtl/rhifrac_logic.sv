@@ -174,7 +174,7 @@ module rhifrac_logic (
     logic [3:0]  search_band, result_band;
     logic [7:0]  search_code, start_code;
     logic [22:0] codes_per_count, codes_per_count_max;
-    logic [15:0] gain_scale;
+    logic [7:0]  gain_scale;
     logic [23:0] fcw;
 
     band_search search (
@@ -262,10 +262,10 @@ module rhifrac_logic (
     // GAINS
     // The gain words hold the mantissas for 1.8 MHz a code, and the search's measured
     // gain rescales them.
-    function automatic logic [7:0] scaled(input logic [7:0] mantissa, input logic [15:0] scale);
-        logic [11:0] whole;
-        whole = 12'((24'(mantissa) * 24'(scale) + 24'd2048) >> 12);
-        return (whole > 12'd255) ? 8'd255 : whole[7:0];
+    function automatic logic [7:0] scaled(input logic [7:0] mantissa, input logic [7:0] scale);
+        logic [8:0] whole;
+        whole = 9'((16'(mantissa) * 16'(scale) + 16'd64) >> 7);
+        return whole[8] ? 8'd255 : whole[7:0];
     endfunction
 
     // LOOP CORE

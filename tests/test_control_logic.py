@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -124,10 +125,10 @@ def test_start_to_gate_on_and_reference_loss(smoke):
     assert abs(int(search["span_count"]) - 17.8) <= 1.5
     assert events.number("lock_on", "at_ns") < 10000
     # the mantissas 96 and 128 scaled by the search's gain scale
-    scale = int(search["scale"]) / 4096
+    scale = int(search["scale"]) / 128
     gains = events.one("gains")
-    assert [int(gains[name]) for name in ("kp", "ki", "kp_track", "ki_track")] == \
-        [round(96 * scale), round(128 * scale), round(96 * scale), round(128 * scale)]
+    expected = [min(255, math.floor(mantissa * scale + 0.5)) for mantissa in (96, 128, 96, 128)]
+    assert [int(gains[name]) for name in ("kp", "ki", "kp_track", "ki_track")] == expected
     assert events.number("gate_on", "at_ns") > events.number("lock_on", "at_ns")
 
     # 4.2 GHz / 16 over 4096 reference cycles
@@ -162,7 +163,7 @@ def test_gain_twice_the_nominal_halves_the_code_offset(smoke):
     assert abs(int(search["span_count"]) - 35.6) <= 1.5
     assert abs(int(search["start_code"]) - (128 - 50 / 5.8)) <= 2
     # the acquisition gains fall by 1.8 / 5.8
-    assert abs(int(search["scale"]) / 4096 - 1.8 / 5.8) < 0.05
+    assert abs(int(search["scale"]) / 128 - 1.8 / 5.8) < 0.05
 
 
 def test_calibration_that_cannot_succeed(smoke):

@@ -6,6 +6,6 @@ acquisition Kp reached the core as 14 instead of 62. The smoke run still locked,
 of the core tolerates a weak proportional gain, and the fault showed only as a Verilator warning about
 unused bits of the product.
 
-Fix: both operands are widened to 24 bits before the multiply, and the result is taken from bits 12 up
-with saturation at 255. The smoke case with twice the nominal oscillator gain checks the scale that
+Fix: both operands are widened to the product's width before the multiply, and the rounded result
+saturates at 255. The scale was later narrowed to Q1.7 (an 8 by 8 product) to save 1200 cells. The smoke case with twice the nominal oscillator gain checks the scale that
 reaches the multiply (0.31 for 5.8 MHz a code).

@@ -76,7 +76,8 @@ cycles after the band and code are set.
   at code 32 if below, for 256 cycles. The count change over those 96 codes is span_count (11.06 at the
   nominal 1.8 MHz a code, 15 to 21 at the measured 2.5 to 3.4 MHz).
 - Three divisions give codes a count (96 / span), codes a count at the least gain (96 / (span − 2),
-  span_count being good to ±1 count at each end), and the gain scale 11.06 / span in Q4.12.
+  span_count being good to ±1 count at each end), and the gain scale 11.06 / span in Q1.7. The scale
+  saturates at 1.99, which only a gain under 0.9 MHz a code would reach.
 - The start code is 128 plus the target's distance from the band's mid-code count times codes a count.
   The band step in codes is the count difference of the bracketing bands times codes a count.
 
@@ -181,7 +182,7 @@ live.
 | Check | Result at 137cf10 |
 |---|---|
 | Verilator --lint-only -Wall on the top with the core's bench model | clean |
-| Yosys read_slang and synth -top rhifrac_logic, core as a black box | no latch, 8238 cells |
+| Yosys read_slang and synth -top rhifrac_logic, core as a black box | no latch, 7008 cells |
 | serial divider and multiplier against the simulator, 409 cases | no mismatch |
 | start to gate on, monitor, 10 µs outage and relock | lock 7.0 µs, gate 15.2 µs, flag 4.6 periods, relock 0.66 µs, monitor 4300 against 4300.8 |
 | oscillator gain doubled | span_count 35, start code 119 against 119.4 |
