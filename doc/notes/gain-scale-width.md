@@ -7,5 +7,6 @@ of the core tolerates a weak proportional gain, and the fault showed only as a V
 unused bits of the product.
 
 Fix: both operands are widened to the product's width before the multiply, and the rounded result
-saturates at 255. The scale was later narrowed to Q1.7 (an 8 by 8 product) to save 1200 cells. The smoke case with twice the nominal oscillator gain checks the scale that
-reaches the multiply (0.31 for 5.8 MHz a code).
+saturates at 255. The scale was later narrowed to Q1.7 (an 8 by 8 product) to save 1200 cells. The
+smoke runs now check the four mantissas at the core's ports against the scale, and the case with twice
+the nominal oscillator gain checks the scale itself (0.31 for 5.8 MHz a code).
