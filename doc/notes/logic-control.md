@@ -33,7 +33,9 @@ Every crossing goes through two flops, as a single level, a toggle or a Gray wor
 | lock, ref_lost, cal_fail | any | pclk | two flops each |
 | CTRL.enable, rst_n | pclk, SoC | gate_en, power hold | asynchronous, by design |
 
-The settings word is copied for a transfer only while no transfer is in flight, and a write made during a
+The words behind a handshake, CTRL.enable into gate_en and the power hold, and the asynchronous resets
+are timing exceptions: the flow must not time them as single-cycle paths. The settings word is copied
+for a transfer only while no transfer is in flight, and a write made during a
 transfer goes out with the next one, so the reference side never samples a moving word. A soft restart is
 carried as a bit that flips once for every transfer that holds a restart. The reference side of both
 handshakes is reset by presetn alone, so the settings survive rst_n and CTRL.enable.
@@ -177,7 +179,7 @@ live.
 
 ## Verification
 
-`tests/test_control_logic.py` runs each check in a few seconds (22 s and 24 CPU seconds for all).
+`tests/test_control_logic.py` runs each check in a few seconds (30 s and 33 CPU seconds for all 16).
 
 | Check | Result at 137cf10 |
 |---|---|
@@ -185,7 +187,9 @@ live.
 | Yosys read_slang and synth -top rhifrac_logic, core as a black box | no latch, 7008 cells |
 | serial divider and multiplier against the simulator, 409 cases | no mismatch |
 | start to gate on, monitor, 10 µs outage and relock | lock 7.0 µs, gate 15.2 µs, flag 4.6 periods, relock 0.66 µs, monitor 4300 against 4300.8 |
+| the same at 3.6 and 4.8 GHz | flag 5.5 and 4.0 periods, relock 0.67 and 0.66 µs, monitor 3687 against 3686.4 and 4915 against 4915.2 |
 | oscillator gain doubled | span_count 35, start code 119 against 119.4 |
+| scaled mantissas at the core | 96 and 128 times the scale, rounded |
 | no oscillator gain | two failed searches, cal_fail, gate off |
 | pd_q stuck low | two acquisition timeouts with a search between, cal_fail |
 | disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 15 ns later, code held until then |
