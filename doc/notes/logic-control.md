@@ -44,7 +44,7 @@ handshakes is reset by presetn alone, so the settings survive rst_n and CTRL.ena
 
 Reset release (rst_n high with CTRL.enable set) enables the bias at once, so div runs whenever the IP
 is enabled. The times below are from the smoke run of `tests/rtl/rhifrac_logic_smoke.sv` at commit
-137cf10 (Icarus, the core's bench model and an ideal plant at 4.2 GHz with 2.9 MHz a code and 5% band
+ae47d9b (Icarus, the core's bench model and an ideal plant at 4.2 GHz with 2.9 MHz a code and 5% band
 steps). They are logic simulation, not model or schematic figures.
 
 | Code | State | Action | Exit | Typical time |
@@ -181,7 +181,7 @@ live.
 
 `tests/test_control_logic.py` runs each check in a few seconds (30 s and 33 CPU seconds for all 16).
 
-| Check | Result at 137cf10 |
+| Check | Result at ae47d9b |
 |---|---|
 | Verilator --lint-only -Wall on the top with the core's bench model | clean |
 | Yosys read_slang and synth -top rhifrac_logic, core as a black box | no latch, 7008 cells |
@@ -192,7 +192,7 @@ live.
 | scaled mantissas at the core | 96 and 128 times the scale, rounded |
 | no oscillator gain | two failed searches, cal_fail, gate off |
 | pd_q stuck low | two acquisition timeouts with a search between, cal_fail |
-| disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 15 ns later, code held until then |
+| disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 13 ns later, code held until then |
 | FCW writes out of range, unknown address | refused with fcw_error, pslverr |
 | write of 1.25 MHz, then of 300 MHz | WRITE, GEARS and LOCKED with the gate on, then gate off, search and lock in band 9 |
 | reset released with no reference | bias on, ref_lost set, sequence runs once the reference starts |
