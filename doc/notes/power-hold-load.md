@@ -6,4 +6,4 @@ and Icarus took it, but Yosys's read_slang stopped with "multiple asynchronous l
 
 Fix: one asynchronous load, active while the IP is enabled or presetn is low, whose value is the enable.
 Synthesis maps it to four flops with an asynchronous load, and the smoke runs show the same behaviour
-(bias held 15 ns after a disable without a reference, no unknown output at reset).
+(bias held 13 to 15 ns after a disable without a reference, no unknown output at reset).
