@@ -94,6 +94,10 @@ class Events:
             self.lines.append((name, values))
         if not any(name == "done" or name == "never_locked" or name.startswith("fcw") for name, _ in self.lines):
             pytest.fail(f"the smoke run did not finish:\n{text[-2000:]}")
+        unknown = [int(values[key]) for name, values in self.lines for key in ("unknown", "unknown_samples")
+                   if key in values]
+        if not unknown or any(unknown):
+            pytest.fail(f"unknown outputs after reset: {unknown}")
 
     def all(self, name):
         return [values for key, values in self.lines if key == name]
@@ -187,6 +191,16 @@ def test_disable_without_reference(smoke):
     # four div cycles of the free-running ring at ratio 17 or so
     assert 5 < held < 40
     assert int(bias_off["code"]) > 0
+    assert int(events.one("after_bias_off")["code"]) == 0
+
+
+def test_reset_in_lock(smoke):
+    events = smoke("+scenario=9")
+    reset = events.number("reset", "at_ns")
+    assert events.all("gate_off")[-1]["at_ns"] == events.one("reset")["at_ns"]
+    bias_off = events.one("bias_off")
+    assert 5 < float(bias_off["at_ns"]) - reset < 40
+    assert int(bias_off["code"]) > 0 and bias_off["band"] == "8"
     assert int(events.one("after_bias_off")["code"]) == 0
 
 

@@ -109,6 +109,16 @@ module rhifrac_logic_smoke;
         psel <= 1'b0; penable <= 1'b0;
     endtask
 
+    // UNKNOWN OUTPUTS
+    // Counted at every edge of the reference and of pclk once the resets have been asserted.
+    int unknown_samples = 0;
+    logic resets_seen = 1'b0;
+
+    always @(posedge ref_in or posedge pclk)
+        if (resets_seen && ^{dtc, ratio, band, code, bias_en, bias_fast, gate_en, lock, ref_lost, cal_fail,
+                             pready, pslverr} === 1'bx)
+            unknown_samples = unknown_samples + 1;
+
     // EVENTS
     real start_ns = 0.0;
 
@@ -118,7 +128,7 @@ module rhifrac_logic_smoke;
 
     always @(dut.state_code) if (rst_n) $display("state=%0d at_ns=%.1f", dut.state_code, now_ns());
     always @(posedge gate_en) if (rst_n) $display("gate_on at_ns=%.1f band=%0d code=%0d", now_ns(), band, code);
-    always @(negedge gate_en) if (rst_n) $display("gate_off at_ns=%.1f", now_ns());
+    always @(negedge gate_en) if (resets_seen) $display("gate_off at_ns=%.1f", now_ns());
     always @(posedge lock) $display("lock_on at_ns=%.1f band=%0d code=%0d", now_ns(), band, code);
     always @(negedge lock) if (rst_n) $display("lock_off at_ns=%.1f", now_ns());
     always @(posedge cal_fail) $display("cal_fail at_ns=%.1f", now_ns());
@@ -155,6 +165,7 @@ module rhifrac_logic_smoke;
     //   6  ring drifting slow in the acquisition gear until the band hops
     //   7  preset start, then a soft restart into the search
     //   8  outage in the third step of the search
+    //   9  rst_n asserted in lock
     logic [31:0] data;
     logic        error;
     real         stop_ns, lost_ns, return_ns, relock_ns, bias_off_ns;
@@ -209,8 +220,9 @@ module rhifrac_logic_smoke;
         rst_n   = 1'b0;
         presetn = 1'b0;
         #1000;
-        $display("reset_outputs unknown=%0d", $isunknown({dtc, ratio, band, code, bias_en, bias_fast, gate_en,
-                                                          lock, ref_lost, cal_fail, pready}));
+        resets_seen = 1'b1;
+        $display("reset_outputs unknown=%0d", ^{dtc, ratio, band, code, bias_en, bias_fast, gate_en,
+                                                lock, ref_lost, cal_fail, pready, pslverr} === 1'bx);
 
         #20000;
         presetn = 1'b1;
@@ -274,6 +286,7 @@ module rhifrac_logic_smoke;
             $display("never_locked state=%0d at_ns=%.1f", dut.state_code, now_ns());
             bus_read(8'h08, data, error);
             $display("status=%08h gate_en=%0d lock=%0d", data, gate_en, lock);
+            $display("unknown_samples=%0d", unknown_samples);
             $finish;
         end
 
@@ -327,7 +340,15 @@ module rhifrac_logic_smoke;
             #2000000;
             $display("after_hop state=%0d band=%0d code=%0d gate_en=%0d lock=%0d", dut.state_code, band, code,
                      gate_en, lock);
+        end else if (scenario == 9) begin
+            rst_n = 1'b0;
+            $display("reset at_ns=%.1f", now_ns());
+            @(negedge bias_en);
+            $display("bias_off at_ns=%.1f band=%0d code=%0d", now_ns(), band, code);
+            #1;
+            $display("after_bias_off band=%0d code=%0d", band, code);
         end
+        $display("unknown_samples=%0d", unknown_samples);
         $display("done at_ns=%.1f", now_ns());
         $finish;
     end

@@ -179,7 +179,7 @@ live.
 
 ## Verification
 
-`tests/test_control_logic.py` runs each check in a few seconds (30 s and 33 CPU seconds for all 16).
+`tests/test_control_logic.py` runs each check in a few seconds (37 s and 38 CPU seconds for all 17).
 
 | Check | Result at ae47d9b |
 |---|---|
@@ -193,6 +193,8 @@ live.
 | no oscillator gain | two failed searches, cal_fail, gate off |
 | pd_q stuck low | two acquisition timeouts with a search between, cal_fail |
 | disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 13 ns later, code held until then |
+| rst_n asserted in lock | gate_en falls at once, bias, band and code held 15 ns |
+| every case above | no unknown output at any reference or pclk edge after the resets are first asserted |
 | FCW writes out of range, unknown address | refused with fcw_error, pslverr |
 | write of 1.25 MHz, then of 300 MHz | WRITE, GEARS and LOCKED with the gate on, then gate off, search and lock in band 9 |
 | reset released with no reference | bias on, ref_lost set, sequence runs once the reference starts |
