@@ -179,7 +179,7 @@ live.
 
 ## Verification
 
-`tests/test_control_logic.py` runs each check in a few seconds (37 s and 38 CPU seconds for all 17).
+`tests/test_control_logic.py` runs each check in a few seconds (37 s and 36 CPU seconds for all 17).
 
 | Check | Result at ae47d9b |
 |---|---|
