@@ -34,10 +34,10 @@ Every crossing goes through two flops, as a single level, a toggle or a Gray wor
 | CTRL.enable, rst_n | pclk, SoC | gate_en, power hold | asynchronous, by design |
 
 The words behind a handshake, CTRL.enable into gate_en and the power hold, and the asynchronous resets
-are timing exceptions: the flow must not time them as single-cycle paths. The settings word is copied
-for a transfer only while no transfer is in flight, and a write made during a
-transfer goes out with the next one, so the reference side never samples a moving word. A soft restart is
-carried as a bit that flips once for every transfer that holds a restart. The reference side of both
+are timing exceptions, and the flow must not time them as single-cycle paths. The settings word is
+copied for a transfer only while no transfer is in flight, and a write made during a transfer goes out
+with the next one, so the reference side never samples a moving word. A soft restart is carried as a bit
+that flips once for every transfer that holds a restart. The reference side of both
 handshakes is reset by presetn alone, so the settings survive rst_n and CTRL.enable.
 
 ## Start-up
@@ -148,8 +148,8 @@ gate_en is the sequencer's gate bit ANDed with rst_n and CTRL.enable, so it fall
 chain on div, loaded with ones while the IP is enabled, then holds bias_en, the band and the code for
 four div cycles before the reference domain is reset, so the clock gate closes before anything under it
 moves. This needs neither the reference nor pclk after the write. A reset or disable shorter than four
-div cycles therefore closes the gate for its own length and resets nothing. presetn low with rst_n low clears the
-chain at once, which gives a known state at power-up when div may not run. An APB reset in operation
+div cycles therefore closes the gate for its own length and resets nothing. presetn low with rst_n low
+clears the chain at once, which gives a known state at power-up when div may not run. An APB reset in operation
 leaves the IP enabled, because CTRL.enable resets to 1.
 
 ## Registers
