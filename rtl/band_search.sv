@@ -71,7 +71,7 @@ module band_search (
 
     assign short_window = step < 3'd2;
     assign window_end   = short_window ? timer == 9'd127 : timer == 9'd255;
-    assign full_count       = short_window ? {measured, 1'b0} : {1'b0, measured};
+    assign full_count   = short_window ? {measured, 1'b0} : {1'b0, measured};
     assign low          = {full_count, 8'd0} <= {2'b00, target};
 
     // BRACKET
