@@ -16,7 +16,6 @@ CORE = ROOT / "tests" / "rtl" / "loop_logic_model.sv"
 SMOKE = ROOT / "tests" / "rtl" / "rhifrac_logic_smoke.sv"
 ARITHMETIC = ROOT / "tests" / "rtl" / "arithmetic_check.sv"
 
-REFERENCE_NS = 4.0
 FCW_RESET = 8808038
 BIAS, SEARCH, LOAD, ACQUIRE, GEARS, LOCKED, WRITE, CLOSING, FAIL, PRESET = range(10)
 
@@ -51,6 +50,7 @@ def test_synthesis_without_latches():
     if not cells:
         pytest.fail("no cell count in the Yosys log")
     print(f"rhifrac_logic without the core: {cells[-1]} cells")
+    assert "Latch inferred" not in log
     assert int(cells[-1]) > 1000
 
 
