@@ -42,16 +42,29 @@ def test_lint_clean():
     run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rhifrac_logic", *map(str, [CORE, *RTL])], 60)
 
 
+def synthesis_script(sources, top):
+    # read_slang turns a latch written in always_comb into a loop through a multiplexer, which
+    # only check -assert catches, so the script asks for both.
+    return (f"read_slang --blackboxed-module loop_logic {' '.join(map(str, sources))} --top {top}; "
+            f"synth -top {top}; check -assert; select -assert-none t:$dlatch t:$_DLATCH*; stat")
+
+
 def test_synthesis_without_latches():
-    script = (f"read_slang --blackboxed-module loop_logic {' '.join(map(str, [CORE, *RTL]))} --top rhifrac_logic; "
-              "synth -top rhifrac_logic; select -assert-none t:$dlatch t:$_DLATCH*; stat")
-    log = run([tool("yosys"), "-p", script], 120)
+    log = run([tool("yosys"), "-p", synthesis_script([CORE, *RTL], "rhifrac_logic")], 120)
     cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
     if not cells:
         pytest.fail("no cell count in the Yosys log")
     print(f"rhifrac_logic without the core: {cells[-1]} cells")
     assert "Latch inferred" not in log
     assert int(cells[-1]) > 1000
+
+
+def test_latch_check_rejects_a_latch():
+    result = subprocess.run([tool("yosys"), "-p", synthesis_script([ROOT / "tests" / "cases" / "comb_latch.sv"],
+                                                                 "comb_latch")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "Found 1 problems in 'check -assert'" in result.stdout + result.stderr
 
 
 # SERIAL ARITHMETIC
