@@ -184,7 +184,7 @@ live.
 | Check | Result at ae47d9b |
 |---|---|
 | Verilator --lint-only -Wall on the top with the core's bench model | clean |
-| Yosys read_slang and synth -top rhifrac_logic, core as a black box | no latch, 7008 cells |
+| Yosys read_slang, synth -top rhifrac_logic and check -assert, core as a black box | no latch or loop, 7008 cells |
 | serial divider and multiplier against the simulator, 409 cases | no mismatch |
 | start to gate on, monitor, 10 µs outage and relock | lock 7.0 µs, gate 15.2 µs, flag 4.6 periods, relock 0.66 µs, monitor 4300 against 4300.8 |
 | the same at 3.6 and 4.8 GHz | flag 5.5 and 4.0 periods, relock 0.67 and 0.66 µs, monitor 3687 against 3686.4 and 4915 against 4915.2 |
