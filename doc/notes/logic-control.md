@@ -117,7 +117,8 @@ the gain scale (rounded, saturated at 255) before the core takes it. Until a sea
 - **Preset mode.** On the first reference edge after reset the core sees integrator_load with
   CTRL.code, loop_enable, realign and clear_s together, with the band from CTRL.band and hold_acq
   and fine_enable from CTRL. The gate follows the core's running flag. The CTRL word must be written at
-  least 8 reference cycles before rst_n is released.
+  least 8 reference cycles before rst_n is released. CTRL.mode, CTRL.band and CTRL.code are read at
+  a start only (reset release or a soft restart), while CTRL.hold_acq and CTRL.fine act at once.
 
 ## Lock and loss of reference
 
