@@ -193,6 +193,7 @@ def test_calibration_that_cannot_succeed(smoke):
     status = int(final["status"], 16)
     assert status & 0b111 == 0b100
     assert (status >> 8) & 0xF == FAIL
+    assert events.one("monitor_gated")["valid"] == "0"
 
 
 def test_disable_without_reference(smoke):

@@ -286,6 +286,8 @@ module rhifrac_logic_smoke;
             $display("never_locked state=%0d at_ns=%.1f", dut.state_code, now_ns());
             bus_read(8'h08, data, error);
             $display("status=%08h gate_en=%0d lock=%0d", data, gate_en, lock);
+            bus_read(8'h0C, data, error);
+            $display("monitor_gated valid=%0d count=%0d", data[31], data[13:0]);
             $display("unknown_samples=%0d", unknown_samples);
             $finish;
         end
