@@ -9,10 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
     "rhifrac_logic", "regs", "sequencer", "band_search", "lock_detect", "lor_detect", "monitor",
-    "reset_sync", "synchronizer", "gray_counter", "gray_to_binary", "serial_divider", "serial_multiplier")]
-# The bench model of the core's ports stands in for rtl/loop_logic.sv until the core takes the
-# sequencer's controls.
-CORE = ROOT / "tests" / "rtl" / "loop_logic_model.sv"
+    "reset_sync", "synchronizer", "gray_counter", "gray_to_binary", "serial_divider", "serial_multiplier",
+    "loop_logic", "mash111", "pml", "pi_filter")]
 SMOKE = ROOT / "tests" / "rtl" / "rhifrac_logic_smoke.sv"
 ARITHMETIC = ROOT / "tests" / "rtl" / "arithmetic_check.sv"
 
@@ -39,18 +37,19 @@ def run(command, timeout):
 
 # LINT AND SYNTHESIS
 def test_lint_clean():
-    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rhifrac_logic", *map(str, [CORE, *RTL])], 60)
+    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rhifrac_logic", *map(str, RTL)], 60)
 
 
 def synthesis_script(sources, top):
     # read_slang turns a latch written in always_comb into a loop through a multiplexer, which
-    # only check -assert catches, so the script asks for both.
+    # only check -assert catches, so the script asks for both. The core is a black box here,
+    # because its DTC products take most of a minute in ABC.
     return (f"read_slang --blackboxed-module loop_logic {' '.join(map(str, sources))} --top {top}; "
             f"synth -top {top}; check -assert; select -assert-none t:$dlatch t:$_DLATCH*; stat")
 
 
 def test_synthesis_without_latches():
-    log = run([tool("yosys"), "-p", synthesis_script([CORE, *RTL], "rhifrac_logic")], 120)
+    log = run([tool("yosys"), "-p", synthesis_script(RTL, "rhifrac_logic")], 120)
     cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
     if not cells:
         pytest.fail("no cell count in the Yosys log")
@@ -84,7 +83,7 @@ def test_serial_divider_and_multiplier(tmp_path):
 @pytest.fixture(scope="module")
 def smoke(tmp_path_factory):
     binary = tmp_path_factory.mktemp("smoke") / "smoke.vvp"
-    run([tool("iverilog"), "-g2012", "-o", str(binary), str(SMOKE), str(CORE), *map(str, RTL)], 60)
+    run([tool("iverilog"), "-g2012", "-o", str(binary), str(SMOKE), *map(str, RTL)], 60)
 
     def simulate(*arguments):
         return Events(run([tool("vvp"), "-n", str(binary), *arguments], 60))
