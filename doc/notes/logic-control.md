@@ -44,15 +44,15 @@ handshakes is reset by presetn alone, so the settings survive rst_n and CTRL.ena
 
 Reset release (rst_n high with CTRL.enable set) enables the bias at once, so div runs whenever the IP
 is enabled. The times below are from the smoke run of `tests/rtl/rhifrac_logic_smoke.sv` at commit
-ae47d9b (Icarus, the core's bench model and an ideal plant at 4.2 GHz with 2.9 MHz a code and 5% band
-steps). They are logic simulation, not model or schematic figures.
+133ee6b (Icarus, the whole logic with the loop core, and an ideal plant at 4.2 GHz with 2.9 MHz a code
+and 5% band steps). They are logic simulation, not model or schematic figures.
 
 | Code | State | Action | Exit | Typical time |
 |---|---|---|---|---|
 | 0 | BIAS | bias_fast held, ratio 16 | 96 cycles and the reference-lost flag low | 0.39 µs |
 | 1 | SEARCH | band search at ratio 16, loop open | search done, or failed | 5.94 µs |
 | 2 | LOAD | integrator loaded with the start code, band set | next edge | 4 ns |
-| 3 | ACQUIRE | loop_enable, realign and clear S, acquisition gear held | lock, or 1024 cycles | 0.67 µs |
+| 3 | ACQUIRE | loop_enable, realign and clear S, acquisition gear held | lock, or 1024 cycles | 0.65 µs |
 | 4 | GEARS | the core steps four stages of 512 cycles | gear 4 and lock (at once with CTRL.hold_acq) | 8.2 µs |
 | 5 | LOCKED | gate on, fine steps with CTRL.fine and lock | | |
 | 6 | WRITE | code change of a new word predicted | 50 cycles | 0.2 µs |
@@ -60,7 +60,7 @@ steps). They are logic simulation, not model or schematic figures.
 | 8 | FAIL | cal_fail, gate off, loop open | a frequency write or a restart | |
 | 9 | PRESET | loop started from the CTRL fields, no search | a restart | |
 
-In that run lock came 7.0 µs after reset release and the gate opened at 15.2 µs. Note that the gate
+In that run lock came 6.99 µs after reset release and the gate opened at 15.19 µs. Note that the gate
 waits for the tracking gear, so it opens about 8 µs after lock.
 
 ## Band search
@@ -132,15 +132,15 @@ The reference-lost flag rises after 3 div cycles in which the synchronised Gray 
 has not changed, and clears after 4 changes. It is set by reset. In lock div runs near the reference
 rate, and the flag rises 5 to 6 div cycles after the last reference edge. The slowest case is FCW 14.4
 with the ratio frozen at its top (19), where a div cycle is 5.3 ns and the flag comes about 7 periods
-after the first missing edge. In the smoke run it rose 4.6 periods after the reference stopped, and lock
-came back 0.66 µs after the reference returned.
+after the first missing edge. In the smoke run it rose 5.0 periods after the reference stopped, and lock
+came back 0.69 µs after the reference returned.
 
 ## Monitor
 
 mon_clk is counted by a 14-bit Gray counter whose reset is released on mon_clk. The reference side
 reads it through two flops each cycle and takes the difference every 4096 cycles, so the count is
 f_out × 4096 / (16 × 250 MHz): 3686.4 at 3.6 GHz and 4915.2 at 4.8 GHz. A window is valid only if the
-gate was open and the reference present from end to end. In the smoke run the count was 4300 or 4301
+gate was open and the reference present from end to end. In the smoke runs the count was 4300 or 4301
 against 4300.8 at 4.2 GHz.
 
 ## Reset and disable
@@ -180,21 +180,21 @@ live.
 
 ## Verification
 
-`tests/test_control_logic.py` runs each check in a few seconds (37 s and 36 CPU seconds for all 17).
+`tests/test_control_logic.py` runs each check in a few seconds (56 s and 56 CPU seconds for all 18).
 
-| Check | Result at ae47d9b |
+| Check | Result at 133ee6b |
 |---|---|
-| Verilator --lint-only -Wall on the top with the core's bench model | clean |
+| Verilator --lint-only -Wall on the whole top | clean |
 | Yosys read_slang, synth -top rhifrac_logic and check -assert, core as a black box | no latch or loop, 7008 cells |
 | serial divider and multiplier against the simulator, 409 cases | no mismatch |
-| start to gate on, monitor, 10 µs outage and relock | lock 7.0 µs, gate 15.2 µs, flag 4.6 periods, relock 0.66 µs, monitor 4300 against 4300.8 |
-| the same at 3.6 and 4.8 GHz | flag 5.5 and 4.0 periods, relock 0.67 and 0.66 µs, monitor 3687 against 3686.4 and 4915 against 4915.2 |
-| oscillator gain doubled | span_count 35, start code 119 against 119.4 |
+| start to gate on, monitor, 10 µs outage and relock | lock 6.99 µs, gate 15.19 µs, flag 5.0 periods, relock 0.69 µs, monitor 4301 against 4300.8 |
+| the same at 3.6 and 4.8 GHz | flag 5.3 and 4.7 periods, relock 0.67 and 0.69 µs, monitor 3687 against 3686.4 and 4915 against 4915.2 |
+| oscillator gain doubled | span_count 36, start code 119 against 119.4 |
 | scaled mantissas at the core | 96 and 128 times the scale, rounded |
 | no oscillator gain | two failed searches, cal_fail, gate off |
 | pd_q stuck low | two acquisition timeouts with a search between, cal_fail |
-| disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 13 ns later, code held until then |
-| rst_n asserted in lock | gate_en falls at once, bias, band and code held 15 ns |
+| disable through APB with the reference stopped | gate_en falls on the pclk edge of the write, bias 17 ns later, code held until then |
+| rst_n asserted in lock | gate_en falls at once, bias, band and code held 16 ns |
 | every case above | no unknown output at any reference or pclk edge after the resets are first asserted |
 | FCW writes out of range, unknown address | refused with fcw_error, pslverr |
 | write of 1.25 MHz, then of 300 MHz | WRITE, GEARS and LOCKED with the gate on, then gate off, search and lock in band 9 |
@@ -203,6 +203,6 @@ live.
 | preset mode, then a soft restart in auto mode | load, loop_enable and realign on the first edge, then search and lock |
 | 10 µs outage in the third search step | step rerun, same band and start code |
 
-These runs use a bench model of the core's ports in `tests/rtl/loop_logic_model.sv` (a whole-step PML
-with a first-order modulator and a real-valued PI), because the reworked core is not in the tree yet.
-The lint and synthesis checks must be repeated with the core itself.
+The synthesis check keeps the core a black box, because its DTC products take most of a minute in ABC.
+The whole top with the core synthesises to 20703 cells in 33 CPU seconds, with no latch or loop
+(Yosys, outside the tests, at the core of commit 6abae8d).
