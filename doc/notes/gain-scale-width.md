@@ -3,7 +3,7 @@
 The first top scaled each gain mantissa by the search's gain scale as `{1'b0, mantissa * scale}`. Inside
 a concatenation the product is sized by its own operands, 16 bits, so 96 × 2664 wrapped and the
 acquisition Kp reached the core as 14 instead of 62. The smoke run still locked, because the bench model
-of the core tolerates a weak proportional gain, and the fault showed only as a Verilator warning about
+of the core's ports used before the core landed tolerates a weak proportional gain, and the fault showed only as a Verilator warning about
 unused bits of the product.
 
 Fix: both operands are widened to the product's width before the multiply, and the rounded result
