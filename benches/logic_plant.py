@@ -27,6 +27,7 @@ RST_N, REF_DIRECT, REF_CLK, PD_Q, DIV, MON_CLK = range(6)
 SENSE_FIELDS = {"dtc": (0, 8), "ratio": (8, 5), "band": (13, 4), "code": (17, 8), "bias_en": (25, 1),
                 "bias_fast": (26, 1), "gate_en": (27, 1), "lock": (28, 1), "ref_lost": (29, 1), "cal_fail": (30, 1)}
 FLAGS = ("bias_en", "bias_fast", "gate_en", "lock", "ref_lost", "cal_fail")
+SLOW_MASK = ~0xFF & ~(0x1F << 8)     # every field but dtc and ratio
 
 
 def field(sense, name):
@@ -101,7 +102,7 @@ class EdgePlant:
         self.actions = []           # (fs, order, callable) done at a wake
 
         # sense, as read
-        self.sense = None
+        self.sense = 0
         self.band = self.code = self.dtc = 0
         self.flags = dict.fromkeys(FLAGS, 0)
         self.changes = {name: [] for name in FLAGS}     # (fs, new value)
@@ -138,11 +139,14 @@ class EdgePlant:
         self.pd_value = 0
         self.cycle = -1
         self.last_edge = None
+        self.edge_dtc = 0
         self.edges = 0
+        self.observer = None        # called with every Edge
 
-        self.now = 0
-        self.previous = 0
-        self.next = 0
+        self.dirty = True
+        self.read_at = self.fall_at = self.rise_at = self.guard_at = self.mon_at = self.mon_latest = NEVER
+
+        self.origin = self.now = self.previous = self.next = 0
         self.readonly = False
 
     # TIME AND PHASE
@@ -167,12 +171,51 @@ class EdgePlant:
             self.rate = base * self.drift_factor * (1 - self.bias_error) * FS
         else:
             self.rate = 0.0
+        self.dirty = True
+
+    def predict(self):
+        """Times of the phase-timed edges under the frequency in force."""
+        self.dirty = False
+        if self.rate <= 0:
+            self.read_at = self.fall_at = self.rise_at = self.guard_at = self.mon_at = NEVER
+            return
+        anchor, theta, rate, div = self.anchor, self.theta, self.rate, self.div_theta
+
+        def at(target):
+            return anchor + max(0, math.ceil((target - theta) / rate))
+
+        self.guard_at = at(div + DIVIDER_RANGE[0]) - 1
+        self.read_at = NEVER if self.read_done else at(div + self.read)
+        self.fall_at = NEVER if self.fall_done else at(div + self.high)
+        self.rise_at = NEVER if self.ratio is None else at(div + self.ratio)
+        if self.flags["gate_en"]:
+            target = self.gate_anchor_theta - self.gated + self.mon_next
+            self.mon_at = at(target)
+            self.mon_latest = at(target + MONITOR_RATIO / 2) - 1 if self.drive >> MON_CLK & 1 else self.mon_at
+        else:
+            self.mon_at = self.mon_latest = NEVER
 
     # REFERENCE
 
+    def start(self, origin):
+        """Begins the plant at origin (fs, on the reference grid) with every clock low and reset asserted."""
+        if origin % REFERENCE_FS:
+            raise ValueError(f"the plant must begin on a reference edge, not at {origin} fs")
+        self.origin = self.now = self.previous = self.anchor = self.next = origin
+        self.div_time = origin
+        self.drive = 0
+        self.dirty = True
+
+    def at(self, time_s):
+        """The instant time_s after the plant began, in fs."""
+        return self.origin + int(round(time_s / FS))
+
+    def seconds(self, time):
+        return (time - self.origin) * FS
+
     def outage(self, start_s, length_s):
-        """No reference edges from start_s for length_s, both taken to the reference grid."""
-        start = int(round(start_s / FS))
+        """No reference edges from start_s after the start for length_s, both taken to the reference grid."""
+        start = self.at(start_s)
         self.outages.append((start, start + int(round(length_s / FS))))
 
     def reference_present(self, time):
@@ -181,14 +224,14 @@ class EdgePlant:
     def next_reference(self, after):
         """Next reference edge, rising or falling, strictly after the time given."""
         time = (after // HALF_FS + 1) * HALF_FS
-        while not self.reference_present(time):
+        while self.outages and not self.reference_present(time):
             stops = [stop for start, stop in self.outages if start <= time < stop]
             time = -(-max(stops) // HALF_FS) * HALF_FS
         return time
 
     def schedule(self, time_s, action):
-        """An action (a callable taking the plant) done at the wake at time_s."""
-        time = int(round(time_s / FS))
+        """An action (a callable taking the plant) done at a wake time_s after the start."""
+        time = self.at(time_s)
         if time <= self.now:
             raise ValueError(f"an action at {time_s:g} s lies in the past")
         self.actions.append((time, len(self.actions), action))
@@ -207,7 +250,11 @@ class EdgePlant:
 
     def take(self, sense, since):
         """Outputs read at this wake, as they stood from the time since."""
+        changed = sense ^ self.sense
         self.sense = sense
+        if not changed & SLOW_MASK:
+            self.dtc = sense & 0xFF
+            return
         retune = False
         band, code = field(sense, "band"), field(sense, "code")
         if band != self.band or code != self.code:
@@ -234,6 +281,7 @@ class EdgePlant:
             self.gate_anchor_theta = theta
         else:
             self.gated += theta - self.gate_anchor_theta
+        self.dirty = True
 
     def gated_at(self, time):
         if not self.flags["gate_en"]:
@@ -267,41 +315,52 @@ class EdgePlant:
         """
         self.previous, self.now = self.now, now
         self.take(sense, self.previous)
+        if self.dirty:
+            self.predict()
 
         # lazy edges: each is due at the first wake after its instant
-        if not self.read_done and now >= self.time_of(self.div_theta + self.read):
+        if now >= self.read_at:
             self.read_ratio(now)
-        if not self.fall_done and now >= self.time_of(self.div_theta + self.high):
+        if now >= self.fall_at:
             self.fall_done = True
-            self.set_drive(DIV, 0)
-        if self.drive >> REF_CLK & 1 and now >= self.clk_fall:
-            self.set_drive(REF_CLK, 0)
-        if self.drive >> MON_CLK & 1 and self.flags["gate_en"] and self.gated_at(now) >= self.mon_next:
+            self.fall_at = NEVER
+            self.drive &= ~(1 << DIV)
+        if now >= self.clk_fall:
+            self.clk_fall = NEVER
+            self.drive &= ~(1 << REF_CLK)
+        if self.drive >> MON_CLK & 1 and now >= self.mon_at:
             self.mon_next += MONITOR_RATIO / 2
-            self.set_drive(MON_CLK, 0)
+            self.drive &= ~(1 << MON_CLK)
+            self.dirty = True
 
         while self.actions and self.actions[0][0] <= now:
             _, _, action = self.actions.pop(0)
             action(self)
 
         self.readonly = False
-        if now % REFERENCE_FS == 0 and self.ticking():
+        on_grid = now % HALF_FS == 0
+        if on_grid and now % REFERENCE_FS == 0 and self.ticking():
             self.tick(now)
-        if self.ratio is not None and now >= self.time_of(self.div_theta + self.ratio):
+        if self.dirty:
+            self.predict()
+        if now >= self.rise_at:
             self.div_rise(now)
-        if now % HALF_FS == 0 and self.reference_present(now):
+        if on_grid and (not self.outages or self.reference_present(now)):
             if now % REFERENCE_FS == 0:
                 self.reference_rise(now)
             else:
-                self.set_drive(REF_DIRECT, 0)
+                self.drive &= ~(1 << REF_DIRECT)
         if now >= self.clk_rise:
             self.latch(now)
         if now >= self.pd_at:
             self.pd_at = NEVER
             self.set_drive(PD_Q, self.pd_value)
-        if not self.drive >> MON_CLK & 1 and self.flags["gate_en"] and self.gated_at(now) >= self.mon_next:
+        if self.dirty:
+            self.predict()
+        if not self.drive >> MON_CLK & 1 and now >= self.mon_at:
             self.mon_next += MONITOR_RATIO / 2
-            self.set_drive(MON_CLK, 1)
+            self.drive |= 1 << MON_CLK
+            self.dirty = True
 
         self.plan(now)
         return self.drive
@@ -312,11 +371,11 @@ class EdgePlant:
         self.plan(now)
 
     def reference_rise(self, now):
-        self.cycle = now // REFERENCE_FS
-        self.set_drive(REF_DIRECT, 1)
+        self.cycle = (now - self.origin) // REFERENCE_FS
+        self.drive |= 1 << REF_DIRECT
         self.clk_rise = now + self.dtc_fs[self.dtc]
         self.edge_dtc = self.dtc
-        self.clk_fall = max(now + HALF_FS, self.clk_rise + 100_000)
+        self.clk_fall = NEVER
         self.readonly = True
         if self.phases is not None:
             self.phases.append((self.cycle, self.theta_at(now)))
@@ -325,12 +384,14 @@ class EdgePlant:
 
     def read_ratio(self, now):
         self.read_done = True
+        self.read_at = NEVER
         word = field(self.sense, "ratio")
         low, high = DIVIDER_RANGE
         if not low <= word <= high:
             self.ratio_errors += 1
             word = min(max(word, low), high)
         self.ratio = word
+        self.dirty = True
         if self.trace is not None:
             self.ratios.append((now, word))
 
@@ -340,14 +401,15 @@ class EdgePlant:
         self.div_time = now
         self.ratio = None
         self.read_done = self.fall_done = False
-        self.set_drive(DIV, 1)
+        self.drive |= 1 << DIV
+        self.dirty = True
 
     # LATCH
 
     def div_level(self, time):
         """Whether div is high at time, from the last two div edges and the next one."""
         theta = self.theta_at(time)
-        if self.ratio is not None and time >= self.time_of(self.div_theta + self.ratio):
+        if time >= self.rise_at:
             return theta - (self.div_theta + self.ratio) < self.high
         for edge_time, edge_theta in ((self.div_time, self.div_theta),
                                       (self.previous_div_time, self.previous_div_theta)):
@@ -367,14 +429,17 @@ class EdgePlant:
 
     def latch(self, now):
         self.clk_rise = NEVER
-        self.set_drive(REF_CLK, 1)
+        self.drive |= 1 << REF_CLK
+        self.clk_fall = max(self.origin + self.cycle * REFERENCE_FS + HALF_FS, now + 100_000)
         high = self.div_level(now - self.offset_fs)
         decision = int(high != self.swapped) if self.stuck is None else self.stuck
         self.edges += 1
-        self.last_edge = Edge(time=now, cycle=self.cycle, latch_input=self.latch_input(now), decision=decision,
-                              dtc=self.edge_dtc, code=self.code, band=self.band)
+        edge = self.last_edge = Edge(time=now, cycle=self.cycle, latch_input=self.latch_input(now),
+                                     decision=decision, dtc=self.edge_dtc, code=self.code, band=self.band)
         if self.trace is not None:
-            self.trace.append(self.last_edge)
+            self.trace.append(edge)
+        if self.observer is not None:
+            self.observer(edge)
         if decision != self.pd_value:
             self.pd_value = decision
             self.pd_at = now + self.latch_fs
@@ -385,29 +450,19 @@ class EdgePlant:
         """The next wake. An edge that only the plant reads (a div or ref_clk fall, a read, a mon_clk
         fall) waits for any wake after its instant, and gets its own wake only before the next
         edge that depends on it."""
+        if self.dirty:
+            self.predict()
         next_reference = self.next_reference(now)
-        times = [next_reference, self.clk_rise, self.pd_at]
-        if self.drive >> REF_CLK & 1:
-            times.append(max(self.clk_fall, next_reference - 1))
+        guard = self.guard_at
+        wake = min(next_reference, self.clk_rise, self.pd_at, self.rise_at, self.mon_latest,
+                   max(self.read_at, guard), max(self.fall_at, guard))
+        if self.clk_fall != NEVER:
+            wake = min(wake, max(self.clk_fall, next_reference - 1))
         if self.actions:
-            times.append(self.actions[0][0])
-        if self.ticking():
-            times.append((now // REFERENCE_FS + 1) * REFERENCE_FS)
-        if self.rate > 0:
-            earliest_rise = self.time_of(self.div_theta + DIVIDER_RANGE[0]) - 1
-            if not self.read_done:
-                times.append(max(self.time_of(self.div_theta + self.read), earliest_rise))
-            if not self.fall_done:
-                times.append(max(self.time_of(self.div_theta + self.high), earliest_rise))
-            if self.ratio is not None:
-                times.append(self.time_of(self.div_theta + self.ratio))
-            if self.flags["gate_en"]:
-                target = self.gate_anchor_theta - self.gated + self.mon_next
-                if self.drive >> MON_CLK & 1:
-                    times.append(self.time_of(target + MONITOR_RATIO / 2) - 1)
-                else:
-                    times.append(self.time_of(target))
-        self.next = max(min(times), now + 1)
+            wake = min(wake, self.actions[0][0])
+        if self.drift is not None or (self.bias_since is not None and self.bias_error > 0):
+            wake = min(wake, (now // REFERENCE_FS + 1) * REFERENCE_FS)
+        self.next = max(wake, now + 1)
         return self.next
 
     # MEASURES

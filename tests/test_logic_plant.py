@@ -49,6 +49,7 @@ def run(plant, logic, stop_s):
     """The wake loop of the bench with a Python stand-in; returns the edges of every driven bit."""
     stop = int(round(stop_s / FS))
     sense = logic.sense(0, 0)
+    plant.start(0)
     plant.plan(0)
     edges = {bit: ([], []) for bit in range(6)}
     drive = 0
