@@ -1,3 +1,5 @@
+import math
+
 from cocotb import simulator
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
@@ -29,6 +31,7 @@ class Engine:
         self.wakes = 0
         self.written = None
         self.pending = None
+        self.timed = False
 
     def begin(self, plant):
         """Starts plant on the next reference edge, with every clock low and reset asserted."""
@@ -41,6 +44,20 @@ class Engine:
         self.error = None
         self.written = None
         self.pending = simulator.register_timed_callback(origin - now, self._wake, self.generation)
+        self.timed = True
+
+    def schedule(self, time_s, action):
+        """An action on the plant at time_s after its start, waking the plant for it if need be."""
+        plant = self.plant
+        now = int(get_sim_time("fs"))
+        time = plant.at(time_s)
+        if time <= now:
+            raise EngineError(f"an action at {time_s:g} s lies in the past")
+        plant.schedule(time_s, action)
+        if time < plant.next and self.timed:
+            self.pending.deregister()
+            plant.next = time
+            self.pending = simulator.register_timed_callback(time - now, self._wake, self.generation)
 
     def end(self):
         """Stops the plant; its clocks stay where they are."""
@@ -65,8 +82,10 @@ class Engine:
             self._write(plant.wake(now, self.sense.get_signal_val_long()))
             if plant.readonly:
                 self.pending = simulator.register_readonly_callback(self._settle, generation)
+                self.timed = False
             else:
                 self.pending = simulator.register_timed_callback(plant.next - now, self._wake, generation)
+                self.timed = True
         except Exception as error:        # reported by the coroutine that waits on the plant
             self.error = error
 
@@ -77,6 +96,7 @@ class Engine:
             plant = self.plant
             plant.settle(plant.now, self.sense.get_signal_val_long())
             self.pending = simulator.register_timed_callback(plant.next - plant.now, self._wake, generation)
+            self.timed = True
         except Exception as error:
             self.error = error
 
@@ -96,7 +116,7 @@ class Engine:
             left = time_s - self.time_s()
             if left <= 0:
                 return
-            await Timer(round(min(left, step_s) / FS), unit="fs")
+            await Timer(max(1, math.ceil(min(left, step_s) / FS)), unit="fs")
 
     async def wait_for(self, predicate, timeout_s, step_s=0.1e-6):
         """Waits until predicate() holds or timeout_s after the plant began; returns whether it held."""
@@ -107,7 +127,7 @@ class Engine:
             left = timeout_s - self.time_s()
             if left <= 0:
                 return False
-            await Timer(round(min(left, step_s) / FS), unit="fs")
+            await Timer(max(1, math.ceil(min(left, step_s) / FS)), unit="fs")
 
 
 # APB3

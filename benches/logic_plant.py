@@ -95,6 +95,7 @@ class EdgePlant:
 
         # reference
         self.outages = []           # (first fs without edges, first fs with edges again)
+        self.planned = []           # the same in seconds after the start
         self.reference_on = True
 
         # drive
@@ -205,6 +206,7 @@ class EdgePlant:
         self.div_time = origin
         self.drive = 0
         self.dirty = True
+        self.outages = [(self.at(start), self.at(stop)) for start, stop in self.planned]
 
     def at(self, time_s):
         """The instant time_s after the plant began, in fs."""
@@ -215,8 +217,8 @@ class EdgePlant:
 
     def outage(self, start_s, length_s):
         """No reference edges from start_s after the start for length_s, both taken to the reference grid."""
-        start = self.at(start_s)
-        self.outages.append((start, start + int(round(length_s / FS))))
+        self.planned.append((start_s, start_s + length_s))
+        self.outages.append((self.at(start_s), self.at(start_s + length_s)))
 
     def reference_present(self, time):
         return not any(start <= time < stop for start, stop in self.outages)
@@ -232,8 +234,6 @@ class EdgePlant:
     def schedule(self, time_s, action):
         """An action (a callable taking the plant) done at a wake time_s after the start."""
         time = self.at(time_s)
-        if time <= self.now:
-            raise ValueError(f"an action at {time_s:g} s lies in the past")
         self.actions.append((time, len(self.actions), action))
         self.actions.sort()
 
@@ -302,7 +302,7 @@ class EdgePlant:
             if self.bias_error < SETTLED:
                 self.bias_error = 0.0
         if self.drift is not None:
-            self.drift_factor = self.drift(time * FS)
+            self.drift_factor = self.drift(self.seconds(time))
         self.retune(time)
 
     # WAKE
