@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCHES))
 TOP = "logic_harness"
 HARNESS = BENCHES / "logic_harness.sv"
 SEED = 1
+RESET_CASES = ("reset_from_unknown", "reset_from_one", "reset_reference_still", "reset_gate_order")
 FIGURES = ("failures", "unknown_outputs", "lor_flag_periods", "relock_us", "monitor_error_ppm", "coldstart_us")
 
 
@@ -45,28 +46,37 @@ def work_folder():
 
 # SIMULATIONS
 
-def simulate(simulator, module, folder, environment):
-    """Builds the harness in simulator and runs one cocotb module; returns the case records."""
+def runner_for(simulator, folder):
+    """The harness built in simulator."""
     from cocotb_tools import runner as runners
     runners.MAX_PARALLEL_BUILD_JOBS = 1
     runner = runners.get_runner(simulator)
-    build = folder / f"build_{simulator}"
     arguments = {"verilator": ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"], "icarus": []}[simulator]
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, build_args=arguments,
-                     timescale=("1ns", "1fs"), always=True, log_file=folder / f"build_{simulator}.log")
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / f"build_{simulator}",
+                     build_args=arguments, timescale=("1ns", "1fs"), always=True,
+                     log_file=folder / f"build_{simulator}.log")
     except (SystemExit, Exception) as error:
         raise BenchError(f"the {simulator} build failed ({error}); see {folder / f'build_{simulator}.log'}") from None
-    records = folder / f"{module}.jsonl"
+    return runner
+
+
+def simulate(simulator, module, folder, environment, runner=None, name=None):
+    """Runs one cocotb module on the harness, built first unless a runner is given; returns its records."""
+    runner = runner or runner_for(simulator, folder)
+    build = folder / f"build_{simulator}"
+    module_name = name or module
+    records = folder / f"{module_name}.jsonl"
     records.unlink(missing_ok=True)
     environment = {"LOGIC_RECORDS": str(records), "PYTHONPATH": os.pathsep.join([str(BENCHES), str(ROOT)]),
                    **environment}
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=folder, seed=SEED,
-                    extra_env=environment, results_xml=str(folder / f"{module}.xml"),
-                    log_file=folder / f"{module}.log")
+                    extra_env=environment, results_xml=str(folder / f"{module_name}.xml"),
+                    log_file=folder / f"{module_name}.log")
     except (SystemExit, Exception) as error:
-        raise BenchError(f"the {simulator} run of {module} failed ({error}); see {folder / f'{module}.log'}") from None
+        raise BenchError(f"the {simulator} run of {module_name} failed ({error}); "
+                         f"see {folder / f'{module_name}.log'}") from None
     return read_records(records)
 
 
@@ -142,11 +152,15 @@ def main():
     RTL = arguments.rtl or RTL
     started = cpu_seconds()
     folder = work_folder()
-    environment = {"LOGIC_CASES": arguments.cases} if arguments.cases else {}
+    environment = {"LOGIC_CASES": arguments.cases} if arguments.cases and arguments.cases != "reset" else {}
 
-    records = simulate("verilator", "logic_cases", folder, environment)
-    if not arguments.cases:
-        records += simulate("icarus", "logic_reset", folder, {})
+    records = []
+    if arguments.cases != "reset":
+        records += simulate("verilator", "logic_cases", folder, environment)
+    if not arguments.cases or arguments.cases == "reset":
+        icarus = runner_for("icarus", folder)
+        for case in RESET_CASES:
+            records += simulate("icarus", "logic_reset", folder, {"LOGIC_RESET_CASE": case}, icarus, case)
     figures, broken = summary(records)
     print_records(records)
     for name in FIGURES:

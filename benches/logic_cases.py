@@ -385,6 +385,9 @@ async def case_reset_in_outage(bench, case):
     cleared = await bench.wait_flag("ref_lost", 0, 6e-6 + RELOCK_S, after=back)
     case.check("ref_lost cleared on return", cleared is not None, f"ref_lost still set {RELOCK_S * 1e6:g} us after")
     await bench.check_lock(case, "start", back, 30e-6, hz(fcw))
+    if os.environ.get("LOGIC_DEBUG"):
+        bench.dut._log.info(f"back {back} lock {plant.changes['lock']} gate {plant.changes['gate_en']} "
+                            f"lost {plant.changes['ref_lost']} bias {plant.changes['bias_en']}")
 
 
 async def write_and_relock(bench, case, plant, fcw, label):

@@ -7,6 +7,9 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from logic_plant import FS, REFERENCE_FS
 
 
+UNKNOWN_AS_ZERO = str.maketrans("xzuwlh-", "0000000")
+
+
 class EngineError(RuntimeError):
     pass
 
@@ -19,7 +22,7 @@ class Engine:
     an earlier plant carries an older generation and does nothing.
     """
 
-    def __init__(self, dut):
+    def __init__(self, dut, four_state=False):
         if simulator.get_precision() != -15:
             raise EngineError(f"the simulator's precision is 1e{simulator.get_precision()} s, the plant needs 1 fs")
         self.dut = dut
@@ -32,6 +35,19 @@ class Engine:
         self.written = None
         self.pending = None
         self.timed = False
+        self.four_state = four_state
+        self.unknowns = []          # (fs, sense as text) of every read with an x or z
+        self.watch_from = None      # fs from which an x or z is recorded
+
+    def read(self, now):
+        if not self.four_state:
+            return self.sense.get_signal_val_long()
+        text = self.sense.get_signal_val_binstr().lower()
+        if text.strip("01"):
+            if self.watch_from is not None and now >= self.watch_from:
+                self.unknowns.append((now, text))
+            text = text.translate(UNKNOWN_AS_ZERO)
+        return int(text, 2)
 
     def begin(self, plant):
         """Starts plant on the next reference edge, with every clock low and reset asserted."""
@@ -79,7 +95,7 @@ class Engine:
             plant = self.plant
             now = plant.next
             self.wakes += 1
-            self._write(plant.wake(now, self.sense.get_signal_val_long()))
+            self._write(plant.wake(now, self.read(now)))
             if plant.readonly:
                 self.pending = simulator.register_readonly_callback(self._settle, generation)
                 self.timed = False
@@ -94,7 +110,7 @@ class Engine:
             return
         try:
             plant = self.plant
-            plant.settle(plant.now, self.sense.get_signal_val_long())
+            plant.settle(plant.now, self.read(plant.now))
             self.pending = simulator.register_timed_callback(plant.next - plant.now, self._wake, generation)
             self.timed = True
         except Exception as error:

@@ -143,6 +143,8 @@ class EdgePlant:
         self.edge_dtc = 0
         self.edges = 0
         self.observer = None        # called with every Edge
+        self.history = None         # (fs, sense) at every change when recorded
+        self.div_rises = [] if trace else None
 
         self.dirty = True
         self.read_at = self.fall_at = self.rise_at = self.guard_at = self.mon_at = self.mon_latest = NEVER
@@ -251,6 +253,8 @@ class EdgePlant:
     def take(self, sense, since):
         """Outputs read at this wake, as they stood from the time since."""
         changed = sense ^ self.sense
+        if changed and self.history is not None:
+            self.history.append((since, sense))
         self.sense = sense
         if not changed & SLOW_MASK:
             self.dtc = sense & 0xFF
@@ -333,11 +337,11 @@ class EdgePlant:
             self.drive &= ~(1 << MON_CLK)
             self.dirty = True
 
+        self.readonly = False
         while self.actions and self.actions[0][0] <= now:
             _, _, action = self.actions.pop(0)
             action(self)
-
-        self.readonly = False
+            self.readonly = True
         on_grid = now % HALF_FS == 0
         if on_grid and now % REFERENCE_FS == 0 and self.ticking():
             self.tick(now)
@@ -345,6 +349,7 @@ class EdgePlant:
             self.predict()
         if now >= self.rise_at:
             self.div_rise(now)
+            self.readonly = True
         if on_grid and (not self.outages or self.reference_present(now)):
             if now % REFERENCE_FS == 0:
                 self.reference_rise(now)
@@ -366,7 +371,7 @@ class EdgePlant:
         return self.drive
 
     def settle(self, now, sense):
-        """The outputs read again after a reference edge, which moves band and code at once."""
+        """The outputs read again after a reference or div edge or an action, which move them at once."""
         self.take(sense, now)
         self.plan(now)
 
@@ -399,6 +404,8 @@ class EdgePlant:
         self.previous_div_theta, self.previous_div_time = self.div_theta, self.div_time
         self.div_theta += self.ratio
         self.div_time = now
+        if self.div_rises is not None:
+            self.div_rises.append(now)
         self.ratio = None
         self.read_done = self.fall_done = False
         self.drive |= 1 << DIV
@@ -460,8 +467,9 @@ class EdgePlant:
             wake = min(wake, max(self.clk_fall, next_reference - 1))
         if self.actions:
             wake = min(wake, self.actions[0][0])
-        if self.drift is not None or (self.bias_since is not None and self.bias_error > 0):
-            wake = min(wake, (now // REFERENCE_FS + 1) * REFERENCE_FS)
+        # The grid is kept without a reference too, so that no change of the outputs waits
+        # longer than a reference period to be read.
+        wake = min(wake, (now // REFERENCE_FS + 1) * REFERENCE_FS)
         self.next = max(wake, now + 1)
         return self.next
 
