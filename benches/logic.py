@@ -132,10 +132,24 @@ def print_records(records):
             print(f"note: {record['case']}: could not run: {record['error']}", file=sys.stderr)
 
 
-def coldstart_us(plant_path, bias_settle_s, folder):
-    """Reset release to the lock flag at the start-up channel, RTL around the plant at plant_path."""
-    records = simulate("verilator", "logic_cases", Path(folder),
-                       {"LOGIC_CASES": "coldstart_model", "LOGIC_PLANT": str(plant_path),
+def plant_dict(plant):
+    """A plant without its ring noise as the JSON that the cases read."""
+    return {"corner": plant.corner, "vdd": plant.vdd, "temp": plant.temp, "bands": plant.bands.tolist(),
+            "codes": plant.codes.tolist(), "frequency_hz": plant.frequency_hz.tolist(), "band_42": plant.band_42,
+            "k_dco_hz_per_lsb": plant.k_dco_hz_per_lsb, "dtc_delay_s": plant.dtc_delay_s.tolist(),
+            "latch_offset_s": plant.latch_offset_s, "latch_sense": plant.latch_sense,
+            "latch_delay_s": plant.latch_delay_s, "div_high_cycles": plant.div_high_cycles,
+            "read_cycles": plant.read_cycles}
+
+
+def coldstart_us(plant, bias_settle_s, folder):
+    """Reset release to the lock flag at 4.2 GHz, the RTL's start-up around a plant with every band."""
+    folder = Path(folder) / "coldstart"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "coldstart_plant.json"
+    path.write_text(json.dumps(plant_dict(plant), indent=1))
+    records = simulate("verilator", "logic_cases", folder,
+                       {"LOGIC_CASES": "coldstart_model", "LOGIC_PLANT": str(path),
                         "LOGIC_BIAS_SETTLE_S": repr(float(bias_settle_s))})
     record = records[0] if records else None
     if record is None or record["error"] or "coldstart_us" not in record["figures"]:

@@ -47,7 +47,8 @@ FLAG_PERIODS = 8
 MONITOR_PPM = 500
 LATCH_SIGMA = 1.0           # cycles rms of the latch input in lock at a fractional channel
 RELEASE_S = 1.0e-6          # reset release after the plant starts
-BIAS_SETTLE_S = {"tt_0v70_25c": 180e-9, "ss_0v665_105c": 287e-9, "ff_0v735_m40c": 87e-9}
+# bias settling at each corner from benches/bias_settle.py (schematic)
+BIAS_SETTLE_S = {"tt_0v70_25c": 164e-9, "ss_0v665_105c": 302e-9, "ff_0v735_m40c": 78e-9}
 KELVIN_SPAN = 1.0e9 / 4.2e9 / 145       # share of the frequency a degree, about 1 GHz over 145 C
 SUPPLY_SPAN = 0.266e9 / 4.2e9 / 0.05    # share of the frequency for a share of the supply
 

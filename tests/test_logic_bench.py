@@ -157,3 +157,11 @@ def test_committed_plants_hold_every_band(corner):
     table = logic_plant.frequency_table(plant)
     assert table.shape == (16, 256) and np.all(np.isfinite(table))
     assert table.min() < 3.6e9 and table.max() > 4.8e9
+
+
+def test_plant_dict_round_trip():
+    plant = plant_module.from_dict(plant_data(), noise=False)
+    again = plant_module.from_dict(json.loads(json.dumps(logic.plant_dict(plant))), noise=False)
+    assert np.array_equal(again.frequency_hz, plant.frequency_hz)
+    assert np.array_equal(again.dtc_delay_s, plant.dtc_delay_s)
+    assert again.latch_sense == plant.latch_sense
