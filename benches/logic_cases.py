@@ -25,7 +25,7 @@ HIGHEST_WORD = math.floor(19.2 * WORD_ONE)    # 4.8 GHz
 
 # REGISTERS
 CTRL, FCW, STATUS, MONITOR, CODE, DTC_GAIN = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
-CTRL_ENABLE, CTRL_FINE = 1 << 0, 1 << 3
+CTRL_ENABLE, CTRL_PRESET, CTRL_FINE = 1 << 0, 1 << 1, 1 << 3
 STATUS_FCW_ERROR = 1 << 3
 MONITOR_VALID = 1 << 31
 MONITOR_COUNT = (1 << 14) - 1
@@ -41,6 +41,7 @@ LOCK_CYCLES = 4.0
 QUALITY_EDGES = 256
 COLD_START_S = 10e-6
 RELOCK_S = 2e-6
+STEP_S = 2e-6              # a step of the ring to the lock flag's verdict on it
 WRITE_S = 2e-6             # a write to the lock flag's verdict on it
 GATE_S = 15e-6              # lock to the gate's opening: the gear stages and their margin
 FLAG_PERIODS = 8
@@ -444,11 +445,13 @@ async def case_frequency_step(bench, case, fine):
         case.check("fine steps in tracking", ok, "fine steps never began")
     step["factor"] = 1 + 40 * plant.plant.k_dco_hz_per_lsb / hz(fcw)
     since = plant.at(bench.engine.time_s())
-    await bench.engine.run_until(bench.engine.time_s() + 1e-6)
+    await bench.engine.run_until(bench.engine.time_s() + STEP_S)
     lost = bench.flag_time("lock", 0, since)
-    back = await bench.check_lock(case, "after the step", lost or since, 20e-6, hz(fcw))
-    if back is not None:
-        case.figures["step_recovery_us"] = (back - since) * FS * 1e6
+    back = await bench.check_lock(case, "after the step", plant.at(bench.engine.time_s()), 20e-6, hz(fcw))
+    case.figures["step_lock_fell"] = int(lost is not None)
+    relocked = bench.flag_time("lock", 1, lost) if lost is not None else None
+    if relocked is not None:
+        case.figures["step_relock_us"] = (relocked - since) * FS * 1e6
 
 
 async def case_fcw_19_2(bench, case):
@@ -561,28 +564,35 @@ async def case_lms_whole_steps(bench, case):
 
 
 async def case_stuck_latch(bench, case):
-    """The latch stuck one way for 200 us: S saturates and nothing reverses."""
+    """The latch stuck one way for 200 us: S saturates and nothing reverses.
+
+    The preset start keeps the loop running without a new search, so S can run to its end.
+    """
     plant = bench.new_plant()
     fcw = word(4.2e9) + 1111
-    await bench.start(plant, fcw)
-    found = await bench.check_lock(case, "start", plant.at(RELEASE_S), 30e-6, hz(fcw))
-    if found is None:
-        return
+    band = plant.plant.band_for(hz(fcw))
+    code = int(round(float(plant.plant.code_for(band, hz(fcw)))))
+    control = CTRL_ENABLE | CTRL_PRESET | CTRL_FINE | band << 8 | code << 16
+    await bench.start(plant, fcw, writes=[(CTRL, control)])
+    await bench.engine.run_until(RELEASE_S + 3e-6)
     plant.stuck = 1
-    values, jumps = [], []
-    preset = signed(bench.peek("core.pml_preset"), 8) * 16
+    values, codes = [], []
 
     def watch(edge):
-        value = signed(bench.peek("core.accumulator.s"), 20)
-        if values and abs(value - values[-1]) > 16 and abs(value - preset) > 48:
-            jumps.append((edge.cycle, values[-1], value))
-        values.append(value)
+        values.append(signed(bench.peek("core.accumulator.s"), 20))
+        codes.append(edge.dtc)
 
     plant.observer = watch
     await bench.engine.run_until(bench.engine.time_s() + 200e-6)
     plant.observer = None
-    case.check("S never wraps", not jumps, f"jumps {jumps[:3]}")
-    case.check("S saturates", values and values[-1] == max(values), f"S ends at {values[-1] if values else None}")
+    steps = np.diff(values)
+    case.check("S never turns back", values and np.all(steps >= 0), f"S fell by {-steps.min() if values else 0}")
+    held = values[-1000:]
+    case.figures["stuck_s_cycles"] = values[-1] / 16 if values else 0
+    case.check("S saturates", values and min(held) == max(held) == max(values) and steps[:1000].min() > 0,
+               f"S ends at {values[-1] / 16 if values else None} cycles")
+    drops = [index for index in range(1, len(codes)) if codes[index - 1] >= 200 and codes[index] <= 55]
+    case.check("DTC code never wraps", not drops, f"{len(drops)} drops from the top to the bottom")
 
 
 async def monitor_readings(bench, count):
