@@ -165,3 +165,14 @@ def test_plant_dict_round_trip():
     assert np.array_equal(again.frequency_hz, plant.frequency_hz)
     assert np.array_equal(again.dtc_delay_s, plant.dtc_delay_s)
     assert again.latch_sense == plant.latch_sense
+
+
+def test_modulator_fault_applies_and_says_so(tmp_path):
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / "modulator_late.patch"
+    assert patch.read_text().startswith("# Deliberate test bug")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, input=patch.read_bytes(), check=True)
+    patched = (tmp_path / "rtl" / "pml.sv").read_text()
+    assert "dtc_code(s_up, fine_up, m_before," in patched
