@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhifrac.toml
 CORNER ?= tt_0v70_25c
 
-.PHONY: all setup build test loop loop-top plots clean
+.PHONY: all setup build test loop loop-top logic-plants plots clean
 
 all: build
 
@@ -44,6 +44,13 @@ loop: build
 # sign-off run leaves it out.
 loop-top: build
 	$(SIGNOFF) sim $(CONFIG) loop_top
+
+# PLANTS OF THE LOGIC BENCH
+# Every band from transistor tuning runs at each corner, written over the cases in tests/cases/.
+logic-plants: build
+	for corner in tt_0v70_25c ss_0v665_105c ff_0v735_m40c; do \
+		$(SIGNOFF) sim $(CONFIG) logic_plants --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -43,16 +43,28 @@ def band_nearest_mid(codes, table, target_hz):
     return best
 
 
-def plant_data(corner):
+def tuning_grid(corner):
+    """Every band at CODES from tuning runs, as the grid fields of a plant."""
     table = [[float(tuning.frequency(corner, band, code)) for code in CODES] for band in BANDS]
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise sim.SimulationError(f"band {band}: frequency does not rise with code ({row})")
     band_42 = band_nearest_mid(CODES, table, TARGET_HZ)
+    return {"bands": list(BANDS), "codes": list(CODES), "frequency_hz": table, "band_42": band_42,
+            "k_dco_hz_per_lsb": k_dco_at(CODES, table[band_42], TARGET_HZ)}
+
+
+def every_band(corner, blocks):
+    """The model bench's plant (its block figures, without ring noise) on a grid of every band."""
+    data = {key: value for key, value in blocks.items() if key != "ring_noise"}
+    data.update(tuning_grid(corner))
+    return plant_module.from_dict(data, noise=False)
+
+
+def plant_data(corner):
+    grid = tuning_grid(corner)
     latch = model_blocks.latch(corner)
     delay = model_blocks.straight_dtc(model_blocks.dtc_ends(corner))
-    grid = {"bands": list(BANDS), "codes": list(CODES), "frequency_hz": table, "band_42": band_42,
-            "k_dco_hz_per_lsb": k_dco_at(CODES, table[band_42], TARGET_HZ)}
     data = model_blocks.assemble(corner, grid, delay, latch, model_blocks.DESIGN_DIVIDER, None)
     data.pop("ring_noise")
     plant_module.from_dict(data, noise=False)

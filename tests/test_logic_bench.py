@@ -176,3 +176,17 @@ def test_modulator_fault_applies_and_says_so(tmp_path):
     subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, input=patch.read_bytes(), check=True)
     patched = (tmp_path / "rtl" / "pml.sv").read_text()
     assert "dtc_code(s_up, fine_up, m_before," in patched
+
+
+def test_every_band_keeps_the_block_figures(monkeypatch):
+    data = plant_data(sense=-1)
+    rows = {band: row for band, row in enumerate(data["frequency_hz"])}
+    monkeypatch.setattr(logic_plants.tuning, "frequency",
+                        lambda corner, band, code: float(np.interp(code, [0, 128, 255], rows[band])))
+    blocks = dict(data, bands=[8], frequency_hz=[rows[8]], ring_noise=None)
+    plant = logic_plants.every_band(None, blocks)
+    assert plant.bands.tolist() == list(range(16))
+    assert plant.band_42 == 7           # 4.24 GHz at mid-code, the nearest to 4.2 GHz
+    assert plant.latch_sense == -1
+    assert np.array_equal(plant.dtc_delay_s, np.array(data["dtc_delay_s"]))
+    assert plant.frequency(9, 128) == pytest.approx(4.0e9 * 0.94)
