@@ -73,13 +73,13 @@ rises: the mean frequency must lie within 500 ppm of the word and the latch inpu
 | integer_4ghz | exactly 4.0 GHz for 20 µs after lock | ref_lost stays low, lock holds, decisions alternate |
 | reset_in_outage | reference still from before reset until 6 µs | ref_lost set, bias on and div running without a reference, flag clears on return, then a right lock |
 | writes_kdco_0p9, writes_kdco_1p1 | K_dco 0.9 and 1.1 times the plant's; writes near the top and bottom of the band, 450 MHz down, 400 MHz up, then a word above 4.8 GHz | lock after each write with the code inside 8 to 247, the word out of range refused and lock kept |
-| step_whole, step_fine | a step of 40 codes in the ring's frequency once the loop tracks, in whole and fine steps | a right lock after the step |
+| step_whole, step_fine | a step of 40 codes in the ring's frequency once the loop tracks, in whole and fine steps | a right lock 2 µs after the step |
 | fcw_19_2 | start at the top word, 4.8 GHz | as a cold start |
 | drift | -40 to 105 °C with the supply from +5% to -5% over 150 µs and back, 1 GHz and ±266 MHz at 4.2 GHz | at least three bands used, the gate never closes, the frequency within 5000 ppm over every 1 µs, locked at the end |
 | tracking_fractional | a fractional channel through the gear stages | lock holds, tracking reached, latch input within 1.0 cycle rms in tracking |
 | lms_high, lms_low | DTC gain start 1.4 and 0.6 times the plant's, 40 µs, a 1 µs outage, 30 µs more | estimate within 3%, the DTC code at 0 or 255 on at most 0.1% of edges |
 | lms_whole_steps | 1/2 + 2 words in whole steps for 20 µs | the estimate moves under 1% |
-| stuck_latch | pd_q stuck high for 200 µs after lock | S never wraps and ends at its largest value |
+| stuck_latch | a preset start (it runs on without a new search), then pd_q stuck high for 200 µs | S never turns back and saturates, the DTC code never drops from the top to the bottom |
 | monitor_3g6, monitor_4g8 | two windows at each end of the range | every reading within 500 ppm of the output's mean over its window |
 
 The reset test runs four cases in Icarus, each in its own simulation, so that every one starts from
@@ -91,6 +91,13 @@ power-up. From 50 ns after reset is asserted, any x or z on an output of the top
 | reset_from_one | rst_n and presetn high from time zero, then low for 0.3 µs |
 | reset_reference_still | as reset_from_one, with no reference edge until 5 µs |
 | reset_gate_order | with the gate open, rst_n falls off the reference grid, then CTRL.enable is cleared with the reference stopped: gate_en falls at once, nothing else moves with it, band and bias hold for two div edges |
+
+## Run time
+
+Each case is as short as its checks allow: a start takes about 7 µs, the gears 8 µs more, and a monitor
+window 16.4 µs. The longest cases are the drift (330 µs, 29 CPU seconds), the stuck latch (200 µs, 10 s) and
+the monitor and gain cases (3 to 7 s each). The Verilator build takes about 40 CPU seconds, the Icarus
+build and its four runs about 45. The whole bench took 3.2 CPU minutes on a loaded machine.
 
 ## Failures met
 
