@@ -354,7 +354,8 @@ async def case_outage_state(bench, case, where):
     if where == "monitor":
         readings = await monitor_readings(bench, 2)
         errors = [abs(read / truth - 1) * 1e6 for read, truth in readings]
-        case.check("valid monitor readings right", max(errors) <= MONITOR_PPM, f"{max(errors):.0f} ppm")
+        if case.check("valid monitor readings", len(readings) == 2, f"{len(readings)} of 2"):
+            case.check("valid monitor readings right", max(errors) <= MONITOR_PPM, f"{max(errors):.0f} ppm")
 
 
 async def case_integer(bench, case):
@@ -595,10 +596,13 @@ async def case_stuck_latch(bench, case):
     case.check("DTC code never wraps", not drops, f"{len(drops)} drops from the top to the bottom")
 
 
-async def monitor_readings(bench, count):
-    """Valid MONITOR readings as (Hz read, true Hz over the window read), one a window."""
+async def monitor_readings(bench, count, windows=4):
+    """Valid MONITOR readings as (Hz read, true Hz over the window read), one a window, over at most
+    windows windows beyond count."""
     readings = []
-    while len(readings) < count:
+    for _ in range(count + windows):
+        if len(readings) == count:
+            break
         await bench.engine.run_until(bench.engine.time_s() + MONITOR_CYCLES * REFERENCE_FS * FS)
         value, _ = await apb_read(bench.dut, MONITOR)
         if not value & MONITOR_VALID:
@@ -618,6 +622,8 @@ async def case_monitor(bench, case, target_hz):
     if found is None:
         return
     readings = await monitor_readings(bench, 2)
+    if not case.check("valid monitor readings", len(readings) == 2, f"{len(readings)} of 2"):
+        return
     errors = [abs(read / truth - 1) * 1e6 for read, truth in readings]
     case.figures["monitor_error_ppm"] = max(errors)
     case.check("monitor reading", max(errors) <= MONITOR_PPM, f"{max(errors):.0f} ppm")
@@ -668,7 +674,8 @@ def chosen():
     return [(name, *cases[name]) for name in names.split(",")]
 
 
-@cocotb.test()
+# A bound on the whole run, far beyond its 1.6 ms, so that no wait can hang the bench.
+@cocotb.test(timeout_time=20, timeout_unit="ms")
 async def logic_cases(dut):
     bench = Bench(dut)
     path = Path(os.environ["LOGIC_RECORDS"])

@@ -147,6 +147,17 @@ class Engine:
 
 
 # APB3
+WAIT_STATES = 16
+
+
+async def ready(dut):
+    for _ in range(WAIT_STATES):
+        if dut.pready.value:
+            return
+        await RisingEdge(dut.pclk)
+        await ReadOnly()
+    raise EngineError(f"pready stayed low for {WAIT_STATES} pclk cycles")
+
 
 async def apb_write(dut, address, data):
     await RisingEdge(dut.pclk)
@@ -158,9 +169,7 @@ async def apb_write(dut, address, data):
     await RisingEdge(dut.pclk)
     dut.penable.value = 1
     await ReadOnly()
-    while not dut.pready.value:
-        await RisingEdge(dut.pclk)
-        await ReadOnly()
+    await ready(dut)
     error = int(dut.pslverr.value)
     await RisingEdge(dut.pclk)
     dut.psel.value = 0
@@ -177,9 +186,7 @@ async def apb_read(dut, address):
     await RisingEdge(dut.pclk)
     dut.penable.value = 1
     await ReadOnly()
-    while not dut.pready.value:
-        await RisingEdge(dut.pclk)
-        await ReadOnly()
+    await ready(dut)
     data, error = int(dut.prdata.value), int(dut.pslverr.value)
     await RisingEdge(dut.pclk)
     dut.psel.value = 0

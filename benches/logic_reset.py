@@ -185,7 +185,7 @@ CASES = {
 }
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=1, timeout_unit="ms")
 async def logic_reset(dut):
     name = os.environ["LOGIC_RESET_CASE"]
     bench = ResetBench(dut)
