@@ -9,14 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
     "rhifrac_logic", "regs", "sequencer", "band_search", "lock_detect", "lor_detect", "monitor",
-    "reset_sync", "synchronizer", "gray_counter", "gray_to_binary", "serial_divider", "serial_multiplier")]
-# The bench model of the core's ports stands in for rtl/loop_logic.sv until the core takes the
-# sequencer's controls.
-CORE = ROOT / "tests" / "rtl" / "loop_logic_model.sv"
+    "reset_sync", "synchronizer", "gray_counter", "gray_to_binary", "serial_divider", "serial_multiplier",
+    "loop_logic", "mash111", "pml", "pi_filter")]
 SMOKE = ROOT / "tests" / "rtl" / "rhifrac_logic_smoke.sv"
 ARITHMETIC = ROOT / "tests" / "rtl" / "arithmetic_check.sv"
 
-REFERENCE_NS = 4.0
 FCW_RESET = 8808038
 BIAS, SEARCH, LOAD, ACQUIRE, GEARS, LOCKED, WRITE, CLOSING, FAIL, PRESET = range(10)
 
@@ -40,18 +37,33 @@ def run(command, timeout):
 
 # LINT AND SYNTHESIS
 def test_lint_clean():
-    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rhifrac_logic", *map(str, [CORE, *RTL])], 60)
+    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "rhifrac_logic", *map(str, RTL)], 60)
+
+
+def synthesis_script(sources, top):
+    # read_slang turns a latch written in always_comb into a loop through a multiplexer, which
+    # only check -assert catches, so the script asks for both. The core is a black box here,
+    # because its DTC products take most of a minute in ABC.
+    return (f"read_slang --blackboxed-module loop_logic {' '.join(map(str, sources))} --top {top}; "
+            f"synth -top {top}; check -assert; select -assert-none t:$dlatch t:$_DLATCH*; stat")
 
 
 def test_synthesis_without_latches():
-    script = (f"read_slang --blackboxed-module loop_logic {' '.join(map(str, [CORE, *RTL]))} --top rhifrac_logic; "
-              "synth -top rhifrac_logic; select -assert-none t:$dlatch t:$_DLATCH*; stat")
-    log = run([tool("yosys"), "-p", script], 120)
+    log = run([tool("yosys"), "-p", synthesis_script(RTL, "rhifrac_logic")], 120)
     cells = re.findall(r"^\s+(\d+) cells$", log, re.MULTILINE)
     if not cells:
         pytest.fail("no cell count in the Yosys log")
     print(f"rhifrac_logic without the core: {cells[-1]} cells")
+    assert "Latch inferred" not in log
     assert int(cells[-1]) > 1000
+
+
+def test_latch_check_rejects_a_latch():
+    result = subprocess.run([tool("yosys"), "-p", synthesis_script([ROOT / "tests" / "cases" / "comb_latch.sv"],
+                                                                 "comb_latch")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "Found 1 problems in 'check -assert'" in result.stdout + result.stderr
 
 
 # SERIAL ARITHMETIC
@@ -71,7 +83,7 @@ def test_serial_divider_and_multiplier(tmp_path):
 @pytest.fixture(scope="module")
 def smoke(tmp_path_factory):
     binary = tmp_path_factory.mktemp("smoke") / "smoke.vvp"
-    run([tool("iverilog"), "-g2012", "-o", str(binary), str(SMOKE), str(CORE), *map(str, RTL)], 60)
+    run([tool("iverilog"), "-g2012", "-o", str(binary), str(SMOKE), *map(str, RTL)], 60)
 
     def simulate(*arguments):
         return Events(run([tool("vvp"), "-n", str(binary), *arguments], 60))
@@ -94,6 +106,10 @@ class Events:
             self.lines.append((name, values))
         if not any(name == "done" or name == "never_locked" or name.startswith("fcw") for name, _ in self.lines):
             pytest.fail(f"the smoke run did not finish:\n{text[-2000:]}")
+        unknown = [int(values[key]) for name, values in self.lines for key in ("unknown", "unknown_samples")
+                   if key in values]
+        if not unknown or any(unknown):
+            pytest.fail(f"unknown outputs after reset: {unknown}")
 
     def all(self, name):
         return [values for key, values in self.lines if key == name]
@@ -176,6 +192,7 @@ def test_calibration_that_cannot_succeed(smoke):
     status = int(final["status"], 16)
     assert status & 0b111 == 0b100
     assert (status >> 8) & 0xF == FAIL
+    assert events.one("monitor_gated")["valid"] == "0"
 
 
 def test_disable_without_reference(smoke):
@@ -187,6 +204,16 @@ def test_disable_without_reference(smoke):
     # four div cycles of the free-running ring at ratio 17 or so
     assert 5 < held < 40
     assert int(bias_off["code"]) > 0
+    assert int(events.one("after_bias_off")["code"]) == 0
+
+
+def test_reset_in_lock(smoke):
+    events = smoke("+scenario=9")
+    reset = events.number("reset", "at_ns")
+    assert events.all("gate_off")[-1]["at_ns"] == events.one("reset")["at_ns"]
+    bias_off = events.one("bias_off")
+    assert 5 < float(bias_off["at_ns"]) - reset < 40
+    assert int(bias_off["code"]) > 0 and bias_off["band"] == "8"
     assert int(events.one("after_bias_off")["code"]) == 0
 
 
