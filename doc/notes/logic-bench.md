@@ -92,12 +92,34 @@ power-up. From 50 ns after reset is asserted, any x or z on an output of the top
 | reset_reference_still | as reset_from_one, with no reference edge until 5 µs |
 | reset_gate_order | with the gate open, rst_n falls off the reference grid, then CTRL.enable is cleared with the reference stopped: gate_en falls at once, nothing else moves with it, band and bias hold for two div edges |
 
+## Results
+
+From the whole bench at commit 87109a0 (RTL on the plants above, which come from schematic runs). Every
+check passed.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 0 | 0 |
+| unknown_outputs | 0 | 0 |
+| lor_flag_periods | 5.06 | 8 |
+| relock_us | 0.70 | 2 (stretch 1) |
+| monitor_error_ppm | 157 (4.8 GHz), 117 (3.6 GHz) | 500 |
+| coldstart_us | 6.99 to 7.12 over the 15 channels and the start at 4.8 GHz | |
+
+Other figures of that run: the latch input in tracking at the fractional channel 0.116 cycle rms, the
+DTC gain estimate 0.01% and 0.17% off after starts 40% high and 40% low, seven bands used through the
+drift with at most 1620 ppm over any 1 µs, a relock 0.86 µs after the step in whole steps (in fine steps
+lock held), and S held at 32767 cycles with the latch stuck. The planted fault (the DTC code taking the
+M of the edge before) gave 114 failed checks in the same bench, among them a latch input of 4.6 cycles
+rms at the fractional channel.
+
 ## Run time
 
 Each case is as short as its checks allow: a start takes about 7 µs, the gears 8 µs more, and a monitor
 window 16.4 µs. The longest cases are the drift (330 µs, 29 CPU seconds), the stuck latch (200 µs, 10 s) and
 the monitor and gain cases (3 to 7 s each). The Verilator build takes about 40 CPU seconds, the Icarus
-build and its four runs about 45. The whole bench took 3.2 CPU minutes on a loaded machine.
+build and its four runs about 45. The whole bench took 3.2 CPU minutes on a loaded machine, and 2.3 with
+the planted fault, whose cases stop at their time-outs.
 
 ## Failures met
 
