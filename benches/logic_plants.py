@@ -43,21 +43,24 @@ def band_nearest_mid(codes, table, target_hz):
     return best
 
 
-def tuning_grid(corner):
-    """Every band at CODES from tuning runs, as the grid fields of a plant."""
-    table = [[float(tuning.frequency(corner, band, code)) for code in CODES] for band in BANDS]
+def tuning_grid(corner, codes=CODES):
+    """Every band at the codes given from tuning runs, as the grid fields of a plant."""
+    table = [[float(tuning.frequency(corner, band, code)) for code in codes] for band in BANDS]
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise sim.SimulationError(f"band {band}: frequency does not rise with code ({row})")
-    band_42 = band_nearest_mid(CODES, table, TARGET_HZ)
-    return {"bands": list(BANDS), "codes": list(CODES), "frequency_hz": table, "band_42": band_42,
-            "k_dco_hz_per_lsb": k_dco_at(CODES, table[band_42], TARGET_HZ)}
+    band_42 = band_nearest_mid(codes, table, TARGET_HZ)
+    return {"bands": list(BANDS), "codes": list(codes), "frequency_hz": table, "band_42": band_42,
+            "k_dco_hz_per_lsb": k_dco_at(codes, table[band_42], TARGET_HZ)}
 
 
-def every_band(corner, blocks):
-    """The model bench's plant (its block figures, without ring noise) on a grid of every band."""
+def every_band(corner, blocks, codes=CODES):
+    """The model bench's plant (its block figures, without ring noise) on a grid of every band.
+
+    Two codes a band (16 runs fewer) give a straight line through each band.
+    """
     data = {key: value for key, value in blocks.items() if key != "ring_noise"}
-    data.update(tuning_grid(corner))
+    data.update(tuning_grid(corner, codes))
     return plant_module.from_dict(data, noise=False)
 
 
