@@ -24,7 +24,7 @@ LOWEST_WORD = math.ceil(14.4 * WORD_ONE)      # 3.6 GHz
 HIGHEST_WORD = math.floor(19.2 * WORD_ONE)    # 4.8 GHz
 
 # REGISTERS
-CTRL, FCW, STATUS, MONITOR, CODE, DTC_GAIN = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, FCW, STATUS, MONITOR, DTC_GAIN = 0x00, 0x04, 0x08, 0x0C, 0x14
 CTRL_ENABLE, CTRL_PRESET, CTRL_FINE = 1 << 0, 1 << 1, 1 << 3
 STATUS_FCW_ERROR = 1 << 3
 MONITOR_VALID = 1 << 31
@@ -43,7 +43,7 @@ COLD_START_S = 10e-6
 RELOCK_S = 2e-6
 STEP_S = 2e-6              # a step of the ring to the lock flag's verdict on it
 WRITE_S = 2e-6             # a write to the lock flag's verdict on it
-GATE_S = 15e-6              # lock to the gate's opening: the gear stages and their margin
+GATE_S = 15e-6             # lock to the gate's opening: the gear stages and their margin
 FLAG_PERIODS = 8
 MONITOR_PPM = 500
 LATCH_SIGMA = 1.0           # cycles rms of the latch input in lock at a fractional channel
@@ -388,9 +388,6 @@ async def case_reset_in_outage(bench, case):
     cleared = await bench.wait_flag("ref_lost", 0, 6e-6 + RELOCK_S, after=back)
     case.check("ref_lost cleared on return", cleared is not None, f"ref_lost still set {RELOCK_S * 1e6:g} us after")
     await bench.check_lock(case, "start", back, 30e-6, hz(fcw))
-    if os.environ.get("LOGIC_DEBUG"):
-        bench.dut._log.info(f"back {back} lock {plant.changes['lock']} gate {plant.changes['gate_en']} "
-                            f"lost {plant.changes['ref_lost']} bias {plant.changes['bias_en']}")
 
 
 async def write_and_relock(bench, case, plant, fcw, label):
