@@ -48,6 +48,8 @@ FLAG_PERIODS = 8
 MONITOR_PPM = 500
 LATCH_SIGMA = 1.0           # cycles rms of the latch input in lock at a fractional channel
 RELEASE_S = 1.0e-6          # reset release after the plant starts
+COLDSTART_SPREAD = 5
+COLDSTART_CHANNELS = 5 + COLDSTART_SPREAD
 # bias settling at each corner from benches/bias_settle.py (schematic)
 BIAS_SETTLE_S = {"tt_0v70_25c": 164e-9, "ss_0v665_105c": 302e-9, "ff_0v735_m40c": 78e-9}
 KELVIN_SPAN = 1.0e9 / 4.2e9 / 145       # share of the frequency a degree, about 1 GHz over 145 C
@@ -217,14 +219,16 @@ async def coldstart(bench, case, corner, fcw, release_s=RELEASE_S):
 
 
 def coldstart_channels(corner):
-    """Channels across two adjacent bands: outside, inside and at both ends of their overlap."""
+    """Channels across two adjacent bands: outside, inside and at both ends of their overlap, and an
+    even spread over both bands."""
     plant = logic_plant.EdgePlant(plant_case(corner))
     fast, slow = band_pair(plant)
     low, high = plant.table[fast, 0], plant.table[slow, 255]
     step = plant.table[slow, 128] - plant.table[fast, 128]
     points = [low + 0.25 * step, low + 0.02 * (high - low), (low + high) / 2, high - 0.02 * (high - low),
               high - 0.25 * step]
-    return [word(point) for point in points]
+    points += list(np.linspace(plant.table[slow, 16], plant.table[fast, 239], COLDSTART_SPREAD))
+    return sorted(word(point) for point in points)
 
 
 async def case_coldstart(bench, case, corner, index):
@@ -631,7 +635,7 @@ async def case_monitor(bench, case, target_hz):
 def case_list():
     cases = {}
     for corner in CORNERS:
-        for index in range(5):
+        for index in range(COLDSTART_CHANNELS):
             cases[f"coldstart_{corner}_{index}"] = (case_coldstart, (corner, index))
     cases.update({
         "coldstart_model": (case_coldstart_model, ()),

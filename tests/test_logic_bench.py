@@ -102,12 +102,13 @@ def test_true_gain_of_the_dtc():
 
 def test_coldstart_channels_straddle_the_overlap():
     channels = logic_cases.coldstart_channels("tt_0v70_25c")
-    assert len(channels) == 5 and channels == sorted(channels)
+    assert len(channels) == logic_cases.COLDSTART_CHANNELS and channels == sorted(channels)
     plant = logic_plant.EdgePlant(logic_cases.plant_case("tt_0v70_25c"))
     fast, slow = logic_cases.band_pair(plant)
     low, high = plant.table[fast, 0], plant.table[slow, 255]
-    frequencies = [logic_cases.hz(fcw) for fcw in channels]
-    assert frequencies[0] < low < frequencies[1] < frequencies[3] < high < frequencies[4]
+    frequencies = np.array([logic_cases.hz(fcw) for fcw in channels])
+    assert np.count_nonzero(frequencies < low) >= 2 and np.count_nonzero(frequencies > high) >= 2
+    assert np.count_nonzero((frequencies > low) & (frequencies < high)) >= 3
 
 
 # RESET TEST

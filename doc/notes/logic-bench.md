@@ -65,7 +65,7 @@ rises: the mean frequency must lie within 500 ppm of the word and the latch inpu
 
 | Case | What it does | Checks |
 |---|---|---|
-| coldstart_CORNER_N | five channels around the overlap of the two bands that reach 4.2 GHz, at each corner, release at a random phase of the grid | lock within 10 µs, its frequency and phase, output on within 15 µs of lock, no cal_fail, divider words in range |
+| coldstart_CORNER_N | ten channels at each corner over the two bands that reach 4.2 GHz: outside, inside and at both ends of their overlap, and five spread from code 16 of the slower band to code 239 of the faster; release at a random phase of the grid | lock within 10 µs, its frequency and phase, output on within 15 µs of lock, no cal_fail, divider words in range |
 | cal_fail | tt plant run 40% slow, target 4.6 GHz | cal_fail within 60 µs, no lock, gate never open |
 | outage_10us | 10 µs outage in lock | flag within 8 periods, code frozen, lock falls, relock within 2 µs with frequency and phase right |
 | outage_search_stepN | 3 µs outage at cycle 30 of each search window (binary steps 0 to 3, bracket, gain) | the start completes to a right lock |
@@ -104,7 +104,7 @@ check passed.
 | lor_flag_periods | 5.06 | 8 |
 | relock_us | 0.70 | 2 (stretch 1) |
 | monitor_error_ppm | 157 (4.8 GHz), 117 (3.6 GHz) | 500 |
-| coldstart_us | 6.99 to 7.12 over the 15 channels and the start at 4.8 GHz | |
+| coldstart_us | 6.99 to 7.12 over 15 channels and the start at 4.8 GHz | |
 
 Other figures of that run: the latch input in tracking at the fractional channel 0.116 cycle rms, the
 DTC gain estimate 0.01% and 0.17% off after starts 40% high and 40% low, seven bands used through the
@@ -117,7 +117,7 @@ rms at the fractional channel.
 
 Each case is as short as its checks allow: a start takes about 7 µs, the gears 8 µs more, and a monitor
 window 16.4 µs. The longest cases are the drift (330 µs, 29 CPU seconds), the stuck latch (200 µs, 10 s) and
-the monitor and gain cases (3 to 7 s each). The Verilator build takes about 40 CPU seconds, the Icarus
+the monitor and gain cases (3 to 7 s each). A cold start takes about 0.8 s, and the 30 cold starts 40 s. The Verilator build takes about 40 CPU seconds, the Icarus
 build and its four runs about 45. The whole bench took 3.2 CPU minutes on a loaded machine, and 2.3 with
 the planted fault, whose cases stop at their time-outs.
 
