@@ -94,8 +94,8 @@ power-up. From 50 ns after reset is asserted, any x or z on an output of the top
 
 ## Results
 
-From the whole bench at commit 87109a0 (RTL on the plants above, which come from schematic runs). Every
-check passed.
+From the whole bench at commit c54d830 (RTL on the plants above, which come from schematic runs), 2.7
+CPU minutes. Every check passed.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -104,14 +104,14 @@ check passed.
 | lor_flag_periods | 5.06 | 8 |
 | relock_us | 0.70 | 2 (stretch 1) |
 | monitor_error_ppm | 157 (4.8 GHz), 117 (3.6 GHz) | 500 |
-| coldstart_us | 6.99 to 7.12 over 15 channels and the start at 4.8 GHz | |
+| coldstart_us | 6.99 to 7.12 over the 30 channels and the start at 4.8 GHz | |
 
 Other figures of that run: the latch input in tracking at the fractional channel 0.116 cycle rms, the
 DTC gain estimate 0.01% and 0.17% off after starts 40% high and 40% low, seven bands used through the
 drift with at most 1620 ppm over any 1 µs, a relock 0.86 µs after the step in whole steps (in fine steps
 lock held), and S held at 32767 cycles with the latch stuck. The planted fault (the DTC code taking the
-M of the edge before) gave 114 failed checks in the same bench, among them a latch input of 4.6 cycles
-rms at the fractional channel.
+M of the edge before) gave 114 failed checks in the bench at commit 87109a0, among them a latch input of
+4.6 cycles rms at the fractional channel.
 
 ## Run time
 
