@@ -394,8 +394,12 @@ async def case_reset_in_outage(bench, case):
     await bench.check_lock(case, "start", back, 30e-6, hz(fcw))
 
 
-async def write_and_relock(bench, case, plant, fcw, label):
-    """A write, then the lock flag judged once the write has had WRITE_S to act."""
+async def write_and_relock(bench, case, plant, fcw, label, in_band=False):
+    """A write, then the lock flag judged once the write has had WRITE_S to act.
+
+    An in-band write must leave the output on.
+    """
+    written = plant.at(bench.engine.time_s())
     error = await apb_write(bench.dut, FCW, fcw)
     case.check(f"{label}: write taken", not error, "pslverr")
     await bench.engine.run_until(bench.engine.time_s() + WRITE_S)
@@ -404,22 +408,34 @@ async def write_and_relock(bench, case, plant, fcw, label):
     if found is not None:
         code = plant.code
         case.check(f"{label}: code inside the DAC", 8 <= code <= 247, f"code {code}")
+    if in_band:
+        case.check(f"{label}: output kept on", bench.flag_time("gate_en", 0, written) is None, "gate_en fell")
     return found
 
 
 async def case_writes(bench, case, scale):
-    """Writes near either end of a band with the plant's K_dco off by scale, both ways, and out of range."""
+    """Writes with the plant's K_dco off by scale: inside the band both ways, near either end of it, far
+    both ways, and out of range."""
     plant = bench.new_plant(k_dco_scale=scale)
-    table = plant.table
-    fast, slow = band_pair(plant)
-    start = channel(plant, fast, 200)
+    fast, _ = band_pair(plant)
+    start = channel(plant, fast, 128)
     await bench.start(plant, start)
-    if await bench.check_lock(case, "start", plant.at(RELEASE_S), 30e-6, hz(start)) is None:
+    found = await bench.check_lock(case, "start", plant.at(RELEASE_S), 30e-6, hz(start))
+    if found is None:
         return
-    steps = [("near the top", channel(plant, fast, 236)), ("near the bottom", channel(plant, fast, 20)),
-             ("far down", word(float(table[fast, 128]) - 450e6)), ("far up", word(float(table[fast, 128]) + 400e6))]
-    for label, fcw in steps:
-        if await write_and_relock(bench, case, plant, fcw, label) is None:
+    opened = await bench.wait_flag("gate_en", 1, plant.seconds(found) + GATE_S, after=found)
+    if not case.check("output on", opened is not None, "gate_en never rose"):
+        return
+    band, code = plant.band, plant.code
+    middle = float(plant.table[band, 128])
+    steps = [("in band up", channel(plant, band, code + 50), True),
+             ("in band down", channel(plant, band, code - 50), True),
+             ("near the top", channel(plant, band, 236), False), ("near the bottom", channel(plant, band, 20), False),
+             ("far down", word(middle - 450e6), False), ("far up", word(middle + 400e6), False)]
+    for label, fcw, in_band in steps:
+        if in_band:
+            await bench.wait_flag("gate_en", 1, bench.engine.time_s() + GATE_S, after=plant.now)
+        if await write_and_relock(bench, case, plant, fcw, label, in_band) is None:
             return
     kept = plant.at(bench.engine.time_s())
     error = await apb_write(bench.dut, FCW, int(5.0e9 / REFERENCE_HZ * WORD_ONE))

@@ -72,7 +72,7 @@ rises: the mean frequency must lie within 500 ppm of the word and the latch inpu
 | outage_acquisition, outage_tracking, outage_monitor | 3 µs outage in acquisition, in the tracking gear, and inside a monitor window | flag, frozen code, relock; every valid monitor reading right |
 | integer_4ghz | exactly 4.0 GHz for 20 µs after lock | ref_lost stays low, lock holds, decisions alternate |
 | reset_in_outage | reference still from before reset until 6 µs | ref_lost set, bias on and div running without a reference, flag clears on return, then a right lock |
-| writes_kdco_0p9, writes_kdco_1p1 | K_dco 0.9 and 1.1 times the plant's; writes near the top and bottom of the band, 450 MHz down, 400 MHz up, then a word above 4.8 GHz | lock after each write with the code inside 8 to 247, the word out of range refused and lock kept |
+| writes_kdco_0p9, writes_kdco_1p1 | K_dco 0.9 and 1.1 times the plant's; writes 50 codes up and down inside the band, then near its top and bottom (codes 236 and 20), 450 MHz down, 400 MHz up, and a word above 4.8 GHz | lock after each write with the code inside 8 to 247, the output kept on through the writes inside the band, the word out of range refused and lock kept |
 | step_whole, step_fine | a step of 40 codes in the ring's frequency once the loop tracks, in whole and fine steps | a right lock 2 µs after the step |
 | fcw_19_2 | start at the top word, 4.8 GHz | as a cold start |
 | drift | -40 to 105 °C with the supply from +5% to -5% over 150 µs and back, 1 GHz and ±266 MHz at 4.2 GHz | at least three bands used, the gate never closes, the frequency within 5000 ppm over every 1 µs, locked at the end |
