@@ -58,7 +58,7 @@ def frequency_table(plant, k_dco_scale=1.0):
 class Edge:
     """One ref_clk edge as the latch met it."""
     time: int                  # fs
-    cycle: int                 # reference edge count since the bench began
+    cycle: int                 # reference edges since the plant began
     latch_input: float         # oscillator cycles from the nearest div edge, positive when div is early
     decision: int
     dtc: int
@@ -95,7 +95,6 @@ class EdgePlant:
         # reference
         self.outages = []           # (first fs without edges, first fs with edges again)
         self.planned = []           # the same in seconds after the start
-        self.reference_on = True
 
         # drive
         self.drive = 0
@@ -160,9 +159,6 @@ class EdgePlant:
         if self.rate <= 0:
             return NEVER
         return self.anchor + max(0, math.ceil((theta - self.theta) / self.rate))
-
-    def frequency(self):
-        return self.rate / FS
 
     def retune(self, time):
         """Phase carried to time, and the frequency from then on."""

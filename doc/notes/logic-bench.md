@@ -94,7 +94,7 @@ power-up. From 50 ns after reset is asserted, any x or z on an output of the top
 
 ## Results
 
-From the whole bench at commit c54d830 (RTL on the plants above, which come from schematic runs), 2.7
+From the whole bench at commit f6483c3 (RTL on the plants above, which come from schematic runs), 2.5
 CPU minutes. Every check passed.
 
 | Figure | Value | Limit |
@@ -118,8 +118,8 @@ M of the edge before) gave 114 failed checks in the bench at commit 87109a0, amo
 Each case is as short as its checks allow: a start takes about 7 µs, the gears 8 µs more, and a monitor
 window 16.4 µs. The longest cases are the drift (330 µs, 29 CPU seconds), the stuck latch (200 µs, 10 s) and
 the monitor and gain cases (3 to 7 s each). A cold start takes about 0.8 s, and the 30 cold starts 40 s. The Verilator build takes about 40 CPU seconds, the Icarus
-build and its four runs about 45. The whole bench took 3.2 CPU minutes on a loaded machine, and 2.3 with
-the planted fault, whose cases stop at their time-outs.
+build and its four runs about 45. The whole bench took 2.5 to 3.2 CPU minutes as the machine's load varied,
+and 2.3 with the planted fault, whose cases stop at their time-outs.
 
 ## Failures met
 
