@@ -34,8 +34,8 @@ def block_runs(corner, clock):
     """The plant without its ring noise, and the lock check made before the long runs."""
     latch = model_blocks.latch(corner)
     grid = model_blocks.tuning_grid(corner)
-    channels = [loop.output_frequency_hz(word) for _, _, word in spur.channels()]
-    model_blocks.reach(corner, grid, channels + [loop.output_frequency_hz(sweeps.CHANNEL_42)])
+    channels = [float(loop.output_frequency_hz(channel.fcw)) for channel in spur.channels()]
+    reach(corner, grid, channels + [float(loop.output_frequency_hz(sweeps.CHANNEL_42))])
     ends = model_blocks.dtc_ends(corner)
     clock.lap("blocks")
 
@@ -63,6 +63,40 @@ def block_runs(corner, clock):
     lock = sweeps.lock_check(plant)
     clock.lap("lock")
     return plant, lock, blocks
+
+
+def reached(grid, frequency_hz):
+    """Whether a band of the grid reaches a frequency with its code clear of the DAC's ends."""
+    margin = model_blocks.EDGE_MARGIN
+    for row in grid["frequency_hz"]:
+        code = float(plant_module.code_for(grid["codes"], row, frequency_hz))
+        if margin <= code <= 255 - margin:
+            return True
+    return False
+
+
+def reach(corner, grid, frequencies_hz):
+    """Bands added outward from the band of 4.2 GHz until a band reaches every channel.
+
+    A higher band runs slower, as in the tuning grid's neighbours. With one band measured that
+    is only tried, so a first neighbour on the wrong side leaves the other side to try next.
+    """
+    for frequency in sorted(frequencies_hz):
+        tried = set()
+        while not reached(grid, frequency):
+            middle = {band: float(np.interp(128, grid["codes"], row)) for band, row in zip(grid["bands"], grid["frequency_hz"])}
+            slowest, fastest = min(middle, key=middle.get), max(middle, key=middle.get)
+            slower = frequency < middle[slowest]
+            edge = slowest if slower else fastest
+            step = 1 if slowest == fastest or slowest > fastest else -1
+            step = step if slower else -step
+            candidates = [band for band in (edge + step, edge - step) if 0 <= band <= 15
+                          and band not in grid["bands"] and band not in tried]
+            if not candidates or (len(grid["bands"]) > 1 and candidates[0] != edge + step):
+                raise sim.SimulationError(f"no band reaches {frequency / 1e9:.4f} GHz with its code "
+                                          f"{model_blocks.EDGE_MARGIN} or more from the DAC's ends")
+            tried.add(candidates[0])
+            model_blocks.add_band(corner, grid, candidates[0])
 
 
 def with_ring_noise(corner, blocks):
@@ -115,19 +149,24 @@ def draw(path, choice, floor, plant):
 # BENCH
 
 STEPS = ("whole", "fine")
+GEARS = {"acquisition": 0, "tracking": sweeps.TRACKING_GEAR}
 TRACKING_STEP = "fine" if settings_module.FINE_STEPS else "whole"
 
 
+def gear_number(lane):
+    return GEARS[lane.gear]
+
+
 def unlocked(corner, plant, lock, clock):
-    """Figures of a loop that does not lock, from its lock run alone."""
+    """A loop that does not lock ends the bench with its lock figures and no jitter or spurs."""
     print(f"lock_span_cycles = {lock.span_cycles:.2f}")
-    print(f"jitter_ps = {lock.jitter_ps:.3f}")
     print(f"cpu_minutes = {clock.total / 60:.2f}")
-    note(f"the loop does not lock ({lock.error_ppm:.1f} ppm, span {lock.span_cycles:.2f} cycles, {lock.slips} slips "
-         f"in {sweeps.LOCK_CYCLES // 2} cycles, latch sense {plant.latch_sense:+d}), so the DTC sweep, the ring "
-         "noise, the jitter and the spur sweep were not run; jitter_ps is the rms output phase of the lock run")
     summary = {"corner": corner.name, "lock": lock.__dict__, "cpu_s": clock.parts}
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+    raise sim.SimulationError(
+        f"the loop does not lock ({lock.error_ppm:.1f} ppm, span {lock.span_cycles:.2f} cycles, {lock.slips} slips "
+        f"in {sweeps.LOCK_CYCLES // 2} cycles, latch sense {plant.latch_sense:+d}), so the DTC sweep, the ring "
+        "noise, the jitter and the spur sweep were not run")
 
 
 def main():
@@ -180,14 +219,14 @@ def main():
     # SPURS
     lanes = sweeps.spur_sweep(plant, tracking, steps=STEPS)
     clock.lap("spurs")
-    worst = {step: sweeps.worst_spur(lanes, step) for step in STEPS}
     for step in STEPS:
         note(f"spur sweep, {step} steps in the tracking gear of {tracking_hz[step] / 1e3:.1f} kHz ({tracking[step]})")
     for lane in lanes:
-        line = max(lane.lines, key=lambda found: found.dbc)
-        note(f"spur {lane.gear:11s} {lane.step:5s} {lane.base:7s} +{lane.offset_words:4d} words (fcw {lane.fcw}): "
-             f"{line.dbc:7.2f} dBc at {line.frequency_hz / 1e3:9.2f} kHz (k = {line.harmonic}), "
-             f"floor {line.floor_dbc:7.2f} dBc, {lane.slips} slips")
+        line, off = lane.worst_line, lane.off_grid
+        note(f"spur {lane.gear:11s} {lane.step:5s} {lane.channel.name:22s} (fcw {lane.fcw}): "
+             f"line {line.dbc:7.2f} dBc at {line.frequency_hz / 1e3:9.2f} kHz (k = {line.harmonic}, floor "
+             f"{line.floor_dbc:7.2f}), off the grid {off.dbc:7.2f} dBc at {off.frequency_hz / 1e3:9.2f} kHz "
+             f"(floor {off.floor_dbc:7.2f}), {lane.slips} slips")
     for name, seconds in clock.parts.items():
         note(f"cpu {name}: {seconds / 60:.2f} min")
 
@@ -195,8 +234,8 @@ def main():
         "corner": corner.name, "lock": lock.__dict__, "tracking_step": TRACKING_STEP,
         "quantizer": {step: dict(floors[step].quantizer.__dict__, fine_share=floors[step].fine_share,
                                  slips=floors[step].slips) for step in STEPS},
-        "spurs": [{"base": lane.base, "offset_words": lane.offset_words, "fcw": lane.fcw, "gear": lane.gear,
-                   "step": lane.step, "slips": lane.slips, "lines": [line.__dict__ for line in lane.lines]}
+        "spurs": [dict(lane.channel.__dict__, gear=lane.gear, step=lane.step, slips=lane.slips,
+                       lines=[line.__dict__ for line in lane.lines], off_grid=lane.off_grid.__dict__)
                   for lane in lanes],
         "tracking": {step: {"words": tracking[step], "bandwidth_hz": tracking_hz[step]} for step in STEPS},
         "cpu_s": clock.parts,
@@ -208,7 +247,13 @@ def main():
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
 
     floor = floors[TRACKING_STEP]
-    worst_lane, worst_line = worst[TRACKING_STEP]
+    worst_lane, worst_line = sweeps.worst_spur(lanes, TRACKING_STEP)
+    off_lane, off_grid = sweeps.worst_off_grid(lanes, TRACKING_STEP)
+    judged = sweeps.judged_lanes(lanes, TRACKING_STEP)
+    note(f"worst line {worst_line.dbc:.2f} dBc at {worst_line.frequency_hz / 1e3:.2f} kHz on {worst_lane.channel.name} "
+         f"in the {worst_lane.gear} gear, {worst_lane.step} steps")
+    note(f"worst off-grid bin {off_grid.dbc:.2f} dBc at {off_grid.frequency_hz / 1e3:.2f} kHz on {off_lane.channel.name} "
+         f"in the {off_lane.gear} gear, {off_lane.step} steps")
     if missing is None:
         choice = chosen[TRACKING_STEP]
         print(f"jitter_ps = {choice.figures['total']:.3f}")
@@ -224,13 +269,20 @@ def main():
     print(f"pml_gain = {floor.pml_gain:.4f}")
     print(f"latch_sigma_cycles = {floor.quantizer.sigma:.4f}")
     print(f"fine_share = {floors['fine'].fine_share:.4f}")
-    print(f"spur_dbc = {worst_line.dbc:.2f}")
+    print(f"spur_dbc = {sweeps.spur_dbc(lanes, TRACKING_STEP):.2f}")
+    print(f"spur_line_dbc = {worst_line.dbc:.2f}")
     print(f"spur_floor_dbc = {worst_line.floor_dbc:.2f}")
     print(f"worst_channel_fcw = {worst_lane.fcw}")
     print(f"worst_line_khz = {worst_line.frequency_hz / 1e3:.3f}")
-    print(f"worst_gear = {sweeps.TRACKING_GEAR if worst_lane.gear == 'tracking' else 0}")
+    print(f"worst_gear = {gear_number(worst_lane)}")
+    print(f"spur_off_grid_dbc = {off_grid.dbc:.2f}")
+    print(f"off_grid_floor_dbc = {off_grid.floor_dbc:.2f}")
+    print(f"off_grid_channel_fcw = {off_lane.fcw}")
+    print(f"off_grid_khz = {off_grid.frequency_hz / 1e3:.3f}")
+    print(f"off_grid_gear = {gear_number(off_lane)}")
     for step in STEPS:
-        print(f"spur_{step}_steps_dbc = {worst[step][1].dbc:.2f}")
+        print(f"spur_{step}_steps_dbc = {sweeps.spur_dbc(lanes, step):.2f}")
+    print(f"spur_highest_floor_dbc = {max(line.floor_dbc for lane in judged for line in lane.lines):.2f}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
     for name, seconds in clock.parts.items():
         print(f"cpu_{name.replace(' ', '_')}_minutes = {seconds / 60:.2f}")

@@ -43,15 +43,20 @@ def bench_on(monkeypatch, tmp_path):
     return run
 
 
-def test_swapped_latch_reports_a_failing_jitter_without_the_long_runs(bench_on, capsys):
-    bench_on(eight_bit(plant_module.load(CASE)).replace(latch_sense=-1))
+@pytest.mark.parametrize("fault", [{"latch_sense": -1}, {"div_high_cycles": 2.0}])
+def test_a_loop_that_cannot_lock_prints_no_jitter_and_fails(bench_on, capsys, fault):
+    with pytest.raises(bench.sim.SimulationError, match="does not lock"):
+        bench_on(eight_bit(plant_module.load(CASE)).replace(**fault))
     output = capsys.readouterr()
     found = figures(output.out)
-    assert found["lock_slips"] > 500
-    assert found["jitter_ps"] > 5
-    assert "cpu_minutes" in found
-    assert "not run" in output.err
-    assert "spur_dbc" not in found
+    assert "lock_error_ppm" in found and "cpu_minutes" in found
+    assert not any(name.startswith(("jitter", "spur")) for name in found)
+
+
+def test_swapped_latch_shows_its_slips(bench_on, capsys):
+    with pytest.raises(bench.sim.SimulationError):
+        bench_on(eight_bit(plant_module.load(CASE)).replace(latch_sense=-1))
+    assert figures(capsys.readouterr().out)["lock_slips"] > 500
 
 
 def test_a_locked_loop_goes_on_to_the_long_runs(bench_on):

@@ -96,6 +96,73 @@ def test_worst_picks_the_highest_in_either_order():
         spur.worst({"a": []})
 
 
+# CHANNELS
+
+def test_sweep_covers_both_sides_of_every_base_across_the_range():
+    found = spur.channels()
+    assert len(found) == len(spur.BASES) * len(spur.OFFSET_WORDS) * 2
+    assert {1, 2, 5, 10, 21, 4194} <= set(spur.OFFSET_WORDS)
+    for base in spur.BASES:
+        offsets = [channel.offset_words for channel in found if channel.base == base]
+        assert sorted(offsets) == sorted([offset for offset in spur.OFFSET_WORDS] + [-offset for offset in spur.OFFSET_WORDS])
+    assert {channel.integer for channel in found} == set(range(14, 20))
+    frequency = np.array([channel.fcw for channel in found]) * 250e6 / 2**19
+    assert frequency.min() >= 3.6e9 and frequency.max() <= 4.8e9
+    assert len({channel.fcw for channel in found}) == len(found)
+
+
+def test_channel_words():
+    assert spur.channel_word("1/2", 2, 16) == (16 << 19) + (1 << 18) + 2
+    assert spur.channel_word("integer", -1, 15) == (15 << 19) - 1
+    assert spur.channel_word("1/3", 21) == (16 << 19) + 174763 + 21
+
+
+# OFF THE LINE GRID
+
+HALF_TWO = spur.channel_word("1/2", 2, 16)
+
+
+def test_tone_off_the_grid_is_caught_at_its_level():
+    # At 1/2 + 2 words the even lines sit every 4 bins of 2^19 cycles, so bin 2 (953.7 Hz) is
+    # off the grid.
+    cycles = 2**19
+    bins = dict(spur.line_bins(HALF_TWO, cycles))
+    assert bins[2] == 4 and 2 not in bins.values()
+    noise = np.random.default_rng(6).normal(0, 1e-4, cycles)
+    record = line(cycles, 2, 0.0632) + line(cycles, 4, 0.02) + noise       # -30 and -40 dBc
+    lines, off = spur.measure(record, HALF_TWO)
+    assert off.bin == 2
+    assert off.frequency_hz == pytest.approx(953.67, abs=0.01)
+    assert off.dbc == pytest.approx(-30, abs=0.3)
+    assert off.floor_dbc < -70
+    assert {found.harmonic: found for found in lines}[2].dbc == pytest.approx(-40, abs=0.3)
+
+    _, doubled = spur.measure(line(cycles, 2, 2 * 0.0632) + noise, HALF_TWO)
+    assert doubled.dbc == pytest.approx(-24, abs=0.3)
+
+
+def test_skirt_inside_the_exclusion_is_left_out():
+    # One word is 2 bins of 2^20 cycles: a strong tone at bin 1 (238 Hz) is the carrier's own,
+    # and a weak one at one word and one further out are found.
+    cycles = 2**20
+    assert spur.carrier_bins(cycles) == 2
+    skirt = line(cycles, 1, 0.632)                                           # -10 dBc
+    _, off = spur.measure(skirt + line(cycles, 1001, 0.002), HALF_TWO)       # -60 dBc
+    assert off.bin == 1001
+    assert off.dbc == pytest.approx(-60, abs=0.3)
+    _, edge = spur.measure(skirt + line(cycles, 2, 0.002), HALF_TWO)
+    assert edge.bin == 2
+
+
+def test_tone_between_bins_reads_at_most_4_db_low():
+    cycles = 2**19
+    index = np.arange(cycles)
+    record = 0.02 / (2 * np.pi) * np.cos(2 * np.pi * 1001.5 * index / cycles)
+    _, off = spur.measure(record, HALF_TWO)
+    assert off.bin in (1001, 1002)
+    assert -40 - 3.95 < off.dbc < -40
+
+
 def test_garbled_record():
     record = np.zeros(4096)
     record[7] = np.nan

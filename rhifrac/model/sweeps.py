@@ -32,7 +32,7 @@ class Lock:
     span_cycles: float
     slips: int
     code: float
-    jitter_ps: float             # rms output phase against the ideal over the judged half
+    phase_rms_ps: float          # output phase against the ideal over the judged half, a noiseless run
 
 
 def lock_check(plant, logic_class=None):
@@ -53,7 +53,7 @@ def lock_check(plant, logic_class=None):
     rms = float(np.sqrt(np.mean((late - late.mean()) ** 2)))
     return Lock(locked=locked, error_ppm=float(error), span_cycles=span, slips=slips,
                 code=float(record["code"][LOCK_CYCLES // 2:, 0].mean()),
-                jitter_ps=rms / loop.output_frequency_hz(CHANNEL_42) * 1e12)
+                phase_rms_ps=rms / loop.output_frequency_hz(CHANNEL_42) * 1e12)
 
 
 # QUANTIZER FLOOR
@@ -146,45 +146,76 @@ def best(choices, bandwidth_range=BANDWIDTH_RANGE):
 
 @dataclasses.dataclass(frozen=True)
 class SpurLane:
-    base: str
-    offset_words: int
-    fcw: int
+    channel: spur.Channel
     gear: str
     step: str
     lines: list
+    off_grid: spur.OffGrid
     slips: int
+
+    @property
+    def fcw(self):
+        return self.channel.fcw
+
+    @property
+    def worst_line(self):
+        return max(self.lines, key=lambda line: line.dbc)
+
+    @property
+    def dbc(self):
+        """The worse of the lane's highest line and its off-grid bin."""
+        return max(self.worst_line.dbc, self.off_grid.dbc)
 
 
 def spur_sweep(plant, tracking, logic_class=None, cycles=spur.RUN_CYCLES, settle=SPUR_SETTLE, channels=None,
-               steps=("whole",)):
+               steps=("whole",), acquisition=True):
     """Every channel of the sweep in the acquisition gear and in the tracking gear of each step size.
 
     tracking holds the tracking gear's words, or words by step size.
     """
     logic_class = logic_class or _logic_class()
     channels = spur.channels() if channels is None else channels
-    by_step = tracking if set(tracking) <= {"whole", "fine"} else {step: tracking for step in steps}
-    gears = [("acquisition", "whole")] + [("tracking", step) for step in steps]
-    lanes = [(base, offset, word, gear, step) for gear, step in gears for base, offset, word in channels]
-    fcw = np.array([lane[2] for lane in lanes], dtype=np.int64)
+    by_step = tracking if set(tracking) <= {"whole", "fine"} else {step: tracking for step in ("whole", "fine")}
+    gears = [("acquisition", "whole")] * acquisition + [("tracking", step) for step in steps]
+    lanes = [(channel, gear, step) for gear, step in gears for channel in channels]
+    fcw = np.array([channel.fcw for channel, _, _ in lanes], dtype=np.int64)
     values = settings_module.loop_settings(plant, fcw, hold_acquisition=False)
     for name in settings_module.TRACKING_KEYS:
-        values[name] = np.array([by_step[lane[4]][name] if lane[4] in by_step else by_step[steps[0]][name]
-                                 for lane in lanes], dtype=np.int64)
-    values["hold_acq"] = np.array([lane[3] == "acquisition" for lane in lanes], dtype=np.int64)
-    values["fine_steps"] = np.array([lane[4] == "fine" for lane in lanes], dtype=np.int64)
+        values[name] = np.array([(by_step[step] if step in by_step else next(iter(by_step.values())))[name]
+                                 for _, _, step in lanes], dtype=np.int64)
+    values["hold_acq"] = np.array([gear == "acquisition" for _, gear, _ in lanes], dtype=np.int64)
+    values["fine_steps"] = np.array([step == "fine" for _, _, step in lanes], dtype=np.int64)
     record = loop.simulate(plant, logic_class(values, len(lanes)), fcw, settle + cycles, record=("phase",),
                            record_from=settle, dtype=np.float32)
     results = []
-    for index, (base, offset, word, gear, step) in enumerate(lanes):
-        lines = spur.measure_lines(record["phase"][:, index].astype(float), word)
-        results.append(SpurLane(base=base, offset_words=offset, fcw=int(word), gear=gear, step=step, lines=lines,
+    for index, (channel, gear, step) in enumerate(lanes):
+        lines, off_grid = spur.measure(record["phase"][:, index].astype(float), channel.fcw)
+        results.append(SpurLane(channel=channel, gear=gear, step=step, lines=lines, off_grid=off_grid,
                                 slips=int(record.slips[index])))
     return results
 
 
-def worst_spur(lanes, step=None):
-    """Worst line over the acquisition lanes and the tracking lanes of one step size (all when None)."""
+def judged_lanes(lanes, step=None):
+    """The acquisition lanes and the tracking lanes of one step size (all when None)."""
     kept = [lane for lane in lanes if step is None or lane.gear == "acquisition" or lane.step == step]
+    if not kept:
+        raise ValueError(f"no lanes in the acquisition gear or in {step} steps")
+    return kept
+
+
+def worst_spur(lanes, step=None):
+    """Worst line over the judged lanes, as (lane, line)."""
+    kept = judged_lanes(lanes, step)
     found = spur.worst({index: lane.lines for index, lane in enumerate(kept)})
     return kept[found[0]], found[1]
+
+
+def worst_off_grid(lanes, step=None):
+    """Highest off-grid bin over the judged lanes, as (lane, bin)."""
+    lane = max(judged_lanes(lanes, step), key=lambda lane: lane.off_grid.dbc)
+    return lane, lane.off_grid
+
+
+def spur_dbc(lanes, step=None):
+    """The spur figure, the worse of the highest line and the highest off-grid bin."""
+    return max(worst_spur(lanes, step)[1].dbc, worst_off_grid(lanes, step)[1].dbc)
