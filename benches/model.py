@@ -282,8 +282,12 @@ def main():
     print(f"off_grid_gear = {gear_number(off_lane)}")
     for step in STEPS:
         print(f"spur_{step}_steps_dbc = {sweeps.spur_dbc(lanes, step):.2f}")
+    print(f"spur_acquisition_dbc = {sweeps.gear_dbc(lanes, 'acquisition'):.2f}")
+    for step in STEPS:
+        print(f"spur_tracking_{step}_steps_dbc = {sweeps.gear_dbc(lanes, 'tracking', step):.2f}")
     print(f"spur_highest_floor_dbc = {max(line.floor_dbc for lane in judged for line in lane.lines):.2f}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
+    print(f"spur_cycles = {spur.RUN_CYCLES}")
     for name, seconds in clock.parts.items():
         print(f"cpu_{name.replace(' ', '_')}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {clock.total / 60:.2f}")

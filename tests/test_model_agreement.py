@@ -1,62 +1,53 @@
 import numpy as np
 import pytest
 
-from rhifrac.model import agreement, loop, settings as settings_module
+from rhifrac.model import agreement, settings as settings_module
 
 FCW = round(16.8 * 2**19)
-SLOW_STAGES = 2               # the PI held at the gains of the second gear stage
-STEP_CODES = 16
-STARTS = np.array([-0.5, -0.4, -0.3, -0.2, 0.2, 0.3, 0.4, 0.5])   # first latch input, cycles
 
 
 @pytest.fixture(scope="module")
 def step_settings(plant):
-    values = settings_module.loop_settings(plant, np.array([FCW]), hold_acquisition=True, code_offset=STEP_CODES)
-    values["kp_shift"] = values["kp_shift"] + SLOW_STAGES * int(values["kp_stage_shift"])
-    values["ki_shift"] = values["ki_shift"] + SLOW_STAGES * int(values["ki_stage_shift"])
+    values = settings_module.loop_settings(plant, np.array([FCW]), hold_acquisition=True,
+                                           code_offset=agreement.STEP_CODES)
+    values["kp_shift"] = values["kp_shift"] + agreement.SLOW_STAGES * int(values["kp_stage_shift"])
+    values["ki_shift"] = values["ki_shift"] + agreement.SLOW_STAGES * int(values["ki_stage_shift"])
     return {name: np.asarray(value).reshape(-1)[0] for name, value in values.items()}
-
-
-def scaled_gain(plant, factor):
-    """The plant with K_dco scaled about the channel's own code."""
-    code = float(plant.code_for(plant.band_42, loop.output_frequency_hz(FCW)))
-    centre = plant.frequency(plant.band_42, code)
-    return plant.replace(frequency_hz=centre + factor * (plant.frequency_hz - centre),
-                         k_dco_hz_per_lsb=plant.k_dco_hz_per_lsb * factor)
-
-
-def scores(truth, model, settings, cycles):
-    """The model's error against single runs of the truth, one a start."""
-    found = []
-    for start in STARTS:
-        phi, integrator = agreement.ensemble(truth, settings, FCW, cycles, start, runs=2, seed=101, start_spread=0)
-        reference = {"phi": phi[:, 0], "integrator": integrator[:, 0]}
-        found.append(agreement.model_error_pct(model, settings, reference, start).model_error_pct)
-    return np.array(found)
 
 
 # THE METRIC
 
-def test_known_relative_error():
-    cycles = np.arange(30, dtype=float)
-    members = np.tile(cycles[:, None], (1, 4))
-    assert agreement.relative_error_pct(1.2 * cycles, members) == pytest.approx(100 * 0.2 / 1.2)
-    assert agreement.relative_error_pct(cycles, members) == pytest.approx(0)
+def test_known_slope():
+    cycles = np.arange(40, dtype=float)
+    assert agreement.slope(0.2 * cycles + 3.0) == pytest.approx(0.2)
+    staircase = np.floor(0.25 * cycles)
+    assert agreement.slope(staircase) == pytest.approx(0.25, abs=0.01)
+    assert agreement.slope(-0.4 * cycles) == pytest.approx(-0.4)
 
 
-def test_spread_is_taken_out():
-    rng = np.random.default_rng(2)
-    trend = np.arange(40, dtype=float)
-    members = trend[:, None] + rng.normal(0, 3, (40, 400))
-    reference = trend + rng.normal(0, 3, 40)
-    assert agreement.relative_error_pct(reference, members) < 3
-    assert agreement.relative_error_pct(reference + 0.3 * trend, members) > 20
+def test_known_error_in_both_orders():
+    cycles = np.arange(32, dtype=float)
+    reference, model = 0.2 * cycles, 0.26 * cycles
+    assert agreement.error_pct(model, reference) == pytest.approx(30)
+    assert agreement.error_pct(reference, model) == pytest.approx(100 * (1 - 0.2 / 0.26))
+    assert agreement.error_pct(2 * reference, reference) == pytest.approx(100)
 
 
-def test_too_few_cycles(plant, step_settings):
-    short = {"phi": np.zeros(23), "integrator": np.zeros(23)}
+def test_an_offset_leaves_the_slope():
+    cycles = np.arange(32, dtype=float)
+    assert agreement.error_pct(0.2 * cycles + 0.05, 0.2 * cycles) == pytest.approx(0, abs=1e-9)
+
+
+def test_a_ramp_of_the_wrong_sign_scores_over_100():
+    cycles = np.arange(32, dtype=float)
+    assert agreement.error_pct(-0.2 * cycles, 0.2 * cycles) == pytest.approx(200)
+
+
+@pytest.mark.parametrize("reference", [np.arange(31) * 0.2, np.zeros(32), np.full(32, np.nan),
+                                       np.arange(32) * 0.02])
+def test_short_still_or_garbled_reference_fails(reference):
     with pytest.raises(ValueError):
-        agreement.model_error_pct(plant, step_settings, short, 0.3)
+        agreement.error_pct(np.arange(reference.size) * 0.2, reference)
 
 
 def test_cycle_log(tmp_path):
@@ -76,31 +67,93 @@ def test_cycle_log(tmp_path):
         agreement.read_cycle_log(path)
 
 
-# SELF-TESTS OF THE MODEL
+# THE MODEL FROM THE SAME START
 
-# Listed misses: on the repaired logic a 30% low K_dco scores 17.2% over 48 cycles, and a
-# 0.05-cycle latch offset 5.3% over 24 cycles. Both stay in as expected failures.
-LOW_GAIN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a 30% low K_dco scores 17.2% over 48 cycles")
-
-
-@pytest.mark.parametrize("factor", [1.3, pytest.param(0.7, marks=LOW_GAIN_MISS)])
-def test_kdco_error_scores_over_20_pct_in_48_cycles(plant, step_settings, factor):
-    found = scores(plant, scaled_gain(plant, factor), step_settings, 48)
-    assert np.median(found) > 20
-
-
-def test_latch_offset_scores_under_5_pct_in_48_cycles(plant, step_settings):
-    offset = plant.replace(latch_offset_s=0.05 / loop.output_frequency_hz(FCW))
-    assert scores(plant, offset, step_settings, 48).max() < 5
+def test_the_model_run_reproduces_its_own_start(plant, step_settings):
+    phi, _ = agreement.phi_after_load(plant, step_settings, FCW, agreement.LEAST_CYCLES, 0.3)
+    found = agreement.model_error_pct(plant, step_settings, {"phi": phi[:, 0]}, 0.3)
+    assert found.model_error_pct == 0
+    assert found.cycles == agreement.LEAST_CYCLES
+    # phi ramps at about K_dco times the step over f_ref
+    expected = plant.k_dco_hz_per_lsb * agreement.STEP_CODES / 250e6
+    assert found.slope_transistors == pytest.approx(expected, rel=0.3)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a 0.05-cycle latch offset scores 5.3% over 24 cycles")
-def test_latch_offset_scores_under_5_pct_in_24_cycles(plant, step_settings):
-    offset = plant.replace(latch_offset_s=0.05 / loop.output_frequency_hz(FCW))
-    assert scores(plant, offset, step_settings, 24).max() < 5
+def test_a_gain_error_moves_the_figure(plant, step_settings):
+    phi, _ = agreement.phi_after_load(plant, step_settings, FCW, 48, 0.3)
+    wrong = agreement.scaled_gain(plant, step_settings, 1.3)
+    assert agreement.model_error_pct(wrong, step_settings, {"phi": phi[:, 0]}, 0.3).model_error_pct > 10
 
 
-@pytest.mark.parametrize("factor", [1.3, 0.7])
-def test_kdco_error_scores_over_20_pct_in_24_cycles(plant, step_settings, factor):
-    found = scores(plant, scaled_gain(plant, factor), step_settings, 24)
-    assert np.median(found) > 20
+def test_too_few_cycles(plant, step_settings):
+    with pytest.raises(ValueError):
+        agreement.model_error_pct(plant, step_settings, {"phi": np.arange(31) * 0.2}, 0.3)
+
+
+def test_transistor_run_covers_the_window():
+    assert agreement.transistor_cycles(8) == pytest.approx(8 + agreement.LEAST_CYCLES + 0.6)
+
+
+# SELF-TESTS OF THE METRIC
+# The shares and the starts that miss are printed with the test run.
+
+@pytest.fixture(scope="module")
+def self_test(plant, step_settings):
+    return agreement.self_test(plant, step_settings)
+
+
+def test_print_the_shares(self_test, capsys):
+    found = self_test
+    lines = [f"agreement self-test, {len(found.starts)} starts, {agreement.STEP_CODES}-code step, "
+             f"{found.cycles} cycles (model against model, test plant):"]
+    for case in found.scores:
+        misses = ", ".join(f"({start:+.3f}, {seed:#x})" for start, seed in found.misses(case)) or "none"
+        lines.append(f"  {case}: share {found.share(case):.3f}, median {np.median(found.scores[case]):.1f}%, "
+                     f"range {found.scores[case].min():.1f} to {found.scores[case].max():.1f}%, misses {misses}")
+    with capsys.disabled():
+        print("\n" + "\n".join(lines))
+
+
+def test_self_test_covers_64_starts(self_test):
+    assert len(self_test.starts) >= 64
+    assert len(set(self_test.starts)) == len(self_test.starts)
+
+
+# Listed misses, measured on the test plant: one decision more or fewer moves phi by a cycle,
+# which a 32-cycle window cannot always tell from a 30% gain error.
+MISSES = {
+    "kdco_high": "a 30% high K_dco scores over 20% at 62 of 64 starts (share 0.969)",
+    "kdco_low": "a 30% low K_dco scores over 20% at 62 of 64 starts (share 0.969)",
+    "offset": "a 0.05-cycle latch offset scores under 5% at 59 of 64 starts (share 0.922)",
+}
+
+
+@pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {why}"))
+                                  for case, why in MISSES.items()])
+def test_every_start_is_told_right(self_test, case):
+    assert self_test.share(case) == 1, f"misses at {self_test.misses(case)}"
+
+
+# LOOP BENCH
+
+def test_loop_bench_figures_on_a_log_of_the_model_itself(plant, step_settings):
+    import functools
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop as bench_loop
+
+    phi, first = agreement.phi_after_load(plant, step_settings, FCW, agreement.LEAST_CYCLES, 0.25)
+    logged = functools.partial(bench_loop.LoggedFrom, first=int(first[0]))
+    figures, found, tests = agreement.loop_bench_figures(plant, step_settings, {"phi": phi[:, 0]}, 0.25, logged)
+    assert figures["model_error_pct"] == 0
+    assert figures["agreement_cycles"] == agreement.LEAST_CYCLES
+    assert figures["model_phi_slope"] == figures["transistor_phi_slope"] == found.slope_model
+    assert {"selftest_kdco_high_share", "selftest_kdco_low_share", "selftest_offset_share"} <= set(figures)
+    assert 0 <= figures["selftest_offset_share"] <= 1
+    assert len(tests.starts) >= 64
+
+    # the same log one fall late is another trajectory
+    late = functools.partial(bench_loop.LoggedFrom, first=int(first[0]) + 1)
+    shifted = agreement.loop_bench_figures(plant, step_settings, {"phi": phi[:, 0]}, 0.25, late)[0]
+    assert shifted["model_error_pct"] > 0

@@ -121,5 +121,8 @@ def test_spur_figure_takes_the_worse_of_line_and_off_grid_bin_in_either_order():
     other = lane("tracking", "whole", quiet, spur.OffGrid(bin=2, frequency_hz=953.7, dbc=0.0, floor_dbc=-60.0))
     assert sweeps.spur_dbc([steady, other], "fine") == -30.0
     assert sweeps.spur_dbc([steady, other], "whole") == 0.0
+    assert sweeps.gear_dbc([tone, steady, other], "acquisition") == -20.0
+    assert sweeps.gear_dbc([other, steady, tone], "tracking") == 0.0
+    assert sweeps.gear_dbc([other, steady, tone], "tracking", "fine") == -30.0
     with pytest.raises(ValueError):
         sweeps.spur_dbc([other], "fine")

@@ -8,7 +8,7 @@ FRACTION_BITS = 19
 WORD_HZ = REFERENCE_HZ / 2**FRACTION_BITS
 HARMONICS = 24
 NEIGHBOURS = 256         # bins each side of a line for its floor
-RUN_CYCLES = 2**19           # every line of a 19-bit fraction falls on a bin
+RUN_CYCLES = 2**20           # every line of a 19-bit fraction falls on a bin
 LOWEST_HZ, HIGHEST_HZ = 3.6e9, 4.8e9
 
 # CHANNELS

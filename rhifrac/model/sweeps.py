@@ -219,3 +219,11 @@ def worst_off_grid(lanes, step=None):
 def spur_dbc(lanes, step=None):
     """The spur figure, the worse of the highest line and the highest off-grid bin."""
     return max(worst_spur(lanes, step)[1].dbc, worst_off_grid(lanes, step)[1].dbc)
+
+
+def gear_dbc(lanes, gear, step=None):
+    """The spur figure of one gear's lanes, of one step size when given."""
+    kept = [lane for lane in lanes if lane.gear == gear and (step is None or lane.step == step)]
+    if not kept:
+        raise ValueError(f"no lanes in the {gear} gear" + (f" in {step} steps" if step else ""))
+    return max(lane.dbc for lane in kept)
