@@ -45,7 +45,7 @@ FIRST_EDGE = 2e-9
 # TRANSISTOR RUN
 STEP_CODES = 16
 SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
-LEAD_CYCLES = 8                       # the load comes on the eighth fall, and 25 cycles are logged
+LEAD_CYCLES = 11                      # a load on rising edge 10 leaves 25 cycles logged
 TRANSISTOR_STEPS = (1.5e-12, 1e-12)    # longest step of the top, and of its retry after a step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
@@ -216,8 +216,9 @@ def reference_buffer_deck(corner, codes):
         "Rref_bottom vref vss {20k*rscale}",
         "Cref vref vss {50f*cscale}",
         "xlatch ref_clk div vref pd_q pd_qb vdd vss latch",
-        "* logic inputs on ref_direct and pd_q, estimated as in the loop's logic",
+        "* logic inputs on ref_direct, ref_clk and pd_q, estimated as in the loop's logic",
         "Clogic ref_direct vss 2f",
+        "Cclock ref_clk vss 1f",
         "Cflop pd_q vss 0.5f",
         *(f"Cw_{node} {node} vss {{0.15f*wire}}" for node in ("ref_clk", "ref_direct", "vref", "pd_q", "pd_qb")),
         OPTIONS,
@@ -312,7 +313,7 @@ def settling_run(corner, name, settings, fit, buffer, divider):
         "Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
         logic_model(corner, settings, f"{name}_cycles.log"),
-        f"xlogic rst_n ref_direct pd_q {LOGIC_PORTS} vdd vss loop_logic_bridges high={{vdd}}",
+        f"xlogic rst_n ref_direct ref_clk pd_q {LOGIC_PORTS} vdd vss loop_logic_bridges high={{vdd}}",
         table_source("Bdtc", "delay", "dtc", buffer["codes"], np.asarray(buffer["delays_s"]) * 1e12),
         f"xref delay ref_clk ref_direct vdd vss refbuf_stand_in first={FIRST_EDGE:g} "
         f"direct={buffer['direct_s']:.6g} fall={buffer['fall_s']:.6g} high={buffer['direct_high_s']:.6g}",
@@ -369,7 +370,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
         "Cload_n clk_outn vss 50f",
         reference(reference_delay),
         logic_model(corner, settings, f"{name}_cycles.log"),
-        f"xlogic rst_n ref_direct pd_q {LOGIC_PORTS} vdd vss loop_logic",
+        f"xlogic rst_n ref_direct ref_clk pd_q {LOGIC_PORTS} vdd vss loop_logic",
         TOP,
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
@@ -501,9 +502,10 @@ def scaled(fit, ratio, target_hz):
 # MODEL FROM THE SAME START
 
 class LoggedFrom:
-    """The logic's mirror, shown running from the fall at which the run's cycle log starts.
+    """The logic's mirror, shown running from the fall that loaded S in the run.
 
-    The model's ensemble starts its rows at the first fall on which its logic reports running.
+    The model's ensemble starts its rows at the fall after the first on which its logic reports
+    running, as the run's cycle log starts at the rising edge after the load.
     The mirror loads only once decisions alternate, so each lane would start its rows at its own
     load. Rows are compared edge by edge with the log instead.
     """
@@ -528,19 +530,19 @@ class LoggedFrom:
 def model_plant(corner, fit, table, latch, divider, codes_in_use):
     """The model's plant from the fits at this corner, and its data for plant.json.
 
-    The plant reader refuses DTC delays past half a reference period, which the 8-bit DTC
-    passes in its top codes. The model's time step needs that only for the codes in use, so
-    those are checked here, the reader checks every other field on a table scaled into its
-    range, and the plant then takes the measured table.
+    The model's time step refuses a code in use whose pd_q leaves the DTC less than its
+    precharge, and the plant reader any table that runs past a reference period, which the
+    8-bit DTC's top codes may. Codes in use are checked here, the reader checks every other
+    field on a table scaled into a period, and the plant then takes the measured table.
     """
-    half = REFERENCE_PERIOD / 2
-    if np.max(table[codes_in_use]) >= half:
-        raise plant_module.PlantError(f"codes in use reach a DTC delay of {np.max(table[codes_in_use]) * 1e12:.0f} ps, "
-                                      "past half a reference period")
     grid = {"bands": [fit["band"]], "codes": fit["codes"], "frequency_hz": [[float(value) for value in fit["frequency_hz"]]],
             "band_42": fit["band"], "k_dco_hz_per_lsb": float(fit["kdco"])}
     data = model_blocks.assemble(corner, grid, table, latch, divider, None)
-    inside = np.asarray(table) * min(1.0, 0.99 * half / table[-1])
+    latest = plant_module.latest_delay_s(data["latch_delay_s"])
+    if np.max(table[codes_in_use]) > latest:
+        raise plant_module.PlantError(f"codes in use reach a DTC delay of {np.max(table[codes_in_use]) * 1e12:.0f} ps, "
+                                      f"past the {latest * 1e12:.0f} ps that leave the DTC its precharge")
+    inside = np.asarray(table) * min(1.0, 0.99 * REFERENCE_PERIOD / table[-1])
     plant = plant_module.from_dict(dict(data, dtc_delay_s=inside.tolist()), dtc_codes=2**DTC_BITS, noise=False)
     return plant.replace(dtc_delay_s=np.asarray(table, dtype=float)), data
 
@@ -617,9 +619,10 @@ def main():
     # TRANSISTORS
     # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
     # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
-    # cycles, so the decisions first alternate some edges on. The model loads on the eighth fall
-    # from a divided edge 0.25 to 1.25 cycles ahead of ref_clk, and on the tenth from one at it.
-    # The run needs nothing from the settling runs, so it goes on beside them.
+    # cycles, so the decisions first alternate some edges on. In the model on the unit tests'
+    # plant, S loads on rising edge 10 from a divided edge 0 to 0.9 cycles ahead of ref_clk, and
+    # on edge 3 from one 1 to 1.5 cycles ahead. The run needs nothing from the settling runs, so
+    # it goes on beside them.
     locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
     ibias = fits.ibias
     if locked["preset_code"] != fits.probe_settings["preset_code"]:
@@ -656,11 +659,14 @@ def main():
         raise sim.SimulationError(f"transistors.sp: {log['code'].size} cycles after the load, "
                                   f"fewer than {agreement.LEAST_CYCLES}")
 
-    # The code holds its preset until the load, and the step's correction follows it.
-    oscillator, pads, lead = checks["oscillator"], checks["pads"], checks["falls"].size - log["code"].size
-    if lead < 1:
+    # The code holds its preset until the load, and the step's correction follows it. The log
+    # starts at the rising edge after the load's, with the decision that the load's own edge
+    # took, and the run holds one fall for every rising edge.
+    oscillator, pads = checks["oscillator"], checks["pads"]
+    load = checks["falls"].size - log["code"].size - 1
+    if load < 1:
         raise sim.SimulationError(f"transistors.sp: {log['code'].size} logged cycles for {checks['falls'].size} edges")
-    early = oscillator[(oscillator > pads[0]) & (oscillator < checks["falls"][lead - 1])]
+    early = oscillator[(oscillator > pads[0]) & (oscillator < checks["falls"][load])]
     late = oscillator[(oscillator > pads[-1 - CORRECTION_PERIODS]) & (oscillator < pads[-1])]
     correction = correction_ok(log["code"], locked["preset_code"], step, measure.frequency_by_slope(early),
                                measure.frequency_by_slope(late))
@@ -671,7 +677,7 @@ def main():
                     "transistor_decisions": checks["decisions"], "transistor_extra_ref_clk_edges": checks["extra_edges"],
                     "transistor_correction_ok": correction,
                     "transistor_dtc_codes": checks["dtc_codes"], "transistor_codes": log["code"],
-                    "transistor_load_edge": lead - 1, "start_input_cycles": start_input})
+                    "transistor_load_edge": load, "start_input_cycles": start_input})
     write_summary(corner, summary)
     print(f"transistor_count_errors = {checks['count_errors']}")
     print(f"transistor_decision_errors = {checks['decision_errors']}")
@@ -679,7 +685,7 @@ def main():
     print(f"transistor_extra_ref_clk_edges = {checks['extra_edges']}")
     print(f"transistor_correction_ok = {correction}")
     print(f"transistor_cycles = {log['code'].size}")
-    print(f"transistor_load_edge = {lead - 1}")
+    print(f"transistor_load_edge = {load}")
     print(f"transistor_start_input_cycles = {start_input:.3f}")
     print(f"transistor_dtc_min = {checks['dtc_codes'].min()}")
     print(f"transistor_dtc_max = {checks['dtc_codes'].max()}")
@@ -693,7 +699,7 @@ def main():
         plant, plant_data = model_plant(corner, fit, table, fits.latch, divider, checks["dtc_codes"])
         (corner.folder / "plant.json").write_text(json.dumps(plant_data, indent=1))
         found = agreement.model_error_pct(plant, locked, {"phi": log["phi"], "integrator": log["integrator"]},
-                                          start_input, logic_class=functools.partial(LoggedFrom, first=lead))
+                                          start_input, logic_class=functools.partial(LoggedFrom, first=load))
         model_failure = None
     except (ValueError, RuntimeError) as error:
         found, model_failure = None, f"{type(error).__name__}: {error}"

@@ -9,7 +9,7 @@ FCW = round(16.8 * 2**19)
 @pytest.fixture(scope="module")
 def step_settings(plant):
     values = settings_module.loop_settings(plant, np.array([FCW]), hold_acquisition=True,
-                                           code_offset=agreement.STEP_CODES)
+                                           code_offset=agreement.step_codes(plant.k_dco_hz_per_lsb))
     values["kp_shift"] = values["kp_shift"] + agreement.SLOW_STAGES * int(values["kp_stage_shift"])
     values["ki_shift"] = values["ki_shift"] + agreement.SLOW_STAGES * int(values["ki_stage_shift"])
     return {name: np.asarray(value).reshape(-1)[0] for name, value in values.items()}
@@ -75,7 +75,7 @@ def test_the_model_run_reproduces_its_own_start(plant, step_settings):
     assert found.model_error_pct == 0
     assert found.cycles == agreement.LEAST_CYCLES
     # phi ramps at about K_dco times the step over f_ref
-    expected = plant.k_dco_hz_per_lsb * agreement.STEP_CODES / 250e6
+    expected = plant.k_dco_hz_per_lsb * agreement.step_codes(plant.k_dco_hz_per_lsb) / 250e6
     assert found.slope_transistors == pytest.approx(expected, rel=0.3)
 
 
@@ -90,6 +90,15 @@ def test_too_few_cycles(plant, step_settings):
         agreement.model_error_pct(plant, step_settings, {"phi": np.arange(31) * 0.2}, 0.3)
 
 
+def test_step_is_sized_for_the_ramp():
+    assert agreement.step_codes(2.485e6) == 30
+    assert agreement.step_codes(2.9e6) == 26
+    assert agreement.step_codes(1.97e6) == 32
+    assert agreement.step_codes(5e6) == 16
+    with pytest.raises(ValueError):
+        agreement.step_codes(0.0)
+
+
 def test_transistor_run_covers_the_window():
     assert agreement.transistor_cycles(8) == pytest.approx(8 + agreement.LEAST_CYCLES + 0.6)
 
@@ -102,9 +111,10 @@ def self_test(plant, step_settings):
     return agreement.self_test(plant, step_settings)
 
 
-def test_print_the_shares(self_test, capsys):
+def test_print_the_shares(plant, self_test, capsys):
     found = self_test
-    lines = [f"agreement self-test, {len(found.starts)} starts, {agreement.STEP_CODES}-code step, "
+    step = agreement.step_codes(plant.k_dco_hz_per_lsb)
+    lines = [f"agreement self-test, {len(found.starts)} starts, {step}-code step, "
              f"{found.cycles} cycles (model against model, test plant):"]
     for case in found.scores:
         misses = ", ".join(f"({start:+.3f}, {seed:#x})" for start, seed in found.misses(case)) or "none"
@@ -119,17 +129,13 @@ def test_self_test_covers_64_starts(self_test):
     assert len(set(self_test.starts)) == len(self_test.starts)
 
 
-# Listed misses, measured on the test plant: one decision more or fewer moves phi by a cycle,
-# which a 32-cycle window cannot always tell from a 30% gain error.
-MISSES = {
-    "kdco_high": "a 30% high K_dco scores over 20% at 62 of 64 starts (share 0.969)",
-    "kdco_low": "a 30% low K_dco scores over 20% at 62 of 64 starts (share 0.969)",
-    "offset": "a 0.05-cycle latch offset scores under 5% at 59 of 64 starts (share 0.922)",
-}
+# Listed miss, measured on the test plant: one decision more or fewer moves phi by a cycle,
+# which a 32-cycle window cannot always tell from a 0.05-cycle offset.
+OFFSET_MISS = pytest.mark.xfail(strict=True, reason="listed miss: a 0.05-cycle latch offset scores under 5% at 62 "
+                                                    "of 64 starts (share 0.969)")
 
 
-@pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {why}"))
-                                  for case, why in MISSES.items()])
+@pytest.mark.parametrize("case", ["kdco_high", "kdco_low", pytest.param("offset", marks=OFFSET_MISS)])
 def test_every_start_is_told_right(self_test, case):
     assert self_test.share(case) == 1, f"misses at {self_test.misses(case)}"
 

@@ -51,6 +51,16 @@ def test_known_line_within_half_a_db():
     assert abs(doubled.dbc - expected) > 0.5
 
 
+def test_tone_at_half_the_reference_reads_one_sideband():
+    # A phase that alternates every reference cycle is a tone at f_ref / 2 of peak A.
+    cycles = 2**16
+    amplitude = 0.0632                                 # -30 dBc
+    record = amplitude / (2 * np.pi) * (-1.0) ** np.arange(cycles)
+    power = spur.power_dbc(record)
+    assert power[-1] == pytest.approx(-30, abs=0.01)
+    assert spur.power_dbc(line(cycles, cycles // 4, amplitude))[cycles // 4] == pytest.approx(-30, abs=0.01)
+
+
 def test_bin_and_sign_errors_are_seen():
     channel = spur.channel_word("1/3", 21)
     bins = dict(spur.line_bins(channel, CYCLES))

@@ -84,11 +84,12 @@ def kept_lane(plant, name, gear):
     return lanes[0]
 
 
-# Listed misses: in whole steps the gain estimate of the DTC wanders and the output follows it.
+# Listed misses: in the acquisition gear the proportional path moves the DAC code with every
+# whole step, and the code now holds for a whole period, so the output carries a tone at f_ref / 2.
 HALF_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 16 + 1/2 + 2 words in the acquisition gear holds "
-                                                  "+6.9 dBc off the grid at 953.7 Hz and a -11.0 dBc line")
-INTEGER_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 17 + 2 words in the acquisition gear holds a "
-                                                     "-28.1 dBc line at 3.81 kHz")
+                                                  "-24.2 dBc at 125 MHz, off the grid")
+INTEGER_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 17 + 2 words in the acquisition gear holds "
+                                                     "-24.4 dBc at 125 MHz, off the grid")
 
 
 @pytest.mark.parametrize("name, gear", [pytest.param("spur_half_2words.json", "acquisition", marks=HALF_MISS),

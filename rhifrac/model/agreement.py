@@ -4,12 +4,16 @@ from pathlib import Path
 import numpy as np
 
 from rhifrac.model import loop
+from rhifrac.model.plant import REFERENCE_HZ
 
 # THE STEP
-# The loop bench starts the transistor run STEP_CODES from the lock code with the PI held
+# The loop bench starts the transistor run some codes from the lock code with the PI held
 # SLOW_STAGES gear stages down, so the oscillator runs fast and phi ramps at about
-# K_dco * STEP_CODES / f_ref a cycle. A latch offset shifts phi and leaves its slope.
-STEP_CODES = 32
+# K_dco * step / f_ref a cycle. A latch offset shifts phi and leaves its slope. The step is
+# sized for a ramp of RAMP_CYCLES, because at 0.38 cycle a period some starts overload the
+# PML, whose phi then ramps at one cycle a period whatever the gain.
+RAMP_CYCLES = 0.3
+STEP_RANGE = (16, 32)
 SLOW_STAGES = 2
 LEAST_CYCLES = 32             # cycles of phi after the load, at least
 LEAST_MOVE = 1.0              # cycles phi must move over the window to give a slope
@@ -24,6 +28,13 @@ GAIN_ERROR = 0.3
 OFFSET_CYCLES = 0.05
 SEPARATED_PCT = 20            # a 30% K_dco error must score over this
 MATCHED_PCT = 5               # a 0.05-cycle latch offset must score under this
+
+
+def step_codes(k_dco_hz_per_lsb):
+    """DAC codes of the frequency step for a ramp of phi of about RAMP_CYCLES a reference cycle."""
+    if not k_dco_hz_per_lsb > 0:
+        raise ValueError(f"K_dco must be positive, not {k_dco_hz_per_lsb}")
+    return int(np.clip(round(RAMP_CYCLES * REFERENCE_HZ / k_dco_hz_per_lsb), *STEP_RANGE))
 
 
 @dataclasses.dataclass(frozen=True)

@@ -99,7 +99,7 @@ def line_bins(fcw, cycles, harmonics=HARMONICS):
 def power_dbc(phase_cycles):
     """Each bin's phase power as dBc of the carrier, rectangular window, mean removed.
 
-    A phase line of peak A radians on a bin reads 20 log10(A / 2), one sideband.
+    A phase line of peak A radians on a bin reads 20 log10(A / 2), one sideband, at f_ref / 2 too.
     """
     phase = np.asarray(phase_cycles, dtype=float)
     if phase.ndim != 1 or phase.size < 256:
@@ -107,6 +107,9 @@ def power_dbc(phase_cycles):
     if not np.all(np.isfinite(phase)):
         raise ValueError("the phase record holds NaN or inf")
     spectrum = np.fft.rfft(2 * np.pi * (phase - phase.mean())) / phase.size
+    # The bin at f_ref / 2 holds both sidebands of a tone there, so it is halved to read one.
+    if phase.size % 2 == 0:
+        spectrum[-1] /= 2
     return 10 * np.log10(np.maximum(np.abs(spectrum) ** 2, 1e-300))
 
 
