@@ -20,13 +20,13 @@ the band of 4.2 GHz until every channel is reached at least 8 codes from the DAC
 bands 7 to 10, 21 tuning runs more than the band of 4.2 GHz alone.
 
 The small offsets are there because the review found the worst channels at 2 to 10 words, where the
-sweep did not go. The gain estimate of the DTC wanders in whole steps, and the output phase follows it
-at a rate set by the offset.
+sweep did not go. A wandering gain estimate of the DTC puts its tones at a rate set by the offset, and
+the output phase follows it.
 
-We record 2^20 reference cycles after 2^14 cycles of settling. Every line of a 19-bit fraction then
-falls on a bin, and the noise in one bin of whole-step lanes lies at −51 dBc or lower (the floor of a
-2^19 record read −41 to −49 dBc in the same lanes). At tt the sweep took 2.1 CPU minutes at 2^19 and
-4.2 at 2^20 (runs below).
+We record 2^20 reference cycles after 2^14 cycles of settling, so every line of a 19-bit fraction falls
+on a bin. The highest floor under any judged line was −42.4 dBc in run 2, where the gain estimate
+wandered, and −50.0 dBc in run 3, against −41.4 dBc at 2^19 in run 1. The sweep took 2.1 CPU minutes at
+2^19 and 5.2 to 5.8 at 2^20, and the extra bands about 3 more.
 
 ## The largest bin off the line grid
 
@@ -48,33 +48,64 @@ words and 17 + 2 words are kept as cases and run for 2^18 cycles in the unit tes
 
 ## Results at tt
 
-RESULTS
+All three runs are the model bench at tt_0v70_25c, with every block run on the schematic.
+
+| Run (commit) | Logic | Record | spur_dbc | Worst line | Worst off-grid bin | CPU minutes (sweep) |
+|---|---|---|---|---|---|---|
+| 1 (defe176) | falling-edge core | 2^19 | +8.05 | −12.70 dBc at 1.91 kHz, 16 + 1/2 + 2 words, acquisition | +8.05 dBc at 0.48 kHz, 15 + 1/2 − 1 word, acquisition | 12.3 (2.1) |
+| 2 (1dc56ff) | falling-edge core | 2^20 | +7.83 | −13.77 dBc at 1.91 kHz, 16 + 1/2 + 2 words, acquisition | +7.83 dBc at 0.48 kHz, 15 + 1/2 − 1 word, acquisition | 15.5 (5.2) |
+| 3 (014e710) | rising-edge core | 2^20 | −23.49 | −28.32 dBc at 10.01 kHz, 19 − 21 words, tracking in fine steps | −23.49 dBc at 125 MHz, 18 + 1/5 − 4194 words, acquisition | 17.7 (5.8) |
+
+In runs 1 and 2 the gain estimate of the DTC learned in whole steps. Every one of the 200 whole-step
+lanes of run 2 read over −35 dBc, and in 167 of them the largest off-grid bin lay between 0.5 and 5 kHz.
+In run 1 the lines of 16 + 1/2 + 2 words read −12.7 dBc, the review's figure, while the off-grid bin
+beside them held +6.9 dBc at 0.95 kHz.
+
+In run 3 the estimate learns in fine steps only. By gear:
+
+| Lanes | Figure (dBc) | Lanes over −35 dBc |
+|---|---|---|
+| acquisition | −23.49, the bin at f_ref / 2 (lines −41.8 or lower) | 100 of 100 |
+| tracking, whole steps | −37.97 | 0 of 100 |
+| tracking, fine steps | −26.48 (off-grid, 0.95 kHz on 17 + 1/2 − 2 words) | 9 of 100 |
+
+The tone at f_ref / 2 and the fine-step tones are design failures, and the note on the spur failures
+after the clocking change gives their causes.
 
 ## Agreement with the transistors
 
 model_error_pct is |s_model / s_transistors − 1| × 100, where s is the least-squares slope of φ over
-the logged cycles after the load. The loop starts 32 codes above its lock code with the PI held two
-gear stages down, so the oscillator runs fast and φ ramps at about K_dco × 32 / f_ref a cycle (0.32 cycle
-at tt). A latch offset shifts φ and leaves its slope. The model is the deterministic time step from the
+the logged cycles after the load. The loop starts a step of some codes above its lock code with the PI
+held two gear stages down, so the oscillator runs fast and φ ramps at about K_dco × step / f_ref a cycle.
+A latch offset shifts φ and leaves its slope. The model is the deterministic time step from the
 same start and settings, hence the same modulator and dither sequence. Nothing is subtracted and nothing
 is clipped. A reference whose φ moves less than one cycle over the window, or a window under 32 cycles,
 fails.
 
+The step is sized for a ramp of about 0.3 cycle a period, 0.3 × f_ref / K_dco codes within 16 to 32
+(30 codes at tt, 26 on the unit tests' plant). At 0.38 cycle a period the unit tests' plant overloaded
+the PML at some starts, and φ then ramps at one cycle a period whatever the gain.
+
 The self-tests run the model against itself over 64 starts (16 latch inputs over one cycle, each with 4
-dither seeds). A 30% K_dco error either way must score over 20%, and a 0.05-cycle latch offset under 5%:
+dither seeds). A 30% K_dco error either way must score over 20%, and a 0.05-cycle latch offset under 5%.
+Shares on the rising-edge core, 32 cycles unless given:
 
-| Plant, 32 cycles | Starts | K_dco +30% over 20% | K_dco −30% over 20% | offset under 5% |
+| Plant and step | Starts | K_dco +30% over 20% | K_dco −30% over 20% | offset under 5% |
 |---|---|---|---|---|
-| test plant (unit tests), 32-code step | 64 | 0.969 | 0.969 | 0.922 |
-| tt plant of run 1, 32-code step | 64 | 1.000 | 1.000 | 0.906 |
-| tt plant of run 1, 32-code step | 128 | 0.984 | 0.992 | 0.883 |
-| tt plant of run 1, 24-code step | 128 | 0.859 | 0.961 | 0.852 |
-| tt plant of run 1, 16-code step | 128 | 0.859 | 0.797 | 0.758 |
+| unit tests' plant, 26 codes | 64 | 1.000 | 1.000 | 0.969 |
+| tt plant of run 3, 30 codes | 64 | 0.984 | 1.000 | 0.938 |
+| tt plant of run 3, 30 codes | 128 | 0.969 | 0.984 | 0.945 |
+| tt plant of run 3, 30 codes, 40 cycles | 128 | 0.977 | 0.977 | 0.984 |
+| tt plant of run 3, 32 codes | 128 | 0.969 | 1.000 | 0.961 |
+| tt plant of run 3, 16 codes | 128 | 0.844 | 0.875 | 0.773 |
 
-A 40-cycle window with the 32-code step lifts the shares at tt to 0.992, 1.000 and 0.938 (128 starts).
-One decision more or fewer moves φ by a whole cycle, so some starts are always misread at these lengths.
-The misses are listed by the unit tests (tests/test_model_agreement.py), which fail as expected failures
-while a share is under 1.
+The misses at tt over 64 starts, as (latch input, dither seed), are (+0.031, 0x1f2e3d4c) for the high
+gain, and (+0.031, 0x1f2e3d4c), (−0.281, 0x0badcafe), (+0.219, 0x0badcafe) and (−0.469, 0x13579bdf) for
+the offset. One decision more or fewer moves φ by a whole cycle, so some starts are always misread at
+these lengths. A few starts overload the PML after the load, where one of the two runs ramps at one cycle
+a period and the score reaches 130 to 480%. The unit tests (tests/test_model_agreement.py) print the
+shares and list the misses, and the offset case stays an expected failure while its share is under 1.
 
-With the 32-code step the model loads on fall 8 to 12 instead of 8 to 10, so the transistor run must
-cover 12 falls before its 32 logged cycles.
+With the 30-code step the model's rows start at rising edge 11 at the latest (3 or 4 at some starts)
+instead of 10, so the transistor run needs one more lead cycle and 7 more logged cycles, 12 + 32 + 0.6
+reference periods.
