@@ -13,6 +13,8 @@ from rhifrac.model.logic import LaneLogic, LoopLogic
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "pml.sv", "pi_filter.sv", "loop_logic.sv")]
 TESTBENCH = ROOT / "tests" / "rtl" / "loop_logic_trace.sv"
+WRAPPER = ROOT / "benches" / "cosim" / "loop_logic_cosim.sv"
+WRAPPER_BENCH = ROOT / "tests" / "rtl" / "loop_logic_cosim_trace.sv"
 CYCLES = 6144
 STUCK_CYCLES = 50000
 COLUMNS = ("ratio", "dtc", "code", "phi", "integrator", "s", "m", "gear", "running", "gain", "y",
@@ -445,6 +447,78 @@ def test_lane_mirror_follows_the_array_mirror_over_long_runs():
     # fine steps left and taken again inside the plain blocks
     fine = column(array_rows[0], "fine")[13000:]
     assert np.count_nonzero(np.diff(fine) == -1) >= 1 and np.count_nonzero(np.diff(fine) == 1) >= 1
+
+
+# CO-SIMULATION WRAPPER
+WRAPPER_CASES = {
+    "acquisition": {**LOOP_SETTINGS, "hold_acq": 1, "band": 11, "preset_code": 150},
+    "fine_steps": {**LOOP_SETTINGS, "dtc_gain": 40 << 16, "fine_steps": 1},
+}
+WRAPPER_CYCLES = 3000
+
+
+@pytest.fixture(scope="module")
+def wrapper_binary(tmp_path_factory):
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        pytest.fail("verilator is not on the path, so the wrapper cannot be checked")
+    folder = tmp_path_factory.mktemp("wrapper")
+    command = [verilator, "--binary", "-Wall", "--timescale", "1ns/1ps", "--top-module", "loop_logic_cosim_trace",
+               "-Mdir", str(folder / "obj"), "-o", "trace", "-j", "2", *map(str, RTL), str(WRAPPER),
+               str(WRAPPER_BENCH)]
+    built = subprocess.run(command, capture_output=True, text=True)
+    if built.returncode != 0:
+        pytest.fail(f"verilator failed:\n{built.stdout[-3000:]}\n{built.stderr[-3000:]}")
+    return folder / "obj" / "trace"
+
+
+@pytest.mark.parametrize("name", list(WRAPPER_CASES))
+def test_wrapper_runs_the_preset_start_of_the_mirror(name, wrapper_binary, tmp_path):
+    from rhifrac import measure
+    settings = WRAPPER_CASES[name]
+    _, decisions, _ = closed_loop(settings, 1, WRAPPER_CYCLES, true_gain=40)
+    decisions = decisions[:, 0]
+    (tmp_path / "decisions.txt").write_text("\n".join([str(decisions.size), *map(str, decisions.astype(int))]) + "\n")
+    arguments = [f"+{key}={value}" for key, value in settings_of(settings).items()]
+    result = subprocess.run([str(wrapper_binary), "+decisions=decisions.txt", "+trace=trace.txt", "+log:cycles.log",
+                             *arguments], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"wrapper run failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    rows = np.loadtxt(tmp_path / "trace.txt", dtype=np.int64, ndmin=2)
+    assert rows.shape == (decisions.size, 7)
+
+    mirror = LoopLogic(settings, 1)
+    expected = np.zeros((decisions.size, 7), dtype=np.int64)
+    phi, integrator, running = [], [], []
+    for cycle, decision in enumerate(decisions):
+        mirror.rise()
+        ratio, code, gate = int(mirror.ratio(decision)[0]), int(mirror.code[0]), int(mirror.running[0])
+        mirror.fall(np.array([decision]))
+        expected[cycle] = [ratio, mirror.dtc[0], code, settings_of(settings)["band"], 1, 0, gate]
+        phi.append(mirror.phi[0])
+        integrator.append(mirror.integrator[0])
+        running.append(bool(mirror.running[0]))
+    difference = first_difference_of(expected, rows, ("ratio", "dtc", "code", "band", "bias_en", "bias_fast", "gate_en"))
+    assert difference is None, difference
+    assert expected[0, 2] == settings_of(settings)["preset_code"]
+
+    # the cycle log starts at the edge after the load, with the decision that edge took
+    log = measure.read_cycle_log(tmp_path / "cycles.log", ("cycle", "d", "s", "m", "phi", "integrator", "code",
+                                                             "ratio", "dtc", "gear", "gain", "fine"))
+    load = running.index(True)
+    logged = slice(load + 1, load + 1 + log["phi"].size)
+    assert log["phi"].size == decisions.size - load - 1
+    assert np.array_equal(log["d"] > 0, decisions[logged])
+    assert np.allclose(log["phi"], phi[logged], atol=1e-6) and np.allclose(log["integrator"], integrator[logged], atol=1e-6)
+
+
+def first_difference_of(expected, actual, names):
+    differs = expected != actual
+    if not differs.any():
+        return None
+    cycle = int(np.argmax(differs.any(axis=1)))
+    columns = [names[index] for index in np.flatnonzero(differs[cycle])]
+    return f"cycle {cycle}, {', '.join(columns)}: rtl {actual[cycle].tolist()} mirror {expected[cycle].tolist()}"
 
 
 # PATHS
