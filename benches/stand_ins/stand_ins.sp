@@ -1,9 +1,10 @@
 * REFERENCE BUFFER WITH DTC
 * delay is the DTC's delay at the code in use, 1 V a picosecond, from the deck's table of the
 * transistor DTC. out rises at first + k*period + delay and falls at a fixed point of the
-* period, or a pulse after its rise for a longer delay. A code written after ref_direct falls
-* cannot make a second pulse while its delay ends before the write (every code that the loop
-* uses). out_direct is the reference ahead of the DTC.
+* period, or a pulse after its rise for a longer delay. The logic writes the code when ref_direct
+* falls, or later when pd_q picks it after a late delayed edge, and such a write cannot make a
+* second pulse while its delay ends before the write (every code that the loop uses).
+* out_direct is the reference ahead of the DTC.
 .subckt refbuf_stand_in delay out out_direct vdd vss
 + period=4n first=2n direct=20p fall=2.1n high=2n pulse=100p edge=3p
 .param period_ps={period*1e12} first_ps={first*1e12} direct_ps={direct*1e12} fall_ps={fall*1e12}
