@@ -43,9 +43,7 @@ PML_PRESET = 4
 FIRST_EDGE = 2e-9
 
 # TRANSISTOR RUN
-STEP_CODES = 16
-SLOW_STAGES = 2                       # the PI held at the gains of the second gear stage
-LEAD_CYCLES = 11                      # a load on rising edge 10 leaves 25 cycles logged
+LEAD_CYCLES = 12                      # the load comes by rising edge 11 after the largest step
 TRANSISTOR_STEPS = (1.5e-12, 1e-12)    # longest step of the top, and of its retry after a step too small
 RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
@@ -551,7 +549,7 @@ def fitted(corner, with_latch=True):
     """The ring, DTC and latch fits at the corner, scaled by a short run of the whole top."""
     target = FCW / 2**FRACTION_BITS * REFERENCE_HZ
     rings = Tuning(corner)
-    bench_fit = rings.fit(target, max(CODE_OFFSET, STEP_CODES))
+    bench_fit = rings.fit(target, max(CODE_OFFSET, agreement.STEP_RANGE[1]))
     buffer = reference_buffer(corner)
     table = delay_table(buffer)
     dtc_step = (table[-1] - table[0]) / (table.size - 1)
@@ -562,8 +560,8 @@ def fitted(corner, with_latch=True):
     # The tuning bench loads the ring with estimates, so the whole top at the step's code gives
     # the scale of every fitted frequency, the divider's high time and its first edge. The
     # reference is held back in this run.
-    step = start_offset(bench_fit["lock_code"], STEP_CODES)
-    probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
+    step = start_offset(bench_fit["lock_code"], agreement.step_codes(bench_fit["kdco"]))
+    probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, agreement.SLOW_STAGES)
     ibias = bias_point(corner, probe_settings["preset_code"])
     probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align")
     first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
@@ -623,12 +621,12 @@ def main():
     # plant, S loads on rising edge 10 from a divided edge 0 to 0.9 cycles ahead of ref_clk, and
     # on edge 3 from one 1 to 1.5 cycles ahead. The run needs nothing from the settling runs, so
     # it goes on beside them.
-    locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, SLOW_STAGES)
+    locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, agreement.SLOW_STAGES)
     ibias = fits.ibias
     if locked["preset_code"] != fits.probe_settings["preset_code"]:
         ibias = bias_point(corner, locked["preset_code"])
     delay = fits.first_divider + ALIGN_CYCLES / fits.probe_hz - table[0] - buffer["pad_s"]
-    stop = delay + (LEAD_CYCLES + agreement.LEAST_CYCLES + 0.6) * REFERENCE_PERIOD
+    stop = delay + agreement.transistor_cycles(LEAD_CYCLES) * REFERENCE_PERIOD
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     transistors = pool.submit(transistor_attempts, corner, locked, ibias, delay, stop)
 
@@ -698,17 +696,20 @@ def main():
     try:
         plant, plant_data = model_plant(corner, fit, table, fits.latch, divider, checks["dtc_codes"])
         (corner.folder / "plant.json").write_text(json.dumps(plant_data, indent=1))
-        found = agreement.model_error_pct(plant, locked, {"phi": log["phi"], "integrator": log["integrator"]},
-                                          start_input, logic_class=functools.partial(LoggedFrom, first=load))
+        figures, found, tests = agreement.loop_bench_figures(plant, locked, {"phi": log["phi"]}, start_input,
+                                                             logic_class=functools.partial(LoggedFrom, first=load))
         model_failure = None
     except (ValueError, RuntimeError) as error:
         found, model_failure = None, f"{type(error).__name__}: {error}"
     lap("model", clock)
     summary.update({"model": found.__dict__ if found else model_failure, "cpu_s": spent})
+    if found:
+        summary["selftests"] = {case: {"share": tests.share(case), "misses": tests.misses(case)}
+                                for case in tests.scores}
     write_summary(corner, summary)
     if found:
-        print(f"model_error_pct = {found.model_error_pct:.2f}")
-        print(f"model_phi_error_pct = {found.phi_pct:.2f}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
     else:
         print(f"loop: model_error_pct not measured, the model run failed: {model_failure}", file=sys.stderr)
     print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.1f}")
