@@ -43,9 +43,14 @@ def band_nearest_mid(codes, table, target_hz):
     return best
 
 
-def tuning_grid(corner, codes=CODES):
-    """Every band at the codes given from tuning runs, as the grid fields of a plant."""
-    table = [[float(tuning.frequency(corner, band, code)) for code in codes] for band in BANDS]
+def tuning_grid(corner, codes=CODES, known=None):
+    """Every band at the codes given from tuning runs, as the grid fields of a plant.
+
+    known maps (band, code) to a frequency already measured at this corner, which is not run again.
+    """
+    known = known or {}
+    table = [[float(known[band, code]) if (band, code) in known else float(tuning.frequency(corner, band, code))
+              for code in codes] for band in BANDS]
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
             raise sim.SimulationError(f"band {band}: frequency does not rise with code ({row})")
@@ -57,10 +62,12 @@ def tuning_grid(corner, codes=CODES):
 def every_band(corner, blocks, codes=CODES):
     """The model bench's plant (its block figures, without ring noise) on a grid of every band.
 
-    Two codes a band (16 runs fewer) give a straight line through each band.
+    The bands and codes that the model bench has measured already are taken from its grid.
     """
     data = {key: value for key, value in blocks.items() if key != "ring_noise"}
-    data.update(tuning_grid(corner, codes))
+    known = {(band, code): frequency for band, row in zip(blocks["bands"], blocks["frequency_hz"])
+             for code, frequency in zip(blocks["codes"], row)}
+    data.update(tuning_grid(corner, codes, known))
     return plant_module.from_dict(data, noise=False)
 
 

@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rhifrac import sim  # noqa: E402
 from rhifrac.model import jitter, loop, plant as plant_module, settings as settings_module, spur, sweeps  # noqa: E402
+import bias_settle  # noqa: E402
+import logic as logic_bench  # noqa: E402
+import logic_plants  # noqa: E402
 import model_blocks  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -180,6 +183,19 @@ def main():
         unlocked(corner, plant, lock, clock)
         return
 
+    # COLD START
+    # The logic's own start-up, search included, around the plant with every band. A start
+    # that cannot run leaves coldstart_us unprinted and fails the bench after the other figures.
+    coldstart, coldstart_failure = None, None
+    try:
+        settle = bias_settle.bias_settle_s(corner)
+        print(f"bias_settle_ns = {settle * 1e9:.1f}")
+        coldstart = logic_bench.coldstart_us(logic_plants.every_band(corner, blocks), settle, corner.folder)
+    except (sim.SimulationError, plant_module.PlantError, logic_bench.BenchError, ValueError) as error:
+        coldstart_failure = error
+        note(f"cold start failed: {error}")
+    clock.lap("cold start")
+
     # QUANTIZER FLOOR
     floors = {step: sweeps.floor_run(plant, step) for step in STEPS}
     clock.lap("floor")
@@ -290,9 +306,13 @@ def main():
     print(f"spur_cycles = {spur.RUN_CYCLES}")
     for name, seconds in clock.parts.items():
         print(f"cpu_{name.replace(' ', '_')}_minutes = {seconds / 60:.2f}")
+    if coldstart is not None:
+        print(f"coldstart_us = {coldstart:.3f}")
     print(f"cpu_minutes = {clock.total / 60:.2f}")
     if missing is not None:
         raise sim.SimulationError(f"no jitter, the ring noise failed: {missing}")
+    if coldstart_failure is not None:
+        raise sim.SimulationError(f"no cold start: {coldstart_failure}")
 
 
 if __name__ == "__main__":

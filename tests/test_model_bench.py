@@ -39,6 +39,7 @@ def bench_on(monkeypatch, tmp_path):
             raise AssertionError("a long run started")
         for name in ("floor_run", "jitter_sweep", "spur_sweep"):
             monkeypatch.setattr(bench.sweeps, name, long_run)
+        monkeypatch.setattr(bench.bias_settle, "bias_settle_s", long_run)
         bench.main()
     return run
 
