@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from rhifrac import measure, sim  # noqa: E402
+from rhifrac import logic_timing, measure, sim  # noqa: E402
 
 FREQUENCIES = (3.0e9, 3.6e9, 4.8e9, 7.0e9)
 LOOP_RATIOS = range(10, 25)
@@ -37,6 +37,17 @@ SEQUENCES = {
 }
 
 START_UP_CYCLES = 22         # the first div edge comes after 14 to 18
+
+# RATIO WORD TIMING
+# The 3.6 GHz sweep also records the divider's input window and the latch. Its words
+# never arrive near the read, so a short run then sets words 16 and 15, which differ
+# in every bit, SETUP_GUARD before the earliest close of the window and HOLD_GUARD
+# after the latest, and every cycle must take its own word whole. In between, a word
+# is taken in part (16 to 15 gave cycles of 6 and 7 at 8 and 20 ps before the close at tt).
+TIMING_PROBES = ("v(xmmd.open)", "v(ref_clk)", "v(q)")
+SETUP_GUARD = 80e-12
+HOLD_GUARD = 20e-12
+LATCH_WINDOW = 200e-12        # pd_q follows its clock edge within this
 
 # Until latch.sp exists, the latch input is estimated as 1 fF. The clock gate
 # shares the ring output and is not in this bench, so its input is estimated.
@@ -118,10 +129,16 @@ def deck(corner, frequency, events, stop, has_latch, title, longest):
 
 # RUNS
 
-def divider_edges(corner, frequency, events, stop, has_latch, name):
+def divider_run(corner, frequency, events, stop, has_latch, name, probes=()):
     path = corner.folder / f"mmd_{name}.sp"
-    values = sim.run_stepped(lambda longest: deck(corner, frequency, events, stop, has_latch, name, longest), path,
-                             stop, ["v(clk)", "v(div)"], sim.longest_steps(corner))
+    return sim.run_stepped(lambda longest: deck(corner, frequency, events, stop, has_latch, name, longest), path,
+                           stop, ["v(clk)", "v(div)", *probes], sim.longest_steps(corner))
+
+
+def divider_edges(corner, frequency, events, stop, has_latch, name, values=None):
+    if values is None:
+        values = divider_run(corner, frequency, events, stop, has_latch, name)
+    path = corner.folder / f"mmd_{name}.sp"
     time, level = values["time"], corner.vdd / 2
     clock = measure.crossing_times(time, values["v(clk)"], level, "rising")
     rising = measure.crossing_times(time, values["v(div)"], level, "rising")
@@ -157,13 +174,15 @@ def schedule(start, frequency, sequence):
     return events, edges
 
 
-def sweep(corner, frequency, start, has_latch):
-    """Count errors and the high and low times of div at the loop's ratios."""
+def sweep(corner, frequency, start, has_latch, probes=()):
+    """Count errors, the high and low times of div at the loop's ratios, and the run's vectors."""
     period = 1 / frequency
     sequence = SEQUENCES[frequency]
     events, expected = schedule(start, frequency, sequence)
     stop = expected[-1] + period
-    _, rising, falling = divider_edges(corner, frequency, events, stop, has_latch, f"sweep_{frequency / 1e9:.1f}ghz")
+    name = f"sweep_{frequency / 1e9:.1f}ghz"
+    values = divider_run(corner, frequency, events, stop, has_latch, name, probes)
+    _, rising, falling = divider_edges(corner, frequency, events, stop, has_latch, name, values)
 
     words = [START_WORD, *(word for word, _ in sequence)]
     rising = rising[rising > start - period / 2]
@@ -183,7 +202,86 @@ def sweep(corner, frequency, start, has_latch):
         errors += rising.size - len(words) - 1
     if not highs:
         raise sim.SimulationError(f"no whole div cycle at {frequency / 1e9:.1f} GHz")
-    return errors, min(highs), min(lows)
+    return errors, min(highs), min(lows), values
+
+
+# RATIO WORD TIMING
+
+def read_instants(time, div, window, level):
+    """Time from each div rise to the next close of the input window, for every whole div cycle."""
+    rises = measure.crossing_times(time, div, level, "rising")
+    closes = measure.crossing_times(time, window, level, "falling")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} div rises, need a whole cycle")
+    instants = []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        inside = closes[(closes > rise) & (closes < following)]
+        if inside.size != 1:
+            raise ValueError(f"the input window closes {inside.size} times in the div cycle at {rise:.4g} s")
+        instants.append(inside[0] - rise)
+    return np.array(instants)
+
+
+def latch_delays(time, clock, q, level):
+    """Delay from each rising clock edge to pd_q's crossing, for the edges that change the decision."""
+    edges = measure.crossing_times(time, clock, level, "rising")
+    moves = np.sort(np.concatenate([measure.crossing_times(time, q, level, edge) for edge in measure.EDGES]))
+    delays = []
+    for edge in edges:
+        inside = moves[(moves > edge) & (moves < edge + LATCH_WINDOW)]
+        if inside.size > 1:
+            raise ValueError(f"pd_q moves {inside.size} times after the clock edge at {edge:.4g} s")
+        if inside.size:
+            delays.append(inside[0] - edge)
+    if len(delays) < 2:
+        raise ValueError(f"pd_q changed after {len(delays)} clock edges, need 2")
+    return np.array(delays)
+
+
+def word_errors(rising, start, words, period):
+    """Divider cycles from start whose length is not their word, with missing and extra cycles."""
+    rising = np.asarray(rising, dtype=float)
+    rising = rising[rising > start - period / 2]
+    errors = 0
+    for index, word in enumerate(words):
+        if index + 1 >= rising.size:
+            return errors + len(words) - index
+        if abs((rising[index + 1] - rising[index]) / period - word) > 0.25:
+            errors += 1
+    return errors + max(rising.size - len(words) - 1, 0)
+
+
+def read_check(earliest, latest, period):
+    """Words and arrivals, in cycles from each cycle's own div edge, at the guards of the read."""
+    early = (earliest - SETUP_GUARD) / period
+    late = (latest + HOLD_GUARD) / period
+    return ((15, early), (16, late - 15), (15, late - 16), (16, early))
+
+
+def ratio_timing(corner, start, values):
+    """Hold and setup margins of the ratio word at 3.6 GHz, from the sweep's vectors and a check run."""
+    frequency = logic_timing.TIMING_FREQUENCY
+    period = 1 / frequency
+    time, level = values["time"], corner.vdd / 2
+    reads = read_instants(time, values["v(div)"], values["v(xmmd.open)"], level)
+    reads = reads[reads > 2 * period]              # the cycle that starts from zero closes early
+    if reads.size < 4:
+        raise sim.SimulationError(f"the input window closed in {reads.size} whole cycles at 3.6 GHz")
+    latch = latch_delays(time, values["v(ref_clk)"], values["v(q)"], level)
+
+    sequence = read_check(reads.min(), reads.max(), period)
+    events, expected = schedule(start, frequency, sequence)
+    check = divider_run(corner, frequency, events, expected[-1] + period, True, "read_check_3.6ghz")
+    rising = measure.crossing_times(check["time"], check["v(div)"], level, "rising")
+    errors = word_errors(rising, start, [START_WORD, *(word for word, _ in sequence)], period)
+    print(f"note: 3.6 GHz: window closes {reads.min() / period:.3f} to {reads.max() / period:.3f} cycles after div, "
+          f"pd_q {latch.min() * 1e12:.1f} to {latch.max() * 1e12:.1f} ps after its clock", file=sys.stderr)
+    if errors:
+        raise sim.SimulationError(f"read_check_3.6ghz: {errors} cycles did not take their word whole with words "
+                                  f"{SETUP_GUARD * 1e12:g} ps before and {HOLD_GUARD * 1e12:g} ps after the read")
+    hold = logic_timing.ratio_hold(reads.max() + HOLD_GUARD, latch.min(), corner.process)
+    setup = logic_timing.ratio_setup(reads.min() - SETUP_GUARD, latch.max(), corner.process)
+    return hold, setup
 
 
 def main():
@@ -197,9 +295,13 @@ def main():
         print(f"note: the latch input is estimated as {LATCH_INPUT * 1e15:g} fF", file=sys.stderr)
 
     errors, high, low = 0, [], []
+    timing = None
     for frequency in FREQUENCIES:
         start = reference_edge(corner, frequency, has_latch)
-        count, least_high, least_low = sweep(corner, frequency, start, has_latch)
+        probes = TIMING_PROBES if has_latch and frequency == logic_timing.TIMING_FREQUENCY else ()
+        count, least_high, least_low, values = sweep(corner, frequency, start, has_latch, probes)
+        if probes:
+            timing = start, values
         print(f"note: {frequency / 1e9:.1f} GHz: {count} errors, high {least_high:.3f}, low {least_low:.3f} cycles",
               file=sys.stderr)
         errors += count
@@ -209,6 +311,12 @@ def main():
     print(f"count_errors = {errors}")
     print(f"min_high_cycles = {min(high):.3f}")
     print(f"min_low_cycles = {min(low):.3f}")
+
+    if timing is None:
+        raise sim.SimulationError("the ratio word's timing needs the latch in the netlist")
+    hold, setup = ratio_timing(corner, *timing)
+    print(f"ratio_hold_ps = {hold * 1e12:.1f}")
+    print(f"ratio_setup_ps = {setup * 1e12:.1f}")
 
 
 if __name__ == "__main__":
