@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rhifrac import measure, sim  # noqa: E402
+from rhifrac import logic_timing, measure, sim  # noqa: E402
 from reference_pad import LONGEST_STEP, OPTIONS, PAD, REFERENCE_PERIOD, STEP_OPTIONS, run_bench  # noqa: E402
 
 BITS = 8
@@ -23,12 +23,29 @@ SEED = 7
 HELD_STRIDE = 8                  # every 8th code and the top one are held for the settle figure
 LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 
+# LOGIC TIMING
+# The largest code the logic emits reaches 5.5 periods at 3.6 GHz with a gain estimate
+# 3% high. The timing run puts pd_q through both decisions at that code, at code 255
+# and at code 0, and the settle run follows that code with spread codes, each code
+# change at the latest instant the logic can make it.
+TOP, FULL = "top", "full"
+TIMING_CODES = (TOP, 0, 0, TOP, TOP, 0, 0, TOP, FULL, 0, 0, FULL)
+SETTLE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
+# At a top or full code div crosses DIV_LEAD ahead of the delayed edge, so the latch
+# resolves as slowly as in the loop. At code 0 it crosses DIV_EARLY ahead of ref_in,
+# so pd_q changes as early as it can.
+DIV_LEAD = 10e-12
+DIV_EARLY = 1e-9
+DIV_TOLERANCE = 4e-12            # lead found in the run against DIV_LEAD
+DIV_SOURCE = "100"
+LATCH_WINDOW = 200e-12           # pd_q follows its clock edge within this
+
 VECTORS = ["v(ref_in)", "v(ref_clk)", "v(ref_direct)", "i(vbuffer)"]
 
 
 # BENCH DECKS
 
-def bench_deck(corner, sources, stop):
+def bench_deck(corner, sources, stop, div=("Vdiv div vss {vdd}",)):
     return "\n".join([
         "* refbuf DTC",
         corner.includes(),
@@ -45,7 +62,7 @@ def bench_deck(corner, sources, stop):
         "Clogic ref_direct vss 2f",
         "",
         "* NEXT STAGE",
-        "Vdiv div vss {vdd}",
+        *div,
         "Rref_top vdd vref {20k*rscale}",
         "Rref_bottom vref vss {20k*rscale}",
         "Cref vref vss {50f*cscale}",
@@ -293,6 +310,7 @@ def analyse(values, order, count, vdd, change):
     power = -np.trapezoid(values["i(vbuffer)"][window], used) / (used[-1] - used[0]) * vdd
     return {
         "delay": after,
+        "held": held,
         "settle": max(worst_difference(after, held, compared), worst_difference(during, held, compared)),
         "high": least_high,
         "unclean": unclean_windows(time, values["v(ref_clk)"], LOW * vdd, HIGH * vdd, starts[1:]),
@@ -318,12 +336,144 @@ def sweep(corner):
     for code, repeat in zip(order, count):
         codes += [code] * repeat
     values = changing_run(corner, codes, change, "dtc_sweep.sp")
-    return analyse(values, order, count, corner.vdd, change)
+    result = analyse(values, order, count, corner.vdd, change)
+    result.update(crossing=crossing, direct_fall=direct_fall, change=change)
+    return result
 
 
 def dtc_delays(corner):
     """Delay of every code from ref_in to ref_clk just after its change, in seconds, indexed by code."""
     return sweep(corner)["delay"]
+
+
+# LOGIC TIMING
+
+def timing_codes(top):
+    return [0] + [top if code == TOP else CODES - 1 if code == FULL else code for code in TIMING_CODES]
+
+
+def decisions(count):
+    """Decisions of the timing run, alternating so that pd_q moves at every edge."""
+    return [cycle % 2 for cycle in range(count)]
+
+
+def div_moves(codes, delay, crossing):
+    """Times at which div takes each cycle's decision, from the held delays and ref_in's phase."""
+    moves = []
+    for cycle, (code, decision) in enumerate(zip(codes, decisions(len(codes)))):
+        if cycle == 0:
+            continue
+        start = crossing + cycle * REFERENCE_PERIOD
+        moment = start - DIV_EARLY if code == 0 else start + delay[code] - DIV_LEAD
+        moves.append((moment, decision))
+    return moves
+
+
+def div_source(moves, vdd):
+    """div from a 0/vdd source through DIV_SOURCE, each move a CODE_EDGE ramp centred on its time."""
+    points, level = [(0.0, 0)], 0
+    for moment, new in moves:
+        if new != level:
+            points += [(moment - CODE_EDGE / 2, level), (moment + CODE_EDGE / 2, new)]
+            level = new
+    wave = " ".join(f"{time:.6g} {value * vdd:.4g}" for time, value in points)
+    return [f"Vdiv div_source 0 pwl({wave})", f"Rdiv div_source div {DIV_SOURCE}", "Cw_div div vss {0.15f*wire}"]
+
+
+def decision_times(time, clock_edges, q, level, expected):
+    """pd_q's crossing after each clock edge, each a change to the expected decision."""
+    time, q = np.asarray(time, dtype=float), np.asarray(q, dtype=float)
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.size != len(expected) or edges.size == 0:
+        raise ValueError("each clock edge needs its decision")
+    moves = np.sort(np.concatenate([measure.crossing_times(time, q, level, edge) for edge in measure.EDGES]))
+    settled = []
+    for index, (edge, decision) in enumerate(zip(edges, expected)):
+        following = edges[index + 1] if index + 1 < edges.size else time[-1]
+        inside = moves[(moves > edge) & (moves < following)]
+        if inside.size != 1 or inside[0] > edge + LATCH_WINDOW:
+            raise ValueError(f"pd_q moved {inside.size} times after the clock edge at {edge:.4g} s")
+        if (np.interp(following - 20e-12, time, q) > level) != bool(decision):
+            raise ValueError(f"pd_q holds the wrong decision after the clock edge at {edge:.4g} s")
+        settled.append(inside[0])
+    return np.array(settled)
+
+
+def div_leads(time, div, level, clock_edges):
+    """Time from div's last crossing to each clock edge."""
+    moves = np.sort(np.concatenate([measure.crossing_times(time, div, level, edge) for edge in measure.EDGES]))
+    leads = []
+    for edge in clock_edges:
+        before = moves[moves < edge]
+        if before.size == 0:
+            raise ValueError(f"div never moved before the clock edge at {edge:.4g} s")
+        leads.append(edge - before[-1])
+    return np.array(leads)
+
+
+def timing_run(corner, result, top):
+    """pd_q's setup at the top and full codes, its hold at code 0, and its latest settle after ref_in."""
+    codes = timing_codes(top)
+    moves = div_moves(codes, result["delay"], result["crossing"])
+    stop = len(codes) * REFERENCE_PERIOD + 0.5e-9
+    sources = changing_sources(codes, result["change"], corner.vdd)
+    deck = bench_deck(corner, sources, stop, div_source(moves, corner.vdd))
+    values = sim.run(deck, corner.folder / "dtc_timing.sp", stop, VECTORS + ["v(div)", "v(pd_q)"])
+
+    time, level = values["time"], corner.vdd / 2
+    starts = measure.crossing_times(time, values["v(ref_in)"], level, "rising")[:len(codes)]
+    delay = edge_delays(time, values["v(ref_in)"], values["v(ref_clk)"], level, len(codes))
+    edges = (starts + delay)[1:]
+    settled = decision_times(time, edges, values["v(pd_q)"], level, decisions(len(codes))[1:])
+    leads = div_leads(time, values["v(div)"], level, edges)
+    rises = measure.crossing_times(time, values["v(ref_direct)"], level, "rising")
+
+    late = np.array([code != 0 for code in codes[1:]])
+    if np.any(np.abs(leads[late] - DIV_LEAD) > DIV_TOLERANCE):
+        raise sim.SimulationError(f"div led the top codes' edges by {np.round(leads[late] * 1e12, 1)} ps")
+    full = np.array([code == CODES - 1 for code in codes[1:]])
+    top_edges = np.array([code == top for code in codes[1:]])
+    zero = ~late
+    after = settled - starts[1:]
+    return {
+        "setup": logic_timing.pdq_setup(settled[top_edges], rises, corner.process),
+        "setup_full": logic_timing.pdq_setup(settled[full], rises, corner.process),
+        "hold": logic_timing.pdq_hold(settled[zero], edges[zero], rises, corner.process),
+        "settled": result["crossing"] + after[top_edges].max(),
+        "latch": (settled - edges)[late],
+    }
+
+
+def settle_codes(top):
+    return [0] + [code for compared in SETTLE_CODES if compared != top for code in (top, compared)]
+
+
+def settle_run(corner, result, top, change):
+    """Worst difference from the held delay of a code that follows the top code, changed at change."""
+    codes = settle_codes(top)
+    stop = len(codes) * REFERENCE_PERIOD + 0.5e-9
+    deck = bench_deck(corner, changing_sources(codes, change, corner.vdd), stop)
+    values = sim.run(deck, corner.folder / "dtc_settle_top.sp", stop, VECTORS)
+    level = corner.vdd / 2
+    delay = edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], level, len(codes))
+    return settle_difference(delay, codes, top, result["held"])
+
+
+def settle_difference(delay, codes, top, held):
+    """Largest difference between the delay of each code after the top code and its held delay."""
+    delay, held = np.asarray(delay, dtype=float), np.asarray(held, dtype=float)
+    if delay.size != len(codes) or held.shape != (CODES,):
+        raise ValueError(f"need a delay for each of the {len(codes)} cycles and {CODES} held delays")
+    worst = None
+    for cycle in range(1, len(codes)):
+        if codes[cycle - 1] == top and codes[cycle] != top:
+            difference = abs(delay[cycle] - held[codes[cycle]])
+            if not np.isfinite(difference):
+                raise ValueError(f"code {codes[cycle]} has no finite delay held and after the top code")
+            worst = difference if worst is None else max(worst, difference)
+    if worst is None:
+        raise ValueError("no code follows the top code")
+    return worst
 
 
 def dtc(corner):
@@ -339,6 +489,19 @@ def dtc(corner):
     print(f"dtc_high_ps = {result['high'][longest] * 1e12:.1f}")
     print(f"dtc_unclean_cycles = {result['unclean']}")
     print(f"dtc_power_uw = {result['power'] * 1e6:.1f}")
+
+    top = longest_in_use(result["delay"], logic_timing.largest_step())
+    timing = timing_run(corner, result, top)
+    change, path = logic_timing.latest_code_change(result["direct_fall"], timing["settled"], corner.process)
+    settle = settle_run(corner, result, top, change)
+    print(f"note: top code {top} at {(result['delay'][top] - result['delay'][0]) * 1e12:.1f} ps above code 0; "
+          f"pd_q {timing['latch'].min() * 1e12:.1f} to {timing['latch'].max() * 1e12:.1f} ps after the top "
+          f"and full codes' edges; code change {(change - result['crossing']) * 1e12:.1f} ps after ref_in, "
+          f"set by the {path}", file=sys.stderr)
+    print(f"pdq_setup_ps = {timing['setup'] * 1e12:.1f}")
+    print(f"pdq_setup_full_ps = {timing['setup_full'] * 1e12:.1f}")
+    print(f"pdq_hold_ps = {timing['hold'] * 1e12:.1f}")
+    print(f"dtc_settle_top_ps = {settle * 1e12:.3f}")
 
 
 if __name__ == "__main__":
