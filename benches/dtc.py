@@ -32,9 +32,10 @@ TOP, FULL = "top", "full"
 TIMING_CODES = (TOP, 0, 0, TOP, TOP, 0, 0, TOP, FULL, 0, 0, FULL)
 SETTLE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
 # At a top or full code div crosses DIV_LEAD ahead of the delayed edge, so the latch
-# resolves as slowly as in the loop. At code 0 it crosses DIV_EARLY ahead of ref_in,
-# so pd_q changes as early as it can.
-DIV_LEAD = 10e-12
+# resolves slowly, as in the loop. At code 0 it crosses DIV_EARLY ahead of ref_in, so
+# pd_q changes as early as it can. The lead stays clear of the latch's switching point
+# (div 3 to 15 ps ahead of the clock), where a decision can stall and pd_q then holds.
+DIV_LEAD = 25e-12
 DIV_EARLY = 1e-9
 DIV_TOLERANCE = 4e-12            # lead found in the run against DIV_LEAD
 DIV_SOURCE = "100"

@@ -207,12 +207,13 @@ def sweep(corner, frequency, start, has_latch, probes=()):
 
 # RATIO WORD TIMING
 
-def read_instants(time, div, window, level):
-    """Time from each div rise to the next close of the input window, for every whole div cycle."""
+def read_instants(time, div, window, level, start):
+    """Time from each div rise to the next close of the input window, for every whole div cycle from start."""
     rises = measure.crossing_times(time, div, level, "rising")
+    rises = rises[rises >= start]
     closes = measure.crossing_times(time, window, level, "falling")
     if rises.size < 2:
-        raise ValueError(f"{rises.size} div rises, need a whole cycle")
+        raise ValueError(f"{rises.size} div rises from {start:.4g} s, need a whole cycle")
     instants = []
     for rise, following in zip(rises[:-1], rises[1:]):
         inside = closes[(closes > rise) & (closes < following)]
@@ -263,8 +264,8 @@ def ratio_timing(corner, start, values):
     frequency = logic_timing.TIMING_FREQUENCY
     period = 1 / frequency
     time, level = values["time"], corner.vdd / 2
-    reads = read_instants(time, values["v(div)"], values["v(xmmd.open)"], level)
-    reads = reads[reads > 2 * period]              # the cycle that starts from zero closes early
+    # The counter starts from zero, and its window closes early until start.
+    reads = read_instants(time, values["v(div)"], values["v(xmmd.open)"], level, start - period / 2)
     if reads.size < 4:
         raise sim.SimulationError(f"the input window closed in {reads.size} whole cycles at 3.6 GHz")
     latch = latch_delays(time, values["v(ref_clk)"], values["v(q)"], level)

@@ -206,16 +206,25 @@ def divider_wave(rises, closes, stop):
 def test_read_instants_known_answer():
     rises = [0.2e-9, 4.6e-9, 9.0e-9]
     time, div, window = divider_wave(rises, [1.7e-9, 6.12e-9, 10.5e-9], 12e-9)
-    assert mmd.read_instants(time, div, window, LEVEL) == pytest.approx([1.5e-9, 1.52e-9], abs=0.5e-12)
+    assert mmd.read_instants(time, div, window, LEVEL, 0) == pytest.approx([1.5e-9, 1.52e-9], abs=0.5e-12)
+    assert mmd.read_instants(time, div, window, LEVEL, 4.5e-9) == pytest.approx([1.52e-9], abs=0.5e-12)
+
+
+def test_read_instants_skip_the_start_up():
+    rises = [0.01e-9, 4.6e-9, 9.0e-9, 13.4e-9]
+    time, div, window = divider_wave(rises, [0.28e-9, 6.12e-9, 10.5e-9, 14.9e-9], 16e-9)
+    assert mmd.read_instants(time, div, window, LEVEL, 4.5e-9) == pytest.approx([1.52e-9, 1.5e-9], abs=0.5e-12)
 
 
 def test_read_instants_missing_close_fails():
     rises = [0.2e-9, 4.6e-9, 9.0e-9]
     time, div, window = divider_wave(rises, [1.7e-9, 10.5e-9], 12e-9)
     with pytest.raises(ValueError):
-        mmd.read_instants(time, div, window, LEVEL)
+        mmd.read_instants(time, div, window, LEVEL, 0)
     with pytest.raises(ValueError):
-        mmd.read_instants(time[:100], div[:100], window[:100], LEVEL)
+        mmd.read_instants(time[:100], div[:100], window[:100], LEVEL, 0)
+    with pytest.raises(ValueError):
+        mmd.read_instants(time, div, window, LEVEL, 8.9e-9)             # no whole cycle from start
 
 
 def test_latch_delays_known_answer_and_skipped_edges():
