@@ -32,11 +32,11 @@ TOP, FULL = "top", "full"
 TIMING_CODES = (TOP, 0, 0, TOP, TOP, 0, 0, TOP, FULL, 0, 0, FULL)
 SETTLE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
 # At a top or full code div crosses DIV_LEAD ahead of the delayed edge, so the latch
-# resolves slowly, as in the loop. At code 0 it crosses DIV_EARLY ahead of ref_in, so
-# pd_q changes as early as it can. The lead stays clear of the latch's switching point
-# (div 3 to 15 ps ahead of the clock), where a decision can stall and pd_q then holds.
+# resolves slowly, as in the loop. At code 0 it crosses halfway between the last
+# delayed edge and ref_in, so pd_q changes as early as it can. The lead stays clear of
+# the latch's switching point (div 3 to 15 ps ahead of the clock), where a decision
+# can stall and pd_q then holds.
 DIV_LEAD = 25e-12
-DIV_EARLY = 1e-9
 DIV_TOLERANCE = 4e-12            # lead found in the run against DIV_LEAD
 DIV_SOURCE = "100"
 LATCH_WINDOW = 200e-12           # pd_q follows its clock edge within this
@@ -365,7 +365,8 @@ def div_moves(codes, delay, crossing):
         if cycle == 0:
             continue
         start = crossing + cycle * REFERENCE_PERIOD
-        moment = start - DIV_EARLY if code == 0 else start + delay[code] - DIV_LEAD
+        last = start - REFERENCE_PERIOD + delay[codes[cycle - 1]]
+        moment = (last + start) / 2 if code == 0 else start + delay[code] - DIV_LEAD
         moves.append((moment, decision))
     return moves
 
@@ -373,6 +374,9 @@ def div_moves(codes, delay, crossing):
 def div_source(moves, vdd):
     """div from a 0/vdd source through DIV_SOURCE, each move a CODE_EDGE ramp centred on its time."""
     points, level = [(0.0, 0)], 0
+    times = [moment for moment, _ in moves]
+    if times != sorted(times) or np.any(np.diff(times) < 2 * CODE_EDGE) or (times and times[0] < CODE_EDGE):
+        raise ValueError("div moves must be in order and at least two edges apart")
     for moment, new in moves:
         if new != level:
             points += [(moment - CODE_EDGE / 2, level), (moment + CODE_EDGE / 2, new)]

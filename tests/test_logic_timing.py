@@ -142,11 +142,21 @@ def test_decision_times_wrong_missing_or_late_fail():
 
 
 def test_div_moves_lead_the_top_code_and_ref_in_at_code_0():
-    delay = 250e-12 + 8e-12 * np.arange(dtc.CODES)
-    moves = dtc.div_moves([0, 180, 0, 0], delay, 0.27e-9)
+    delay = 250e-12 + 12e-12 * np.arange(dtc.CODES)              # 3.31 ns at code 255
+    moves = dtc.div_moves([0, 180, 0, 255, 0], delay, 0.27e-9)
     assert moves[0] == (pytest.approx(0.27e-9 + dtc.REFERENCE_PERIOD + delay[180] - dtc.DIV_LEAD), 1)
-    assert moves[1] == (pytest.approx(0.27e-9 + 2 * dtc.REFERENCE_PERIOD - dtc.DIV_EARLY), 0)
+    assert moves[1] == (pytest.approx(0.27e-9 + 2 * dtc.REFERENCE_PERIOD - (dtc.REFERENCE_PERIOD - delay[180]) / 2), 0)
     assert moves[2][1] == 1
+    assert moves[3] == (pytest.approx(0.27e-9 + 4 * dtc.REFERENCE_PERIOD - (dtc.REFERENCE_PERIOD - delay[255]) / 2), 0)
+    assert [moment for moment, _ in moves] == sorted(moment for moment, _ in moves)
+    assert len(dtc.div_source(moves, 0.7)) == 3
+
+
+def test_div_source_out_of_order_fails():
+    with pytest.raises(ValueError):
+        dtc.div_source([(5e-9, 1), (4.9e-9, 0)], 0.7)
+    with pytest.raises(ValueError):
+        dtc.div_source([(5e-9, 1), (5.01e-9, 0)], 0.7)              # a runt on div
 
 
 def test_div_leads_known_answer():
