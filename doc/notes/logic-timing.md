@@ -107,11 +107,13 @@ Further estimates:
 
 A gain estimate far from the DTC's gain moves the largest code, and with it the step from the largest code to
 code 0 between two edges. The ratio word's hold falls ps for ps with that step. The margins above leave room
-for a step of about 2.08 ns at tt, 2.11 ns at ss and 2.06 ns at ff, which is an estimate up to 35 to 38% high
-against the 3% that the row assumes. A start value 41% high, which the review of the amended plan
-used, would give about −76 ps at tt, −47 ps at ss and −95 ps at ff, so the start value of the gain must be no more than about
-35% above the DTC's gain at the corner, or the clamp must hold the code at 5.5 periods of a bounded estimate
-until the LMS has settled.
+for a step of about 2.08 ns at tt and 2.11 ns at ss, which is an estimate up to 36 to 38% high against the 3%
+that the row assumes. At ff code 255 lies only 1595 ps above code 0, so the hold there cannot fall below
+464 ps. One gain register for all corners is up to 41% off at one of them (design review, case D1), and an
+estimate 41% high would give about −76 ps at tt and −47 ps at ss. Code 255 itself would give −157 ps at tt
+and −819 ps at ss. Until the LMS has settled, the estimate must therefore stay below about 35% above the
+DTC's gain at the corner, either through a start value set for the corner or through a clamp on the estimate
+itself.
 
 At code 255 pd_q still has 734 ps of setup at ss. The delayed clock's high pulse at code 255 at ss is short
 (about 60 ps in a run of the timing deck), because the ramp ends after ref_in has fallen. The latch decided
