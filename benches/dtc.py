@@ -26,8 +26,8 @@ LOW, HIGH = 0.1, 0.9             # clean pulse levels, share of vdd
 # LOGIC TIMING
 # The largest code the logic emits reaches 5.5 periods at 3.6 GHz with a gain estimate
 # 3% high. The timing run puts pd_q through both decisions at that code, at code 255
-# and at code 0, and the settle run follows that code with spread codes, each code
-# change at the latest instant the logic can make it.
+# and at code 0, and the settle runs follow that code, and code 255, with spread codes,
+# each code change at the latest instant the logic can make it.
 TOP, FULL = "top", "full"
 TIMING_CODES = (TOP, 0, 0, TOP, TOP, 0, 0, TOP, FULL, 0, 0, FULL)
 SETTLE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
@@ -445,6 +445,7 @@ def timing_run(corner, result, top):
         "setup_full": logic_timing.pdq_setup(settled[full], rises, corner.process),
         "hold": logic_timing.pdq_hold(settled[zero], edges[zero], rises, corner.process),
         "settled": result["crossing"] + after[top_edges].max(),
+        "settled_full": result["crossing"] + after[full].max(),
         "latch": (settled - edges)[late],
     }
 
@@ -453,12 +454,12 @@ def settle_codes(top):
     return [0] + [code for compared in SETTLE_CODES if compared != top for code in (top, compared)]
 
 
-def settle_run(corner, result, top, change):
+def settle_run(corner, result, top, change, name):
     """Worst difference from the held delay of a code that follows the top code, changed at change."""
     codes = settle_codes(top)
     stop = len(codes) * REFERENCE_PERIOD + 0.5e-9
     deck = bench_deck(corner, changing_sources(codes, change, corner.vdd), stop)
-    values = sim.run(deck, corner.folder / "dtc_settle_top.sp", stop, VECTORS)
+    values = sim.run(deck, corner.folder / f"dtc_settle_{name}.sp", stop, VECTORS)
     level = corner.vdd / 2
     delay = edge_delays(values["time"], values["v(ref_in)"], values["v(ref_clk)"], level, len(codes))
     return settle_difference(delay, codes, top, result["held"])
@@ -498,15 +499,20 @@ def dtc(corner):
     top = longest_in_use(result["delay"], logic_timing.largest_step())
     timing = timing_run(corner, result, top)
     change, path = logic_timing.latest_code_change(result["direct_fall"], timing["settled"], corner.process)
-    settle = settle_run(corner, result, top, change)
+    settle = settle_run(corner, result, top, change, "top")
+    full_change, full_path = logic_timing.latest_code_change(result["direct_fall"], timing["settled_full"],
+                                                             corner.process)
+    full = settle if top == CODES - 1 else settle_run(corner, result, CODES - 1, full_change, "full")
     print(f"note: top code {top} at {(result['delay'][top] - result['delay'][0]) * 1e12:.1f} ps above code 0; "
           f"pd_q {timing['latch'].min() * 1e12:.1f} to {timing['latch'].max() * 1e12:.1f} ps after the top "
           f"and full codes' edges; code change {(change - result['crossing']) * 1e12:.1f} ps after ref_in, "
-          f"set by the {path}", file=sys.stderr)
+          f"set by the {path}; after code 255 {(full_change - result['crossing']) * 1e12:.1f} ps, set by the "
+          f"{full_path}", file=sys.stderr)
     print(f"pdq_setup_ps = {timing['setup'] * 1e12:.1f}")
     print(f"pdq_setup_full_ps = {timing['setup_full'] * 1e12:.1f}")
     print(f"pdq_hold_ps = {timing['hold'] * 1e12:.1f}")
     print(f"dtc_settle_top_ps = {settle * 1e12:.3f}")
+    print(f"dtc_settle_full_ps = {full * 1e12:.3f}")
 
 
 if __name__ == "__main__":
