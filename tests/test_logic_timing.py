@@ -191,6 +191,16 @@ def test_settle_difference_either_sign_and_order():
         assert dtc.settle_difference(delay, codes, 180, held) == pytest.approx(0.6e-12)
 
 
+def test_settle_after_code_255_compares_the_other_codes():
+    held = 250e-12 + 8e-12 * np.arange(dtc.CODES)
+    codes = dtc.settle_codes(255)
+    assert codes[1::2] == [255] * (len(dtc.SETTLE_CODES) - 1) and 255 not in codes[2::2]
+    delay = held[codes].copy()
+    delay[codes.index(255)] -= 5e-12                          # code 255 after a late change is not judged
+    delay[2] += 0.5e-12
+    assert dtc.settle_difference(delay, codes, 255, held) == pytest.approx(0.5e-12)
+
+
 def test_settle_difference_missing_or_garbled():
     held = 250e-12 + 8e-12 * np.arange(dtc.CODES)
     codes = dtc.settle_codes(180)
