@@ -1,7 +1,7 @@
 # rhifrac datasheet
 
 rhifrac synthesizes 3.6 to 4.8 GHz from a 250 MHz reference for a 7 nm-class SoC core clock. A
-four-stage ring oscillator with a 4-bit capacitor band and an 8-bit current DAC is divided by a
+four-stage ring oscillator with a 4-bit capacitor band and an 8-bit resistor DAC is divided by a
 multi-modulus divider and compared with the reference by one StrongARM latch. The latch's ±1 decision
 is added into the divide ratio of the cycle in progress (the phase-minimization loop), so the divided edge
 stays within a few oscillator cycles of the reference. The DTC in the reference buffer delays each edge by
@@ -18,14 +18,14 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 | Port | Direction | Description |
 |---|---|---|
 | ref_in | in | 250 MHz reference from the pad (50 ohm source, 100 ps edges in the benches) |
-| dtc[7:0] | in | DTC code for the next reference edge, higher is later, changed on the falling edge of ref_direct |
-| ratio[4:0] | in | divide ratio of the cycle in progress, 8 to 31 |
+| dtc[7:0] | in | DTC code for the next reference edge, higher is later, launched as a pair on the falling edge of ref_direct and chosen by pd_q |
+| ratio[4:0] | in | divide ratio of the cycle in progress, 8 to 31, launched as a pair on the rising edge of ref_clk and chosen by pd_q |
 | band[3:0] | in | oscillator band, higher is faster |
 | code[7:0] | in | DAC code, higher is faster |
 | bias_en, bias_fast | in | bias enable, and the start-up bypass of the bias filter |
 | gate_en | in | output clock enable, synchronised inside the gate |
 | ref_direct | out | reference ahead of the DTC, clock of the loop logic and of the monitor window |
-| ref_clk | out | DTC-delayed reference, clock of the latch only |
+| ref_clk | out | DTC-delayed reference, clock of the latch and of the ratio pair |
 | pd_q | out | held latch decision, 1 when div was high at the ref_clk edge (divided edge early) |
 | div | out | divided clock |
 | clk_outp, clk_outn | out | output clock, 50 fF per side |
@@ -48,19 +48,133 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 
 ## Loop logic
 
+The loop logic is one RTL top, `rhifrac_logic`, which holds the loop core and the control around it.
+
 | Module | Function |
 |---|---|
 | `rtl/mash111.sv` | 19-bit MASH 1-1-1 of the frequency word's fraction, output −3 to +4 |
-| `rtl/pml.sv` | ratio from the latch decision, S in whole or 1/16 steps, M from the modulator's state, DTC code floor((M + 2 + u)·c) with a sign-LMS gain c, φ |
-| `rtl/pi_filter.sv` | PI filter with a 32-bit integrator fraction, gear stages to separate tracking gains, second-order ΣΔ to the DAC |
-| `rtl/loop_logic.sv` | top: reset release, gear stepping, fine steps in tracking, outputs |
+| `rtl/pml.sv` | ratio pair, S in whole or 1/16 steps (saturating), M from the modulator's state, DTC code pair floor((M + 2 + u)·c) with a sign-LMS gain c learned in fine steps, φ |
+| `rtl/pi_filter.sv` | PI filter with a 32-bit integrator fraction, four gear stages to the tracking gains, fallback to acquisition past 8 cycles, anti-windup, second-order ΣΔ to the DAC |
+| `rtl/loop_logic.sv` | loop core: the three modules above and their controls |
+| `rtl/band_search.sv` | binary band search by counting div at ratio 16, the nearer bracketing band, oscillator gain and start code |
+| `rtl/sequencer.sv` | start-up, gears, gate, band hops, frequency writes, relock and failures |
+| `rtl/lock_detect.sv` | lock from the block mean of φ, gated by the reference-lost flag |
+| `rtl/lor_detect.sv` | reference-lost flag from a Gray count of reference edges watched from div |
+| `rtl/monitor.sv` | Gray count of mon_clk read every 4096 reference cycles |
+| `rtl/regs.sv` | APB3 registers and the handshakes into and out of the reference domain |
+| `rtl/rhifrac_logic.sv` | top: power hold, gain scaling, resets |
 
-The logic runs on ref_direct and keeps its state on the rising edge, where pd_q has held its decision
-since the last delayed edge. The DTC code of the next edge is launched for either decision on the falling
-edge of ref_direct and the ratio for either decision on the delayed edge, and pd_q picks both
-combinationally. The DTC code stops at 5.5 cycles of the gain estimate. The acquisition gear uses Kp = 12 codes and
-Ki = 1/4 code per cycle at 1.8 MHz per LSB, scaled inversely with the oscillator gain measured at the
-corner, for a 5 MHz loop.
+The acquisition gear uses Kp = 12 codes and Ki = 1/4 code per cycle at 1.8 MHz per LSB, scaled
+inversely with the oscillator gain that the band search measures, for a 5 MHz loop.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rst_n | in | asynchronous reset from the SoC, active low |
+| ref_direct | in | reference ahead of the DTC from refbuf |
+| ref_clk | in | DTC-delayed reference from refbuf |
+| pd_q | in | held latch decision |
+| div | in | divided clock |
+| mon_clk | in | gated output divided by 16 |
+| pclk, presetn | in | APB clock and reset, active low |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB3 request |
+| prdata[31:0], pready, pslverr | out | APB3 response, pready always 1 |
+| dtc[7:0], ratio[4:0], band[3:0], code[7:0] | out | to the analog top |
+| bias_en, bias_fast, gate_en | out | to the analog top |
+| lock | out | locked, low at once when the reference is lost |
+| ref_lost | out | reference-lost flag, set by reset |
+| cal_fail | out | a second failed calibration |
+
+### Clock domains
+
+| Clock | Logic on it |
+|---|---|
+| ref_direct, rising edge | every state register of the core, the sequencer, lock detector, band search control, the monitor's reading and the reference side of the registers |
+| ref_direct, falling edge | the DTC code pair |
+| ref_clk, rising edge | the ratio pair |
+| div | the band search counter, the loss-of-reference samplers and the power hold |
+| mon_clk | the monitor's Gray counter |
+| pclk | the APB registers |
+
+The core samples pd_q on the rising edge of ref_direct, where the latch has held its decision since the
+last delayed edge. The DTC code for the next edge and the ratio word cannot wait for that edge, so each
+is launched for either decision and pd_q chooses one combinationally. Three rules follow:
+- The DTC code must settle 0.7 ns before the next ref_in edge closes the DTC's pass gates, so the delay
+  of the largest code in use plus the latch delay must stay under 3.3 ns. The core clamps the code at
+  min(255, ⌊5.5 c⌋).
+- The clock insertion of the logic must stay under 150 ps, which pd_q's hold at ff assumes.
+- The ratio word must reach the divider before its read and hold until the read has ended. At 3.6 GHz
+  this holds while the gain estimate is at most 43 codes a cycle at tt and 33 at ss (note "Start value
+  of the DTC gain").
+
+Every other crossing goes through two flops, as a level, a toggle or a Gray word. The settings word and
+the status snapshot cross by request and acknowledge. The words behind a handshake, CTRL.enable into
+gate_en and the power hold, and the asynchronous resets are timing exceptions.
+
+### Start-up
+
+Reset release (rst_n high with CTRL.enable set) enables the bias at once, so div runs whenever the IP
+is enabled. The sequencer then runs the states below. The typical times are from the smoke run of
+`tests/rtl/rhifrac_logic_smoke.sv` at commit 133ee6b (Icarus, RTL on an ideal plant at 4.2 GHz).
+
+| Code | State | Exit condition | Typical time |
+|---|---|---|---|
+| 0 | BIAS, bias_fast held, ratio 16 | 96 reference cycles and the reference-lost flag low | 0.39 µs |
+| 1 | SEARCH, band search with the loop open | search done or failed | 5.94 µs |
+| 2 | LOAD, integrator loaded with the start code, band set | next edge | 4 ns |
+| 3 | ACQUIRE, loop closed in the acquisition gear | lock, or 1024 cycles | 0.65 µs |
+| 4 | GEARS, four stages of 512 cycles | tracking gear and lock, or lock alone with CTRL.hold_acq | 8.2 µs |
+| 5 | LOCKED, gate on, fine steps with CTRL.fine and lock | a write, a lost lock or a disable | |
+
+Lock came 6.99 to 7.12 µs after reset release in the logic bench's 30 cold starts over three corners and
+its start at 4.8 GHz (logic bench at commit f6483c3, RTL on plants from schematic runs). The gate opens
+once the gears reach tracking, about 8 µs after lock (15.19 µs after release in the smoke run).
+
+In GEARS or LOCKED, an integrator code of 15 or less, or 240 or more, for 64 cycles hops the band by one
+with the gate on and restages the loop. A frequency write whose predicted code stays within 32 to 223
+at the least measured gain is taken in state 6 (WRITE, 50 cycles) with the gate on. Any other write
+closes the gate in state 7 (CLOSING, 4 cycles) and searches again. A reference loss realigns the loop
+from its frozen integrator in the acquisition gear when the reference returns. A failed search, an
+acquisition timeout or a lock lost for 1024 cycles runs the search once more, and a second failure
+enters state 8 (FAIL) with cal_fail set, the loop open and the gate off. State 9 (PRESET) starts the loop
+from the CTRL fields with no search.
+
+On reset or disable gate_en falls at once, and bias_en, band and code hold for four div cycles more so
+that the clock gate closes before anything under it moves.
+
+### Registers
+
+Addresses are byte addresses on paddr[7:0]. Any other address completes with pslverr. Writes to
+read-only registers are ignored.
+
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] mode (0 auto, 1 preset), [2] hold_acq, [3] fine, [4] restart (write 1, reads 0), [11:8] preset band, [23:16] preset code, [31:24] PML preset (signed cycles) | 0x0080_0809 | RW |
+| 0x04 | FCW | [23:0] frequency word, Q5.19 | 0x0086_6666 (16.8, 4.2 GHz) | RW |
+| 0x08 | STATUS | [0] lock, [1] ref_lost, [2] cal_fail, [3] fcw_error, [4] monitor valid, [5] fine steps, [11:8] state, [15:12] band, [18:16] gear | 0x0000_0002 | RO |
+| 0x0C | MONITOR | [13:0] count of the last window, [31] valid | 0 | RO |
+| 0x10 | CODE | [7:0] DAC code, [11:8] band | 0 | RO |
+| 0x14 | DTC_GAIN | [23:0] start of the DTC gain estimate, Q8.16 codes a cycle, taken at reset | 0x28_0000 (40) | RW |
+| 0x18 | GAIN_ACQ | [7:0] Kp mantissa, [12:8] Kp shift, [23:16] Ki mantissa, [28:24] Ki shift | 0x0980_0360 | RW |
+| 0x1C | GAIN_TRACK | the same for the tracking gear | 0x1980_0B60 | RW |
+| 0x20 | GAIN_STAGE | [1:0] Kp stage shift, [6:4] Ki stage shift, [12:8] LMS shift, [20:16] LMS final shift | 0x000E_0942 | RW |
+| 0x24 | DITHER_SEED | [31:0] dither seed, 0 takes the built-in seed | 0 | RW |
+| 0x28 | CAL | [10:0] span count of the last search, [28:12] band step in codes, Q9.8 | 0 | RO |
+
+- An FCW word below 7549748 (14.4 × 2^19) or above 10066329 (19.2 × 2^19) is refused. The running word
+  is kept and STATUS.fcw_error is set until the next accepted write.
+- The settings reach the reference domain through a handshake and are reset by presetn alone, so they
+  survive rst_n and CTRL.enable. CTRL.mode, CTRL.band and CTRL.code are read at a start only (reset
+  release or a restart), and in preset mode CTRL must be written at least 8 reference cycles before
+  rst_n is released.
+- The gain mantissas hold the values for 1.8 MHz a code, and the top scales them by the gain that the
+  band search measures.
+- DTC_GAIN is taken on the first edge after reset. It must be written for the corner and channel at
+  least 8 reference cycles before rst_n is released, because the reset value exceeds the ratio word's
+  limit at ss.
+- STATUS, MONITOR, CODE and CAL come from a snapshot of the reference domain, which freezes while the
+  reference is stopped. STATUS bits 0 to 2 have their own synchronisers and stay live.
 
 ## Measured figures
 
@@ -68,6 +182,7 @@ The figures come from the whole run of `.ci/run` at commit 216ec95 in a clean cl
 read from its run folders, except the settling run from FCW 19.2, which is the make target
 `make loop-top`. Each names its bench and whether it is from the schematic or a model estimate on
 schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted layout.
+That run predates the logic's rising-edge clocking and the slope of φ as the agreement figure.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -99,10 +214,10 @@ the model gives 1.32 to 1.65 ps over the corners against 5 ps, and the worst spu
 
 ## Not built yet
 
-The cold start, the band search, sequencer, lock and loss-of-reference detection, monitor and register
-block, the logic bench and the OpenROAD flow, the gate, power and prescaler benches, and the planted faults
-of the gate and the logic. Each stands in `signoff/pending` with its reason, as do the spur row, the
-divider's low time and the two missed self-tests of the agreement metric.
+The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. The loop
+bench co-simulates the loop core with its preset start, not the whole top with its APB. Each stands in
+`signoff/pending` with its reason, as do the spur row, the divider's low time and the missed self-test
+of the agreement metric.
 
 The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated
 from the fin count, the ring's top band at the slow corner falls to 4.84 GHz, and the latch, the DTC and the

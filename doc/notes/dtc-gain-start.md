@@ -1,14 +1,14 @@
 # Start value of the DTC gain
 
-DTC_GAIN resets to 40 codes a cycle, and the core uses that value until the tracking gear, because the
-gain estimate learns only in fine steps. Until then the code is clamped at 5.5 × 40 = 220 codes, and
-the codes asked for reach 5.06 × 40 = 202.
+DTC_GAIN resets to 40 codes a cycle, and the core uses that value until fine steps begin in lock,
+because the gain estimate learns only in fine steps. Until then the code is clamped at 5.5 × 40 = 220
+codes, and the codes asked for reach 5.06 × 40 = 202.
 
 The divider's ratio word must not change before the divider has read the word before it. At 3.6 GHz,
-where the read comes latest, that allows a step
-from the largest code to code 0 of about 2.08 ns at tt and 2.11 ns at ss (note "Timing of the loop logic
-against the transistor blocks", DTC and divider benches at 1708bdb, schematic). With the DTC spans of
-the whole run at 216ec95 (schematic) this bounds the estimate in codes a cycle:
+where the read comes latest, that allows a step from the largest code to code 0 of about 2.08 ns at tt
+and 2.11 ns at ss (note "Timing of the loop logic against the transistor blocks", DTC and divider
+benches at 1708bdb, schematic). With the DTC spans of the whole run at 216ec95 (schematic) this bounds
+the estimate in codes a cycle:
 
 | Corner | DTC span, ps | ps a code | Gain at 3.6 GHz | Gain at 4.8 GHz | 220 codes, ps | Highest estimate for the hold |
 |---|---|---|---|---|---|---|
