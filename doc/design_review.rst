@@ -70,12 +70,12 @@ First review
      - High (cold start)
      - 256-cycle windows where the band is decided (128 in the first two binary steps), the nearer
        bracketing band by count, and a band hop on a railed integrator.
-     - ``rtl/band_search.sv``. The logic bench's ``coldstart_CORNER_N`` cases start ten channels at
-       each corner over the two bands that reach 4.2 GHz, at a random phase of the reference grid,
+     - The search is ``rtl/band_search.sv``. The logic bench's ``coldstart_CORNER_N`` cases start ten
+       channels at each corner over the two bands that reach 4.2 GHz, at a random phase of the grid,
        and ``cal_fail`` runs a plant that no band can serve. Every start locked, in 6.99 to 7.12 µs
        (logic bench at f6483c3). The model bench runs the same start on its own plant and prints
-       ``coldstart_us``, with no figure recorded yet. Not built yet: 64 channels a step and the
-       model's cold start over a channel sweep.
+       ``coldstart_us``, with no figure recorded yet. Not built yet: a sweep of 64 targets across a
+       band pair and the model's cold start over a channel sweep.
    * - R6
      - A reference outage inside a search step or monitor window corrupts its count.
      - High (invariants)
@@ -198,8 +198,8 @@ Second reading of the plan
      - The settling times come from transistor runs of the bias (``doc/notes/bias-start-up.md``).
        The sequencer holds bias_fast for 96 reference cycles (0.38 µs) and until the flag is low.
        ``benches/bias_settle.py`` measures 164, 302 and 78 ns at tt, ss and ff with the DAC as load
-       (schematic), and the model bench prints it as ``bias_settle_ns`` before its cold start
-       (``coldstart_us``), whose figures are not recorded yet.
+       (schematic). The model bench prints that time as ``bias_settle_ns`` and runs the logic's cold
+       start with it (``coldstart_us``), with no figures recorded yet.
    * - S2
      - The lock flag, clocked by the reference, stays high through an outage, and a relock bench
        timed to the flag reads 0 µs.
@@ -301,8 +301,9 @@ waveforms of the ten transistor cycles, ran the landed RTL bit-true inside a ref
      - Back to the acquisition gear when \|φ\| exceeds 8 cycles, with anti-windup.
      - ``rtl/pi_filter.sv`` falls back past 8 cycles and stops the integrator outside its clamp,
        checked in ``tests/test_logic_mirror.py``, where a fallback at 16 cycles must fail. The logic
-       bench's ``step_whole`` and ``step_fine`` step the ring by 40 codes in tracking. It relocked
-       0.86 µs after the step in whole steps and held lock in fine steps (logic bench at f6483c3).
+       bench's ``step_whole`` and ``step_fine`` step the ring by 40 codes in tracking. The loop
+       relocked 0.86 µs after the step in whole steps and held lock in fine steps (logic bench at
+       f6483c3).
    * - L6
      - The ratio resets to 16, so at FCW 19.2 S loads with the latch input at −8.9 cycles, and the
        settling run's divider stand-in hides it.
