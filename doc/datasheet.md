@@ -100,6 +100,7 @@ inversely with the oscillator gain that the band search measures, for a 5 MHz lo
 The core samples pd_q on the rising edge of ref_direct, where the latch has held its decision since the
 last delayed edge. The DTC code for the next edge and the ratio word cannot wait for that edge, so each
 is launched for either decision and pd_q chooses one combinationally. Three rules follow:
+
 - The DTC code must settle 0.7 ns before the next ref_in edge closes the DTC's pass gates, so the delay
   of the largest code in use plus the latch delay must stay under 3.3 ns. The core clamps the code at
   min(255, ⌊5.5 c⌋).
@@ -125,7 +126,7 @@ is enabled. The sequencer then runs the states below. The typical times are from
 | 2 | LOAD, integrator loaded with the start code, band set | next edge | 4 ns |
 | 3 | ACQUIRE, loop closed in the acquisition gear | lock, or 1024 cycles | 0.65 µs |
 | 4 | GEARS, four stages of 512 cycles | tracking gear and lock, or lock alone with CTRL.hold_acq | 8.2 µs |
-| 5 | LOCKED, gate on, fine steps with CTRL.fine and lock | a write, a lost lock or a disable | |
+| 5 | LOCKED, gate on, fine steps with CTRL.fine and lock | a gear fallback, a write, a reference loss, or lock lost for 1024 cycles | |
 
 Lock came 6.99 to 7.12 µs after reset release in the logic bench's 30 cold starts over three corners and
 its start at 4.8 GHz (logic bench at commit f6483c3, RTL on plants from schematic runs). The gate opens
@@ -135,7 +136,8 @@ In GEARS or LOCKED, an integrator code of 15 or less, or 240 or more, for 64 cyc
 with the gate on and restages the loop. A frequency write whose predicted code stays within 32 to 223
 at the least measured gain is taken in state 6 (WRITE, 50 cycles) with the gate on. Any other write
 closes the gate in state 7 (CLOSING, 4 cycles) and searches again. A reference loss realigns the loop
-from its frozen integrator in the acquisition gear when the reference returns. A failed search, an
+from its frozen integrator in the acquisition gear when the reference returns, and the gate keeps its
+state. A failed search, an
 acquisition timeout or a lock lost for 1024 cycles runs the search once more, and a second failure
 enters state 8 (FAIL) with cal_fail set, the loop open and the gate off. State 9 (PRESET) starts the loop
 from the CTRL fields with no search.
