@@ -564,7 +564,7 @@ logic. The plan was amended after it and the loop logic rebuilt on the rising ed
      - The flow's default front end stops at a ``return`` in pml.sv, slang's ABC pass runs for over 17
        minutes, and the kit has no falling-edge flop with reset.
      - Low (flow)
-     - Kit notes, and rising-edge clocking (M3).
+     - Rising-edge clocking (M3), and a flow script that chooses its front end and adder mapping.
      - Not built yet: the flow bench. The falling-edge flops of the DTC pair take no reset, but
        ``rtl/pml.sv`` still returns from a function. Yosys outside the tests synthesised the whole
        top to 20703 cells in 33 CPU seconds at the core of 6abae8d (``doc/notes/logic-control.md``).
