@@ -9,21 +9,25 @@ the reference buffer delays each reference edge by the modulator's accumulated e
 dither, so the latch sees neither, and a digital PI filter on the phase error drives the oscillator's
 DAC. In tracking the PML steps by 1/16 cycle.
 
-The analog blocks are hand-written SPICE under `spice/`, one subcircuit a file. The loop logic is
-synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through Verilator.
+The analog blocks are hand-written SPICE under `spice/`, one subcircuit a file. The logic is synthesisable
+SystemVerilog under `rtl/`, one module a file, under the top `rhifrac_logic` with an APB port. It holds the
+loop core (MASH, PML, PI filter with its gears) and the control around it: a binary band search by
+counting div, the start-up sequencer with band hops and frequency writes, lock and loss-of-reference
+detection, the frequency monitor and the registers. The loop's state takes the rising edge of ref_direct,
+and the next DTC code and ratio word are launched as pairs that the latch's decision chooses between.
 
 ```
- ref_in ─50Ω─►[refbuf + 8b DTC]─ref_clk─┬───────────────────────►┌──── loop logic (SV) ─────┐
-                │      ▲ dtc[7:0]        └─clk►[latch]─pd_q──────►│ MASH 1-1-1, PML sum S     │
-                │      └──────────────────────────▲ div ─────────┤ DTC = M + 2 + dither, LMS │
-                └─ref_direct─────────────────────────────────────►│ φ = D + M − δ, PI filter  │
- vdd─R─vring◄─[dac 8b, rail-switched]◄─┐          │  ratio[4:0] ◄─│                           │
-        ▼                              │          │               └──────┬────────────────────┘
-      band[3:0]──►[ring 4-stage, cap band]─osc──►[mmd 8..31]             │ code[7:0]
-                          │                                              │
-                          └─►[clkgate]◄─gate_en                          │
+ ref_in ─50Ω─►[refbuf + 8b DTC]─ref_clk──┬──────────────────────────►┌──── rhifrac_logic (SV) ──────┐
+                │      ▲ dtc[7:0]         └─clk►[latch]─pd_q─────────►│ loop core: MASH 1-1-1, PML S, │
+                │      └───────────────────────────▲ div ──────────┬►│ DTC pair, ratio pair, PI      │
+                └─ref_direct──────────────────────────────────────┼►│ band search, sequencer        │
+ vdd─R─vring◄─[dac 8b, rail-switched]◄──┐        │  ratio[4:0] ◄─┼─│ lock and loss detectors       │
+        ▼                               │        │               │ │ monitor, APB registers ◄─APB  │
+      band[3:0]──►[ring 4-stage, cap band]─osc──►[mmd 8..31]         │ └──┬──────────┬────────────────┘
+                          │                                          │    │code[7:0] │gate_en, band
+                          └─►[clkgate]◄─gate_en                      │    │          │
                                 └─►[outbuf]─►clk_outp/clk_outn (50 fF each)
-                                       └─►[prescaler ÷16]─mon_clk
+                                       └─►[prescaler ÷16]─mon_clk─────┘ (to the monitor)
 ```
 
 ## Results
