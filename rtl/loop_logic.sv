@@ -2,7 +2,9 @@
 module loop_logic (
     input  logic               ref_direct,
     input  logic               ref_clk,
+    /* verilator lint_off SYNCASYNCNET */
     input  logic               rst_n,              // released synchronously to ref_direct
+    /* verilator lint_on SYNCASYNCNET */
     input  logic               pd_q,
     input  logic [23:0]        fcw,                // 5 integer bits, 19 fractional bits
     input  logic signed [7:0]  pml_preset,         // cycles of phase error at a load

@@ -65,10 +65,10 @@ module pml (
         logic signed [20:0] whole;
         whole = fine_after ? stepped : (stepped + 21'sd15) & ~21'sd15;
         if (whole > S_MAX)
-            return S_MAX[19:0];
-        if (whole < S_MIN)
-            return S_MIN[19:0];
-        return whole[19:0];
+            whole = S_MAX;
+        else if (whole < S_MIN)
+            whole = S_MIN;
+        s_after = whole[19:0];
     endfunction
 
     logic [4:0]         run_up, run_down;
@@ -156,7 +156,7 @@ module pml (
         whole       = delay_codes[48:35];
         if (14'(limit[27:17]) < whole)
             whole = 14'(limit[27:17]);
-        return (whole > 14'd255) ? 8'd255 : whole[7:0];
+        dtc_code    = (whole > 14'd255) ? 8'd255 : whole[7:0];
     endfunction
     /* verilator lint_on UNUSEDSIGNAL */
 
@@ -164,11 +164,12 @@ module pml (
     assign dtc_down = dtc_code(s_down, fine_down, m, dither_for_next, gain_now);
 
     // Launched half a period ahead of the reference edge that uses it, so the code has
-    // settled before that edge closes the DTC's pass gates. No reset, because the library
-    // has no falling-edge flop with one; the reset holds the output at zero instead.
+    // settled before that edge closes the DTC's pass gates. The library has no falling-edge
+    // flop with a reset, so rst_n gates the data instead: the pair is zero through the edge
+    // at which the synchroniser releases the core, and the code cannot change under it.
     always_ff @(negedge ref_direct) begin
-        dtc_up_held   <= dtc_up;
-        dtc_down_held <= dtc_down;
+        dtc_up_held   <= rst_n ? dtc_up : 8'd0;
+        dtc_down_held <= rst_n ? dtc_down : 8'd0;
     end
 
     assign dtc = !rst_n ? 8'd0 : (pd_q ? dtc_up_held : dtc_down_held);

@@ -485,22 +485,26 @@ def test_wrapper_runs_the_preset_start_of_the_mirror(name, wrapper_binary, tmp_p
     if result.returncode != 0:
         pytest.fail(f"wrapper run failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     rows = np.loadtxt(tmp_path / "trace.txt", dtype=np.int64, ndmin=2)
-    assert rows.shape == (decisions.size, 7)
+    assert rows.shape == (decisions.size, 8)
 
     mirror = LoopLogic(settings, 1)
-    expected = np.zeros((decisions.size, 7), dtype=np.int64)
+    expected = np.zeros((decisions.size, 8), dtype=np.int64)
     phi, integrator, running = [], [], []
     for cycle, decision in enumerate(decisions):
         mirror.rise()
         ratio, code, gate = int(mirror.ratio(decision)[0]), int(mirror.code[0]), int(mirror.running[0])
+        held = int(mirror.dtc[0])
         mirror.fall(np.array([decision]))
-        expected[cycle] = [ratio, mirror.dtc[0], code, settings_of(settings)["band"], 1, 0, gate]
+        expected[cycle] = [ratio, mirror.dtc[0], code, settings_of(settings)["band"], 1, 0, gate, held]
         phi.append(mirror.phi[0])
         integrator.append(mirror.integrator[0])
         running.append(bool(mirror.running[0]))
-    difference = first_difference_of(expected, rows, ("ratio", "dtc", "code", "band", "bias_en", "bias_fast", "gate_en"))
+    difference = first_difference_of(expected, rows, ("ratio", "dtc", "code", "band", "bias_en", "bias_fast", "gate_en",
+                                                      "dtc_at_edge"))
     assert difference is None, difference
-    assert expected[0, 2] == settings_of(settings)["preset_code"]
+    # the DTC code stays zero through the release of reset after rising edge 1
+    assert expected[0, 2] == settings_of(settings)["preset_code"] and rows[0, 1] == 0
+    assert rows[:2, 7].tolist() == [0, 0] and rows[1, 1] > 0
 
     # the cycle log starts at the edge after the load, with the decision that edge took
     log = measure.read_cycle_log(tmp_path / "cycles.log", ("cycle", "d", "s", "m", "phi", "integrator", "code",

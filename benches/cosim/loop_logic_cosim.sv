@@ -73,26 +73,25 @@ module loop_logic_cosim (
     // The core leaves reset after the second rising edge, and on the first edge out of reset
     // it loads the integrator with the preset code, closes the loop and realigns. The DAC
     // holds the preset code until then.
+    // The controls come from flops of their own, as from the sequencer, rather than from the
+    // core's reset net.
     logic [1:0] reset_sync;
-    logic       core_rst_n, started, first;
+    logic       core_rst_n, enabled, started, first;
 
     always_ff @(posedge ref_direct or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             reset_sync <= '0;
-        else
+            enabled    <= 1'b0;
+            started    <= 1'b0;
+        end else begin
             reset_sync <= {reset_sync[0], 1'b1};
+            enabled    <= reset_sync[0];
+            started    <= enabled;
+        end
     end
 
     assign core_rst_n = reset_sync[1];
-
-    always_ff @(posedge ref_direct or negedge core_rst_n) begin
-        if (!core_rst_n)
-            started <= 1'b0;
-        else
-            started <= 1'b1;
-    end
-
-    assign first = core_rst_n && !started;
+    assign first      = enabled && !started;
 
     // LOGIC
     logic [7:0]         dtc, code, core_code;
@@ -126,7 +125,7 @@ module loop_logic_cosim (
         .kp_track_shift    (kp_track_shift[4:0]),
         .ki_track_mantissa (ki_track_mantissa[7:0]),
         .ki_track_shift    (ki_track_shift[4:0]),
-        .loop_enable       (core_rst_n),
+        .loop_enable       (enabled),
         .realign           (first),
         .clear_s           (1'b0),
         .integrator_load   (first),

@@ -23,7 +23,7 @@ module loop_logic_cosim_trace;
     /* verilator lint_on UNUSEDSIGNAL */
     logic  decisions[$];
     logic  [4:0] ratio_seen;
-    logic  [7:0] dtc_seen, code_seen;
+    logic  [7:0] dtc_seen, code_seen, dtc_at_edge;
 
     initial begin
         if (!$value$plusargs("decisions=%s", input_name) || !$value$plusargs("trace=%s", output_name))
@@ -45,7 +45,9 @@ module loop_logic_cosim_trace;
 
         foreach (decisions[cycle]) begin
             ref_direct = 1'b1;
-            #(PERIOD / 16) ref_clk = 1'b1;
+            #(PERIOD / 32);
+            dtc_at_edge = port_out[27:20];
+            #(PERIOD / 32) ref_clk = 1'b1;
             #(PERIOD / 16) pd_q = decisions[cycle];
             #(PERIOD / 8) ref_clk = 1'b0;
             #(PERIOD / 8);
@@ -54,9 +56,9 @@ module loop_logic_cosim_trace;
             #(PERIOD / 4);
             dtc_seen  = port_out[27:20];
             code_seen = port_out[10:3];
-            // ratio dtc code band bias_en bias_fast gate_en
-            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d", ratio_seen, dtc_seen, code_seen,
-                      port_out[14:11], port_out[2], port_out[1], port_out[0]);
+            // ratio dtc code band bias_en bias_fast gate_en, and the DTC code just after the rising edge
+            $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d", ratio_seen, dtc_seen, code_seen,
+                      port_out[14:11], port_out[2], port_out[1], port_out[0], dtc_at_edge);
             #(PERIOD / 4);
         end
         ref_direct = 1'b1;
