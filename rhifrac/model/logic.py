@@ -317,7 +317,7 @@ class LoopLogic(ScaledState):
         self.levels["fine_enable"] = settings["fine_steps"].copy()
         self.pending = False
         self.levels_changed()
-        self.levels_at_update = self.levels
+        self.word_value = self.levels["ratio_value"]
 
         # reset and start
         self.reset_count = 0
@@ -387,12 +387,13 @@ class LoopLogic(ScaledState):
     # OUTPUTS
     @property
     def code(self):
+        """The DAC code: the filter's while running, else the integrator's, and preset_code
+        before the first edge out of reset of a preset start, as the wrapper drives it."""
         if self.all_running:
             return self.filter_code
-        code = np.where(self.running, self.filter_code, self.integrator_raw >> 32)
         if self.preset_start and not self.started:
             return self.settings["preset_code"].copy()
-        return code
+        return np.where(self.running, self.filter_code, self.integrator_raw >> 32)
 
     @property
     def integrator_code(self):
@@ -492,7 +493,7 @@ class LoopLogic(ScaledState):
             step_up = np.where(mode == WORD_RUN, CARRY_UP.take(column), (mode == WORD_ALIGN).astype(np.int64))
             step_down = np.where(mode == WORD_RUN, CARRY_DOWN.take(column), -(mode == WORD_ALIGN).astype(np.int64))
             forced = mode == WORD_FORCED
-            value = self.levels_at_update["ratio_value"]
+            value = self.word_value
             up = np.where(forced, value, base + step_up)
             down = np.where(forced, value, base + step_down)
         if self.ratio_wraps or not self.words_running:
@@ -517,7 +518,7 @@ class LoopLogic(ScaledState):
         """Any edge: reset, start, controls and lanes not running, with every register's rule."""
         step = 2 * decision.astype(np.int64) - 1
         levels = self.levels
-        self.levels_at_update = {name: value.copy() for name, value in levels.items()}
+        self.word_value = levels["ratio_value"]
 
         # phase error of this edge, D + M - delta, in which M and D cancel
         phi = (self.s_raw << C[15]) - self.phi_offset
