@@ -71,7 +71,8 @@ The Python mirror (`rhifrac/model/logic.py`) keeps its arithmetic: one fall() ca
 (the DTC code picked by decision k) and the update of rising edge k+1, and rise() gives the ratio pair of
 delayed edge k. Controls go in through `control()` before the fall() whose rising edge samples them, and
 the preset start is the default. `tests/test_logic_mirror.py` compares both mirrors with a Verilator trace
-of the core bit for bit on 19 cases, one of them with pd_q arriving after the falling edge.
+of the core bit for bit on 19 cases, one of them with pd_q arriving after the falling edge, and checks
+the wrapper's outputs and cycle log against the mirror's preset start on two more.
 
 The model's time step now holds the DAC code that decision k sets for the whole of period k+1, in
 `rhifrac/model/loop.py` and in the transfers of `rhifrac/model/jitter.py` (oscillator K_dco T z⁻¹/(z − 1)
