@@ -20,8 +20,8 @@ together) and from the divider bench (divider with the latch on div).
 | ratio_hold_ps | mmd | first change of word k+1 after the divider's read of word k, 3.6 GHz, divided edge 1.6 cycles late, code falling from the largest code to 0 | at least 0 |
 | ratio_setup_ps | mmd | read of word k after the word chosen by pd_q has arrived, 3.6 GHz, divided edge 1.6 cycles early | at least 0 |
 
-The DTC bench also prints pdq_setup_full_ps, the setup at code 255, which the logic reaches only with a gain
-estimate far from the DTC's.
+The DTC bench also prints pdq_setup_full_ps and dtc_settle_full_ps, the same figures at code 255, which the
+logic reaches only with a gain estimate far from the DTC's.
 
 ## One reference period
 
@@ -53,8 +53,8 @@ of the delayed edge, so the read of word k comes 3.7 to 7.1 cycles (1.04 to 1.96
 
 ## Margins
 
-From `signoff sim signoff/rhifrac.toml dtc --corner C` and `... mmd --corner C` at each corner (schematic),
-at the commit that adds this note.
+From `signoff sim signoff/rhifrac.toml dtc --corner C` at commit 1963c9d and `... mmd --corner C` at
+commit 34a3261, at each corner (schematic). The benches' other figures are unchanged by the new runs.
 
 | Figure (ps) | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -64,14 +64,16 @@ at the commit that adds this note.
 | ratio_hold_ps | 504.4 | 533.9 | 485.3 | at least 0 |
 | ratio_setup_ps | 686.3 | 613.5 | 729.7 | at least 0 |
 | pdq_setup_full_ps (code 255) | 1493.3 | 734.4 | 2199.0 | none |
+| dtc_settle_full_ps (code 255) | 0.015 | 0.631 | 0.016 | none |
 
 pd_q's hold is smallest at ff, where pd_q changes 185 ps after the rise of ref_direct. With the flop's
 hold of 15.3 ps, the clock tree at ff may add at most about 169 ps, which the flow must show.
 
-The new runs add about 1 CPU minute to each bench at each corner: the DTC bench's timing and settle runs
-took 53 s at ss and 58 s at tt in single runs beside the benches, and the divider's read check 53 s at tt.
-The whole benches took 569, 631 and 695 s (DTC) and 728, 789 and 911 s (divider) at ss, tt and ff, user
-time from `/usr/bin/time` with other jobs on the machine.
+The new runs add 1 to 1.5 CPU minutes to each bench at each corner: the DTC bench's timing run and the
+settle run after the largest code took 53 s at ss and 58 s at tt in single runs, the settle run after
+code 255 about 30 s more, and the divider's read check 53 s at tt. The whole benches took 583, 666 and 695 s
+(DTC) and 728, 789 and 911 s (divider) at ss, tt and ff, user time from `/usr/bin/time` with other jobs on
+the machine.
 
 ## Estimates
 
@@ -115,15 +117,18 @@ and −819 ps at ss. Until the LMS has settled, the estimate must therefore stay
 DTC's gain at the corner, either through a start value set for the corner or through a clamp on the estimate
 itself.
 
-At code 255 pd_q still has 734 ps of setup at ss. The delayed clock's high pulse at code 255 at ss is short
-(about 60 ps in a run of the timing deck), because the ramp ends after ref_in has fallen. The latch decided
-correctly there.
+At code 255 pd_q still has 734 ps of setup at ss, but pd_q's choice then sets the code change, 3400 ps
+after ref_in (2605 ps at tt, while at ff the launch sets it at 2271 ps). The ramp at ss then has about
+0.6 ns to precharge, and the next edge moves 0.631 ps from its held delay, over the 0.5 ps that the row
+allows after the largest code. The delayed clock's high pulse at code 255 at ss is also short (about 60 ps
+in a run of the timing deck), because the ramp ends after ref_in has fallen. The latch decided correctly
+there. Both cases need an estimate about 90% high at ss, where 5.5 periods take 133 codes.
 
 ## Failures met on the way
 
-- With div crossing 10 ps ahead of the delayed edge, the latch at ss held its previous decision at the
-  largest code. That lead lies at the latch's switching point (div 5 to 15 ps ahead of the clock at ss), where
-  a decision can stall. The lead is now 25 ps.
+- With div crossing 10 ps ahead of the delayed edge, the latch at ss kept its previous decision at the
+  largest code. A 10 ps lead lies at the latch's switching point at ss (div 5 to 15 ps ahead of the clock in
+  the latch bench's sweep), where a decision can also stall. The lead is now 25 ps.
 - A first plan moved div 1 ns before ref_in at code 0, which at ss came before the move for an edge at
   code 255 in the same period and left a 10 ps runt on div. div now moves halfway between the last delayed
   edge and ref_in, and a plan with moves out of order fails.
