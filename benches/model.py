@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rhifrac import sim  # noqa: E402
-from rhifrac.model import jitter, loop, plant as plant_module, settings as settings_module, spur, sweeps  # noqa: E402
+from rhifrac.model import jitter, plant as plant_module, settings as settings_module, spur, sweeps  # noqa: E402
 import bias_settle  # noqa: E402
 import logic as logic_bench  # noqa: E402
 import logic_plants  # noqa: E402
@@ -37,8 +37,6 @@ def block_runs(corner, clock):
     """The plant without its ring noise, and the lock check made before the long runs."""
     latch = model_blocks.latch(corner)
     grid = model_blocks.tuning_grid(corner)
-    channels = [float(loop.output_frequency_hz(channel.fcw)) for channel in spur.channels()]
-    reach(corner, grid, channels + [float(loop.output_frequency_hz(sweeps.CHANNEL_42))])
     ends = model_blocks.dtc_ends(corner)
     clock.lap("blocks")
 
@@ -66,40 +64,6 @@ def block_runs(corner, clock):
     lock = sweeps.lock_check(plant)
     clock.lap("lock")
     return plant, lock, blocks
-
-
-def reached(grid, frequency_hz):
-    """Whether a band of the grid reaches a frequency with its code clear of the DAC's ends."""
-    margin = model_blocks.EDGE_MARGIN
-    for row in grid["frequency_hz"]:
-        code = float(plant_module.code_for(grid["codes"], row, frequency_hz))
-        if margin <= code <= 255 - margin:
-            return True
-    return False
-
-
-def reach(corner, grid, frequencies_hz):
-    """Bands added outward from the band of 4.2 GHz until a band reaches every channel.
-
-    A higher band runs slower, as in the tuning grid's neighbours. With one band measured that
-    is only tried, so a first neighbour on the wrong side leaves the other side to try next.
-    """
-    for frequency in sorted(frequencies_hz):
-        tried = set()
-        while not reached(grid, frequency):
-            middle = {band: float(np.interp(128, grid["codes"], row)) for band, row in zip(grid["bands"], grid["frequency_hz"])}
-            slowest, fastest = min(middle, key=middle.get), max(middle, key=middle.get)
-            slower = frequency < middle[slowest]
-            edge = slowest if slower else fastest
-            step = 1 if slowest == fastest or slowest > fastest else -1
-            step = step if slower else -step
-            candidates = [band for band in (edge + step, edge - step) if 0 <= band <= 15
-                          and band not in grid["bands"] and band not in tried]
-            if not candidates or (len(grid["bands"]) > 1 and candidates[0] != edge + step):
-                raise sim.SimulationError(f"no band reaches {frequency / 1e9:.4f} GHz with its code "
-                                          f"{model_blocks.EDGE_MARGIN} or more from the DAC's ends")
-            tried.add(candidates[0])
-            model_blocks.add_band(corner, grid, candidates[0])
 
 
 def with_ring_noise(corner, blocks):
@@ -183,6 +147,12 @@ def main():
         unlocked(corner, plant, lock, clock)
         return
 
+    # EVERY BAND
+    # The cold start and the spur sweep's channels need every band, at fewer codes than the
+    # band of 4.2 GHz, whose oscillator gain the loop's gains keep.
+    every = logic_plants.every_band(corner, blocks).replace(k_dco_hz_per_lsb=plant.k_dco_hz_per_lsb)
+    clock.lap("blocks")
+
     # COLD START
     # The logic's own start-up, search included, around the plant with every band. A start
     # that cannot run leaves coldstart_us unprinted and fails the bench after the other figures.
@@ -190,7 +160,7 @@ def main():
     try:
         settle = bias_settle.bias_settle_s(corner)
         print(f"bias_settle_ns = {settle * 1e9:.1f}")
-        coldstart = logic_bench.coldstart_us(logic_plants.every_band(corner, blocks), settle, corner.folder)
+        coldstart = logic_bench.coldstart_us(every, settle, corner.folder)
     except (sim.SimulationError, plant_module.PlantError, logic_bench.BenchError, ValueError) as error:
         coldstart_failure = error
         note(f"cold start failed: {error}")
@@ -233,7 +203,8 @@ def main():
         tracking_hz = {step: sweeps.tracking_bandwidth(plant, floors[step], default) for step in STEPS}
 
     # SPURS
-    lanes = sweeps.spur_sweep(plant, tracking, steps=STEPS)
+    # Tracking runs in the logic's own step size only, to save the CPU of a third of the lanes.
+    lanes = sweeps.spur_sweep(every, tracking, steps=(TRACKING_STEP,))
     clock.lap("spurs")
     for step in STEPS:
         note(f"spur sweep, {step} steps in the tracking gear of {tracking_hz[step] / 1e3:.1f} kHz ({tracking[step]})")
@@ -296,11 +267,8 @@ def main():
     print(f"off_grid_channel_fcw = {off_lane.fcw}")
     print(f"off_grid_khz = {off_grid.frequency_hz / 1e3:.3f}")
     print(f"off_grid_gear = {gear_number(off_lane)}")
-    for step in STEPS:
-        print(f"spur_{step}_steps_dbc = {sweeps.spur_dbc(lanes, step):.2f}")
     print(f"spur_acquisition_dbc = {sweeps.gear_dbc(lanes, 'acquisition'):.2f}")
-    for step in STEPS:
-        print(f"spur_tracking_{step}_steps_dbc = {sweeps.gear_dbc(lanes, 'tracking', step):.2f}")
+    print(f"spur_tracking_dbc = {sweeps.gear_dbc(lanes, 'tracking', TRACKING_STEP):.2f}")
     print(f"spur_highest_floor_dbc = {max(line.floor_dbc for lane in judged for line in lane.lines):.2f}")
     print(f"spur_slips = {sum(lane.slips for lane in lanes)}")
     print(f"spur_cycles = {spur.RUN_CYCLES}")

@@ -40,6 +40,7 @@ def bench_on(monkeypatch, tmp_path):
         for name in ("floor_run", "jitter_sweep", "spur_sweep"):
             monkeypatch.setattr(bench.sweeps, name, long_run)
         monkeypatch.setattr(bench.bias_settle, "bias_settle_s", long_run)
+        monkeypatch.setattr(bench.logic_plants, "every_band", long_run)
         bench.main()
     return run
 
@@ -136,42 +137,3 @@ def test_read_probe_outside_the_range_fails(length):
 
 
 # BANDS FOR THE SWEEP
-
-@pytest.fixture
-def bands(monkeypatch):
-    """Tuning runs replaced by bands 250 MHz apart, each spanning 600 MHz over the codes."""
-    import model_blocks
-
-    def install(faster_up):
-        def frequency(band):
-            low = 4.0e9 + (band - 8) * (250e6 if faster_up else -250e6)
-            return [low + 600e6 * code / 255 for code in CODES]
-        measured = []
-
-        def add_band(corner, grid, band):
-            measured.append(band)
-            pairs = sorted(zip(grid["bands"] + [band], grid["frequency_hz"] + [frequency(band)]))
-            grid["bands"] = [pair[0] for pair in pairs]
-            grid["frequency_hz"] = [pair[1] for pair in pairs]
-        monkeypatch.setattr(model_blocks, "add_band", add_band)
-        return {"bands": [8], "codes": list(CODES), "frequency_hz": [frequency(8)]}, measured
-    return install
-
-
-CODES = (0, 64, 128, 192, 255)
-
-
-@pytest.mark.parametrize("faster_up", [True, False])
-def test_bands_are_added_outward_until_every_channel_is_reached(bands, faster_up):
-    grid, measured = bands(faster_up)
-    bench.reach(None, grid, [3.6e9, 4.2e9, 4.8e9])
-    # 3.6 GHz needs two slower bands, 4.8 GHz one faster band, each 8 codes clear of the ends
-    slower, faster = (-1, 1) if faster_up else (1, -1)
-    assert sorted(measured) == sorted([8 + slower, 8 + 2 * slower, 8 + faster])
-    assert all(bench.reached(grid, frequency) for frequency in (3.6e9, 4.2e9, 4.8e9))
-
-
-def test_a_channel_no_band_reaches_fails(bands):
-    grid, _ = bands(True)
-    with pytest.raises(bench.sim.SimulationError, match="no band reaches"):
-        bench.reach(None, grid, [1.0e9])
