@@ -78,16 +78,16 @@ time step follows |1 − H|² within 1 dB over 100 kHz to 100 MHz.
 
 ## Spurs
 
-The sweep runs 30 channels (FCW 17 and 16 + 1/2, 1/3, 1/4, 1/5, each nearest word plus 21, 63, 210,
-629, 2097 and 4194 words, that is 10.01, 30.04, 100.1, 299.9, 999.9 and 1999.9 kHz) in the acquisition
-gear and in the chosen tracking gear of both step sizes, 90 lanes in one run, 2^14 cycles to settle
-and 2^19 recorded. The time step costs about 0.4 ms of CPU a reference period whatever the number of
-lanes, so both step sizes share the run. The
-nearest words of 1/3 and 1/5 are 1 and 2 words above them, so their q-th lines sit at q × offset plus
-that (30.52 kHz for 1/3 + 21 words). Every line k × frac mod 1 for k = 1 to 24 lies exactly on a bin and
-is read there with a rectangular window (a phase line of peak A reads 20 log10(A/2) dBc). The floor
-beside it is the median of 256 bins either side, divided by ln 2 to give the mean power in the same
-bin. The integer + 10 kHz channel is kept in the test cases.
+The sweep runs 100 channels, integers and 1/2, 1/3, 1/4 and 1/5, each 1, 2, 5, 10, 21, 63, 210, 629,
+2097 and 4194 words to either side, with the integer parts stepped from 14 to 19, in the acquisition gear
+and in the tracking gear in the logic's own step size (fine), 200 lanes in one run, 2^14 cycles to settle
+and 2^20 recorded. The lanes run on a plant with every band at codes 0, 128 and 255, the same grid that the
+cold start uses, with the oscillator gain of the band of 4.2 GHz. Every fractional line is read at its
+bin, and the largest bin off the line grid at least one word from the carrier is printed beside it, because
+a wandering loop puts its tone between the lines. spur_dbc is the worse of the two. The note "Spur sweep
+and model agreement" gives the definitions and their tests, and the note "Spur failures after the clocking change" the causes of
+the tones found so far. The channels integer + 2 words and 1/2 + 2 words are kept in the test cases with
+integer + 10 kHz.
 
 ## Lock check and a swapped latch
 
@@ -96,35 +96,22 @@ judges the second half: under 100 ppm, a phase span under 8 cycles and no slip. 
 straight-line DTC through the end codes so that it comes before the DTC sweep, and the check is
 repeated on the whole plant.
 
-A loop that fails the check is reported, not stopped with an error. The bench prints the lock figures
-and a jitter_ps of that run, the rms of the output phase against the ideal over the judged half in ps
-at 4.2 GHz, notes on stderr that the long runs were not run, and exits 0. The DTC sweep, the ring noise,
-the floor and the spur sweep are skipped, so a failed lock costs the block runs and one lock run.
-
-On the landed logic a swapped latch held its frequency on div's falling edge, every decision a misread,
-so the check counts slips as well as frequency error. On the repaired logic a swapped latch also loses
-frequency: in the test plant it gave 21,000 ppm, 1024 slips in 2048 cycles and a lock-run jitter_ps of
-about 51,000 ps.
+A loop that fails the check prints the lock figures and cpu_minutes and exits non-zero, with no jitter
+or spur figure, because the rms phase of a run that does not lock is not a jitter. The DTC sweep, the
+ring noise, the cold start, the floor and the spur sweep are skipped, so a failed lock costs the block
+runs and one lock run. A swapped latch loses frequency: in the test plant it gave 21,000 ppm and 1024
+slips in 2048 cycles.
 
 ## Agreement with the transistors
 
-model_error_pct compares a logged run of the loop after a 16-code frequency step, with the PI held in a
-slow gear, against the mean of 32 model runs from the same start (same settings, so the same modulator
-and dither sequences). The runs differ by a start spread of ±0.05 cycle and 0.02 cycle rms of latch
-noise. The figure is the rms difference of the integrator less the ensemble's own spread, over the rms
-departure of the logged integrator from its first value; φ's figure is printed beside it.
-
-| Case (test plant with an 8-bit DTC, slow gear of two stages, starts ±0.2 to ±0.5 cycle) | 24 cycles | 48 cycles |
-|---|---|---|
-| K_dco 30% high, median | 33.4% | 28.3% |
-| K_dco 30% low, median | 22.7% | 17.2% |
-| latch offset 0.05 cycle, worst | 5.32% | 1.66% |
-
-On the repaired logic φ is S less the offset and the dither, so a gain error shows within 24 cycles on
-both sides. Two self-tests fail and are kept: the low gain scores a median of 17.2% over 48 cycles,
-under the 20% that a model error of 30% must reach, and the offset case scores 5.32% at worst over 24
-cycles, above 5%. The runs of the ensemble load on their own first change of decision, so each is
-aligned on its own load edge.
+model_error_pct is |s_model/s_transistors − 1| × 100, with s the least-squares slope of φ over at least
+32 reference cycles after the loop bench's frequency step with the PI held two gear stages down. The
+step is sized by the measured oscillator gain for a ramp of about 0.3 cycle a period, within 16 to 32
+codes. The model is the deterministic time step from the same start with the same settings. Nothing is
+subtracted and nothing is clipped. The loop bench prints the self-tests' shares beside the figure, over
+64 starts of the corner's plant: the share at which a 30% high and a 30% low oscillator gain score over
+20%, and the share at which a 0.05-cycle latch offset scores under 5%. The note "Spur sweep and model
+agreement" has the unit tests' shares and their listed misses.
 
 ## Bench figures
 
@@ -135,26 +122,25 @@ The model bench prints these as "name = number" lines, and writes `plant.json`, 
 |---|---|---|
 | lock_error_ppm, lock_slips | ppm, decisions | lock check at 4.2 GHz, second half of 4096 cycles |
 | lock_span_cycles | cycles | printed only when the loop does not lock |
-| dtc_fit_ps | ps | worst miss of the DTC table at its measured codes |
-| jitter_ps | ps rms | 10 kHz to 100 MHz at 4.2 GHz, best tracking gear, the step size the logic tracks in (fine); for a loop that does not lock, the rms output phase of the lock run |
+| div_high_cycles, div_read_cycles, dtc_fit_ps | cycles, ps | the divider's measured timing and the worst miss of the DTC table |
+| bias_settle_ns | ns | bias enabled with fast held, to 1% of its final gate drive (transistor run) |
+| coldstart_us | µs | reset release to the lock flag, the RTL's start-up around the plant with every band |
+| jitter_ps | ps rms | 10 kHz to 100 MHz at 4.2 GHz, best tracking gear, fine steps |
 | jitter_ring_ps, jitter_header_ps, jitter_dac_ps, jitter_bias_ps | ps rms | oscillator sources through 1 − H |
 | jitter_quantizer_ps, jitter_dac_sigma_delta_ps | ps rms | the loop's own noise from the time step |
 | jitter_whole_steps_ps, jitter_fine_steps_ps | ps rms | the best tracking gear for each step size |
 | tracking_khz, tracking_whole_steps_khz, tracking_fine_steps_khz | kHz | −3 dB bandwidth of the chosen tracking gear |
-| quantizer_gain, pml_gain, latch_sigma_cycles | 1, 1, cycles | K, K times the mean PML step, and σ of the latch input in tracking |
-| fine_share | 1 | share of the fine floor run's edges in fine steps |
-| spur_dbc, spur_floor_dbc | dBc | worst line over the sweep, acquisition and tracking in the logic's step size, and the floor in its bin |
-| spur_whole_steps_dbc, spur_fine_steps_dbc | dBc | the same worst line for each step size |
-| worst_channel_fcw, worst_line_khz, worst_gear | word, kHz, gear | where the worst line is (gear 0 acquisition, 4 tracking) |
-| spur_slips | decisions | misreads over the whole spur sweep |
-| cpu_blocks_minutes, cpu_lock_minutes, cpu_dtc_minutes, cpu_floor_minutes, cpu_ring_noise_minutes, cpu_jitter_minutes, cpu_spurs_minutes | min | each part's user and system time, ngspice included |
-| cpu_minutes | min | user and system time of the bench and its ngspice runs |
+| quantizer_gain, pml_gain, latch_sigma_cycles, fine_share | | K, K times the mean PML step, σ of the latch input, share of edges in fine steps |
+| spur_dbc | dBc | the worse of the worst line and the worst off-grid bin, acquisition and tracking |
+| spur_line_dbc, spur_floor_dbc, worst_channel_fcw, worst_line_khz, worst_gear | | the worst line, the floor in its bin, and where it is (gear 0 acquisition, 4 tracking) |
+| spur_off_grid_dbc, off_grid_floor_dbc, off_grid_channel_fcw, off_grid_khz, off_grid_gear | | the worst off-grid bin and where it is |
+| spur_acquisition_dbc, spur_tracking_dbc | dBc | spur_dbc of each gear's lanes |
+| spur_highest_floor_dbc, spur_slips, spur_cycles | | the highest floor beside a line, misreads over the sweep, the record length |
+| cpu_*_minutes, cpu_minutes | min | each part's user and system time, ngspice included, and the whole bench's |
 
-A loop that fails the lock check prints the lock figures, jitter_ps and cpu_minutes and exits 0 before
-the divider and DTC runs or the long runs. That first check runs on a straight-line DTC and the
-divider's design timing (high for 5 cycles, read at 5.4), and the lock figures of the whole run at commit
-5784d56 were the same with the measured divider at every corner. A failed ring noise run leaves the jitter unprinted and the bench exits
-non-zero after printing the spurs, which then run in the 100 kHz tracking gear.
+A failed ring noise run leaves the jitter unprinted and the bench exits non-zero after printing the
+spurs, which then run in the 100 kHz tracking gear. A cold start that cannot run leaves coldstart_us
+unprinted and the bench exits non-zero after the other figures.
 
 ## Failures met
 
