@@ -16,6 +16,12 @@ carries a tone at f_ref / 2. Before the change the code landed at mid-period, an
 period took the mean of two codes, whose (1 + z⁻¹) / 2 has its zero at f_ref / 2. A run of the unit
 tests' plant on the falling-edge core showed no bin at 125 MHz among the three largest of any lane.
 
+The tone is not new at the output. A code that alternates from period to period gives the output phase
+a triangle wave at f_ref / 2 wherever in the period the code changes, so the clock carried the same
+tone before the change. The model reads the phase at each reference edge, which with the code landing
+at mid-period fell on the triangle's zero crossings and now falls on its peaks. The old figures were
+blind to it, and the new ones read its peak, about 1.8 dB above the triangle's fundamental.
+
 Fix, not made. The proportional path in the acquisition gear can take the mean of the last two φ,
 which puts the zero back at f_ref / 2 for half a period more delay in that path. The other choice is to
 judge the spur row in tracking only, since the acquisition gear serves acquisition, relock and
