@@ -51,7 +51,11 @@ START = 2e-9                          # ring and divider settled from their init
 PROBE_STOP = 7.5e-9                   # a whole divider period at 3.6 GHz after START
 PROBE_SETTLED = 3e-9                  # the ring's frequency is taken from here on
 READ_CYCLES = 5.4                     # the divider takes its word this many cycles after its edge
-ALIGN_CYCLES = 0.75                   # first divided edge ahead of ref_clk
+# The first divided edge comes half a cycle after ref_clk. The DTC jumps by about two cycles as
+# the core leaves reset and the step runs the ring fast, so the latch input peaks near 4 cycles in
+# the first edges; from 0.75 cycle ahead it passed div's high time of 5 cycles in the model at tt
+# with a 30-code step, and the model's decisions left the transistors'.
+ALIGN_CYCLES = -0.5
 DECISION_MARGIN = 0.1                 # cycles; closer edges may go either way
 CORRECTION_PERIODS = 4
 
