@@ -116,6 +116,7 @@ def draw(path, choice, floor, plant):
 # BENCH
 
 STEPS = ("whole", "fine")
+END_CODES = (0, 255)
 GEARS = {"acquisition": 0, "tracking": sweeps.TRACKING_GEAR}
 TRACKING_STEP = "fine" if settings_module.FINE_STEPS else "whole"
 
@@ -148,9 +149,10 @@ def main():
         return
 
     # EVERY BAND
-    # The cold start and the spur sweep's channels need every band, at fewer codes than the
-    # band of 4.2 GHz, whose oscillator gain the loop's gains keep.
-    every = logic_plants.every_band(corner, blocks).replace(k_dco_hz_per_lsb=plant.k_dco_hz_per_lsb)
+    # The cold start and the spur sweep's channels need every band. The end codes alone give each
+    # band a straight line, about 0.5% off at mid-code at tt, for 16 runs fewer than three codes;
+    # the loop's gains keep the oscillator gain of the band of 4.2 GHz.
+    every = logic_plants.every_band(corner, blocks, codes=END_CODES).replace(k_dco_hz_per_lsb=plant.k_dco_hz_per_lsb)
     clock.lap("blocks")
 
     # COLD START
