@@ -126,15 +126,18 @@ def gear_number(lane):
 
 
 def unlocked(corner, plant, lock, clock):
-    """A loop that does not lock ends the bench with its lock figures and no jitter or spurs."""
+    """A loop that does not lock ends the bench with its lock figures and no jitter or spurs.
+
+    The failed lock is a result of the design, not of the simulation, so model_locked = 0 fails its
+    row and the bench exits 0; the rows of the figures left unprinted fail as not measured.
+    """
     print(f"lock_span_cycles = {lock.span_cycles:.2f}")
     print(f"cpu_minutes = {clock.total / 60:.2f}")
     summary = {"corner": corner.name, "lock": lock.__dict__, "cpu_s": clock.parts}
     (corner.folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float))
-    raise sim.SimulationError(
-        f"the loop does not lock ({lock.error_ppm:.1f} ppm, span {lock.span_cycles:.2f} cycles, {lock.slips} slips "
-        f"in {sweeps.LOCK_CYCLES // 2} cycles, latch sense {plant.latch_sense:+d}), so the DTC sweep, the ring "
-        "noise, the jitter and the spur sweep were not run")
+    note(f"the loop does not lock ({lock.error_ppm:.1f} ppm, span {lock.span_cycles:.2f} cycles, {lock.slips} slips "
+         f"in {sweeps.LOCK_CYCLES // 2} cycles, latch sense {plant.latch_sense:+d}), so the DTC sweep, the ring "
+         "noise, the cold start, the jitter and the spur sweep were not run")
 
 
 def main():
@@ -144,6 +147,7 @@ def main():
     plant, lock, blocks = block_runs(corner, clock)
     print(f"lock_error_ppm = {lock.error_ppm:.2f}")
     print(f"lock_slips = {lock.slips}")
+    print(f"model_locked = {int(lock.locked)}")
     if not lock.locked:
         unlocked(corner, plant, lock, clock)
         return

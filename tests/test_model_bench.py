@@ -47,17 +47,23 @@ def bench_on(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("fault", [{"latch_sense": -1}, {"div_high_cycles": 2.0}])
 def test_a_loop_that_cannot_lock_prints_no_jitter_and_fails(bench_on, capsys, fault):
-    with pytest.raises(bench.sim.SimulationError, match="does not lock"):
-        bench_on(eight_bit(plant_module.load(CASE)).replace(**fault))
+    bench_on(eight_bit(plant_module.load(CASE)).replace(**fault))
     output = capsys.readouterr()
     found = figures(output.out)
+    assert "does not lock" in output.err
+    assert found["model_locked"] == 0
     assert "lock_error_ppm" in found and "cpu_minutes" in found
-    assert not any(name.startswith(("jitter", "spur")) for name in found)
+    assert not any(name.startswith(("jitter", "spur", "coldstart")) for name in found)
+
+
+def test_a_locked_loop_says_so(bench_on, capsys):
+    with pytest.raises(AssertionError, match="long run"):
+        bench_on(eight_bit(plant_module.load(CASE)))
+    assert figures(capsys.readouterr().out)["model_locked"] == 1
 
 
 def test_swapped_latch_shows_its_slips(bench_on, capsys):
-    with pytest.raises(bench.sim.SimulationError):
-        bench_on(eight_bit(plant_module.load(CASE)).replace(latch_sense=-1))
+    bench_on(eight_bit(plant_module.load(CASE)).replace(latch_sense=-1))
     assert figures(capsys.readouterr().out)["lock_slips"] > 500
 
 
