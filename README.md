@@ -32,35 +32,45 @@ and the next DTC code and ratio word are launched as pairs that the latch's deci
 
 ## Results
 
-The run behind these figures is the whole run of `.ci/run` at commit 216ec95 in a clean clone with an
-empty HOME. Every figure comes from the schematic (nothing is drawn yet), and the jitter and spur rows are
-model estimates on schematic block runs made at each corner. The datasheet holds the longer table.
+The run behind these figures is the whole run of `.ci/run` at commit 65b2549 in a clean clone with an
+empty HOME. The analog figures come from the schematic (nothing is drawn yet), the jitter, spur and
+cold-start rows are model estimates on schematic block runs made at each corner, and the logic's rows
+come from the RTL around plants taken from schematic runs. The datasheet holds the longer table.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
+| lowest frequency, all bands (GHz) | 2.587 | 2.366 | 2.741 | at most 3.6 | tuning, schematic |
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 3.45 | 14.19 | 10.57 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.40 | 0.50 | 0.48 | at most 4 | loop, settling run on fitted stand-ins |
-| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
-| model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 37.35 | 45.01 | 24.60 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.48 | 0.52 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| divider count and decision errors in the transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0 | loop, transistors with the logic co-simulated |
+| model against the transistor cycles, slope of φ (%) | 0.00 | 0.00 | 1.73 | at most 20 | loop, model on schematic block runs |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.60 | 1.91 | 1.67 | at most 5 | model estimate on schematic block runs |
+| worst spur, lines and off-grid bins (dBc) | −23.8 | −24.1 | −23.5 | at most −35, open | model estimate on schematic block runs |
+| cold start, reset release to lock (µs) | 7.01 | 7.02 | 7.04 | at most 10 | model, the RTL's start-up around the corner's plant |
+| reference lost to flag (periods) | 5.06 | | | at most 8 | logic, RTL on schematic plants |
+| relock after 10 µs without reference (µs) | 0.70 | | | at most 2 | logic, RTL on schematic plants |
+| monitor error over 4096 cycles (ppm) | 157 | | | at most 500 | logic, RTL on schematic plants |
+| logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic, RTL (Verilator and Icarus) |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.36 | 1.65 | 1.32 | at most 5 | model estimate on schematic block runs |
-| worst fractional spur (dBc) | −33.1 | −34.8 | −33.8 | at most −35, open | model estimate on schematic block runs |
+| pd_q setup, ratio word hold at 3.6 GHz (ps) | 2154, 504 | 2087, 534 | 2218, 485 | at least 0 | dtc and mmd, schematic with the kit's flop timing |
 
-The spur row stays open after three recorded attempts, 0.2 to 1.9 dB short (note "Jitter and spur
-attempts" under `doc/notes/`). The divider's low time at ratio 10 is 4.99 cycles against 5.
-The schematics carry no junction areas yet, so every figure here is without junction capacitance. With
-areas estimated from the fin count, the ring, latch, DTC and divider miss rows at the slow corner (note
-"Junction areas"), and the item stays open.
+The logic bench has no corners of its own: it runs its cases on plants of all three corners, so its
+figures are one column. The spur row stays open. Every acquisition lane carries a tone at half the
+reference rate, which the proportional path makes from the whole-cycle steps, and the tracking lanes
+carry tones of the DTC gain estimate's movement (note "Spur failures after the clocking change"). The
+divider's low time at ratio 10 is 4.99 cycles against 5. The schematics carry no junction areas yet, so
+every analog figure here is without junction capacitance (note "Junction areas"), and the item stays
+open.
 
 The closed loop is judged by the two runs that the specification allows when the whole loop on
 transistors would take over 30 minutes a corner. It takes hours (note "The whole loop on transistors is
 too slow for CI"), so the two runs are a 2 µs settling run of the logic around stand-ins of the
-oscillator, divider and latch, fitted to transistor runs at that corner, and reference cycles on
-transistors alone with the logic co-simulated, started in lock with a 16-code frequency step, which the
-model then runs from the same start. The 2 µs run with every block on transistors has not been made.
+oscillator, divider and latch, fitted to transistor runs at that corner, and 34 reference cycles on
+transistors alone with the loop core co-simulated, started after a frequency step of 25 to 32 codes,
+which the model then runs from the same start. The 2 µs run with every block on transistors has not
+been made.
 
 ![Lock transient at the typical corner](doc/plots/lock_transient.png)
 
@@ -71,7 +81,8 @@ plot into `build/`.
 ![Phase noise by source at the typical corner](doc/plots/phase_noise_tt.png)
 
 The phase-noise plot is a model estimate drawn by the model bench (`benches/model.py`) into its run
-folder, here the typical corner's folder of the whole run at commit 216ec95.
+folder, here the typical corner's folder of the whole run at commit 216ec95, before the logic's rising-edge
+clocking.
 
 ## Set-up and use
 
@@ -84,12 +95,13 @@ make test     # the same set-up, then the unit tests and the whole sign-off
 
 `make loop CORNER=ss_0v665_105c` runs another corner. `make loop-top` runs the loop bench's settling run
 from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the
-Debian packages it uses and calls `make test`. On this project's 8-core machine the whole `.ci/run` at
-commit 216ec95 took 43.5 minutes and 232 CPU minutes. The budget is 45 minutes and 200 CPU minutes, and
-the same work took 198 to 232 CPU minutes as the machine's load varied (note "CPU time of the benches").
+Debian packages it uses and calls `make test`. On this project's 8-core machine the whole `.ci/run`
+at commit 65b2549 took 53.5 minutes and 277 CPU minutes, against a budget of 60 minutes and 280 CPU
+minutes (note "CPU time of the benches").
 
 The project needs these tools, which the machine provides: ngspice 45 with the OSDI BSIM-CMG model, the
-ASAP7 PDK under `$PDK_ROOT`, Verilator, and `signoff`. `signoff` is the project's sign-off command. Its
+ASAP7 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, and `signoff`. The logic bench runs under cocotb,
+which `make` installs from `requirements.txt`. `signoff` is the project's sign-off command. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. While rows of the specification are
 still open, the run ends in SIGNOFF OPEN, and every open row stands in `signoff/pending` with its reason.
 
