@@ -180,46 +180,63 @@ read-only registers are ignored.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit 216ec95 in a clean clone with an empty HOME,
+The figures come from the whole run of `.ci/run` at commit 65b2549 in a clean clone with an empty HOME,
 read from its run folders, except the settling run from FCW 19.2, which is the make target
-`make loop-top`. Each names its bench and whether it is from the schematic or a model estimate on
-schematic block runs made at that corner. Nothing is drawn yet, so no figure is from an extracted layout.
-That run predates the logic's rising-edge clocking and the slope of φ as the agreement figure.
+`make loop-top`. Each names its bench and whether it is from the schematic, a model estimate on
+schematic block runs made at that corner, or the RTL. Nothing is drawn yet, so no figure is from an
+extracted layout.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Limit | Bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, all bands (GHz) | 2.587 | 2.365 | 2.741 | at most 3.6 | tuning, schematic |
+| lowest frequency, all bands (GHz) | 2.587 | 2.366 | 2.741 | at most 3.6 | tuning, schematic |
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
-| K_dco at 4.2 GHz, whole top (MHz per code) | 2.47 | 1.97 | 2.95 |  | loop, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 3.45 | 14.19 | 10.57 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.40 | 0.50 | 0.48 | at most 4 | loop, settling run on fitted stand-ins |
-| locked frequency error at 4.8 GHz from reset (ppm) | 12.13 | 8.85 | 15.46 |  | `make loop-top` at commit 9223961, settling run on fitted stand-ins |
-| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
-| decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the logic co-simulated |
-| model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
+| K_dco at 4.2 GHz, whole top (MHz per code) | 2.44 | 1.94 | 2.94 |  | loop, schematic |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 37.35 | 45.01 | 24.60 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.48 | 0.52 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.8 GHz from reset (ppm) | 12.13 | 8.85 | 15.46 |  | `make loop-top` at commit 9223961, before the rising-edge clocking |
+| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the loop core co-simulated |
+| decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the loop core co-simulated |
+| slope of φ after the step, transistors (cycles a period) | 0.2778 | 0.2494 | 0.2824 |  | loop, 34 cycles after 30, 32 and 25 codes |
+| model against the transistor cycles (%) | 0.00 | 0.00 | 1.73 | at most 20 | loop, model on schematic block runs |
+| agreement self-tests: +30%, −30% K_dco over 20%, 0.05-cycle offset under 5% (share of 64 starts) | 0.98, 0.98, 1.00 | 0.80, 1.00, 0.98 | 1.00, 0.98, 0.98 |  | loop, model against model |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
 | DTC INL over one period of codes (% of a 4.8 GHz period) | 0.36 | 0.28 | 0.44 | at most 1 | dtc, schematic |
 | DTC settling at the code change (ps) | 0.030 | 0.139 | 0.054 | at most 0.5 | dtc, schematic |
+| DTC settling after the largest code the logic emits (ps) | 0.013 | 0.134 | 0.024 | at most 0.5 | dtc, schematic |
+| pd_q setup at the largest code, hold at code 0 (ps) | 2154, 68.5 | 2087, 118 | 2218, 19.2 | at least 0 | dtc, schematic with the kit's flop timing |
+| ratio word hold and setup at 3.6 GHz (ps) | 504, 686 | 534, 614 | 485, 730 | at least 0 | mmd, schematic with the kit's flop timing |
 | latch kickback on div (mV) | 1.8 | 1.0 | 2.6 | at most 50 | latch, schematic |
+| latch delay (ps) | 30.1 | 39.1 | 23.2 | at most 50 | latch, schematic |
 | divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
 | div high after its edge, least (cycles) | 5.003 | 5.002 | 5.003 | at least 5 | mmd, schematic |
 | div low before its edge, least (cycles) | 4.992 | 4.991 | 4.993 | at least 5, open | mmd, schematic |
-| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.36 | 1.65 | 1.32 | at most 5 | model estimate on schematic block runs |
-| tracking bandwidth chosen (kHz) | 414 | 415 | 311 |  | model estimate |
-| worst fractional spur (dBc) | −33.1 | −34.8 | −33.8 | at most −35, open | model estimate on schematic block runs |
+| jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.60 | 1.91 | 1.67 | at most 5 | model estimate on schematic block runs |
+| of which ring, quantizer, DAC sigma-delta (ps) | 0.81, 1.13, 0.76 | 0.86, 1.57, 0.61 | 0.73, 1.17, 0.91 |  | model estimate |
+| tracking bandwidth chosen (kHz) | 417 | 417 | 312 |  | model estimate |
+| worst spur, lines and off-grid bins (dBc) | −23.8 | −24.1 | −23.5 | at most −35, open | model estimate on schematic block runs |
+| worst spur, tracking lanes only (dBc) | −26.2 | −25.0 | −30.7 |  | model estimate |
+| bias settling with fast held (ns) | 164 | 302 | 78 | at most 384 | model bench, bias on schematic |
+| cold start, reset release to lock (µs) | 7.01 | 7.02 | 7.04 | at most 10 | model, the RTL's start-up around the corner's plant |
 
-The jitter and spur rows have three recorded attempts (note "Jitter and spur attempts"). With
-the DTC cancelling the modulator's error, the repaired DAC and ring feed, and fine PML steps in tracking,
-the model gives 1.32 to 1.65 ps over the corners against 5 ps, and the worst spur stays at −33.1 to
-−34.8 dBc against −35 dBc.
+The logic bench ran its cases on plants of the three corners (RTL on plants from schematic runs, same
+whole run): 0 failed checks, 0 unknown outputs after reset in Icarus, the flag 5.06 reference periods
+after a loss, relock 0.70 µs after a 10 µs outage, and the monitor within 157 ppm over 4096 cycles.
+
+The jitter has three recorded attempts (note "Jitter and spur attempts"). The model now holds the DAC
+code for a whole reference period, as the rising-edge logic does, which raised the DAC sigma-delta's
+share from 0.38 to 0.57 ps to 0.61 to 0.91 ps, and the jitter stays at 1.60 to 1.91 ps against 5 ps. The
+spur row is open. The sweep now runs from 1 word on both sides of every base across the integer range
+and reads the largest bin off the line grid, and it finds a tone at half the reference rate in the
+acquisition gear and tones of the DTC gain estimate in tracking (note "Spur failures after the clocking
+change").
 
 ## Not built yet
 
 The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. The loop
 bench co-simulates the loop core with its preset start, not the whole top with its APB. Each stands in
-`signoff/pending` with its reason, as do the spur row, the divider's low time and the missed self-test
-of the agreement metric.
+`signoff/pending` with its reason, as do the spur row, the divider's low time, the missed self-test
+of the agreement metric, and the start value of the DTC gain estimate.
 
 The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated
 from the fin count, the ring's top band at the slow corner falls to 4.84 GHz, and the latch, the DTC and the
