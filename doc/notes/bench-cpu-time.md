@@ -1,39 +1,42 @@
 # CPU time of the benches
 
-The figures below are from the whole run of `.ci/run` at commit 216ec95 in a clean clone on this
-machine's 8 cores. The loop and model benches count the CPU of their own simulations and print it as
-cpu_minutes. The other benches are single-threaded, so their time from start to end in the run folder
-stands for their CPU time. With eight jobs and the loop benches' second threads on eight cores that
-overstates it a little.
+The figures below are from the whole run of `.ci/run` at commit 65b2549 in a clean clone on this
+machine's 8 cores. The loop, model and logic benches count the CPU of their own simulations and print it
+as cpu_minutes. The other benches are single-threaded, so their time from start to end in the run folder
+stands for their CPU time. With eight jobs on eight cores that overstates it a little.
 
 | Bench | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Whole run | Source |
 |---|---|---|---|---|---|
-| tuning, wire 1 and wire 2 | 5.8 + 4.8 | 5.5 + 4.7 | 6.2 + 5.5 | 32.5 | run folder times |
-| mmd | 11.2 | 11.5 | 14.9 | 37.6 | run folder times |
-| loop | 30.7 | 27.4 | 35.6 | 93.7 | cpu_minutes |
-| of which the transistor run | 26.6 | 23.5 | 31.1 | 81.2 | cpu_minutes |
-| dtc | 9.6 | 8.7 | 10.3 | 28.6 | run folder times |
-| latch | 2.9 | 2.2 | 2.7 | 7.8 | run folder times |
-| model | 10.6 | 10.2 | 10.9 | 31.7 | cpu_minutes |
-| planted fault (model bench up to its first lock check) | | | | about 6 | 2 minutes for the three corners |
-| set-up, co-simulation build and unit tests | | | | about 4 | |
+| tuning, wire 1 and wire 2 | 4.9 + 4.3 | 4.7 + 4.1 | 5.4 + 4.5 | 27.9 | run folder times |
+| mmd, with the ratio word's hold and setup | 11.2 | 10.9 | 14.4 | 36.5 | run folder times |
+| loop | 36.2 | 33.5 | 46.2 | 115.9 | cpu_minutes |
+| of which the transistor run | 32.6 | 30.1 | 42.2 | 104.9 | cpu_minutes |
+| dtc, with pd_q's setup and hold and the settle after the largest code | 9.9 | 8.1 | 9.6 | 27.6 | run folder times |
+| latch | 2.1 | 2.1 | 1.8 | 6.0 | run folder times |
+| model | 16.8 | 16.7 | 17.7 | 51.1 | cpu_minutes |
+| of which every band, cold start, spur sweep | 2.6, 0.7, 5.4 | 2.2, 0.8, 5.0 | 3.3, 0.7, 5.0 | | cpu_minutes of its parts |
+| logic (no corners) | | | | 2.8 | cpu_minutes |
+| planted faults, two | | | | about 5 | 3 minutes for both |
+| set-up, co-simulation build and unit tests | | | | about 5 | |
 
-That run took 43.5 minutes and 232 CPU minutes (user and system time of all its processes, from
-`/usr/bin/time`), against the budget of 45 minutes and 200 CPU minutes. The wall time is met and the CPU
-time is not.
+That run took 53.5 minutes and 277 CPU minutes (user and system time of all its processes, from
+`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The loop bench at ff sets the
+length: it ended 50 minutes in, and the two planted faults ran after it.
 
-The machine's load moves the CPU figure more than any single cut. The same work took 41.0 minutes and
-198 CPU minutes at commit 0ed7d4e, which differs only in the model's Python, and 41.7 minutes and 222
-CPU minutes at commit 216ec95 in an earlier run. A profiling job ran beside the first two runs and, for
-part of the time, beside the last one. The transistor runs, whose work is the same in every run, took
-72 CPU minutes in the first run and 81 in the last, and the tuning jobs 4.0 to 5.0 minutes against 4.7
-to 6.2. The run at commit 5784d56, before these cuts, took 231 CPU minutes with `make loop` beside it.
+## What was added
 
-The loop bench's transistor run sets the length of the whole run. That run covers 32.6 reference periods
-of the analog top with the logic co-simulated, about 90000 to 103000 time points, and runs beside the
-bench's settling run. The fast corner's loop bench starts when the first tuning job ends, 4 to 5 minutes
-in, and ends about 35 minutes later. The planted fault then runs the model bench at the three corners up
-to its first lock check, 1 to 2 minutes.
+| Change | CPU |
+|---|---|
+| The transistor run logs 34 cycles after the load for the slope of φ, against 25, and the rising-edge logic loads on rising edge 10 | 30 to 42 CPU minutes a corner against 24 to 31 |
+| The model bench's cold start: the bias's settling run, every band at its end codes (each band of 4.2 GHz's grid reused), the RTL's start in Verilator | 2.9 to 4.0 CPU minutes a corner |
+| The spur sweep over 100 channels from 1 word on both sides of every base across the integer range, in the acquisition gear and in fine-step tracking, 2^20 cycles recorded | 5.0 to 5.4 CPU minutes a corner, against about 2 for 30 channels in three gears at 2^19 |
+| The logic bench, Verilator and Icarus | 2.8 CPU minutes in one run |
+| The timing runs of the DTC and divider benches | about 1 to 1.5 CPU minutes a bench a corner |
+
+The model bench first measured every band at three codes and ran the spur sweep's tracking lanes in both
+step sizes: 20.9 and 22.4 CPU minutes at ff and ss. Two codes a band, whose straight line lies about 0.5%
+from the measured mid-code at tt and gives the same cold start on the typical logic plant (7.01 µs), and
+the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 to 17.7.
 
 ## What was cut
 
@@ -69,6 +72,9 @@ to its first lock check, 1 to 2 minutes.
 | The loop and model benches' block runs beside each other in threads | the extra threads slowed the tuning jobs and the transistor runs beside them, and that whole run took 51 minutes and 285 CPU minutes |
 
 ## What is left
+
+The paragraph below is from the whole run at commit 216ec95, before the figures above.
+
 
 The three transistor runs take 72 to 81 CPU minutes, and nothing tried makes them cheaper without a
 change to the logic's start from reset. The model and loop benches still measure the same blocks again,
