@@ -73,11 +73,9 @@ the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 
 
 ## What is left
 
-The paragraph below is from the whole run at commit 216ec95, before the figures above.
-
-
-The three transistor runs take 72 to 81 CPU minutes, and nothing tried makes them cheaper without a
-change to the logic's start from reset. The model and loop benches still measure the same blocks again,
-because benches share no results. The last whole runs put the total at 198 to 232 CPU minutes for the
-same work, so the budget of 200 is met only on a quiet machine. Two later, smaller speed-ups of the
-model's loop were not merged, because no whole run covers them.
+The three transistor runs take 105 CPU minutes of the 277, and the loop bench at ff sets the wall time
+at 50 minutes. The load now comes on rising edge 10 from the start, so the run leads the 34 logged cycles
+by 10 cycles, about 9 CPU minutes a corner. A start closer to the load, for example with the DTC's
+first code at the two-cycle offset that the core asks for once out of reset, would save most of that,
+and needs a whole run of its own. The model and loop benches still measure the same blocks again,
+because benches share no results.
