@@ -33,7 +33,7 @@ TIMING_CODES = (TOP, 0, 0, TOP, TOP, 0, 0, TOP, FULL, 0, 0, FULL)
 SETTLE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
 # At a top or full code div crosses DIV_LEAD ahead of the delayed edge, so the latch
 # resolves slowly, as in the loop. At code 0 it crosses halfway between the last
-# delayed edge and ref_in, so pd_q changes as early as it can. The lead stays clear of
+# delayed edge and ref_in, so pd_q changes as early as it can. That lead stays clear of
 # the latch's switching point (div 3 to 15 ps ahead of the clock), where a decision
 # can stall and pd_q then holds.
 DIV_LEAD = 25e-12

@@ -183,7 +183,7 @@ def self_test(plant, settings, cycles=LEAST_CYCLES, chosen=None, logic_class=Non
 # LOOP BENCH
 
 def transistor_cycles(lead_cycles):
-    """Reference periods the transistor run covers: the lead to the load, the window and the last edge."""
+    """Reference periods the transistor run covers: the edges before the load, the window and the last edge."""
     return lead_cycles + LEAST_CYCLES + 0.6
 
 

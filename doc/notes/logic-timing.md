@@ -128,7 +128,7 @@ there. Both cases need an estimate about 90% high at ss, where 5.5 periods take 
 
 - With div crossing 10 ps ahead of the delayed edge, the latch at ss kept its previous decision at the
   largest code. A 10 ps lead lies at the latch's switching point at ss (div 5 to 15 ps ahead of the clock in
-  the latch bench's sweep), where a decision can also stall. The lead is now 25 ps.
+  the latch bench's sweep), where a decision can also stall. The latch clock now leads by 25 ps.
 - A first plan moved div 1 ns before ref_in at code 0, which at ss came before the move for an edge at
   code 255 in the same period and left a 10 ps runt on div. div now moves halfway between the last delayed
   edge and ref_in, and a plan with moves out of order fails.
