@@ -33,7 +33,7 @@ and the next DTC code and ratio word are launched as pairs that the latch's deci
 ## Results
 
 The run behind these figures is the whole run of `.ci/run` at commit 65b2549 in a clean clone with an
-empty HOME. The analog figures come from the schematic (nothing is drawn yet), the jitter, spur and
+empty HOME, and the whole run at commit 7a08be1 gave the same figures and the verdict SIGNOFF OPEN. The analog figures come from the schematic (nothing is drawn yet), the jitter, spur and
 cold-start rows are model estimates on schematic block runs made at each corner, and the logic's rows
 come from the RTL around plants taken from schematic runs. The datasheet holds the longer table.
 
@@ -96,8 +96,9 @@ make test     # the same set-up, then the unit tests and the whole sign-off
 `make loop CORNER=ss_0v665_105c` runs another corner. `make loop-top` runs the loop bench's settling run
 from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the
 Debian packages it uses and calls `make test`. On this project's 8-core machine the whole `.ci/run`
-at commit 65b2549 took 53.5 minutes and 277 CPU minutes, against a budget of 60 minutes and 280 CPU
-minutes (note "CPU time of the benches").
+at commit 65b2549 took 53.5 minutes and 277 CPU minutes, and at commit 7a08be1, with the same figures,
+54.5 minutes and 288 CPU minutes, against a budget of 60 minutes and 280 CPU minutes, so the CPU budget
+is not reliably met (note "CPU time of the benches").
 
 The project needs these tools, which the machine provides: ngspice 45 with the OSDI BSIM-CMG model, the
 ASAP7 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, and `signoff`. The logic bench runs under cocotb,

@@ -20,8 +20,10 @@ stands for their CPU time. With eight jobs on eight cores that overstates it a l
 | set-up, co-simulation build and unit tests | | | | about 5 | |
 
 That run took 53.5 minutes and 277 CPU minutes (user and system time of all its processes, from
-`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The loop bench at ff sets the
-length: it ended 50 minutes in, and the two planted faults ran after it.
+`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The whole run at commit 7a08be1,
+whose benches gave the same figures, took 54.5 minutes and 288 CPU minutes, so the CPU budget is met
+only on a quiet machine. The loop bench at ff sets the length: it ended 50 minutes in, and the two
+planted faults ran after it.
 
 ## What was added
 
