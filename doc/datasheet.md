@@ -181,7 +181,7 @@ read-only registers are ignored.
 ## Measured figures
 
 The figures come from the whole run of `.ci/run` at commit 65b2549 in a clean clone with an empty HOME,
-read from its run folders, except the settling run from FCW 19.2, which is the make target
+read from its run folders (the whole run at commit 7a08be1 gave the same figures), except the settling run from FCW 19.2, which is the make target
 `make loop-top`. Each names its bench and whether it is from the schematic, a model estimate on
 schematic block runs made at that corner, or the RTL. Nothing is drawn yet, so no figure is from an
 extracted layout.
