@@ -496,6 +496,10 @@ def dtc(corner):
     print(f"dtc_unclean_cycles = {result['unclean']}")
     print(f"dtc_power_uw = {result['power'] * 1e6:.1f}")
 
+    # The reset value of the gain start must not reach past the step that the timing rows assume.
+    start = logic_timing.clamp_code(logic_timing.reset_start_gain(logic_timing.REGISTERS.read_text()))
+    print(f"start_step_ps = {(result['delay'][start] - result['delay'][0]) * 1e12:.1f}")
+
     top = longest_in_use(result["delay"], logic_timing.largest_step())
     timing = timing_run(corner, result, top)
     change, path = logic_timing.latest_code_change(result["direct_fall"], timing["settled"], corner.process)

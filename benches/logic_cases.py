@@ -564,6 +564,25 @@ async def case_lms(bench, case, start):
     case.check("DTC code inside its span", share <= 1e-3, f"{len(top)} edges at code 0 or 255")
 
 
+async def case_lms_reset(bench, case, corner, fcw):
+    """The gain estimate from its reset value at the corner and channel furthest from it."""
+    plant = bench.new_plant(corner)
+    truth = true_gain(plant, hz(fcw))
+    await bench.start(plant, fcw)
+    found = await bench.check_lock(case, "start", plant.at(RELEASE_S), 30e-6, hz(fcw))
+    if found is None:
+        return
+    top = []
+    plant.observer = lambda edge: top.append(edge.dtc) if edge.dtc in (0, 255) else None
+    await bench.engine.run_until(plant.seconds(found) + 60e-6)
+    estimate = bench.peek("core.accumulator.gain") / 2**16
+    error = (estimate / truth - 1) * 100
+    case.figures["lms_error_pct"] = error
+    case.check("gain estimate within 3%", abs(error) <= 3, f"{error:+.2f}% from {truth:.1f} codes a cycle")
+    share = len(top) / max(plant.edges, 1)
+    case.check("DTC code inside its span", share <= 1e-3, f"{len(top)} edges at code 0 or 255")
+
+
 async def case_lms_whole_steps(bench, case):
     """Near 1/2 in whole steps the estimate must hold still."""
     plant = bench.new_plant()
@@ -672,6 +691,8 @@ def case_list():
         "tracking_fractional": (case_tracking, ()),
         "lms_high": (case_lms, (1.4,)),
         "lms_low": (case_lms, (0.6,)),
+        "lms_reset_ff_3g6": (case_lms_reset, ("ff_0v735_m40c", word(3.6e9) + 61234)),
+        "lms_reset_ss_4g8": (case_lms_reset, ("ss_0v665_105c", word(4.8e9) - 61234)),
         "lms_whole_steps": (case_lms_whole_steps, ()),
         "stuck_latch": (case_stuck_latch, ()),
         "monitor_3g6": (case_monitor, (3.6e9,)),

@@ -608,8 +608,11 @@ runs at the slow corner.
        the largest to 0, and ``ratio_setup_ps`` with the edge 1.6 cycles early. They read 504.4,
        533.9 and 485.3 ps of hold and 686.3, 613.5 and 729.7 ps of setup at tt, ss and ff (divider
        bench at 1708bdb). The hold assumes a gain estimate within 3% and reaches zero at an estimate
-       36% high at tt and 38% at ss. Nothing bounds the estimate's start value yet, and the reset
-       value of DTC_GAIN lies above that at ss (``doc/notes/dtc-gain-start.md``).
+       36% high at tt and 38% at ss. The reset value of DTC_GAIN is 24 codes a cycle, about the
+       DTC's gain at 3.6 GHz at ss, and the DTC bench prints ``start_step_ps``, the delay of the
+       largest code that it lets the logic emit, against the step that the hold assumes, at every
+       corner. The logic bench's ``lms_reset_ff_3g6`` and ``lms_reset_ss_4g8`` take the estimate
+       from that value to within 3% at the far ends (``doc/notes/dtc-gain-start.md``).
    * - P2
      - With the code saturating at 255 at ss, pd_q leaves the DTC at most 0.49 ns of its 0.7 ns
        precharge.

@@ -1,10 +1,13 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 
 REFERENCE_PERIOD = 4e-9
 TIMING_FREQUENCY = 3.6e9          # lowest output, where the code reaches furthest
 CLAMP_PERIODS = 5.5               # the logic clamps the DTC code at this many periods of its gain estimate
+REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "regs.sv"
 GAIN_ERROR = 0.03                 # accuracy of the gain estimate once the LMS has settled
 DIVIDED_SPREAD = 1.6              # cycles that the divided edge may lead or trail the delayed edge
 
@@ -47,6 +50,21 @@ def cells(process):
 def largest_step(frequency=TIMING_FREQUENCY):
     """Delay of the largest code that the logic emits above code 0, in seconds."""
     return CLAMP_PERIODS * (1 + GAIN_ERROR) / frequency
+
+
+def reset_start_gain(text):
+    """The register block's reset value of the DTC gain start, Q8.16 codes a cycle, from its source."""
+    found = re.findall(r"localparam\s+logic\s*\[23:0\]\s*RESET_DTC\s*=\s*24'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one RESET_DTC of 24 bits in the register block, found {len(found)}")
+    return int(found[0])
+
+
+def clamp_code(gain):
+    """The largest code that the core emits with a gain estimate in Q8.16, as its clamp computes it."""
+    if not 0 < gain < 2**24:
+        raise ValueError(f"gain word {gain} is outside 24 bits")
+    return min(255, (gain * 11) >> 17)
 
 
 def _times(values, name):

@@ -78,10 +78,13 @@ module regs (
     localparam int STATUS_WIDTH   = 63;
 
     // RESET VALUES
+    // The DTC gain start is about the DTC's gain at 3.6 GHz at ss. An estimate a third higher
+    // than that moves the ratio word before the divider has read it, while one that is low
+    // only waits for the LMS, which learns once the loop steps finely.
     localparam logic [3:0]  RESET_BAND   = 4'd8;
     localparam logic [7:0]  RESET_CODE   = 8'd128;
     localparam logic [23:0] RESET_FCW    = 24'd8808038;       // 16.8, 4.2 GHz
-    localparam logic [23:0] RESET_DTC    = 24'd2621440;       // 40 codes a cycle
+    localparam logic [23:0] RESET_DTC    = 24'd1572864;       // 24 codes a cycle
     localparam logic [28:0] RESET_ACQ    = {5'd9, 8'd128, 3'd0, 5'd3, 8'd96};
     localparam logic [28:0] RESET_TRACK  = {5'd25, 8'd128, 3'd0, 5'd11, 8'd96};
     localparam logic [20:0] RESET_STAGE  = {5'd14, 3'd0, 5'd9, 1'b0, 3'd4, 2'd0, 2'd2};

@@ -47,6 +47,29 @@ def test_largest_step_is_the_clamp_with_the_gain_error():
     assert logic_timing.largest_step() == pytest.approx(1573.6e-12, abs=0.1e-12)
 
 
+def test_reset_start_gain_read_from_the_register_block():
+    text = "    localparam logic [23:0] RESET_DTC    = 24'd1572864;       // 24 codes a cycle\n"
+    assert logic_timing.reset_start_gain(text) == 24 << 16
+    assert logic_timing.reset_start_gain(logic_timing.REGISTERS.read_text()) > 0
+
+
+def test_reset_start_gain_missing_or_twice_fails():
+    line = "localparam logic [23:0] RESET_DTC = 24'd100;\n"
+    for text in ("", line * 2, line.replace("24'd100", "24'hff")):
+        with pytest.raises(ValueError):
+            logic_timing.reset_start_gain(text)
+
+
+def test_clamp_code_is_five_and_a_half_periods_up_to_255():
+    assert logic_timing.clamp_code(24 << 16) == 132
+    assert logic_timing.clamp_code(40 << 16) == 220
+    assert logic_timing.clamp_code((24 << 16) - 1) == 131
+    assert logic_timing.clamp_code(50 << 16) == 255
+    for gain in (0, 1 << 24):
+        with pytest.raises(ValueError):
+            logic_timing.clamp_code(gain)
+
+
 # PD_Q AT THE FLOPS
 
 def test_pdq_setup_takes_the_nearest_next_rise_in_either_order():

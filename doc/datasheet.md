@@ -157,7 +157,7 @@ read-only registers are ignored.
 | 0x08 | STATUS | [0] lock, [1] ref_lost, [2] cal_fail, [3] fcw_error, [4] monitor valid, [5] fine steps, [11:8] state, [15:12] band, [18:16] gear | 0x0000_0002 | RO |
 | 0x0C | MONITOR | [13:0] count of the last window, [31] valid | 0 | RO |
 | 0x10 | CODE | [7:0] DAC code, [11:8] band | 0 | RO |
-| 0x14 | DTC_GAIN | [23:0] start of the DTC gain estimate, Q8.16 codes a cycle, taken at reset | 0x28_0000 (40) | RW |
+| 0x14 | DTC_GAIN | [23:0] start of the DTC gain estimate, Q8.16 codes a cycle, taken at reset | 0x18_0000 (24) | RW |
 | 0x18 | GAIN_ACQ | [7:0] Kp mantissa, [12:8] Kp shift, [23:16] Ki mantissa, [28:24] Ki shift | 0x0980_0360 | RW |
 | 0x1C | GAIN_TRACK | the same for the tracking gear | 0x1980_0B60 | RW |
 | 0x20 | GAIN_STAGE | [1:0] Kp stage shift, [6:4] Ki stage shift, [12:8] LMS shift, [20:16] LMS final shift | 0x000E_0942 | RW |
@@ -172,9 +172,11 @@ read-only registers are ignored.
   rst_n is released.
 - The gain mantissas hold the values for 1.8 MHz a code, and the top scales them by the gain that the
   band search measures.
-- DTC_GAIN is taken on the first edge after reset. It must be written for the corner and channel at
-  least 8 reference cycles before rst_n is released, because the reset value exceeds the ratio word's
-  limit at ss.
+- DTC_GAIN is taken on the first edge after reset. Its reset value, 24 codes a cycle, is about the
+  DTC's gain at 3.6 GHz at ss, where the ratio word's hold is tightest. The LMS takes the estimate
+  to the DTC's own gain once the loop steps finely, from 46% low at ff and 3.6 GHz and 31% high at
+  ss and 4.8 GHz in the logic bench. A written start value more than about a third above the DTC's
+  gain at 3.6 GHz breaks the ratio word's hold.
 - STATUS, MONITOR, CODE and CAL come from a snapshot of the reference domain, which freezes while the
   reference is stopped. STATUS bits 0 to 2 have their own synchronisers and stay live.
 

@@ -78,6 +78,7 @@ rises: the mean frequency must lie within 500 ppm of the word and the latch inpu
 | drift | -40 to 105 °C with the supply from +5% to -5% over 150 µs and back, 1 GHz and ±266 MHz at 4.2 GHz | at least three bands used, the gate never closes, the frequency within 5000 ppm over every 1 µs, locked at the end |
 | tracking_fractional | a fractional channel through the gear stages | lock holds, tracking reached, latch input within 1.0 cycle rms in tracking |
 | lms_high, lms_low | DTC gain start 1.4 and 0.6 times the plant's, 40 µs, a 1 µs outage, 30 µs more | estimate within 3%, the DTC code at 0 or 255 on at most 0.1% of edges |
+| lms_reset_ff_3g6, lms_reset_ss_4g8 | the reset value of the DTC gain start at the ff plant at 3.6 GHz (about 46% low) and the ss plant at 4.8 GHz (about 31% high), 60 µs after lock | estimate within 3%, the DTC code at 0 or 255 on at most 0.1% of edges |
 | lms_whole_steps | 1/2 + 2 words in whole steps for 20 µs | the estimate moves under 1% |
 | stuck_latch | a preset start (it runs on without a new search), then pd_q stuck high for 200 µs | S never turns back and saturates, the DTC code never drops from the top to the bottom |
 | monitor_3g6, monitor_4g8 | two windows at each end of the range | every reading within 500 ppm of the output's mean over its window |

@@ -165,7 +165,7 @@ pready is always 1. Writes to read-only registers are ignored.
 | 0x08 | STATUS | RO | [0] lock, [1] ref_lost, [2] cal_fail, [3] fcw_error, [4] monitor valid, [5] fine steps, [11:8] state, [15:12] band, [18:16] gear | |
 | 0x0C | MONITOR | RO | [13:0] count of the last window, [31] valid | 0 |
 | 0x10 | CODE | RO | [7:0] DAC code, [11:8] band | |
-| 0x14 | DTC_GAIN | RW | [23:0] start of the DTC gain estimate, Q8.16 codes a cycle, taken at reset | 0x28_0000 (40) |
+| 0x14 | DTC_GAIN | RW | [23:0] start of the DTC gain estimate, Q8.16 codes a cycle, taken at reset | 0x18_0000 (24) |
 | 0x18 | GAIN_ACQ | RW | [7:0] kp mantissa, [12:8] kp shift, [23:16] ki mantissa, [28:24] ki shift | 0x0980_0360 |
 | 0x1C | GAIN_TRACK | RW | the same for the tracking gear | 0x1980_0B60 |
 | 0x20 | GAIN_STAGE | RW | [1:0] kp stage shift, [6:4] ki stage shift, [12:8] lms shift, [20:16] lms final shift | 0x000E_0942 |
