@@ -39,6 +39,8 @@ module regs (
     output logic [4:0]  lms_final_shift,
     output logic [31:0] dither_seed,
     output logic        restart,            // pulse
+    input  logic        fetch,              // pulse, send the settings as they are now
+    output logic        settings_fresh,     // the word held was sent after the last fetch
 
     // status in the ref_direct domain
     input  logic [3:0]  state_code,
@@ -204,7 +206,18 @@ module regs (
                        track_word[7:0], track_word[12:8], track_word[23:16], track_word[28:24],
                        stage_word[1:0], stage_word[6:4], stage_word[12:8], stage_word[20:16], seed_word};
 
-    assign sent = dirty && request == acknowledge_seen;
+    // A fetch is answered by the next transfer, which the bus side tags with the fetch toggle
+    // it has seen. The tag only changes with a transfer, so it is held while in flight.
+    logic fetch_toggle, fetch_seen, outgoing_tag;
+
+    synchronizer fetch_sync (
+        .clk   (pclk),
+        .rst_n (bus_rst_n),
+        .d     (fetch_toggle),
+        .q     (fetch_seen)
+    );
+
+    assign sent = (dirty || fetch_seen != outgoing_tag) && request == acknowledge_seen;
 
     synchronizer acknowledge_sync (
         .clk   (pclk),
@@ -216,12 +229,14 @@ module regs (
     always_ff @(posedge pclk or negedge bus_rst_n) begin
         if (!bus_rst_n) begin
             outgoing       <= RESET_SETTINGS;
+            outgoing_tag   <= 1'b0;
             request        <= 1'b0;
             dirty          <= 1'b0;
             restart_toggle <= 1'b0;
         end else begin
             if (sent) begin
                 outgoing       <= settings;
+                outgoing_tag   <= fetch_seen;
                 request        <= !request;
                 restart_toggle <= restart_toggle ^ restart_pending;
             end
@@ -239,9 +254,12 @@ module regs (
         .q     (request_seen)
     );
 
+    logic incoming_tag;
+
     always_ff @(posedge ref_direct or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             incoming     <= RESET_SETTINGS[SETTINGS_WIDTH-2:0];
+            incoming_tag <= 1'b0;
             acknowledge  <= 1'b0;
             restart_seen <= 1'b0;
             restart      <= 1'b0;
@@ -249,10 +267,33 @@ module regs (
             restart <= 1'b0;
             if (request_seen != acknowledge) begin
                 incoming     <= outgoing[SETTINGS_WIDTH-2:0];
+                incoming_tag <= outgoing_tag;
                 acknowledge  <= request_seen;
                 restart      <= outgoing[SETTINGS_WIDTH-1] != restart_seen;
                 restart_seen <= outgoing[SETTINGS_WIDTH-1];
             end
+        end
+    end
+
+    // SETTINGS FETCH
+    // The sequencer fetches the settings as it leaves reset and starts on the answer, so a
+    // write made with the release of rst_n is taken whatever the rate of pclk. A fetch made
+    // while another is unanswered waits for that answer, because a one-bit toggle flipped
+    // twice would take a word sent before the second fetch as its answer.
+    logic fetch_answered, fetch_waiting;
+
+    assign fetch_answered = incoming_tag == fetch_toggle;
+    assign settings_fresh = fetch_answered && !fetch_waiting;
+
+    always_ff @(posedge ref_direct or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            fetch_toggle  <= 1'b0;
+            fetch_waiting <= 1'b0;
+        end else if ((fetch || fetch_waiting) && fetch_answered) begin
+            fetch_toggle  <= !fetch_toggle;
+            fetch_waiting <= 1'b0;
+        end else if (fetch) begin
+            fetch_waiting <= 1'b1;
         end
     end
 

@@ -72,7 +72,7 @@ module rhifrac_logic (
     );
 
     // REGISTERS
-    logic        preset_mode, hold_setting, fine_setting, restart;
+    logic        preset_mode, hold_setting, fine_setting, restart, fetch, settings_fresh;
     logic [3:0]  preset_band;
     logic [7:0]  preset_code;
     logic [7:0]  pml_preset;
@@ -127,6 +127,8 @@ module rhifrac_logic (
         .lms_final_shift   (lms_final_shift),
         .dither_seed       (dither_seed),
         .restart           (restart),
+        .fetch             (fetch),
+        .settings_fresh    (settings_fresh),
         .state_code        (state_code),
         .band              (band),
         .gear              (gear),
@@ -218,6 +220,8 @@ module rhifrac_logic (
         .preset_code         (preset_code),
         .fcw_request         (fcw_request),
         .restart             (restart),
+        .fetch               (fetch),
+        .settings_fresh      (settings_fresh),
         .lost                (lost_seen),
         .lost_event          (lost_event),
         .running             (running),

@@ -11,6 +11,8 @@ module sequencer (
     input  logic [7:0]         preset_code,
     input  logic [23:0]        fcw_request,
     input  logic               restart,              // pulse
+    output logic               fetch,                // pulse, the settings as they are now
+    input  logic               settings_fresh,
 
     // reference loss
     input  logic               lost,                 // flag, synchronised
@@ -127,7 +129,7 @@ module sequencer (
     // SEQUENCE
     logic [10:0] timer;
     logic [6:0]  bias_timer;
-    logic        failed_once, relock_pending, preset_run;
+    logic        failed_once, relock_pending, preset_run, fetched, ready;
     logic        load_pulse;
     logic [7:0]  load_value;
 
@@ -140,6 +142,7 @@ module sequencer (
             failed_once    <= 1'b0;
             relock_pending <= 1'b0;
             preset_run     <= 1'b0;
+            fetched        <= 1'b0;
             fcw_held       <= '0;
             write_word     <= '0;
             write_factor   <= '0;
@@ -189,7 +192,8 @@ module sequencer (
 
             rail_timer <= railed ? rail_timer + 1'b1 : '0;
 
-            if (restart) begin
+            // A restart before the first start has nothing to restart.
+            if (restart && state != BIAS) begin
                 failed_once <= 1'b0;
                 cal_fail    <= 1'b0;
                 gate_open   <= 1'b0;
@@ -199,12 +203,13 @@ module sequencer (
                 state       <= CLOSING;
             end else begin
                 case (state)
-                    // wait for the bias, or start a preset loop at once
+                    // fetch the settings, then wait for the bias or start a preset loop at once
                     BIAS: begin
                         fcw_held   <= fcw_request;
                         preset_run <= preset_mode;
                         relock_pending <= 1'b0;
-                        if (preset_mode) begin
+                        fetched    <= 1'b1;
+                        if (ready && preset_mode) begin
                             load_pulse  <= 1'b1;
                             load_value  <= preset_code;
                             band        <= preset_band;
@@ -214,7 +219,7 @@ module sequencer (
                             ratio_override <= 1'b0;
                             hold_acq    <= hold_setting;
                             state       <= PRESET;
-                        end else if (bias_timer == 7'(BIAS_CYCLES) && !lost) begin
+                        end else if (ready && bias_timer == 7'(BIAS_CYCLES) && !lost) begin
                             search_start <= 1'b1;
                             state        <= SEARCH;
                         end
@@ -448,7 +453,10 @@ module sequencer (
 
     // OUTPUTS
     // The word passes straight through until the first one is held, so the core's ratio
-    // register resets from it.
+    // register resets from it. The fetch goes out on the first edge out of reset, and the
+    // answer is looked for from the next edge on.
+    assign fetch           = rst_n && state == BIAS && !fetched;
+    assign ready           = fetched && settings_fresh;
     assign fcw             = (state == BIAS) ? fcw_request : fcw_held;
     assign integrator_load = load_pulse || (state == SEARCH && search_load);
     assign load_code       = (state == SEARCH && search_load) ? search_code : load_value;

@@ -289,3 +289,24 @@ def test_acquisition_timeout_searches_again_then_fails(smoke):
     final = events.one("status")
     assert final["gate_en"] == "0" and final["lock"] == "0"
     assert int(final["status"], 16) & 0b111 == 0b100
+
+
+def test_auto_mode_written_with_the_release_of_reset(smoke):
+    # Preset mode stands in the settings from an earlier write, and auto mode is written on the
+    # pclk edge that releases rst_n, so the sequencer must search rather than start a preset loop.
+    events = smoke("+scenario=10")
+    assert events.states()[:5] == [SEARCH, LOAD, ACQUIRE, GEARS, LOCKED]
+    assert events.one("search_done")["fail"] == "0"
+
+
+def test_frequency_word_written_with_the_release_of_reset_and_a_slow_pclk(smoke):
+    # 4.45 GHz written on the pclk edge that releases rst_n, with pclk at 1 MHz: the first search
+    # must aim at the new word (band 9 at 128 - 12.5 / 2.9 codes, within the 5.4 codes of one
+    # count), with no second search.
+    events = smoke("+scenario=11", "+pclk_ns=1000")
+    assert events.states()[:5] == [SEARCH, LOAD, ACQUIRE, GEARS, LOCKED]
+    search = events.one("search_done")
+    assert search["band"] == "9" and abs(int(search["start_code"]) - 123.7) <= 4
+    monitor = events.one("monitor")
+    assert monitor["valid"] == "1"
+    assert abs(int(monitor["count"]) / 4556.8 - 1) < 500e-6

@@ -10,13 +10,14 @@ module rhifrac_logic_smoke;
     real outage_ns    = 10000.0;
     int  fcw          = 0;             // frequency word written before reset release, 0 keeps the reset value
     int  stuck_latch  = 0;             // 1 holds pd_q low, so the PML never realigns
+    real pclk_ns      = 10.0;          // APB clock period
 
     // CLOCKS
     logic ref_in = 1'b0, ref_running = 1'b1;
     logic pclk = 1'b0;
 
     always #2000 if (ref_running) ref_in = !ref_in; else ref_in = 1'b0;
-    always #5000 pclk = !pclk;
+    always #(pclk_ns * 500.0) pclk = !pclk;
 
     // DUT
     logic        rst_n, presetn;
@@ -142,13 +143,13 @@ module rhifrac_logic_smoke;
                  dut.search.band_step, dut.search.gain_scale, now_ns());
 
     // PRESET START
-    // The first reference edge after reset must find the load, the loop enable and the
+    // The edge after the sequencer leaves BIAS must find the load, the loop enable and the
     // realign together.
     int ref_cycles = 0;
 
     always @(posedge ref_direct) begin
-        if (dut.ref_rst_n === 1'b1) begin
-            if (ref_cycles == 1)
+        if (dut.ref_rst_n === 1'b1 && dut.control.state != 4'd0) begin
+            if (ref_cycles == 0)
                 $display("preset_start load=%0d enable=%0d realign=%0d load_code=%0d band=%0d",
                          dut.integrator_load, dut.loop_enable, dut.realign, dut.load_code, band);
             ref_cycles = ref_cycles + 1;
@@ -166,6 +167,8 @@ module rhifrac_logic_smoke;
     //   7  preset start, then a soft restart into the search
     //   8  outage in the third step of the search
     //   9  rst_n asserted in lock
+    //  10  preset mode left in the settings, then auto mode written as rst_n is released
+    //  11  a new frequency word written as rst_n is released, with a slow pclk
     logic [31:0] data;
     logic        error;
     real         stop_ns, lost_ns, return_ns, relock_ns, bias_off_ns;
@@ -214,6 +217,7 @@ module rhifrac_logic_smoke;
         void'($value$plusargs("gain_hz=%f", gain_hz));
         void'($value$plusargs("stuck_latch=%d", stuck_latch));
         void'($value$plusargs("fcw=%d", fcw));
+        void'($value$plusargs("pclk_ns=%f", pclk_ns));
 
         // from unknown to low, so that every asynchronous reset sees its edge
         #1;
@@ -253,10 +257,14 @@ module rhifrac_logic_smoke;
             ref_running = 1'b0;
         if (scenario == 6)
             bus_write(8'h00, 32'h0080_080D, error);
-        if (scenario == 7) begin
+        if (scenario == 7 || scenario == 10) begin
             bus_write(8'h00, 32'h006F_080B, error);
             #100000;
         end
+        if (scenario == 10)
+            bus_write(8'h00, 32'h0080_0809, error);
+        if (scenario == 11)
+            bus_write(8'h04, 32'd9332326, error);
         start_ns = $realtime / 1000.0;
         rst_n = 1'b1;
         if (scenario == 5) begin
@@ -295,7 +303,7 @@ module rhifrac_logic_smoke;
         bus_read(8'h08, data, error);
         $display("status=%08h", data);
 
-        if (scenario == 0) begin
+        if (scenario == 0 || scenario == 11) begin
             waited = 0;
             while (waited < 60) begin
                 #1000000;
@@ -305,7 +313,8 @@ module rhifrac_logic_smoke;
             end
             $display("monitor count=%0d valid=%0d expected=%.1f at_ns=%.1f", data[13:0], data[31],
                      frequency_hz / 16.0 * 4096 * 4e-9, now_ns());
-            outage();
+            if (scenario == 0)
+                outage();
         end else if (scenario == 2) begin
             ref_running = 1'b0;
             #100000;
