@@ -17,7 +17,7 @@ build/.python-packages: requirements.txt
 	@mkdir -p build
 	touch $@
 
-build: setup $(COSIM_BUILD)/loop_logic.so $(COSIM_BUILD)/mmd_latch_stand_in.so
+build: setup $(COSIM_BUILD)/rhifrac_logic.so $(COSIM_BUILD)/mmd_latch_stand_in.so
 
 # TESTS AND SIGN-OFF
 # The unit tests run beside the sign-off to save their two minutes, and both must pass.

@@ -2,6 +2,8 @@
 import concurrent.futures
 import functools
 import json
+import math
+import re
 import resource
 import subprocess
 import sys
@@ -31,7 +33,7 @@ REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 FRACTION_BITS = 19
 FCW = round(16.8 * 2**FRACTION_BITS)         # 0.2 from the nearest integer
-TOP_FCW = round(19.2 * 2**FRACTION_BITS)     # top of the integer range, where a ratio reset to 16 misread
+TOP_FCW = math.floor(19.2 * 2**FRACTION_BITS)    # the highest word taken, where a ratio reset to 16 misread
 
 # SETTLING RUN
 SETTLE = 1e-6
@@ -42,20 +44,33 @@ CODE_OFFSET = 16
 PML_PRESET = 4
 FIRST_EDGE = 2e-9
 
+# SET-UP CLOCK
+# A burst of pclk before the reference carries the wrapper's register writes, the handshakes into
+# the reference domain and the sequencer's settings fetch, and the loop realigns on its last edge
+# with pd_q low. The DTC then holds the code that the realigning core asks for when the
+# reference's first edge arrives, so the latch input does not jump.
+RESET_RELEASE = 10e-12
+SETUP_START = 20e-12
+SETUP_PERIOD = 10e-12
+SETUP_PULSES = 40                     # the hand-over comes after about 30
+SETUP_EDGES = 1
+SETUP_END = SETUP_START + SETUP_PULSES * SETUP_PERIOD
+DTC_SETTLE = 0.7e-9                   # a changed code before ref_in rises, as in the logic's timing rule
+HAND_OVER = re.compile(r"rhifrac_logic_cosim: hand-over after idle_edges=(\d+) setup_edges=(\d+) dtc=(\d+) "
+                       r"ratio=(\d+)")
+
 # TRANSISTOR RUN
-LEAD_CYCLES = 12                      # the load comes by rising edge 11 after the largest step
+# The first divided edge comes half a cycle ahead of ref_clk, so the first decision is early and S
+# loads on rising edge 1, or on edge 2 from an edge behind ref_clk. From any start within a cycle
+# either way the model at tt and ff keeps the latch input within 2.2 cycles and loads by edge 2.
+ALIGN_CYCLES = 0.5
+LEAD_CYCLES = 3
 TRANSISTOR_STEPS = (1.5e-12, 1e-12)    # longest step of the top, and of its retry after a step too small
-RESET_RELEASE = 1e-9
 LATCH_OFFSET = 0.032                  # 3 sigma of a 15 mV device, on each input
 START = 2e-9                          # ring and divider settled from their initial conditions
 PROBE_STOP = 7.5e-9                   # a whole divider period at 3.6 GHz after START
 PROBE_SETTLED = 3e-9                  # the ring's frequency is taken from here on
 READ_CYCLES = 5.4                     # the divider takes its word this many cycles after its edge
-# The first divided edge comes half a cycle after ref_clk. The DTC jumps by about two cycles as
-# the core leaves reset and the step runs the ring fast, so the latch input peaks near 4 cycles in
-# the first edges; from 0.75 cycle ahead it passed div's high time of 5 cycles in the model at tt
-# with a 30-code step, and the model's decisions left the transistors'.
-ALIGN_CYCLES = -0.5
 DECISION_MARGIN = 0.1                 # cycles; closer edges may go either way
 CORRECTION_PERIODS = 4
 
@@ -115,14 +130,51 @@ def cosim_library(corner, name):
     return f"./{name}.so"
 
 
+def setup_clock():
+    """pclk: SETUP_PULSES pulses from SETUP_START, then low for the rest of the run."""
+    points = ["0 0"]
+    for pulse in range(SETUP_PULSES):
+        rise = SETUP_START + pulse * SETUP_PERIOD
+        fall = rise + SETUP_PERIOD / 2
+        points += [f"{rise:.6g} 0", f"{rise + 1e-12:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + 1e-12:.6g} 0"]
+    lines = ["Vsetup pclk 0 PWL("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    return "\n".join(lines) + ")"
+
+
 def logic_model(corner, settings, log_name):
     arguments = " ".join(f'"+{name}={value}"' for name, value in settings.items())
     return "\n".join([
         f'.include "{ROOT / "benches" / "cosim" / "loop_logic.sp"}"',
-        f".model loop_logic_model d_cosim simulation=\"{cosim_library(corner, 'loop_logic')}\" delay=20p",
+        f".model loop_logic_model d_cosim simulation=\"{cosim_library(corner, 'rhifrac_logic')}\" delay=20p",
         f'+ sim_args=[{arguments} "+log:{log_name}"]',
-        f"Vreset rst_n 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 20e-12:g} {{vdd}})",
+        f"Vreset rst_n 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 5e-12:g} {{vdd}})",
+        setup_clock(),
     ])
+
+
+def hand_over(path):
+    """The wrapper's report of its set-up in the log of a run: the idle edges that the sequencer's
+    settings fetch took, and the DTC code and ratio that it handed to the reference."""
+    log = Path(path).with_suffix(".log")
+    found = HAND_OVER.findall(log.read_text()) if log.is_file() else []
+    if len(found) != 1:
+        raise sim.SimulationError(f"{log.name}: {len(found)} reports of the logic's hand-over, not one")
+    idle, enabled, dtc, ratio = map(int, found[0])
+    if enabled != SETUP_EDGES:
+        raise sim.SimulationError(f"{log.name}: the loop was enabled for {enabled} set-up edges, not {SETUP_EDGES}")
+    return {"idle_edges": idle, "dtc": dtc, "ratio": ratio}
+
+
+def reference_delay(divider_edges, frequency, code_delay, pad):
+    """Start of the pad's first pulse, which puts ref_clk ALIGN_CYCLES after the first divided edge
+    past START that leaves the DTC its settling time after the set-up clock."""
+    for edge in divider_edges:
+        delay = edge + ALIGN_CYCLES / frequency - code_delay - pad
+        if delay >= SETUP_END + DTC_SETTLE:
+            return delay
+    raise sim.SimulationError(f"no divided edge of the probe leaves the DTC {DTC_SETTLE * 1e9:g} ns after the set-up")
 
 
 def cycle_log(corner, name):
@@ -282,7 +334,7 @@ def settings_at(fcw, fit, code, dtc_step, pml_preset, slow_stages=0):
         **stage,
         "kp_track_mantissa": min(255, round(TRACK_KP[0] * scale)), "kp_track_shift": TRACK_KP[1],
         "ki_track_mantissa": min(255, round(TRACK_KI[0] * scale)), "ki_track_shift": TRACK_KI[1],
-        "hold_acq": 1,
+        "hold_acq": 1, "setup_edges": SETUP_EDGES,
     }
 
 
@@ -315,7 +367,8 @@ def settling_run(corner, name, settings, fit, buffer, divider):
         "Vsupply vdd 0 {vdd}",
         "Vground vss 0 0",
         logic_model(corner, settings, f"{name}_cycles.log"),
-        f"xlogic rst_n ref_direct ref_clk pd_q {LOGIC_PORTS} vdd vss loop_logic_bridges high={{vdd}}",
+        "Vmonitor mon_clk 0 0",
+        f"xlogic rst_n ref_direct ref_clk pd_q div mon_clk pclk {LOGIC_PORTS} vdd vss loop_logic_bridges high={{vdd}}",
         table_source("Bdtc", "delay", "dtc", buffer["codes"], np.asarray(buffer["delays_s"]) * 1e12),
         f"xref delay ref_clk ref_direct vdd vss refbuf_stand_in first={FIRST_EDGE:g} "
         f"direct={buffer['direct_s']:.6g} fall={buffer['fall_s']:.6g} high={buffer['direct_high_s']:.6g}",
@@ -372,7 +425,7 @@ def transistor_run(corner, settings, ibias, reference_delay, stop, name):
         "Cload_n clk_outn vss 50f",
         reference(reference_delay),
         logic_model(corner, settings, f"{name}_cycles.log"),
-        f"xlogic rst_n ref_direct ref_clk pd_q {LOGIC_PORTS} vdd vss loop_logic",
+        f"xlogic rst_n ref_direct ref_clk pd_q div mon_clk pclk {LOGIC_PORTS} vdd vss loop_logic",
         TOP,
         *(f"Cw_{bit} {bit} vss {{0.15f*wire}}" for bit in BITS),
         ring_start("xdut.", corner.vdd, ibias),
@@ -471,7 +524,7 @@ def transistor_checks(corner, values, read_cycles):
 
 
 def probe_figures(corner, values, start=START, settled=PROBE_SETTLED):
-    """First divided edge after start, the ring's frequency once settled, and div's least high time in cycles."""
+    """Divided edges after start, the ring's frequency once settled, and div's least high time in cycles."""
     time, level = values["time"], corner.vdd / 2
     oscillator = measure.crossing_times(time, values["v(xdut.osc_p)"], level)
     rising = measure.crossing_times(time, values["v(div)"], level)
@@ -485,7 +538,7 @@ def probe_figures(corner, values, start=START, settled=PROBE_SETTLED):
     highs = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
     if not highs:
         raise sim.SimulationError("align.sp: div never fell after its edge")
-    return rising[0], frequency, min(highs) * frequency
+    return rising, frequency, min(highs) * frequency
 
 
 def fit_frequency(fit, code):
@@ -562,13 +615,14 @@ def fitted(corner, with_latch=True):
 
     # WHOLE TOP
     # The tuning bench loads the ring with estimates, so the whole top at the step's code gives
-    # the scale of every fitted frequency, the divider's high time and its first edge. The
-    # reference is held back in this run.
+    # the scale of every fitted frequency, the divider's high time and its edges. The reference
+    # is held back in this run, and the logic's set-up is the transistor run's.
     step = start_offset(bench_fit["lock_code"], agreement.step_codes(bench_fit["kdco"]))
     probe_settings = settings_at(FCW, bench_fit, bench_fit["lock_code"] + step, dtc_step, 0, agreement.SLOW_STAGES)
     ibias = bias_point(corner, probe_settings["preset_code"])
     probe = transistor_run(corner, probe_settings, ibias, PROBE_STOP + 10e-9, PROBE_STOP, "align")
-    first_divider, probe_hz, high_cycles = probe_figures(corner, probe)
+    divider_edges, probe_hz, high_cycles = probe_figures(corner, probe)
+    setup = set_up(corner, probe, probe_settings)
     ratio = probe_hz / fit_frequency(bench_fit, probe_settings["preset_code"])
     fit = scaled(bench_fit, ratio, target)
     print(f"band = {fit['band']}")
@@ -577,10 +631,24 @@ def fitted(corner, with_latch=True):
     print(f"top_frequency_scale = {ratio:.5f}")
     print(f"div_high_cycles = {high_cycles:.3f}")
     print(f"dtc_step_ps = {dtc_step * 1e12:.4f}")
+    print(f"setup_idle_edges = {setup['idle_edges']}")
+    print(f"setup_dtc_code = {setup['dtc']}")
     return types.SimpleNamespace(rings=rings, bench_fit=bench_fit, buffer=buffer, table=table, dtc_step=dtc_step,
                                  latch=latch, step=step, probe_settings=probe_settings, ibias=ibias,
-                                 first_divider=first_divider, probe_hz=probe_hz, ratio=ratio, fit=fit,
+                                 divider_edges=divider_edges, probe_hz=probe_hz, ratio=ratio, fit=fit, setup=setup,
                                  divider=(high_cycles, READ_CYCLES), fits_done=fits)
+
+
+def set_up(corner, values, settings):
+    """The logic's set-up in the probe run, checked against the DTC code on the deck's bus and the mirror."""
+    setup = hand_over(corner.folder / "align.sp")
+    on_bus = int(bus_value(values, "dtc", DTC_BITS, np.array([PROBE_STOP]), corner.vdd / 2)[0])
+    mirror = logic.LoopLogic({**settings, "idle_edges": setup["idle_edges"]}, 1)
+    expected = (int(mirror.dtc[0]), int(mirror.ratio(False)[0]))
+    if on_bus != setup["dtc"] or expected != (setup["dtc"], setup["ratio"]):
+        raise sim.SimulationError(f"align.sp: the logic handed over DTC code {setup['dtc']} and ratio {setup['ratio']}, "
+                                  f"the bus held code {on_bus}, and the mirror's set-up gives {expected}")
+    return setup
 
 
 def top_start(corner):
@@ -619,17 +687,15 @@ def main():
     fit, table, buffer, dtc_step, divider, step = fits.fit, fits.table, fits.buffer, fits.dtc_step, fits.divider, fits.step
 
     # TRANSISTORS
-    # Started at the lock code plus the step, with S at zero. Through reset the ratio holds the
-    # word's integer part while the step runs the ring fast, and the DTC then jumps by about two
-    # cycles, so the decisions first alternate some edges on. In the model on the unit tests'
-    # plant, S loads on rising edge 10 from a divided edge 0 to 0.9 cycles ahead of ref_clk, and
-    # on edge 3 from one 1 to 1.5 cycles ahead. The run needs nothing from the settling runs, so
-    # it goes on beside them.
+    # Started at the lock code plus the step, with the loop realigning and the DTC at the code
+    # that the set-up handed over. The run needs nothing from the settling runs, so it goes on
+    # beside them.
     locked = settings_at(FCW, fit, fit["lock_code"] + step, dtc_step, 0, agreement.SLOW_STAGES)
+    locked["idle_edges"] = fits.setup["idle_edges"]
     ibias = fits.ibias
     if locked["preset_code"] != fits.probe_settings["preset_code"]:
         ibias = bias_point(corner, locked["preset_code"])
-    delay = fits.first_divider + ALIGN_CYCLES / fits.probe_hz - table[0] - buffer["pad_s"]
+    delay = reference_delay(fits.divider_edges, fits.probe_hz, table[fits.setup["dtc"]], buffer["pad_s"])
     stop = delay + agreement.transistor_cycles(LEAD_CYCLES) * REFERENCE_PERIOD
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     transistors = pool.submit(transistor_attempts, corner, locked, ibias, delay, stop)
@@ -641,7 +707,8 @@ def main():
     cycle_log(corner, "settling_cycles.log")
     np.save(corner.folder / "settling_edges.npy", edges)
     summary = {"corner": corner.name, "bench_fit": fits.bench_fit, "fit": fit, "reference_buffer": buffer,
-               "dtc_step_s": dtc_step, "latch": fits.latch, "divider": divider, "settling_settings": settle,
+               "dtc_step_s": dtc_step, "latch": fits.latch, "divider": divider, "setup": fits.setup,
+               "reference_delay_s": delay, "settling_settings": settle,
                "freq_error_ppm": error_ppm, "phase_span_cycles": span}
     write_summary(corner, summary)
     print(f"freq_error_ppm = {abs(error_ppm):.2f}")
@@ -656,6 +723,10 @@ def main():
         return
     clock = lap("transistors", clock)
     checks = transistor_checks(corner, values, READ_CYCLES)
+    handed = hand_over(corner.folder / "transistors.sp")
+    if handed != fits.setup or checks["dtc_codes"][0] != handed["dtc"]:
+        raise sim.SimulationError(f"transistors.sp: the logic's set-up {handed} and first DTC code {checks['dtc_codes'][0]} "
+                                  f"differ from the probe's {fits.setup}")
     log = cycle_log(corner, "transistors_cycles.log")
     if log["code"].size < agreement.LEAST_CYCLES:
         raise sim.SimulationError(f"transistors.sp: {log['code'].size} cycles after the load, "

@@ -9,8 +9,7 @@ COSIM_BUILD ?= build/cosim
 COSIM_CXXFLAGS := -fPIC -fvisibility=hidden -I$(abspath $(NGSPICE_INCLUDE))
 COSIM_SHIM := benches/cosim/cosim_shim.cpp
 
-LOOP_LOGIC_SOURCES := rtl/mash111.sv rtl/pml.sv rtl/pi_filter.sv rtl/loop_logic.sv \
-	benches/cosim/loop_logic_cosim.sv
+LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv)) benches/cosim/rhifrac_logic_cosim.sv
 STAND_IN_SOURCES := benches/stand_ins/mmd_latch_stand_in.sv
 
 # cosim_library: top module, input bits, output bits, sources
@@ -29,16 +28,16 @@ define cosim_library
 		$@.obj/verilated.o $@.obj/verilated_threads.o $@.obj/Vcosim__ALL.a -pthread -latomic
 endef
 
-$(COSIM_BUILD)/loop_logic.so: $(LOOP_LOGIC_SOURCES) $(COSIM_SHIM) mk/cosim.mk
+$(COSIM_BUILD)/rhifrac_logic.so: $(LOGIC_SOURCES) $(COSIM_SHIM) mk/cosim.mk
 	@mkdir -p $(COSIM_BUILD)
-	$(call cosim_library,loop_logic_cosim,4,28,$(LOOP_LOGIC_SOURCES))
+	$(call cosim_library,rhifrac_logic_cosim,7,28,$(LOGIC_SOURCES))
 
 $(COSIM_BUILD)/mmd_latch_stand_in.so: $(STAND_IN_SOURCES) $(COSIM_SHIM) mk/cosim.mk
 	@mkdir -p $(COSIM_BUILD)
 	$(call cosim_library,mmd_latch_stand_in,8,2,$(STAND_IN_SOURCES))
 
 .PHONY: cosim cosim-clean
-cosim: $(COSIM_BUILD)/loop_logic.so $(COSIM_BUILD)/mmd_latch_stand_in.so
+cosim: $(COSIM_BUILD)/rhifrac_logic.so $(COSIM_BUILD)/mmd_latch_stand_in.so
 
 cosim-clean:
 	rm -rf $(COSIM_BUILD)

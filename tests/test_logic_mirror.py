@@ -1,5 +1,6 @@
 import dataclasses
 import functools
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,14 +14,15 @@ from rhifrac.model.logic import LaneLogic, LoopLogic
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "pml.sv", "pi_filter.sv", "loop_logic.sv")]
 TESTBENCH = ROOT / "tests" / "rtl" / "loop_logic_trace.sv"
-WRAPPER = ROOT / "benches" / "cosim" / "loop_logic_cosim.sv"
-WRAPPER_BENCH = ROOT / "tests" / "rtl" / "loop_logic_cosim_trace.sv"
+WRAPPER = ROOT / "benches" / "cosim" / "rhifrac_logic_cosim.sv"
+WRAPPER_BENCH = ROOT / "tests" / "rtl" / "rhifrac_logic_cosim_trace.sv"
 CYCLES = 6144
 STUCK_CYCLES = 50000
 COLUMNS = ("ratio", "dtc", "code", "phi", "integrator", "s", "m", "gear", "running", "gain", "y",
            "error1", "error2", "fine", "fallback", "integrator_code")
 CONTROL_NAMES = tuple(logic.CONTROLS)
 MODULATOR_START = 2          # first row whose ratio carries a modulator output
+SET_UP = ("setup_edges", "idle_edges")    # the wrapper's, not the core's
 ONE = 2**19                  # a cycle of phi, Q.19
 
 
@@ -291,7 +293,9 @@ def rtl_trace(binary, folder, case):
     path = folder / "case.txt"
     trace = folder / "trace.txt"
     settings = settings_of(case.settings)
-    lines = [f"{name} {value}" for name, value in settings.items()]
+    # The core's bench starts on the reference itself, with no set-up clock.
+    assert settings["setup_edges"] == 0
+    lines = [f"{name} {value}" for name, value in settings.items() if name not in SET_UP]
     lines += [f"preset_start {int(case.controls is None)}", f"late_decision {int(case.late)}",
               f"cycles {len(case.decisions)}"]
     controls = case_controls(case)
@@ -451,10 +455,12 @@ def test_lane_mirror_follows_the_array_mirror_over_long_runs():
 
 # CO-SIMULATION WRAPPER
 WRAPPER_CASES = {
-    "acquisition": {**LOOP_SETTINGS, "hold_acq": 1, "band": 11, "preset_code": 150},
-    "fine_steps": {**LOOP_SETTINGS, "dtc_gain": 40 << 16, "fine_steps": 1},
+    "acquisition": {**LOOP_SETTINGS, "hold_acq": 1, "band": 11, "preset_code": 150, "setup_edges": 1},
+    "fine_steps": {**LOOP_SETTINGS, "dtc_gain": 40 << 16, "fine_steps": 1, "setup_edges": 3},
 }
 WRAPPER_CYCLES = 3000
+SETUP_PULSES = 40
+HAND_OVER = re.compile(r"hand-over after idle_edges=(\d+) setup_edges=(\d+) dtc=(\d+) ratio=(\d+)")
 
 
 @pytest.fixture(scope="module")
@@ -463,48 +469,64 @@ def wrapper_binary(tmp_path_factory):
     if verilator is None:
         pytest.fail("verilator is not on the path, so the wrapper cannot be checked")
     folder = tmp_path_factory.mktemp("wrapper")
-    command = [verilator, "--binary", "-Wall", "--timescale", "1ns/1ps", "--top-module", "loop_logic_cosim_trace",
-               "-Mdir", str(folder / "obj"), "-o", "trace", "-j", "2", *map(str, RTL), str(WRAPPER),
-               str(WRAPPER_BENCH)]
+    command = [verilator, "--binary", "-Wall", "--timescale", "1ns/1ps", "--top-module", "rhifrac_logic_cosim_trace",
+               "-Mdir", str(folder / "obj"), "-o", "trace", "-j", "2", *map(str, sorted((ROOT / "rtl").glob("*.sv"))),
+               str(WRAPPER), str(WRAPPER_BENCH)]
     built = subprocess.run(command, capture_output=True, text=True)
     if built.returncode != 0:
         pytest.fail(f"verilator failed:\n{built.stdout[-3000:]}\n{built.stderr[-3000:]}")
     return folder / "obj" / "trace"
 
 
+def run_wrapper(binary, folder, settings, decisions, pulses=SETUP_PULSES, extra=()):
+    """The wrapper's trace rows and its printed lines, with decisions as pd_q after the set-up clock."""
+    (folder / "decisions.txt").write_text("\n".join([str(decisions.size), *map(str, decisions.astype(int))]) + "\n")
+    # idle_edges is the wrapper's count, which it checks only where a run gives it.
+    arguments = [f"+{key}={value}" for key, value in settings_of(settings).items()
+                 if key != "idle_edges" or key in settings]
+    result = subprocess.run([str(binary), "+decisions=decisions.txt", "+trace=trace.txt", "+log:cycles.log",
+                             f"+setup_pulses={pulses}", *arguments, *extra], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"wrapper run failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return np.loadtxt(folder / "trace.txt", dtype=np.int64, ndmin=2), result.stdout
+
+
 @pytest.mark.parametrize("name", list(WRAPPER_CASES))
-def test_wrapper_runs_the_preset_start_of_the_mirror(name, wrapper_binary, tmp_path):
+def test_wrapper_runs_the_set_up_start_of_the_mirror(name, wrapper_binary, tmp_path):
     from rhifrac import measure
     settings = WRAPPER_CASES[name]
     _, decisions, _ = closed_loop(settings, 1, WRAPPER_CYCLES, true_gain=40)
     decisions = decisions[:, 0]
-    (tmp_path / "decisions.txt").write_text("\n".join([str(decisions.size), *map(str, decisions.astype(int))]) + "\n")
-    arguments = [f"+{key}={value}" for key, value in settings_of(settings).items()]
-    result = subprocess.run([str(wrapper_binary), "+decisions=decisions.txt", "+trace=trace.txt", "+log:cycles.log",
-                             *arguments], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    if result.returncode != 0:
-        pytest.fail(f"wrapper run failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    rows = np.loadtxt(tmp_path / "trace.txt", dtype=np.int64, ndmin=2)
+    rows, printed = run_wrapper(wrapper_binary, tmp_path, settings, decisions)
     assert rows.shape == (decisions.size, 8)
+    assert "error" not in printed
+    found = HAND_OVER.search(printed)
+    assert found, printed
+    idle, enabled = int(found[1]), int(found[2])
+    assert enabled == settings_of(settings)["setup_edges"] and idle > 0
 
-    mirror = LoopLogic(settings, 1)
+    mirror = LoopLogic({**settings, "idle_edges": idle}, 1)
+    assert int(mirror.dtc[0]) == int(found[3]) and int(mirror.ratio(False)[0]) == int(found[4])
     expected = np.zeros((decisions.size, 8), dtype=np.int64)
     phi, integrator, running = [], [], []
+    gate = 0
     for cycle, decision in enumerate(decisions):
         mirror.rise()
-        ratio, code, gate = int(mirror.ratio(decision)[0]), int(mirror.code[0]), int(mirror.running[0])
-        held = int(mirror.dtc[0])
+        ratio, code, held = int(mirror.ratio(decision)[0]), int(mirror.code[0]), int(mirror.dtc[0])
+        now_running = int(mirror.running[0])
         mirror.fall(np.array([decision]))
         expected[cycle] = [ratio, mirror.dtc[0], code, settings_of(settings)["band"], 1, 0, gate, held]
+        # the sequencer registers the gate from running a rising edge later
+        gate = now_running
         phi.append(mirror.phi[0])
         integrator.append(mirror.integrator[0])
         running.append(bool(mirror.running[0]))
     difference = first_difference_of(expected, rows, ("ratio", "dtc", "code", "band", "bias_en", "bias_fast", "gate_en",
                                                       "dtc_at_edge"))
     assert difference is None, difference
-    # the DTC code stays zero through the release of reset after rising edge 1
-    assert expected[0, 2] == settings_of(settings)["preset_code"] and rows[0, 1] == 0
-    assert rows[:2, 7].tolist() == [0, 0] and rows[1, 1] > 0
+    # the DTC holds the code that the realigning core asks for from the reference's first edge
+    assert rows[0, 7] > 0 and expected[0, 2] == settings_of(settings)["preset_code"]
 
     # the cycle log starts at the edge after the load, with the decision that edge took
     log = measure.read_cycle_log(tmp_path / "cycles.log", ("cycle", "d", "s", "m", "phi", "integrator", "code",
@@ -514,6 +536,35 @@ def test_wrapper_runs_the_preset_start_of_the_mirror(name, wrapper_binary, tmp_p
     assert log["phi"].size == decisions.size - load - 1
     assert np.array_equal(log["d"] > 0, decisions[logged])
     assert np.allclose(log["phi"], phi[logged], atol=1e-6) and np.allclose(log["integrator"], integrator[logged], atol=1e-6)
+
+
+def test_mirror_set_up_counts_are_caught(wrapper_binary, tmp_path):
+    # One idle edge more or fewer in the mirror moves the modulator and the dither by an edge.
+    settings = WRAPPER_CASES["acquisition"]
+    decisions = np.arange(40) % 2 == 0
+    _, printed = run_wrapper(wrapper_binary, tmp_path, settings, decisions)
+    idle = int(HAND_OVER.search(printed)[1])
+    reference = LoopLogic({**settings, "idle_edges": idle}, 1)
+    for wrong in (idle - 1, idle + 1):
+        mirror = LoopLogic({**settings, "idle_edges": wrong}, 1)
+        assert int(mirror.dtc[0]) != int(reference.dtc[0]) or int(mirror.m_raw[0]) != int(reference.m_raw[0])
+
+
+@pytest.mark.parametrize("case", ["short_set_up", "no_set_up_edges", "refused_word", "idle_edges_given"])
+def test_wrapper_reports_a_start_it_cannot_make(case, wrapper_binary, tmp_path):
+    settings = dict(WRAPPER_CASES["acquisition"])
+    pulses, extra = SETUP_PULSES, ()
+    if case == "short_set_up":
+        pulses = 12
+    elif case == "no_set_up_edges":
+        settings["setup_edges"] = 0
+    elif case == "refused_word":
+        settings["fcw"] = 10066330           # 19.2 x 2^19 rounded up, past the highest word taken
+    else:
+        extra = ("+idle_edges=3",)
+    _, printed = run_wrapper(wrapper_binary, tmp_path, settings, np.arange(8) % 2 == 0, pulses, extra)
+    errors = [line for line in printed.splitlines() if line.startswith("error:")]
+    assert len(errors) >= 1, printed
 
 
 def first_difference_of(expected, actual, names):

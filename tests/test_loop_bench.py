@@ -176,6 +176,78 @@ def test_mirror_runs_from_the_logged_fall():
     assert mirror.dtc.shape == (3,)
 
 
+def test_mirror_runs_the_wrappers_set_up_before_the_first_fall():
+    # Three falls of the set-up with one loop-enabled edge: the DTC holds a realigning code, the
+    # integrator the preset, and the divider word steps by one either way.
+    settings = {"fcw": loop.FCW, "preset_code": 150, "setup_edges": 1, "idle_edges": 9}
+    mirror = loop.LoggedFrom(settings, 2, first=1)
+    assert not mirror.running
+    assert mirror.code.tolist() == [150, 150] and np.all(mirror.dtc > 0)
+    mirror.rise()
+    assert np.all(mirror.ratio(np.array([True, True])) - mirror.ratio(np.array([False, False])) == 2)
+    mirror.fall(np.array([True, False]))
+    assert mirror.running
+    assert mirror.logic.running.tolist() == [True, False]
+
+
+# SET-UP CLOCK
+
+def test_set_up_clock_pulses_end_before_the_reference():
+    text = loop.setup_clock()
+    numbers = [float(item) if item != "{vdd}" else 1.0
+               for item in text.replace("Vsetup pclk 0 PWL(", "").replace("+", " ").replace(")", " ").split()]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    rising = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
+    assert rising.size == loop.SETUP_PULSES
+    assert rising[0] > loop.RESET_RELEASE and times[-1] <= loop.SETUP_END
+    assert np.diff(rising) == pytest.approx(loop.SETUP_PERIOD)
+
+
+def report(tmp_path, text):
+    path = tmp_path / "run.sp"
+    path.with_suffix(".log").write_text(text)
+    return path
+
+
+def test_hand_over_read_from_the_log(tmp_path):
+    path = report(tmp_path, "Circuit: x\nrhifrac_logic_cosim: hand-over after idle_edges=9 setup_edges=1 "
+                            "dtc=61 ratio=15\nDone\n")
+    assert loop.hand_over(path) == {"idle_edges": 9, "dtc": 61, "ratio": 15}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "rhifrac_logic_cosim: hand-over after idle_edges=9 setup_edges=2 dtc=61 ratio=15\n",
+    "rhifrac_logic_cosim: hand-over after idle_edges=9 setup_edges=1 dtc=61\n",
+    "rhifrac_logic_cosim: hand-over after idle_edges=9 setup_edges=1 dtc=61 ratio=15\n" * 2,
+])
+def test_hand_over_missing_garbled_or_twice_fails(tmp_path, text):
+    with pytest.raises(sim.SimulationError):
+        loop.hand_over(report(tmp_path, text))
+
+
+def test_hand_over_without_a_log_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        loop.hand_over(tmp_path / "run.sp")
+
+
+def test_reference_delay_puts_ref_clk_after_the_divided_edge():
+    # ref_clk comes pad + code delay after the pulse starts, ALIGN_CYCLES after the divided edge.
+    edges = np.array([2.3e-9, 6.1e-9])
+    delay = loop.reference_delay(edges, 4.2e9, 0.8e-9, 0.1e-9)
+    assert delay + 0.1e-9 + 0.8e-9 - edges[0] == pytest.approx(loop.ALIGN_CYCLES / 4.2e9)
+
+
+def test_reference_delay_skips_an_edge_too_close_to_the_set_up():
+    edges = np.array([2.0e-9, 5.8e-9])
+    delay = loop.reference_delay(edges, 4.2e9, 1.4e-9, 0.15e-9)
+    assert delay + 0.15e-9 + 1.4e-9 - edges[1] == pytest.approx(loop.ALIGN_CYCLES / 4.2e9)
+    assert delay >= loop.SETUP_END + loop.DTC_SETTLE
+    with pytest.raises(sim.SimulationError):
+        loop.reference_delay(edges[:1], 4.2e9, 1.4e-9, 0.15e-9)
+
+
 # DELAYED REFERENCE
 
 def test_delayed_edges_pair_each_pad_edge():
@@ -215,5 +287,5 @@ def test_library_older_than_its_sources_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.subprocess, "run", make)
     monkeypatch.setattr(Path, "is_file", lambda self: True)
     with pytest.raises(sim.SimulationError, match="older than its sources"):
-        loop.cosim_library(types.SimpleNamespace(folder=tmp_path), "loop_logic")
+        loop.cosim_library(types.SimpleNamespace(folder=tmp_path), "rhifrac_logic")
     assert calls[0][:2] == ["make", "-q"]

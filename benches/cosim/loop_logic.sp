@@ -1,20 +1,23 @@
-.subckt loop_logic rst_n ref_direct ref_clk pd_q
+.subckt loop_logic rst_n ref_direct ref_clk pd_q div mon_clk pclk
 + dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ratio4 ratio3 ratio2 ratio1 ratio0 band3 band2 band1
 + band0 code7 code6 code5 code4 code3 code2 code1 code0 bias_en bias_fast gate_en
 + vdd vss
 * The including deck defines the d_cosim model loop_logic_model (library from build/cosim,
-* delay=20p, the run's settings as sim_args). rst_n must start low to reset the model.
+* delay=20p, the run's settings as sim_args). rst_n must start low to reset the model, and
+* pclk is a bench source that no block loads.
 
 * INPUT LOADS
-* Estimates of the logic's clock tree, of the clock pins of the ratio pair and of the
+* Estimates of the logic's clock trees, of the clock pins of the ratio pair and of the
 * pd_q fan-out to two multiplexers
 Clogic ref_direct vss 2f
 Cclock ref_clk vss 1f
 Cflop pd_q vss 0.5f
+Cdiv div vss 1f
+Cmonitor mon_clk vss 1f
 
 * BRIDGES
 * Inverted levels, so that each logic-cell inverter below drives its block input true.
-xbridges rst_n ref_direct ref_clk pd_q
+xbridges rst_n ref_direct ref_clk pd_q div mon_clk pclk
 + b_dtc7 b_dtc6 b_dtc5 b_dtc4 b_dtc3 b_dtc2 b_dtc1 b_dtc0 b_ratio4 b_ratio3 b_ratio2 b_ratio1
 + b_ratio0 b_band3 b_band2 b_band1 b_band0 b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1
 + b_code0 b_bias_en b_bias_fast b_gate_en
@@ -109,17 +112,18 @@ Cw_b_bias_fast b_bias_fast vss {0.15f*wire}
 Cw_b_gate_en b_gate_en vss {0.15f*wire}
 .ends loop_logic
 
-.subckt loop_logic_bridges rst_n ref_direct ref_clk pd_q
+.subckt loop_logic_bridges rst_n ref_direct ref_clk pd_q div mon_clk pclk
 + dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 ratio4 ratio3 ratio2 ratio1 ratio0 band3 band2 band1
 + band0 code7 code6 code5 code4 code3 code2 code1 code0 bias_en bias_fast gate_en
 + vdd vss low=0 high=0.7
 
 * INPUTS
-ainputs [rst_n ref_direct ref_clk pd_q] [d_rst_n d_ref_direct d_ref_clk d_pd_q] loop_logic_sense
+ainputs [rst_n ref_direct ref_clk pd_q div mon_clk pclk]
++ [d_rst_n d_ref_direct d_ref_clk d_pd_q d_div d_mon_clk d_pclk] loop_logic_sense
 .model loop_logic_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * LOGIC
-alogic [d_rst_n d_ref_direct d_ref_clk d_pd_q]
+alogic [d_rst_n d_ref_direct d_ref_clk d_pd_q d_div d_mon_clk d_pclk]
 + [d_dtc7 d_dtc6 d_dtc5 d_dtc4 d_dtc3 d_dtc2 d_dtc1 d_dtc0 d_ratio4 d_ratio3 d_ratio2 d_ratio1
 +  d_ratio0 d_band3 d_band2 d_band1 d_band0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 +  d_code0 d_bias_en d_bias_fast d_gate_en] loop_logic_model

@@ -24,6 +24,10 @@ import numpy as np
 #   ki_track_shift
 #   hold_acq           1 holds the acquisition gear (the control's level from reset on)
 #   fine_steps         1 steps S by 1/16 cycle in the tracking gear (fine_enable's level)
+#   setup_edges        edges of the wrapper's set-up clock with the loop enabled before the
+#                      reference's first edge, 0 for a start on the reference itself
+#   idle_edges         edges of the set-up clock with the core out of reset before the
+#                      sequencer's preset, which the wrapper reports
 DEFAULTS = {
     "fcw": 8808038,
     "band": 8,
@@ -45,6 +49,8 @@ DEFAULTS = {
     "ki_track_shift": 25,
     "hold_acq": 1,
     "fine_steps": 0,
+    "setup_edges": 0,
+    "idle_edges": 0,
 }
 
 WIDTHS = {
@@ -68,6 +74,8 @@ WIDTHS = {
     "ki_track_shift": 5,
     "hold_acq": 1,
     "fine_steps": 1,
+    "setup_edges": 8,
+    "idle_edges": 8,
 }
 
 SIGNED = {"pml_preset"}
@@ -114,6 +122,7 @@ S_MIN = -(1 << 19)
 FALLBACK_PHI = 8 << FRACTION_BITS
 DTC_TOP_CYCLES = 11 << (FRACTION_BITS - 1)    # 5.5 cycles, where the code stops
 WORD_OPEN, WORD_ALIGN, WORD_RUN, WORD_FORCED = 0, 1, 2, 3
+SEARCH_RATIO = 16                      # the sequencer's ratio until it starts the loop
 
 
 class Constants(dict):
@@ -265,6 +274,39 @@ class ScaledState:
         """Delay asked of the DTC for the next edge, oscillator cycles."""
         return self.delta_raw / 2.0**FRACTION_BITS
 
+    # PRESET START
+    def plan_start(self, preset_start):
+        """The preset start's timing. On a start on the reference the core's first edge out of
+        reset takes the preset. With the wrapper's set-up clock the core first runs idle_edges
+        edges with the sequencer's levels from reset, then the preset, then the rest of
+        setup_edges with the loop enabled, all with pd_q low."""
+        counts = [self.settings[name] for name in ("setup_edges", "idle_edges")]
+        if any(np.any(count != count[0]) for count in counts):
+            raise ValueError("every lane must have the same set-up edges")
+        self.preset_start = preset_start
+        self.setup_edges, self.idle_edges = (int(count[0]) for count in counts)
+        self.preset_fall = 1 + (self.idle_edges if self.setup_edges else 0)
+        if preset_start and self.setup_edges:
+            self.control(ratio_override=1, ratio_value=SEARCH_RATIO, hold_acq=1, fine_enable=0)
+
+    def start_controls(self):
+        """The sequencer's controls of a preset start, given before the fall that samples them."""
+        settings = self.settings
+        if self.falls == self.preset_fall:
+            values = dict(loop_enable=1, realign=1, integrator_load=1, load_code=settings["preset_code"])
+            if self.setup_edges:
+                values.update(clear_s=1, ratio_override=0, hold_acq=settings["hold_acq"])
+            self.control(**values)
+        elif self.setup_edges and self.falls == self.preset_fall + 1:
+            self.control(fine_enable=settings["fine_steps"])
+
+    def run_setup(self, late):
+        """The falls of the set-up clock; the rising edge of the last is the reference's first."""
+        if self.preset_start and self.setup_edges:
+            for _ in range(self.idle_edges + self.setup_edges + 2):
+                self.rise()
+                self.fall(late)
+
     def edge_index(self):
         """This edge's place in the modulator's block, or None while the core is held in reset.
 
@@ -310,14 +352,12 @@ class LoopLogic(ScaledState):
         self.run_limit = C[RUN_LIMIT]
 
         # controls
-        self.preset_start = preset_start
         self.falls = 0
         self.levels = control_arrays({name: 0 for name in CONTROLS}, lanes)
         self.levels["hold_acq"] = settings["hold_acq"].copy()
         self.levels["fine_enable"] = settings["fine_steps"].copy()
         self.pending = False
         self.levels_changed()
-        self.word_value = self.levels["ratio_value"]
 
         # reset and start
         self.reset_count = 0
@@ -365,6 +405,10 @@ class LoopLogic(ScaledState):
         self.gear = zeros.copy()
         self.stage_count = zeros.copy()
         self.gains_of_gear()
+
+        self.plan_start(preset_start)
+        self.word_value = self.levels["ratio_value"]
+        self.run_setup(self.no_lanes)
 
     # CONTROLS
     def control(self, **values):
@@ -506,8 +550,8 @@ class LoopLogic(ScaledState):
     # FALLING EDGE AND THE NEXT RISING EDGE
     def fall(self, decision):
         decision = np.asarray(decision, dtype=bool)
-        if self.preset_start and self.falls == 1:
-            self.control(loop_enable=1, realign=1, integrator_load=1, load_code=self.settings["preset_code"])
+        if self.preset_start:
+            self.start_controls()
         self.falls += 1
         if self.all_running and self.steady and not self.pending:
             self.fall_running(decision)
@@ -791,7 +835,6 @@ class LaneLogic(ScaledState):
         self.seed = value["dither_seed"] or SEED
 
         # controls
-        self.preset_start = preset_start
         self.falls = 0
         self.levels = {name: 0 for name in CONTROLS}
         self.levels["hold_acq"] = value["hold_acq"]
@@ -836,6 +879,9 @@ class LaneLogic(ScaledState):
         self.gear = 0
         self.stage_count = 0
         self.gains_of_gear()
+
+        self.plan_start(preset_start)
+        self.run_setup(False)
 
     # CONTROLS
     def control(self, **values):
@@ -917,8 +963,8 @@ class LaneLogic(ScaledState):
     def fall(self, decision):
         decision = bool(decision)
         step = 1 if decision else -1
-        if self.preset_start and self.falls == 1:
-            self.control(loop_enable=1, realign=1, integrator_load=1, load_code=self.value["preset_code"])
+        if self.preset_start:
+            self.start_controls()
         self.falls += 1
         levels = self.levels
         fine = self.fine

@@ -1,23 +1,26 @@
 // Trace testbench of the co-simulation wrapper, driven through its port vector as ngspice drives it.
-module loop_logic_cosim_trace;
+module rhifrac_logic_cosim_trace;
 
     localparam realtime PERIOD = 4.0;
+    localparam realtime SETUP_PERIOD = 0.02;
 
     logic        rst_n      = 1'b0;
     logic        ref_direct = 1'b0;
     logic        ref_clk    = 1'b0;
     logic        pd_q       = 1'b0;
+    logic        pclk       = 1'b0;
     logic [27:0] port_out;
 
-    loop_logic_cosim wrapper (
-        .port_in  ({rst_n, ref_direct, ref_clk, pd_q}),
+    rhifrac_logic_cosim wrapper (
+        .port_in  ({rst_n, ref_direct, ref_clk, pd_q, 1'b0, 1'b0, pclk}),
         .port_out (port_out)
     );
 
     // READ THE DECISIONS
-    // A count, then that many decisions of 0 or 1. The wrapper reads its own settings.
+    // A count, then that many decisions of 0 or 1. The wrapper reads its own settings, and
+    // +setup_pulses gives the length of the set-up clock.
     string input_name, output_name;
-    int    input_file, output_file, cycles;
+    int    input_file, output_file, cycles, setup_pulses;
     /* verilator lint_off UNUSEDSIGNAL */
     int    decision;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -26,8 +29,9 @@ module loop_logic_cosim_trace;
     logic  [7:0] dtc_seen, code_seen, dtc_at_edge;
 
     initial begin
-        if (!$value$plusargs("decisions=%s", input_name) || !$value$plusargs("trace=%s", output_name))
-            $fatal(1, "usage: +decisions=FILE +trace=FILE");
+        if (!$value$plusargs("decisions=%s", input_name) || !$value$plusargs("trace=%s", output_name)
+            || !$value$plusargs("setup_pulses=%d", setup_pulses))
+            $fatal(1, "usage: +decisions=FILE +trace=FILE +setup_pulses=N");
         input_file = $fopen(input_name, "r");
         if (input_file == 0 || $fscanf(input_file, "%d", cycles) != 1)
             $fatal(1, "cannot read %s", input_name);
@@ -39,8 +43,12 @@ module loop_logic_cosim_trace;
         $fclose(input_file);
         output_file = $fopen(output_name, "w");
 
-        // reset released before the first reference edge, as in the loop bench
-        #(PERIOD / 4) rst_n = 1'b1;
+        // reset, then the set-up clock, as in the loop bench
+        #(SETUP_PERIOD) rst_n = 1'b1;
+        repeat (setup_pulses) begin
+            #(SETUP_PERIOD / 2) pclk = 1'b1;
+            #(SETUP_PERIOD / 2) pclk = 1'b0;
+        end
         #(PERIOD / 4);
 
         foreach (decisions[cycle]) begin
