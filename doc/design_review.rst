@@ -527,8 +527,9 @@ logic. The plan was amended after it and the loop logic rebuilt on the rising ed
        (``tests/test_logic_mirror.py``). The sequencer drives them in the logic bench, where
        ``outage_10us`` relocked in 0.70 µs, ``drift`` hopped through seven bands with the gate on,
        and ``writes_kdco_0p9`` and ``writes_kdco_1p1`` locked after every write (logic bench at
-       f6483c3). Not built yet: the loop bench still co-simulates the loop core with its preset
-       controls rather than the whole top with its APB.
+       f6483c3). The loop bench co-simulates the whole top and drives its APB inside the wrapper
+       ``benches/cosim/rhifrac_logic_cosim.sv``, on a burst of pclk before the reference, and met every
+       row at the three corners (loop bench at 41fc070, note ``doc/notes/loop-bench-top.md``).
    * - M9
      - Reset and disable change gate_en, the code and bias_en at the same instant.
      - Medium (invariant 1)

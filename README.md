@@ -68,7 +68,7 @@ The closed loop is judged by the two runs that the specification allows when the
 transistors would take over 30 minutes a corner. It takes hours (note "The whole loop on transistors is
 too slow for CI"), so the two runs are a 2 µs settling run of the logic around stand-ins of the
 oscillator, divider and latch, fitted to transistor runs at that corner, and 34 reference cycles on
-transistors alone with the loop core co-simulated, started after a frequency step of 25 to 32 codes,
+transistors alone with the whole logic co-simulated, started after a frequency step of 25 to 32 codes,
 which the model then runs from the same start. The 2 µs run with every block on transistors has not
 been made.
 

@@ -121,7 +121,7 @@ is enabled. The sequencer then runs the states below. The typical times are from
 
 | Code | State | Exit condition | Typical time |
 |---|---|---|---|
-| 0 | BIAS, bias_fast held, ratio 16 | 96 reference cycles and the reference-lost flag low | 0.39 µs |
+| 0 | BIAS, bias_fast held, ratio 16, settings fetched | 96 reference cycles, the fetch answered and the reference-lost flag low | 0.39 µs |
 | 1 | SEARCH, band search with the loop open | search done or failed | 5.94 µs |
 | 2 | LOAD, integrator loaded with the start code, band set | next edge | 4 ns |
 | 3 | ACQUIRE, loop closed in the acquisition gear | lock, or 1024 cycles | 0.65 µs |
@@ -140,7 +140,12 @@ from its frozen integrator in the acquisition gear when the reference returns, a
 state. A failed search, an
 acquisition timeout or a lock lost for 1024 cycles runs the search once more, and a second failure
 enters state 8 (FAIL) with cal_fail set, the loop open and the gate off. State 9 (PRESET) starts the loop
-from the CTRL fields with no search.
+from the CTRL fields with no search, on the edge after the fetch is answered.
+
+On its first edge out of reset the sequencer fetches the settings, and it leaves BIAS only on a word
+sent after the fetch, so writes made before or with the release of rst_n or CTRL.enable are taken. pclk
+must run until then, about three pclk cycles and six reference cycles after the release, plus a
+transfer in flight.
 
 On reset or disable gate_en falls at once, and bias_en, band and code hold for four div cycles more so
 that the clock gate closes before anything under it moves.
@@ -168,8 +173,7 @@ read-only registers are ignored.
   is kept and STATUS.fcw_error is set until the next accepted write.
 - The settings reach the reference domain through a handshake and are reset by presetn alone, so they
   survive rst_n and CTRL.enable. CTRL.mode, CTRL.band and CTRL.code are read at a start only (reset
-  release or a restart), and in preset mode CTRL must be written at least 8 reference cycles before
-  rst_n is released.
+  release or a restart), from settings fetched after the release.
 - The gain mantissas hold the values for 1.8 MHz a code, and the top scales them by the gain that the
   band search measures.
 - DTC_GAIN is taken on the first edge after reset. It must be written for the corner and channel at
@@ -233,9 +237,8 @@ change").
 
 ## Not built yet
 
-The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. The loop
-bench co-simulates the loop core with its preset start, not the whole top with its APB. Each stands in
-`signoff/pending` with its reason, as do the spur row, the divider's low time, the missed self-test
+The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. Each stands
+in `signoff/pending` with its reason, as do the spur row, the divider's low time, the missed self-test
 of the agreement metric, and the start value of the DTC gain estimate.
 
 The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated

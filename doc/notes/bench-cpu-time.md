@@ -55,6 +55,7 @@ the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 
 | The model bench's first lock check runs before the divider runs, on the divider's design timing | the planted fault took 59 to 121 s instead of 224 s |
 | The model's loop and the logic's mirror in fewer array operations, with a one-lane mirror in plain integers for the floor and lock runs | the same figures bit for bit; the Python part of the model bench fell from about 3.1 to 1.6 CPU minutes a corner in runs on the last whole run's plants |
 | The unit tests run beside the sign-off | about 2 minutes of wall time |
+| The loop bench through the whole logic top, set up on a burst of pclk before the reference, with the DTC at the realigning core's code and S loaded on rising edge 1, so the transistor run leads by 3 periods instead of 12 (note "The whole logic top in the loop bench") | transistor runs of 24.7, 22.2 and 30.0 CPU minutes at tt, ss and ff against 32.6, 30.1 and 42.2, and the bench 27.7, 25.4 and 33.9 against 36.2, 33.5 and 46.2 (cpu_minutes, one corner at a time at commit 41fc070, every row met) |
 
 ## What was tried and not taken
 
@@ -75,9 +76,7 @@ the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 
 
 ## What is left
 
-The three transistor runs take 105 CPU minutes of the 277, and the loop bench at ff sets the wall time
-at 50 minutes. The load now comes on rising edge 10 from the start, so the run leads the 34 logged cycles
-by 10 cycles, about 9 CPU minutes a corner. A start closer to the load, for example with the DTC's
-first code at the two-cycle offset that the core asks for once out of reset, would save most of that,
-and needs a whole run of its own. The model and loop benches still measure the same blocks again,
-because benches share no results.
+The three transistor runs took 105 CPU minutes of the 277 in the whole run at 65b2549, and took 77 in the
+loop bench's runs at 41fc070, so a whole run of that commit should come near 250 CPU minutes. No whole
+run has been made since, so the budget stays open until one is. The loop bench at ff still sets the wall
+time. The model and loop benches still measure the same blocks again, because benches share no results.

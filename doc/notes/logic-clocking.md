@@ -61,18 +61,20 @@ Let δ be the DTC delay of an edge after ref_in, t_l the latch's clock-to-q and 
   pml_preset once two decisions differ. Any end of fine steps rounds S up to whole cycles, which leaves
   the divider's count as it was.
 
-The co-simulation wrapper synchronises rst_n over two rising edges and drives the preset start on the
-first edge out of reset: integrator_load with preset_code, loop_enable and realign. Its DAC output holds
-preset_code until then.
+In preset mode the sequencer drives the start on the core's edge after it leaves BIAS:
+integrator_load with CTRL.code, loop_enable, realign and clear_s. The loop bench's co-simulation wrapper
+runs that start on a set-up clock before the reference (note "The whole logic top in the loop bench"),
+and its DAC output holds the preset code until the load.
 
 ## Mirror and model
 
 The Python mirror (`rhifrac/model/logic.py`) keeps its arithmetic: one fall() call is falling edge k
 (the DTC code picked by decision k) and the update of rising edge k+1, and rise() gives the ratio pair of
 delayed edge k. Controls go in through `control()` before the fall() whose rising edge samples them, and
-the preset start is the default. `tests/test_logic_mirror.py` compares both mirrors with a Verilator trace
+the preset start is the default. With setup_edges and idle_edges the mirror runs the wrapper's set-up
+clock before its first fall. `tests/test_logic_mirror.py` compares both mirrors with a Verilator trace
 of the core bit for bit on 19 cases, one of them with pd_q arriving after the falling edge, and checks
-the wrapper's outputs and cycle log against the mirror's preset start on two more.
+the wrapper's outputs and cycle log against the mirror's set-up start on two more.
 
 The model's time step now holds the DAC code that decision k sets for the whole of period k+1, in
 `rhifrac/model/loop.py` and in the transfers of `rhifrac/model/jitter.py` (oscillator K_dco T z⁻¹/(z − 1)

@@ -29,6 +29,7 @@ Every crossing goes through two flops, as a single level, a toggle or a Gray wor
 | ref_lost, loss toggle | div | ref_direct | two flops each, the toggle gives one loss event a return |
 | monitor count (14 bits) | mon_clk | ref_direct | Gray counter, two flops a bit |
 | settings (171 bits) | pclk | ref_direct | request and acknowledge toggles, the word held while in flight |
+| settings fetch | ref_direct | pclk | a toggle through two flops, answered by the next word and its tag |
 | status snapshot (63 bits) | ref_direct | pclk | free-running request and acknowledge, the snapshot held until copied |
 | lock, ref_lost, cal_fail | any | pclk | two flops each |
 | CTRL.enable, rst_n | pclk, SoC | gate_en, power hold | asynchronous, by design |
@@ -40,6 +41,11 @@ with the next one, so the reference side never samples a moving word. A soft res
 that flips once for every transfer that holds a restart. The reference side of both
 handshakes is reset by presetn alone, so the settings survive rst_n and CTRL.enable.
 
+The sequencer fetches the settings on its first edge out of reset and leaves BIAS only on a word sent
+after the bus side saw that fetch, which each word carries as a one-bit tag. A write made with the
+release of rst_n or CTRL.enable is therefore taken whatever the rate of pclk, and pclk must run until
+the answer (note "Settings written with the release of rst_n").
+
 ## Start-up
 
 Reset release (rst_n high with CTRL.enable set) enables the bias at once, so div runs whenever the IP
@@ -49,7 +55,7 @@ and 5% band steps). They are logic simulation, not model or schematic figures.
 
 | Code | State | Action | Exit | Typical time |
 |---|---|---|---|---|
-| 0 | BIAS | bias_fast held, ratio 16 | 96 cycles and the reference-lost flag low | 0.39 µs |
+| 0 | BIAS | bias_fast held, ratio 16, settings fetched | 96 cycles, the fetch answered and the reference-lost flag low | 0.39 µs |
 | 1 | SEARCH | band search at ratio 16, loop open | search done, or failed | 5.94 µs |
 | 2 | LOAD | integrator loaded with the start code, band set | next edge | 4 ns |
 | 3 | ACQUIRE | loop_enable, realign and clear S, acquisition gear held | lock, or 1024 cycles | 0.65 µs |
@@ -114,11 +120,11 @@ the gain scale (rounded, saturated at 255) before the core takes it. Until a sea
   1024 cycles in GEARS or LOCKED, or a hop past the end band runs the search again once. The second
   failure sets cal_fail, leaves the loop open and the gate off, and claims no lock. A frequency write or a
   soft restart clears it.
-- **Preset mode.** On the first reference edge after reset the core sees integrator_load with
-  CTRL.code, loop_enable, realign and clear_s together, with the band from CTRL.band and hold_acq
-  and fine_enable from CTRL. The gate follows the core's running flag. The CTRL word must be written at
-  least 8 reference cycles before rst_n is released. CTRL.mode, CTRL.band and CTRL.code are read at
-  a start only (reset release or a soft restart), while CTRL.hold_acq and CTRL.fine act at once.
+- **Preset mode.** Once the fetch is answered, the next reference edge gives the core integrator_load
+  with CTRL.code, loop_enable, realign and clear_s together, with the band from CTRL.band and hold_acq
+  from CTRL, and fine_enable follows one edge later. The gate follows the core's running flag a
+  reference edge later. CTRL.mode, CTRL.band and CTRL.code are read at a start only (reset release or a
+  soft restart), while CTRL.hold_acq and CTRL.fine act at once.
 
 ## Lock and loss of reference
 
@@ -202,6 +208,14 @@ live.
 | ring drifting 11% slow over 30 µs in the acquisition gear | hop from band 8 to 9 with gate and lock kept |
 | preset mode, then a soft restart in auto mode | load, loop_enable and realign on the first edge, then search and lock |
 | 10 µs outage in the third search step | step rerun, same band and start code |
+
+The settings fetch (commit f4378fc) moves the preset start to the edge after BIAS, and adds two checks,
+20 in all in 60 s:
+
+| Check | Result at f4378fc |
+|---|---|
+| preset mode in the settings, auto mode written on the pclk edge that releases rst_n | SEARCH, LOAD, ACQUIRE, GEARS, LOCKED, no PRESET |
+| 4.45 GHz written on the pclk edge that releases rst_n, pclk at 1 MHz | search 4.0 µs after the release in band 9, start code 127 against 123.7, no second search, monitor 4557 against 4556.8 |
 
 The synthesis check keeps the core a black box, because its DTC products take most of a minute in ABC.
 The whole top with the core synthesises to 20703 cells in 33 CPU seconds, with no latch or loop

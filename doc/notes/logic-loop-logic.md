@@ -49,8 +49,8 @@ plus the modulator and the DAC follows the integrator. With loop_enable and a re
 steps the divider by whole cycles without counting them, and S loads on the first rising edge whose
 decision differs from the one before, because only then is the divided edge at the latch. S loads
 pml_preset + 2, so that phi starts at pml_preset - u, and the filter resumes from its integrator in the
-acquisition gear. The co-simulation wrapper's preset start loads the integrator with preset_code on the
-same edge.
+acquisition gear. The sequencer's preset start loads the integrator with CTRL.code on the same edge as
+the realign.
 
 ## Fine steps
 
@@ -112,7 +112,7 @@ crosses 1 or 254 codes only when the filter moves through them, so this is rare.
 
 Each gear but tracking lasts 512 reference cycles. The integrator is Q8.32 codes and phi is limited to
 ±128 cycles before the gains. The mirror takes band, preset_code, hold_acq and fine_steps as settings,
-as the co-simulation wrapper does.
+as the co-simulation wrapper does before it writes them into CTRL.
 
 ## Failures met
 
