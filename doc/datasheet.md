@@ -180,7 +180,9 @@ read-only registers are ignored.
   DTC's gain at 3.6 GHz at ss, where the ratio word's hold is tightest. The LMS takes the estimate
   to the DTC's own gain once the loop steps finely, from 46% low at ff and 3.6 GHz and 31% high at
   ss and 4.8 GHz in the logic bench. A written start value more than about a third above the DTC's
-  gain at 3.6 GHz breaks the ratio word's hold.
+  gain at 3.6 GHz breaks the ratio word's hold, and a written value is taken only if it is written at
+  least 8 reference cycles before rst_n is released, since the loop core leaves reset without waiting
+  for the settings fetch.
 - STATUS, MONITOR, CODE and CAL come from a snapshot of the reference domain, which freezes while the
   reference is stopped. STATUS bits 0 to 2 have their own synchronisers and stay live.
 
