@@ -183,10 +183,24 @@ def main():
     print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
     if broken:
         raise BenchError(f"cases that could not run: {', '.join(broken)}")
+    if not arguments.cases:
+        unmeasured(figures)
+
+
+def unmeasured(figures):
+    """A figure that no case gave is a bench fault, unless failed checks explain it.
+
+    With failed checks the failures row already fails, and the missing figure's own row fails
+    as not measured, so the bench still ends normally and signoff reads the count.
+    """
     missing = [name for name in ("unknown_outputs", "lor_flag_periods", "relock_us", "monitor_error_ppm")
-               if name not in figures and not arguments.cases]
-    if missing:
-        raise BenchError(f"no case gave {', '.join(missing)}")
+               if name not in figures]
+    if not missing:
+        return
+    if figures.get("failures", 0) > 0:
+        print(f"note: no case gave {', '.join(missing)}, with {figures['failures']} failed checks", file=sys.stderr)
+        return
+    raise BenchError(f"no case gave {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -191,3 +191,18 @@ def test_every_band_keeps_the_block_figures(monkeypatch):
     assert plant.latch_sense == -1
     assert np.array_equal(plant.dtc_delay_s, np.array(data["dtc_delay_s"]))
     assert plant.frequency(9, 128) == pytest.approx(4.0e9 * 0.94)
+
+
+def test_missing_figure_fails_without_failed_checks():
+    full = {"failures": 0, "unknown_outputs": 0, "lor_flag_periods": 5.0, "relock_us": 0.7,
+            "monitor_error_ppm": 100.0}
+    logic.unmeasured(full)
+    with pytest.raises(logic.BenchError):
+        logic.unmeasured({name: value for name, value in full.items() if name != "monitor_error_ppm"})
+    with pytest.raises(logic.BenchError):
+        logic.unmeasured({"unknown_outputs": 0})
+
+
+def test_missing_figure_explained_by_failed_checks(capsys):
+    logic.unmeasured({"failures": 88, "unknown_outputs": 0, "lor_flag_periods": 4.3, "relock_us": 4.5})
+    assert "monitor_error_ppm" in capsys.readouterr().err
