@@ -74,7 +74,7 @@ First review
        channels at each corner over the two bands that reach 4.2 GHz, at a random phase of the grid,
        and ``cal_fail`` runs a plant that no band can serve. Every start locked, in 6.99 to 7.12 µs
        (logic bench at f6483c3). The model bench runs the same start on its own plant and prints
-       ``coldstart_us``: 7.01, 7.02 and 7.04 µs at tt, ss and ff in the whole run at commit 65b2549
+       ``coldstart_us``: 7.02, 7.03 and 7.01 µs at tt, ss and ff in the whole run at commit 2f5d735
        (RTL on the model's plant from schematic block runs). Not built yet: a sweep of 64 targets
        across a band pair and the model's cold start over a channel sweep.
    * - R6
@@ -200,8 +200,8 @@ Second reading of the plan
        The sequencer holds bias_fast for 96 reference cycles (0.38 µs) and until the flag is low.
        ``benches/bias_settle.py`` measures 164, 302 and 78 ns at tt, ss and ff with the DAC as load
        (schematic). The model bench prints that time as ``bias_settle_ns`` and runs the logic's cold
-       start with it (``coldstart_us``): in the whole run at commit 65b2549, 164, 302 and 78 ns, under
-       the project's ``bias_settle`` row of 384 ns, and cold starts of 7.01 to 7.04 µs.
+       start with it (``coldstart_us``): in the whole run at commit 2f5d735, 164, 302 and 78 ns, under
+       the project's ``bias_settle`` row of 384 ns, and cold starts of 7.01 to 7.03 µs.
    * - S2
      - The lock flag, clocked by the reference, stays high through an outage, and a relock bench
        timed to the flag reads 0 µs.
@@ -479,7 +479,7 @@ logic. The plan was amended after it and the loop logic rebuilt on the rising ed
        16 + 1/2 + 2 words and 17 + 2 words as cases. At tt the whole-step tracking lanes read −37.97
        dBc at worst, but two failures remain (``doc/notes/spur-failures.md``): a tone at f_ref/2 in
        every acquisition lane, and tones of the gain estimate in 9 of 100 fine-step lanes, −26.48 dBc
-       at worst (model bench at 014e710). In the whole run at commit 65b2549 spur_dbc read −23.78,
+       at worst (model bench at 014e710). In the whole runs at commits 65b2549 and 2f5d735 spur_dbc read −23.78,
        −24.06 and −23.53 dBc at tt, ss and ff, each the f_ref/2 tone of an acquisition lane, and the
        tracking lanes −26.18, −25.04 and −30.74 dBc. Both kept cases miss in the acquisition gear and
        are listed misses in ``tests/test_model_sweeps.py``. The spur row stays open.
@@ -507,7 +507,9 @@ logic. The plan was amended after it and the loop logic rebuilt on the rising ed
        plant the shares are 0.984, 1.000 and 0.938 (model, 014e710). In the whole run at commit
        65b2549 the loop bench read 0.00%, 0.00% and 1.73% at tt, ss and ff over 34 cycles after steps of
        30, 32 and 25 codes (model against schematic), with shares of 0.98 to 1.00 at tt and ff, and
-       0.80, 1.00 and 0.98 at ss.
+       0.80, 1.00 and 0.98 at ss. With the whole logic top co-simulated from its new start, the whole
+       run at commit 2f5d735 read 0.00% at every corner after steps of 31, 32 and 26 codes, with shares
+       of 0.94 to 1.00.
    * - M7
      - With every decision late S wraps after 131 µs, φ changes sign and the code runs to 0.
      - Medium-high (lock)
@@ -644,7 +646,8 @@ runs at the slow corner.
        of decision k through period k+1, and an edge is refused only when it leaves the DTC less
        than its precharge. The mirror matches the RTL bit for bit (M3), and the model reproduced
        the 25 logged transistor cycles exactly at tt (loop bench at f049df0), and the 34 logged
-       cycles exactly at tt and ss in the whole run at commit 65b2549 (slopes of φ 1.7% apart at ff).
+       cycles exactly at tt and ss in the whole run at commit 65b2549 (slopes of φ 1.7% apart at ff),
+       and at every corner in the whole run at commit 2f5d735.
        The model bench ran at every corner in that run without refusing an edge.
    * - P6
      - The slope separates every start only at 56 to 64 cycles with a 24 to 32-code step.

@@ -188,8 +188,8 @@ read-only registers are ignored.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit 65b2549 in a clean clone with an empty HOME,
-read from its run folders (the whole run at commit 7a08be1 gave the same figures), except the settling run from FCW 19.2, which is the make target
+The figures come from the whole run of `.ci/run` at commit 2f5d735 in a clean clone with an empty HOME,
+read from its run folders, except the settling run from FCW 19.2, which is the make target
 `make loop-top`. Each names its bench and whether it is from the schematic, a model estimate on
 schematic block runs made at that corner, or the RTL. Nothing is drawn yet, so no figure is from an
 extracted layout.
@@ -200,14 +200,14 @@ extracted layout.
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
 | K_dco at 4.2 GHz, whole top (MHz per code) | 2.44 | 1.94 | 2.94 |  | loop, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 37.35 | 45.01 | 24.60 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.48 | 0.52 | 0.55 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 8.52 | 17.14 | 29.43 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.49 | 0.56 | 0.39 | at most 4 | loop, settling run on fitted stand-ins |
 | locked frequency error at 4.8 GHz from reset (ppm) | 12.13 | 8.85 | 15.46 |  | `make loop-top` at commit 9223961, before the rising-edge clocking |
-| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the loop core co-simulated |
-| decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the loop core co-simulated |
-| slope of φ after the step, transistors (cycles a period) | 0.2778 | 0.2494 | 0.2824 |  | loop, 34 cycles after 30, 32 and 25 codes |
-| model against the transistor cycles (%) | 0.00 | 0.00 | 1.73 | at most 20 | loop, model on schematic block runs |
-| agreement self-tests: +30%, −30% K_dco over 20%, 0.05-cycle offset under 5% (share of 64 starts) | 0.98, 0.98, 1.00 | 0.80, 1.00, 0.98 | 1.00, 0.98, 0.98 |  | loop, model against model |
+| divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the whole logic co-simulated |
+| decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the whole logic co-simulated |
+| slope of φ after the step, transistors (cycles a period) | 0.2731 | 0.2441 | 0.2658 |  | loop, 34 cycles after 31, 32 and 26 codes |
+| model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
+| agreement self-tests: +30%, −30% K_dco over 20%, 0.05-cycle offset under 5% (share of 64 starts) | 0.95, 1.00, 0.95 | 0.94, 0.95, 0.95 | 0.97, 1.00, 0.95 |  | loop, model against model |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
 | DTC INL over one period of codes (% of a 4.8 GHz period) | 0.36 | 0.28 | 0.44 | at most 1 | dtc, schematic |
 | DTC settling at the code change (ps) | 0.030 | 0.139 | 0.054 | at most 0.5 | dtc, schematic |
@@ -228,8 +228,8 @@ extracted layout.
 | cold start, reset release to lock (µs) | 7.01 | 7.02 | 7.04 | at most 10 | model, the RTL's start-up around the corner's plant |
 
 The logic bench ran its cases on plants of the three corners (RTL on plants from schematic runs, same
-whole run): 0 failed checks, 0 unknown outputs after reset in Icarus, the flag 5.06 reference periods
-after a loss, relock 0.70 µs after a 10 µs outage, and the monitor within 157 ppm over 4096 cycles.
+whole run): 0 failed checks, 0 unknown outputs after reset in Icarus, the flag 4.79 reference periods
+after a loss, relock 0.70 µs after a 10 µs outage, and the monitor within 108 ppm over 4096 cycles.
 
 The jitter has three recorded attempts (note "Jitter and spur attempts"). The model now holds the DAC
 code for a whole reference period, as the rising-edge logic does, which raised the DAC sigma-delta's
@@ -242,8 +242,8 @@ change").
 ## Not built yet
 
 The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. Each stands
-in `signoff/pending` with its reason, as do the spur row, the divider's low time, the missed self-test
-of the agreement metric, and the start value of the DTC gain estimate.
+in `signoff/pending` with its reason, as do the spur row, the divider's low time and the missed self-test
+of the agreement metric.
 
 The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated
 from the fin count, the ring's top band at the slow corner falls to 4.84 GHz, and the latch, the DTC and the

@@ -1,29 +1,31 @@
 # CPU time of the benches
 
-The figures below are from the whole run of `.ci/run` at commit 65b2549 in a clean clone on this
+The figures below are from the whole run of `.ci/run` at commit 2f5d735 in a clean clone on this
 machine's 8 cores. The loop, model and logic benches count the CPU of their own simulations and print it
 as cpu_minutes. The other benches are single-threaded, so their time from start to end in the run folder
 stands for their CPU time. With eight jobs on eight cores that overstates it a little.
 
 | Bench | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Whole run | Source |
 |---|---|---|---|---|---|
-| tuning, wire 1 and wire 2 | 4.9 + 4.3 | 4.7 + 4.1 | 5.4 + 4.5 | 27.9 | run folder times |
-| mmd, with the ratio word's hold and setup | 11.2 | 10.9 | 14.4 | 36.5 | run folder times |
-| loop | 36.2 | 33.5 | 46.2 | 115.9 | cpu_minutes |
-| of which the transistor run | 32.6 | 30.1 | 42.2 | 104.9 | cpu_minutes |
-| dtc, with pd_q's setup and hold and the settle after the largest code | 9.9 | 8.1 | 9.6 | 27.6 | run folder times |
-| latch | 2.1 | 2.1 | 1.8 | 6.0 | run folder times |
-| model | 16.8 | 16.7 | 17.7 | 51.1 | cpu_minutes |
-| of which every band, cold start, spur sweep | 2.6, 0.7, 5.4 | 2.2, 0.8, 5.0 | 3.3, 0.7, 5.0 | | cpu_minutes of its parts |
-| logic (no corners) | | | | 2.8 | cpu_minutes |
-| planted faults, two | | | | about 5 | 3 minutes for both |
+| tuning, wire 1 and wire 2 | 4.5 + 3.8 | 4.5 + 3.8 | 4.8 + 4.2 | 25.6 | run folder times |
+| mmd, with the ratio word's hold and setup | 9.5 | 9.7 | 14.1 | 33.3 | run folder times |
+| loop | 26.6 | 24.2 | 30.2 | 81.0 | cpu_minutes |
+| of which the transistor run | 23.7 | 21.3 | 26.8 | 71.8 | the bench's summary |
+| dtc, with the timing rows and start_step_ps | 9.5 | 8.4 | 9.7 | 27.6 | run folder times |
+| latch | 2.1 | 2.0 | 1.8 | 5.9 | run folder times |
+| model | 14.0 | 13.9 | 15.2 | 43.1 | cpu_minutes |
+| logic (no corners) | | | | 2.5 | cpu_minutes |
+| planted faults, two | | | | about 4 | 116 s for both |
 | set-up, co-simulation build and unit tests | | | | about 5 | |
 
-That run took 53.5 minutes and 277 CPU minutes (user and system time of all its processes, from
-`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The whole run at commit 7a08be1,
-whose benches gave the same figures, took 54.5 minutes and 288 CPU minutes, so the CPU budget is met
-only on a quiet machine. The loop bench at ff sets the length: it ended 50 minutes in, and the two
-planted faults ran after it.
+That run took 37.8 minutes and 218 CPU minutes (user and system time of all its processes, from
+`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The run before it, at commit
+3d479ec with the same benches, took 42.3 minutes and 233 CPU minutes on a machine shared with other work
+for its first minutes; its planted fault of the logic bench was read as a crash (fixed in 2f5d735). The
+whole runs at 65b2549 and 7a08be1 took 277 and 288 CPU minutes. The saving is the loop bench's start: the
+whole logic top is set up through its registers before the reference starts, and S loads on rising edge
+1 instead of 10, so the transistor run leads its 34 logged cycles by 3 periods instead of 12 (note "The
+whole logic top in the loop bench"). The loop bench at ff still sets the wall time.
 
 ## What was added
 
@@ -76,7 +78,6 @@ the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 
 
 ## What is left
 
-The three transistor runs took 105 CPU minutes of the 277 in the whole run at 65b2549, and took 77 in the
-loop bench's runs at 41fc070, so a whole run of that commit should come near 250 CPU minutes. No whole
-run has been made since, so the budget stays open until one is. The loop bench at ff still sets the wall
-time. The model and loop benches still measure the same blocks again, because benches share no results.
+The three transistor runs take 72 of the 218 CPU minutes. The model and loop benches still measure the
+same blocks again, because benches share no results. The gate, power and prescaler benches and the
+logic flow are not built yet, and the plan budgets about 5 CPU minutes a corner for each new bench.
