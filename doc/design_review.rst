@@ -656,3 +656,22 @@ runs at the slow corner.
      - As M6. The step is sized for a ramp of about 0.3 cycle a period (30 codes at tt). On the tt
        plant over 128 starts a 16-code step separated only 77 to 88% of them, against 94.5 to 100% at
        30 and 32 codes (model, 014e710).
+
+Findings of the benches
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The gate's master latch, written against an always-on keeper, never closes when cold, at low
+       supply or under mismatch.
+     - High (invariants)
+     - A keeper clocked off while the master is transparent.
+     - The gate bench's row ``gate_closes``, six mismatch draws a corner.

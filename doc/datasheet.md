@@ -42,7 +42,7 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 | ring | `spice/ring.sp` | see the file | four pseudo-differential stages fed from vdd through 7.5 Ω, PMOS capacitor band in 1:2:4:8 units |
 | mmd | `spice/mmd.sp` | see the file | true single-phase ripple counter with a dynamic match node, whole word taken 5.5 cycles after the div edge |
 | latch | `spice/latch.sp` | see the file | buffered div input, StrongARM with a NAND hold latch, input pair offset by delvtrand in the loop bench |
-| clkgate | `spice/clkgate.sp` | 16 | enable latched on the output clock, gating only while the clock is low |
+| clkgate | `spice/clkgate.sp` | 18 | enable latched on the output clock by a master latch with a clocked keeper and a dynamic slave, gating only while the clock is low |
 | outbuf | `spice/outbuf.sp` | 12 | two-stage buffer with a cross-coupled first stage |
 | prescaler | `spice/prescaler.sp` | 28 | four single-phase divide-by-2 stages |
 
@@ -241,9 +241,9 @@ change").
 
 ## Not built yet
 
-The OpenROAD flow, the gate, power and prescaler benches, and the planted fault of the gate. Each stands
-in `signoff/pending` with its reason, as do the spur row, the divider's low time and the missed self-test
-of the agreement metric.
+The OpenROAD flow, the power and prescaler benches, the gate bench's shortest pulse, band hop and reset
+case, and the planted fault of the gate. Each stands in `signoff/pending` with its reason, as do the spur
+row, the divider's low time and the missed self-test of the agreement metric.
 
 The schematics carry no junction areas yet, so no device has junction capacitance. With areas estimated
 from the fin count, the ring's top band at the slow corner falls to 4.84 GHz, and the latch, the DTC and the
