@@ -36,7 +36,7 @@ estimated wire loads (0.15 fF a net), and the rows at doubled wire loads stand i
 
 | Block | File | Devices | Design |
 |---|---|---|---|
-| refbuf | `spice/refbuf.sp` | see the file | resistor-starved ramp with an 8-bit bank of switched capacitors latched while the ramp runs, span of 5.5 periods at 3.6 GHz, output ahead of the DTC |
+| refbuf | `spice/refbuf.sp` | see the file | resistor-starved ramp with an 8-bit bank of switched capacitors latched while the ramp runs, span of 5.5 periods at 3.6 GHz at the three corners and less at ff and 105 °C and at ss with the passives at 0.8, output ahead of the DTC |
 | bias | `spice/bias.sp` | 15 | beta multiplier with triode-NMOS degeneration and a filter; nothing draws on it since the DAC switches between rails |
 | dac | `spice/dac.sp` | see the file | binary units of a rail-switched PMOS and a resistor into the ring supply, 0.46 of the feed's conductance at full scale |
 | ring | `spice/ring.sp` | see the file | four pseudo-differential stages fed from vdd through 7.5 Ω, PMOS capacitor band in 1:2:4:8 units |
@@ -133,14 +133,21 @@ its start at 4.8 GHz (logic bench at commit f6483c3, RTL on plants from schemati
 once the gears reach tracking, about 8 µs after lock (15.19 µs after release in the smoke run).
 
 In GEARS or LOCKED, an integrator code of 15 or less, or 240 or more, for 64 cycles hops the band by one
-with the gate on and restages the loop. A frequency write whose predicted code stays within 32 to 223
-at the least measured gain is taken in state 6 (WRITE, 50 cycles) with the gate on. Any other write
-closes the gate in state 7 (CLOSING, 4 cycles) and searches again. A reference loss realigns the loop
-from its frozen integrator in the acquisition gear when the reference returns, and the gate keeps its
-state. A failed search, an
-acquisition timeout or a lock lost for 1024 cycles runs the search once more, and a second failure
-enters state 8 (FAIL) with cal_fail set, the loop open and the gate off. State 9 (PRESET) starts the loop
-from the CTRL fields with no search, on the edge after the fetch is answered.
+with the gate on and restages the loop. In lock the loop follows an oscillator drift of up to about
+5 MHz a ms (0.12% a ms at 4.2 GHz) with the gate on. The tracking gear's integral gain, 128/2^25 code a
+cycle per cycle of φ at 1.8 MHz a code, holds φ at R/1.72 cycles under a ramp of R MHz a ms, and lock
+holds while the block mean of φ stays within 3 cycles. A ramp of about 5 to 14 MHz a ms holds φ past
+the lock window but short of the 8-cycle fallback, so lock stays low for 1024 cycles, and the sequencer
+then closes the gate and searches again. Much faster ramps, such as the logic bench's drift case, carry
+φ past the fallback, and the loop follows them from the acquisition gear with the gate on.
+
+A frequency write whose predicted code stays within 32 to 223 at the least measured gain is taken in
+state 6 (WRITE, 50 cycles) with the gate on. Any other write closes the gate in state 7 (CLOSING, 4
+cycles) and searches again. A reference loss realigns the loop from its frozen integrator in the
+acquisition gear when the reference returns, and the gate keeps its state. A failed search, an
+acquisition timeout or a lock lost for 1024 cycles runs the search once more, and a second failure enters
+state 8 (FAIL) with cal_fail set, the loop open and the gate off. State 9 (PRESET) starts the loop from
+the CTRL fields with no search, on the edge after the fetch is answered.
 
 On its first edge out of reset the sequencer fetches the settings, and it leaves BIAS only on a word
 sent after the fetch, so writes made before or with the release of rst_n or CTRL.enable are taken. pclk
