@@ -32,7 +32,7 @@ and the next DTC code and ratio word are launched as pairs that the latch's deci
 
 ## Results
 
-The run behind these figures is the whole run of `.ci/run` at commit 2f5d735 in a clean clone with an
+The run behind these figures is the whole run of `.ci/run` at commit fe00b5d in a clean clone with an
 empty HOME, which ended in SIGNOFF OPEN. The analog figures come from the schematic (nothing is drawn yet), the jitter, spur and
 cold-start rows are model estimates on schematic block runs made at each corner, and the logic's rows
 come from the RTL around plants taken from schematic runs. The datasheet holds the longer table.
@@ -42,19 +42,20 @@ come from the RTL around plants taken from schematic runs. The datasheet holds t
 | lowest frequency, all bands (GHz) | 2.587 | 2.366 | 2.741 | at most 3.6 | tuning, schematic |
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 8.52 | 17.14 | 29.43 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.49 | 0.56 | 0.39 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 7.33 | 17.18 | 13.88 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.49 | 0.56 | 0.45 | at most 4 | loop, settling run on fitted stand-ins |
 | divider count and decision errors in the transistor cycles | 0, 0 | 0, 0 | 0, 0 | 0 | loop, transistors with the logic co-simulated |
 | model against the transistor cycles, slope of φ (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
 | jitter, 10 kHz to 100 MHz at 4.2 GHz (ps) | 1.60 | 1.91 | 1.67 | at most 5 | model estimate on schematic block runs |
 | worst spur, lines and off-grid bins (dBc) | −23.8 | −24.1 | −23.5 | at most −35, open | model estimate on schematic block runs |
-| cold start, reset release to lock (µs) | 7.01 | 7.02 | 7.04 | at most 10 | model, the RTL's start-up around the corner's plant |
+| cold start, reset release to lock (µs) | 7.02 | 7.03 | 7.01 | at most 10 | model, the RTL's start-up around the corner's plant |
 | reference lost to flag (periods) | 4.79 | | | at most 8 | logic, RTL on schematic plants |
 | relock after 10 µs without reference (µs) | 0.70 | | | at most 2 | logic, RTL on schematic plants |
 | monitor error over 4096 cycles (ppm) | 108 | | | at most 500 | logic, RTL on schematic plants |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic, RTL (Verilator and Icarus) |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
 | pd_q setup, ratio word hold at 3.6 GHz (ps) | 2154, 504 | 2087, 534 | 2218, 485 | at least 0 | dtc and mmd, schematic with the kit's flop timing |
+| output pulses after gate_en falls, six mismatch draws | 0 | 0 | 0 | 0 | gate, schematic |
 
 The logic bench has no corners of its own: it runs its cases on plants of all three corners, so its
 figures are one column. The spur row stays open. Every acquisition lane carries a tone at half the
@@ -96,7 +97,7 @@ make test     # the same set-up, then the unit tests and the whole sign-off
 `make loop CORNER=ss_0v665_105c` runs another corner. `make loop-top` runs the loop bench's settling run
 from FCW 19.2 at every corner, which the sign-off run leaves out for its CPU time. `.ci/run` installs the
 Debian packages it uses and calls `make test`. On this project's 8-core machine the whole `.ci/run`
-at commit 2f5d735 took 37.8 minutes and 218 CPU minutes, against a budget of 60 minutes and 280 CPU
+at commit fe00b5d took 22.0 minutes and 142 CPU minutes, against a budget of 60 minutes and 280 CPU
 minutes (note "CPU time of the benches").
 
 The project needs these tools, which the machine provides: ngspice 45 with the OSDI BSIM-CMG model, the

@@ -195,7 +195,7 @@ read-only registers are ignored.
 
 ## Measured figures
 
-The figures come from the whole run of `.ci/run` at commit 2f5d735 in a clean clone with an empty HOME,
+The figures come from the whole run of `.ci/run` at commit fe00b5d in a clean clone with an empty HOME,
 read from its run folders, except the settling run from FCW 19.2, which is the make target
 `make loop-top`. Each names its bench and whether it is from the schematic, a model estimate on
 schematic block runs made at that corner, or the RTL. Nothing is drawn yet, so no figure is from an
@@ -207,12 +207,12 @@ extracted layout.
 | highest frequency, all bands (GHz) | 7.113 | 5.753 | 8.691 | at least 4.8 | tuning, schematic |
 | least overlap of adjacent bands (% of a step) | 58.6 | 52.2 | 50.7 | at least 20 | tuning, schematic |
 | K_dco at 4.2 GHz, whole top (MHz per code) | 2.44 | 1.94 | 2.94 |  | loop, schematic |
-| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 8.52 | 17.14 | 29.43 | at most 500 | loop, settling run on fitted stand-ins |
-| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.49 | 0.56 | 0.39 | at most 4 | loop, settling run on fitted stand-ins |
+| locked frequency error at 4.2 GHz, last 1 µs (ppm) | 7.33 | 17.18 | 13.88 | at most 500 | loop, settling run on fitted stand-ins |
+| output phase span at 4.2 GHz, last 1 µs (cycles) | 0.49 | 0.56 | 0.45 | at most 4 | loop, settling run on fitted stand-ins |
 | locked frequency error at 4.8 GHz from reset (ppm) | 12.13 | 8.85 | 15.46 |  | `make loop-top` at commit 9223961, before the rising-edge clocking |
 | divider count errors in the transistor cycles | 0 | 0 | 0 | 0 | loop, transistors with the whole logic co-simulated |
 | decisions against the divided edge, errors | 0 | 0 | 0 | 0 | loop, transistors with the whole logic co-simulated |
-| slope of φ after the step, transistors (cycles a period) | 0.2731 | 0.2441 | 0.2658 |  | loop, 34 cycles after 31, 32 and 26 codes |
+| slope of φ after the step, transistors (cycles a period) | 0.2731 | 0.2441 | 0.2704 |  | loop, 34 cycles after 31, 32 and 26 codes |
 | model against the transistor cycles (%) | 0.00 | 0.00 | 0.00 | at most 20 | loop, model on schematic block runs |
 | agreement self-tests: +30%, −30% K_dco over 20%, 0.05-cycle offset under 5% (share of 64 starts) | 0.95, 1.00, 0.95 | 0.94, 0.95, 0.95 | 0.97, 1.00, 0.95 |  | loop, model against model |
 | DTC span (ps) | 2235 | 2927 | 1595 | at least 1530 | dtc, schematic |
@@ -223,6 +223,7 @@ extracted layout.
 | ratio word hold and setup at 3.6 GHz (ps) | 504, 686 | 534, 614 | 485, 730 | at least 0 | mmd, schematic with the kit's flop timing |
 | latch kickback on div (mV) | 1.8 | 1.0 | 2.6 | at most 50 | latch, schematic |
 | latch delay (ps) | 30.1 | 39.1 | 23.2 | at most 50 | latch, schematic |
+| output pulses after gate_en falls, bands 11 and 6, nominal and six 15 mV mismatch draws | 0 | 0 | 0 | 0 | gate, schematic |
 | divider count errors, ratios 10 to 24, 3.0 to 7.0 GHz | 0 | 0 | 0 | 0 | mmd, schematic |
 | div high after its edge, least (cycles) | 5.003 | 5.002 | 5.003 | at least 5 | mmd, schematic |
 | div low before its edge, least (cycles) | 4.992 | 4.991 | 4.993 | at least 5, open | mmd, schematic |
@@ -232,11 +233,15 @@ extracted layout.
 | worst spur, lines and off-grid bins (dBc) | −23.8 | −24.1 | −23.5 | at most −35, open | model estimate on schematic block runs |
 | worst spur, tracking lanes only (dBc) | −26.2 | −25.0 | −30.7 |  | model estimate |
 | bias settling with fast held (ns) | 164 | 302 | 78 | at most 384 | model bench, bias on schematic |
-| cold start, reset release to lock (µs) | 7.01 | 7.02 | 7.04 | at most 10 | model, the RTL's start-up around the corner's plant |
+| cold start, reset release to lock (µs) | 7.02 | 7.03 | 7.01 | at most 10 | model, the RTL's start-up around the corner's plant |
 
 The logic bench ran its cases on plants of the three corners (RTL on plants from schematic runs, same
 whole run): 0 failed checks, 0 unknown outputs after reset in Icarus, the flag 4.79 reference periods
 after a loss, relock 0.70 µs after a 10 µs outage, and the monitor within 108 ppm over 4096 cycles.
+
+The gate bench was also run at 0.665 V with tt and ss at −40 °C and with ff at 105 °C (`signoff sim` of
+the gate bench at commit 3d82de4, schematic, wire 1 and 2). No output pulse followed the fall of gate_en
+in any of the 14 runs of each, and none came before its first rise.
 
 The jitter has three recorded attempts (note "Jitter and spur attempts"). The model now holds the DAC
 code for a whole reference period, as the rising-edge logic does, which raised the DAC sigma-delta's

@@ -1,31 +1,34 @@
 # CPU time of the benches
 
-The figures below are from the whole run of `.ci/run` at commit 2f5d735 in a clean clone on this
+The figures below are from the whole run of `.ci/run` at commit fe00b5d in a clean clone on this
 machine's 8 cores. The loop, model and logic benches count the CPU of their own simulations and print it
 as cpu_minutes. The other benches are single-threaded, so their time from start to end in the run folder
 stands for their CPU time. With eight jobs on eight cores that overstates it a little.
 
 | Bench | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c | Whole run | Source |
 |---|---|---|---|---|---|
-| tuning, wire 1 and wire 2 | 4.5 + 3.8 | 4.5 + 3.8 | 4.8 + 4.2 | 25.6 | run folder times |
-| mmd, with the ratio word's hold and setup | 9.5 | 9.7 | 14.1 | 33.3 | run folder times |
-| loop | 26.6 | 24.2 | 30.2 | 81.0 | cpu_minutes |
-| of which the transistor run | 23.7 | 21.3 | 26.8 | 71.8 | the bench's summary |
-| dtc, with the timing rows and start_step_ps | 9.5 | 8.4 | 9.7 | 27.6 | run folder times |
-| latch | 2.1 | 2.0 | 1.8 | 5.9 | run folder times |
-| model | 14.0 | 13.9 | 15.2 | 43.1 | cpu_minutes |
-| logic (no corners) | | | | 2.5 | cpu_minutes |
-| planted faults, two | | | | about 4 | 116 s for both |
-| set-up, co-simulation build and unit tests | | | | about 5 | |
+| tuning, wire 1 and wire 2 | 2.4 + 2.1 | 2.4 + 1.9 | 2.6 + 2.2 | 13.6 | run folder times |
+| mmd, with the ratio word's hold and setup | 5.9 | 5.5 | 7.3 | 18.7 | run folder times |
+| loop | 14.6 | 12.7 | 18.3 | 45.6 | cpu_minutes |
+| of which the transistor run | 12.7 | 11.0 | 16.3 | 40.0 | the bench's summary |
+| dtc, with the timing rows and start_step_ps | 4.8 | 5.3 | 5.7 | 15.8 | run folder times |
+| latch | 1.2 | 1.1 | 1.4 | 3.7 | run folder times |
+| model | 7.7 | 7.2 | 7.9 | 22.8 | cpu_minutes |
+| gate, wire 1 and wire 2 | 2.6 + 2.5 | 2.4 + 2.5 | 3.0 + 3.2 | 16.2 | run folder times |
+| logic (no corners) | | | | 1.4 | cpu_minutes |
+| planted faults, two | | | | about 2 | 98 s for both |
+| set-up, co-simulation build and unit tests | | | | about 3 | |
 
-That run took 37.8 minutes and 218 CPU minutes (user and system time of all its processes, from
-`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The run before it, at commit
-3d479ec with the same benches, took 42.3 minutes and 233 CPU minutes on a machine shared with other work
-for its first minutes; its planted fault of the logic bench was read as a crash (fixed in 2f5d735). The
-whole runs at 65b2549 and 7a08be1 took 277 and 288 CPU minutes. The saving is the loop bench's start: the
-whole logic top is set up through its registers before the reference starts, and S loads on rising edge
-1 instead of 10, so the transistor run leads its 34 logged cycles by 3 periods instead of 12 (note "The
-whole logic top in the loop bench"). The loop bench at ff still sets the wall time.
+That run took 22.0 minutes and 142 CPU minutes (user and system time of all its processes, from
+`/usr/bin/time`), against the budget of 60 minutes and 280 CPU minutes. The benches it shares with the
+whole run at commit 2f5d735 took 51 to 63% of their time there, and 78% for the latch at ff (the
+transistor run at tt 12.7 CPU minutes against 23.7), so this machine ran 1.6 to 2 times as fast as in
+that run, which took 37.8 minutes and 218 CPU minutes. At that run's speed the gate bench would take
+about 30 CPU minutes. The whole runs at 65b2549 and 7a08be1 took 277 and 288 CPU minutes. The loop bench at ff still sets the
+wall time.
+
+The gate bench makes 14 runs of 5 ns a corner and wire load: bands 11 and 6, each with the gate nominal
+and in six mismatch draws, every run with the ring, divider, output buffer and prescaler on transistors.
 
 ## What was added
 
@@ -78,6 +81,7 @@ the tracking lanes in fine steps only, which the logic runs, brought it to 16.7 
 
 ## What is left
 
-The three transistor runs take 72 of the 218 CPU minutes. The model and loop benches still measure the
-same blocks again, because benches share no results. The gate, power and prescaler benches and the
-logic flow are not built yet, and the plan budgets about 5 CPU minutes a corner for each new bench.
+The three transistor runs take 40 of the 142 CPU minutes of the run at fe00b5d. The model and loop
+benches still measure the same blocks again, because benches share no results. The power and prescaler
+benches, the gate bench's shortest pulse and the logic flow are not built yet, and the plan budgets about
+5 CPU minutes a corner for each new bench.
