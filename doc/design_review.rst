@@ -221,8 +221,9 @@ Second reading of the plan
        over 150 µs and back. The loop used seven bands, the gate never closed and the frequency stayed
        within 1620 ppm over every 1 µs (logic bench at f6483c3). The drift is a scaling of every band
        in the plant, not a transistor run. It moves the oscillator by 1.53 GHz in 150 µs, about 10 GHz
-       a ms, far past the 8-cycle fallback of the tracking gear. No slower drift is run, and one of
-       about 5 to 14 MHz a ms drops lock and closes the gate (datasheet, section Start-up).
+       a ms, far past the 8-cycle fallback of the tracking gear. No slower drift is run. Ramps faster
+       than about 5 MHz a ms can drop lock and close the gate, again while they last (datasheet,
+       section Start-up).
    * - S4
      - The loss-of-reference detector on div sees no fresh sample when a late decision is followed by
        an early one, and freezes the loop with a good reference.

@@ -136,10 +136,11 @@ In GEARS or LOCKED, an integrator code of 15 or less, or 240 or more, for 64 cyc
 with the gate on and restages the loop. In lock the loop follows an oscillator drift of up to about
 5 MHz a ms (0.12% a ms at 4.2 GHz) with the gate on. The tracking gear's integral gain, 128/2^25 code a
 cycle per cycle of φ at 1.8 MHz a code, holds φ at R/1.72 cycles under a ramp of R MHz a ms, and lock
-holds while the block mean of φ stays within 3 cycles. A ramp of about 5 to 14 MHz a ms holds φ past
-the lock window but short of the 8-cycle fallback, so lock stays low for 1024 cycles, and the sequencer
-then closes the gate and searches again. Much faster ramps, such as the logic bench's drift case, carry
-φ past the fallback, and the loop follows them from the acquisition gear with the gate on.
+holds while the block mean of φ stays within 3 cycles. A faster ramp drops lock. Once lock has been
+low for 1024 cycles the sequencer closes the gate and searches again, and this can repeat for as long
+as the ramp lasts, so the clock stops each time. Of the ramps faster than 5 MHz a ms only one is run:
+the logic bench's drift case (about 10 GHz a ms) kept the gate on (logic bench at f6483c3). No rate
+between the two is run, and none is claimed.
 
 A frequency write whose predicted code stays within 32 to 223 at the least measured gain is taken in
 state 6 (WRITE, 50 cycles) with the gate on. Any other write closes the gate in state 7 (CLOSING, 4
